@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# cells.py
+# The own cells, their pins and timing groups
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT     = Path(__file__).resolve().parent.parent
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    """One Liberty timing group: related pin to output, with its side states."""
+
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    sides: tuple = ({},)
+
+    @property
+    def key(self):
+        suffix = {"combinational": "", "three_state_enable": "_enable", "three_state_disable": "_disable"}[self.timing_type]
+        sense = {"positive_unate": "_positive", "negative_unate": "_negative"}[self.timing_sense]
+        return f"{self.related}{suffix}{sense}"
+
+    def output_edge(self, input_rising):
+        """Whether the output rises for a given input edge."""
+        return input_rising if self.timing_sense == "positive_unate" else not input_rising
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    twin: str
+    footprint: str
+    ports: tuple
+    inputs: tuple
+    output: str
+    function: str
+    groups: tuple
+    three_state: str = ""
+
+    @property
+    def netlist(self):
+        return ROOT / "cells" / f"{self.name}.spice"
+
+    @property
+    def verilog(self):
+        return ROOT / "cells" / f"{self.name}.v"
+
+
+def _nand4_groups():
+    pins = ("A", "B", "C", "D")
+    return tuple(Group(pin, "Y", "combinational", "negative_unate", ({other: 1 for other in pins if other != pin},)) for pin in pins)
+
+
+def _nor4_groups():
+    pins = ("A", "B", "C", "D")
+    return tuple(Group(pin, "Y", "combinational", "negative_unate", ({other: 0 for other in pins if other != pin},)) for pin in pins)
+
+
+# --- Cell table ----------------------------------------------------------------
+
+CELLS = {cell.name: cell for cell in (
+    Cell("mv_inv_wp1", "inv_1", "inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", "(!A)",
+         (Group("A", "Y", "combinational", "negative_unate"),)),
+    Cell("mv_inv_wp3", "inv_1", "inv_2", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", "(!A)",
+         (Group("A", "Y", "combinational", "negative_unate"),)),
+    Cell("mv_nand4", "nand4_1", "nand4_1", ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B", "C", "D"), "Y",
+         "(!(A&B&C&D))", _nand4_groups()),
+    Cell("mv_nor4", "nor4_1", "nor4_1", ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B", "C", "D"), "Y",
+         "(!(A|B|C|D))", _nor4_groups()),
+    Cell("mv_mux2i", "mux2i_1", "mux2i_1", ("A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A0", "A1", "S"), "Y",
+         "(!((A0&!S)|(A1&S)))", (
+             Group("A0", "Y", "combinational", "negative_unate", ({"S": 0, "A1": 0}, {"S": 0, "A1": 1})),
+             Group("A1", "Y", "combinational", "negative_unate", ({"S": 1, "A0": 0}, {"S": 1, "A0": 1})),
+             Group("S", "Y", "combinational", "positive_unate", ({"A0": 1, "A1": 0},)),
+             Group("S", "Y", "combinational", "negative_unate", ({"A0": 0, "A1": 1},)),
+         )),
+    Cell("mv_ebufn", "ebufn_2", "ebufn_2", ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), "Z", "(A)", (
+        Group("A", "Z", "combinational", "positive_unate", ({"TE_B": 0},)),
+        Group("TE_B", "Z", "three_state_enable", "negative_unate", ({"A": 0}, {"A": 1})),
+        Group("TE_B", "Z", "three_state_disable", "positive_unate", ({"A": 0}, {"A": 1})),
+    ), three_state="(TE_B)"),
+)}
+
+# The cells that the flow characterises now. The others stand on signoff/pending.
+CHARACTERISED = ("mv_inv_wp1", "mv_inv_wp3")
+
+
+def cell(name):
+    if name not in CELLS:
+        raise CellError(f"{name!r} is not an own cell ({', '.join(CELLS)})")
+    return CELLS[name]
+
+
+def chosen(names=None):
+    """Cells by name, defaulting to the characterised set."""
+    names = names or CHARACTERISED
+    found = [cell(name) for name in names]
+    if missing := [item.name for item in found if item.name not in CHARACTERISED]:
+        raise CellError(f"{', '.join(missing)} has no characterisation deck yet (see signoff/pending)")
+    return found

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# cli.py
+# Command line of python -m mivolt
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from . import cells, characterize, corners, devicelaw, grid, liberty, report, spice
+from .cells import ROOT
+from .kit import Kit, KitError
+
+DEFAULT_CORNER = "tt_n40C_1v10"
+CI_CORNERS     = ("tt_025C_1v80", "tt_125C_1v60", "tt_n40C_1v10", "ss_125C_1v40")
+
+
+class UsageError(Exception):
+    pass
+
+
+# --- library ---------------------------------------------------------------------
+
+def build_library(kit, corner, chosen, runner, cell_set="cells"):
+    """Characterise one corner and write its library. Returns (path, errors, left out)."""
+    left = grid.misses(corner, chosen)
+    kept = [cell for cell in chosen if cell.name not in left]
+    if not kept:
+        return None, [f"every cell misses the bound between grid points at {corner.name}"], left
+    grids = grid.corner_grids(corner, kept)
+    tables, errors = characterize.characterize(kit, kept, corner, grids, runner)
+    if errors:
+        return None, errors, left
+    command = f"python -m mivolt library {corner.name}"
+    text = liberty.render(kit, cell_set, corner, [tables[cell.name] for cell in kept], command)
+    return liberty.write(liberty.library_path(runner.build, cell_set, corner), text), [], left
+
+
+def library_command(arguments):
+    kit = Kit()
+    chosen = cells.chosen(arguments.cells)
+    runner = spice.Runner(arguments.build, arguments.jobs)
+    names = CI_CORNERS if arguments.ci else arguments.corners or [DEFAULT_CORNER]
+    targets = [corners.parse(name) for name in names]
+    allowed = set(corners.simulated(kit))
+    if outside := [corner.name for corner in targets if corner not in allowed]:
+        raise UsageError(f"{', '.join(outside)} is no corner of the set (python -m mivolt corners lists it)")
+    failed = False
+    for corner in targets:
+        path, errors, left = build_library(kit, corner, chosen, runner)
+        for name, value in left.items():
+            print(f"{corner.name}: {name} left out, its grid midpoints reach {value:.2f} of the 5 % or 2 ps bound "
+                  f"(list it as NAME:liberty:{name}/{corner.name}/present)", file=sys.stderr)
+        for error in errors:
+            print(f"error: {error}", file=sys.stderr)
+        if errors:
+            print(f"{corner.name}: no library written; earlier results are kept", file=sys.stderr)
+            failed = True
+        else:
+            print(f"{corner.name}: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return 1 if failed else 0
+
+
+# --- corners ------------------------------------------------------------------------
+
+def corners_command(arguments):
+    kit = Kit(arguments.kit)
+    dropped = corners.shipped(kit)
+    fresh = corners.new(kit)
+    print(f"{len(fresh)} new corners; shipped by kit {kit.name} and dropped: {', '.join(corner.name for corner in dropped)}")
+    for corner in fresh:
+        print(corner.name)
+    return 0
+
+
+# --- Entry -----------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m mivolt", description="Liberty corner libraries of the Mivolt cells")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    library = commands.add_parser("library", help="characterise corners and write their libraries")
+    library.add_argument("corners", nargs="*", help=f"corner names (default {DEFAULT_CORNER})")
+    library.add_argument("--ci", action="store_true", help=f"the CI corners: {', '.join(CI_CORNERS)}")
+    library.add_argument("--cells", nargs="+", help="own cells (default: every characterised cell)")
+    library.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
+    library.add_argument("--build", default=ROOT / "build", help="build folder")
+    library.set_defaults(handler=library_command)
+
+    listing = commands.add_parser("corners", help="list the new corners")
+    listing.add_argument("--kit", help="kit name under $PDK_ROOT (default $PDK)")
+    listing.set_defaults(handler=corners_command)
+
+    grid.add_parser(commands)
+    devicelaw.add_parser(commands)
+    report.add_parsers(commands)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
+            liberty.LibertyError, characterize.CharacterizeError, report.PendingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2

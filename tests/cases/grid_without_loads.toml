@@ -1,0 +1,3 @@
+# Grid file whose group lacks its load axis
+[A_negative]
+slews = [0.01, 0.0230506]

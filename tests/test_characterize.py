@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------------------
+# test_characterize.py
+# Decks against second decks and a second method
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from mivolt import cells, characterize, corners, spice
+from mivolt.grid import Grid
+from mivolt.kit import Kit
+
+BASE = corners.parse("tt_025C_1v80")
+SLEW, LOAD = 0.0531329, 0.00356533
+SMALL = Grid((SLEW, 0.122474), (LOAD, 0.00952062))
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def tables(kit, tmp_path_factory):
+    runner = spice.Runner(tmp_path_factory.mktemp("build"), jobs=2, progress=False)
+    cell = cells.cell("mv_inv_wp1")
+    group = cell.groups[0]
+    decks = [characterize.timing_deck(kit, cell, group, BASE, SMALL), characterize.capacitance_deck(kit, cell, group, BASE, SMALL)]
+    results, errors = runner.run(decks)
+    assert not errors
+    return (characterize.timing_tables(kit, group, SMALL, results[decks[0].name]),
+            characterize.pin_capacitance(group, SMALL, results[decks[1].name], BASE.vdd))
+
+
+def _ngspice(folder, text):
+    (folder / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
+    (folder / "second.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
+
+
+def _measured(text, name):
+    found = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    assert found, f"{name} missing from the second deck's output"
+    return float(found[1])
+
+
+# --- Delay against a second deck through .lib ---
+
+def test_delay_against_lib_deck(kit, tables, tmp_path):
+    """A plain deck that loads the models through .lib, with its own ramp and its own measures."""
+    ramp = SLEW / 0.6
+    text = f"""* second deck: mv_inv_wp1 through .lib, one rise and one fall
+.lib {kit.models} tt
+.include {cells.cell("mv_inv_wp1").netlist}
+.temp 25
+.option method=gear
+vpwr vpwr 0 1.8
+vgnd vgnd 0 0
+va a 0 pwl(0 0 0.1n 0 {0.1 + ramp}n 1.8 3n 1.8 {3 + ramp}n 0)
+xdut a vgnd vgnd vpwr vpwr y mv_inv_wp1
+cload y 0 {LOAD}p
+.tran 1p 6n 0 1p
+.meas tran falling trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+.meas tran rising trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+.end
+"""
+    output = _ngspice(tmp_path, text)
+    timing, _ = tables
+    assert timing["cell_fall"][0, 0] == pytest.approx(_measured(output, "falling") * 1e9, rel=0.01)
+    assert timing["cell_rise"][0, 0] == pytest.approx(_measured(output, "rising") * 1e9, rel=0.01)
+    # the edges differ by more than the tolerance, so an exchange would show
+    assert abs(timing["cell_rise"][0, 0] / timing["cell_fall"][0, 0] - 1) > 0.1
+
+
+# --- Pin capacitance against a second method ---
+
+def test_pin_capacitance_against_small_signal(kit, tables, tmp_path):
+    """Small-signal capacitance at DC steps across the swing, integrated: the quasi-static charge over swing."""
+    steps = 36
+    text = f"""* second method: AC capacitance of pin A over its DC swing
+{chr(10).join(kit.section("tt"))}
+.include {cells.cell("mv_inv_wp1").netlist}
+.temp 25
+vpwr vpwr 0 1.8
+vgnd vgnd 0 0
+va a 0 dc 0 ac 1
+xdut a vgnd vgnd vpwr vpwr y mv_inv_wp1
+cload y 0 {LOAD}p
+.control
+set numdgt=10
+let level = 0
+while level <= {steps}
+  let volts = level * 1.8 / {steps}
+  alter va dc = volts
+  ac lin 1 1e5 1e5
+  let farads = -imag(i(va)) / (2 * pi * 1e5)
+  print farads
+  destroy all
+  let level = level + 1
+end
+quit
+.endc
+.end
+"""
+    output = _ngspice(tmp_path, text)
+    values = [float(value) for value in re.findall(r"^farads\s*=\s*([-+0-9.eE]+)", output, re.M)]
+    assert len(values) == steps + 1
+    volts = np.linspace(0, 1.8, steps + 1)
+    average = float(np.sum((np.array(values[1:]) + np.array(values[:-1])) / 2 * np.diff(volts))) / 1.8 / 1e-12
+    _, (rise, fall) = tables
+    assert rise == pytest.approx(average, rel=0.1)
+    assert fall == pytest.approx(average, rel=0.1)
+
+
+# --- Point blocks ---
+
+def test_blocks_read_back_as_one_list(kit, tables, tmp_path, monkeypatch):
+    """Points split into blocks of three give the same tables as one block."""
+    monkeypatch.setattr(characterize, "BLOCK", 3)
+    cell = cells.cell("mv_inv_wp1")
+    deck = characterize.timing_deck(kit, cell, cell.groups[0], BASE, SMALL)
+    assert deck.text.count("foreach k") == 3
+    results, errors = spice.Runner(tmp_path, jobs=1, progress=False).run([deck])
+    assert not errors
+    blocked = characterize.timing_tables(kit, cell.groups[0], SMALL, results[deck.name])
+    timing, _ = tables
+    for name, table in timing.items():
+        assert np.array_equal(blocked[name], table), name

@@ -1,0 +1,50 @@
+# Mivolt
+
+Mivolt writes Liberty corner libraries for the boundary logic of an SRAM-style macro on sky130: two inverters, a
+four-input NAND and NOR, an inverting 2:1 mux and a tri-state driver, at supplies from 1.80 V down to 1.10 V and at
+-40, 25 and 125 C in every process section. Every number in a library comes from the project's own ngspice 45 runs
+on the kit's combined device models. The design is described in doc/datasheet.rst, and the cells, arcs and corners
+that are not built yet are listed in signoff/pending.
+
+## 1 Set-up
+
+The machine needs Python 3.11, ngspice 45, OpenSTA (sta), Yosys, Icarus Verilog and the sky130A kit under
+$PDK_ROOT. Each command below creates the virtual environment .venv and installs the package on first use.
+
+Write the default corner library (the two inverters at tt_n40C_1v10) to
+build/lib/cells/tt_n40C_1v10/mivolt_cells_tt_n40C_1v10.lib:
+
+    make lib
+
+Run the tests:
+
+    make test
+
+## 2 Sign-off
+
+Mivolt needs the `signoff` command, which re-simulates every written library in ngspice and reads it with OpenSTA
+and Yosys. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI builds the libraries of the CI
+corners afresh and runs it whole:
+
+    bash .ci/run
+
+## 3 Commands
+
+The package is run as `python -m mivolt` from the virtual environment.
+
+| Command                          | Action                                                                   |
+|----------------------------------|--------------------------------------------------------------------------|
+| `library [CORNER ...]`           | characterise corners and write their libraries (default tt_n40C_1v10)    |
+| `library --ci`                   | the four corners of signoff/cells_ci.toml                                |
+| `grid SECTION`                   | extend and refine the index grids of a process section into grids/       |
+| `corners`                        | list the 72 new corners and the shipped ones that are dropped            |
+| `threshold`                      | constant-current thresholds of the three devices in every section        |
+| `bench points`                   | table points per core-second, from an empty and from a full cache        |
+| `pending`                        | check signoff/pending for malformed rows and accuracy gates              |
+
+Every command takes `-j` for the number of worker processes where it runs ngspice (default: one a core).
+
+## 4 Packages
+
+The package depends on numpy, scipy, lmfit, pandas, liberty-parser, jinja2, tqdm, matplotlib and pytest, all
+installed from PyPI by name.
