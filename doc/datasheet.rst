@@ -186,3 +186,70 @@ its area, pg_pin groups, pin directions, function, pin capacitances, and one tim
 cell_rise, cell_fall, rise_transition and fall_transition. max_transition on every pin is the corner's reach and
 max_capacitance the last load. Leakage and internal power are not written. The libraries of the CI corners are
 committed under libs/ as samples, each naming the command that made it in its first line.
+
+7 Figures
+=========
+
+The grids of the two sections were made by ``python -m mivolt grid tt`` and ``python -m mivolt grid ss`` on the
+two inverters. Both ended with 16 slews, the cap, and their notes in grids/ name every interval still above half of
+the bound. The table gives each CI corner's reach and each cell's worst interval midpoint there, as a share of the
+5 % or 2 ps bound, from grids/tt/reach.toml and grids/ss/reach.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reach (ns)
+     - mv_inv_wp1
+     - mv_inv_wp3
+   * - tt_025C_1v80
+     - 2.47879
+     - 0.685
+     - 0.371
+   * - tt_125C_1v60
+     - 3.45759
+     - 0.454
+     - 0.781
+   * - tt_n40C_1v10
+     - 18.3712
+     - 0.585
+     - 0.547
+   * - ss_125C_1v40
+     - 5.71377
+     - 0.641
+     - 1.750
+
+mv_inv_wp3 misses the bound between grid points at ss_125C_1v40, so it is left out of that library and listed on
+signoff/pending. The grids also miss at tt_125C_1v20, tt_125C_1v10, ss_125C_1v20 and ss_125C_1v10, which are not
+built yet and are listed too. The largest output slew of the tt section is 12.53 ns (mv_inv_wp1 rise at 181 fF,
+tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10).
+
+The pin capacitance of mv_inv_wp1 at tt_025C_1v80 was compared with a second method in tests/test_characterize.py.
+Small-signal capacitance at 37 DC steps across the swing, integrated over the swing, gave 1.7359 fF, against
+1.7331 fF (rise) and 1.7314 fF (fall) from the capacitance deck. The same test file compares cell_rise and
+cell_fall at 0.0531329 ns and 0.00356533 pF with a plain deck that loads the models through ``.lib`` and
+generates its own ramp, within 1 %.
+
+``python -m mivolt bench points -j 2`` gave the run times below on the development machine, with the grids above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Points
+     - Cold cache (s)
+     - Cold (points per core-second)
+     - Warm cache (s)
+   * - tt_025C_1v80
+     - 772
+     - 18.73
+     - 20.6
+     - 0.37
+   * - tt_n40C_1v10
+     - 1028
+     - 143.21
+     - 3.6
+     - 0.40
+
+``signoff run signoff/cells_ci.toml`` on the CI libraries ended in SIGNOFF OPEN, with the left-out mv_inv_wp3 at
+ss_125C_1v40 as its only open item. Every delay and slew item, at grid points and between them, passed.

@@ -53,9 +53,8 @@ stand on signoff/pending.
    * - 5
      - A derated or direct library on the base grid makes OpenSTA extrapolate far past the last slew at low supply.
      - high
-     - One grid per timing group and section. The slew axis is continued at its own ratio until it holds the
-       largest output slew of any characterised cell at any corner of the section (12.5 ns at tt_n40C_1v10, three
-       points), then refined on the base and the four extreme corners.
+     - One grid per section, whose slew axis is continued at its own ratio until every written corner has a reach
+       (12.5 ns at tt_n40C_1v10 took three points); each corner's library ends at its reach. See section 3.
      - python -m mivolt grid tt and ss, tests/test_grid.py, signoff arcs between-point items
      - yes
    * - 6
@@ -143,3 +142,108 @@ A second reading of the plan raised four cases. Each is entered below with its v
        decays smoothly below threshold.
      - device-law bench
      - no
+
+3 Grid reach
+============
+
+The grids first built as planned, on the base and the four extreme corners with a 12-point cap, reached the cap in
+one round and still missed the bound between points by up to 5.6 times, along the line where the delay changes
+sign at input slews far above what a cell produces at that corner. The change that was taken cuts each corner's
+library at its reach, refines over every written corner of the section within its reach, shares one slew axis
+among the groups of a section and raises the cap to 16. A review of the change, given only the requirements and the
+plan, raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Built
+   * - G1
+     - A start from the union of the kit's index values over a section's shipped corners gives 19 slews and 49 loads
+       in ss, past any cap, and a 614 fF last load.
+     - high
+     - Every section starts from the kit's inv_1 index at tt_025C_1v80 alone.
+     - grids/tt and grids/ss notes
+     - yes
+   * - G2
+     - At the 16-point cap some intervals still miss, and an arc left in the library would fail the random
+       between point now and then.
+     - high
+     - The grid generator records each cell's worst midpoint at each corner, and a cell past the bound is left out of
+       that corner's library and listed (mv_inv_wp3 at ss_125C_1v40, 1.75 of the bound). Lowering the last load to
+       what the macro path uses was not taken now, because it gives up the kit's load axis and max_capacitance; it is
+       to be weighed with the path.
+     - tests/test_grid.py (leave-out just past 1.0 in both orders), signoff liberty present item
+     - yes
+   * - G3
+     - Denser grids may not fit the CI budget once all six cells are built.
+     - high
+     - Measured for the two inverters (section 7 of the datasheet and the CI time in the closing note). A maximum step
+       that follows the output slew was not taken, for want of an accuracy comparison against 2 ps.
+     - python -m mivolt bench points
+     - measured
+   * - G4
+     - With one grid per group and one reach per corner, a group whose axis lacks the reach value would end early,
+       and a chain would extrapolate.
+     - high
+     - One slew axis is shared by every group of a section, so the reach is a point of every group.
+     - tests/test_grid.py (cut)
+     - yes
+   * - G5
+     - A derated transition up to 5 % above the direct one can pass the reach.
+     - medium
+     - The writer refuses any library whose largest output slew lies past its last input slew, derated ones included.
+     - tests/test_liberty.py (closure just held and just missed)
+     - check yes, derating no
+   * - G6
+     - Grid-point error and interpolation error can add up between points of a derated library.
+     - medium
+     - The derating bench must judge derated libraries at interval centres against the direct centre runs.
+     - derating bench
+     - no
+   * - G7
+     - Training corners and the 25 C comparisons of the inversion check are cut at other reaches than the corners
+       they serve.
+     - medium
+     - Training corners and comparison corners are to be built over the largest reach of the corners they serve.
+     - derating bench
+     - no
+   * - G8
+     - Adding a weaker cell moves every reach, and stale reaches would be read without notice.
+     - medium
+     - reach.toml records the cells it was made for, and a library of any other cell is refused until the grid
+       generator runs again.
+     - tests/test_grid.py (reach made without a cell)
+     - yes
+   * - G9
+     - Net slews and the driver lookup 1 fF past the net's load can exceed the reach or the last load.
+     - low
+     - To be checked by the macro path, which fails on any max_transition or max_capacitance violation.
+     - path bench
+     - no
+   * - G10
+     - The reach was not defined exactly, and it moves when refinement adds points.
+     - low
+     - The reach is the first section slew that holds the largest output slew at the corner over the slews up to
+       it, recomputed every round (tt_125C_1v60 reaches 3.46 ns).
+     - tests/test_grid.py (reach cases), grids/tt/reach.toml
+     - yes
+   * - G11
+     - A reach taken from the last-load column assumes output slew grows with load.
+     - low
+     - The writer's closure check takes every written entry.
+     - tests/test_liberty.py
+     - yes
+   * - G12
+     - Refining at shipped corners, where no library is written, spends points for nothing, and the axis charged
+       with a missed centre was unstated.
+     - low
+     - Only written corners are refined, and a centre that misses while its edges pass is charged to the axis
+       whose edge midpoints come nearer the bound.
+     - tests/test_grid.py (centre)
+     - yes
