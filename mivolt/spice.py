@@ -187,7 +187,7 @@ def _simulate(job):
 class Runner:
     def __init__(self, build=None, jobs=None, progress=True):
         self.build = Path(build or ROOT / "build")
-        self.jobs = max(1, jobs or os.cpu_count() or 1)
+        self.jobs = max(1, jobs or len(os.sched_getaffinity(0)))
         self.progress = progress
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
