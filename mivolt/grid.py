@@ -269,7 +269,7 @@ def last_load_column(kit, chosen, process, slews, loads, runner):
 
     The last load is taken as the worst, since output slew grows with load.
     """
-    from . import characterize, corners
+    from . import characterize
 
     probe = Grid(tuple(slews), (loads[-2], loads[-1]))
     written = written_corners(kit, process)
@@ -300,7 +300,7 @@ def greatest(found):
 
 
 def reaches(kit, chosen, process, slews, loads, runner):
-    """({corner: reach index}, notes), the slew axis continued at its own last ratio until every corner has one."""
+    """(slews, {corner: reach index}, notes), the axis continued at its own last ratio until every corner has a reach."""
     ratio = slews[-1] / slews[-2]
     while True:
         columns = last_load_column(kit, chosen, process, slews, loads, runner)

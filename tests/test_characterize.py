@@ -132,3 +132,37 @@ def test_blocks_read_back_as_one_list(kit, tables, tmp_path, monkeypatch):
     timing, _ = tables
     for name, table in timing.items():
         assert np.array_equal(blocked[name], table), name
+
+
+# --- Slowest side state ---
+
+def _rows(group, grid, delays):
+    """Reader rows for every point, the delay of each side state given, the transition a tenth of it."""
+    return [{"delay": delays[point["state"]] * 1e-9, "transition": delays[point["state"]] * 1e-10,
+             "supply": 1.8, "temperature": 25.0} for point in characterize.timing_points(group, grid)]
+
+
+@pytest.mark.parametrize("delays", [(0.3, 0.2), (0.2, 0.3)])
+def test_slowest_side_state_in_both_orders(kit, delays):
+    group = cells.Group("A0", "Y", "combinational", "negative_unate", ({"S": 0, "A1": 0}, {"S": 0, "A1": 1}))
+    tables = characterize.timing_tables(kit, group, SMALL, _rows(group, SMALL, delays))
+    for name in ("cell_rise", "cell_fall"):
+        assert np.allclose(tables[name], 0.3)
+    for name in ("rise_transition", "fall_transition"):
+        assert np.allclose(tables[name], 0.03)
+
+
+def test_short_rows_refused(kit):
+    group = cells.cell("mv_inv_wp1").groups[0]
+    rows = _rows(group, SMALL, (0.3,))
+    with pytest.raises(ValueError):
+        characterize.timing_tables(kit, group, SMALL, rows[:-1])
+
+
+def test_capacitance_of_the_wrong_sign_refused():
+    group = cells.cell("mv_inv_wp1").groups[0]
+    rows = [{"charge": charge, "standing": 0.0, "window": 1e-9} for charge in (3e-15, -3e-15)]
+    with pytest.raises(characterize.CharacterizeError, match="wrong sign"):
+        characterize.pin_capacitance(group, SMALL, rows, 1.8)
+    rows = [{"charge": charge, "standing": 0.0, "window": 1e-9} for charge in (-3.6e-15, 3.6e-15)]
+    assert characterize.pin_capacitance(group, SMALL, rows, 1.8) == pytest.approx((0.002, 0.002))
