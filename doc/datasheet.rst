@@ -224,9 +224,10 @@ signoff/pending. The grids also miss at tt_125C_1v20, tt_125C_1v10, ss_125C_1v20
 built yet and are listed too. The largest output slew of the tt section is 12.53 ns (mv_inv_wp1 rise at 181 fF,
 tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10).
 
-The pin capacitance of mv_inv_wp1 at tt_025C_1v80 was compared with a second method in tests/test_characterize.py.
-Small-signal capacitance at 37 DC steps across the swing, integrated over the swing, gave 1.7359 fF, against
-1.7331 fF (rise) and 1.7314 fF (fall) from the capacitance deck. The same test file compares cell_rise and
+The pin capacitance of mv_inv_wp1 at tt_025C_1v80 is compared with a second method in tests/test_characterize.py,
+which holds the two within 10 %. Its second-method deck (small-signal capacitance at 37 DC steps across the swing,
+integrated over the swing) was also run on its own and gave 1.7359 fF, against 1.7331 fF (rise) and 1.7314 fF
+(fall) in libs/mivolt_cells_tt_025C_1v80.lib. The same test file compares cell_rise and
 cell_fall at 0.0531329 ns and 0.00356533 pF with a plain deck that loads the models through ``.lib`` and
 generates its own ramp, within 1 %.
 
