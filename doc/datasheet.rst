@@ -9,14 +9,19 @@ Mivolt characterises the boundary cells of a memory macro on sky130 and writes o
 process section, supply and temperature. Each number comes from ngspice 45 runs on the kit's combined device models
 (libs.tech/combined/sky130.lib.spice), whose section is expanded into its .param and .include lines at run time.
 
-A deck covers one timing group of one cell at one corner. It holds every grid point and side state in one
-``.control`` loop, with ``alterparam`` and ``reset`` between points, and ``.temp`` fixed in the deck. Each point
-echoes the supply measured on VPWR and the analysis temperature, and the reader refuses a point whose echo differs
-from the request. A worker pool runs one ngspice process per worker, each in its own folder under build/runs with
-``set num_threads=1``. Results are cached under build/cache, keyed by the rendered deck, the content of every file it
-includes and the ngspice version line. A failed measure, an ngspice error line, a missing, doubled or cut-off point
-or a non-zero exit stops the deck with its cell, arc and point named, and nothing of that deck is cached. No point
-ever takes a default or a neighbour's value.
+A deck covers one timing group of one cell at one corner, or a part of it. Its points come in blocks, each of one
+input edge and one side state, and each block is one ``.control`` loop that changes the point with ``alter`` on the
+load capacitor and on the ramp's PWL vector, with no ``reset``. Side inputs are set once a block. ``.temp`` is fixed
+in the deck. Each point echoes the supply measured on VPWR and the analysis temperature, and the reader refuses a
+point whose echo differs from the request. A deck holds at most 600 points of whole slew rows, so a group with more
+points is split into several decks, each its own run and cache entry.
+
+One worker pool takes every deck of a build, over all the corners requested, the largest decks first. Each worker
+runs one ngspice process at a time in its own folder under build/runs, with ``set num_threads=1`` and
+``OMP_NUM_THREADS=1``. The progress bar counts points. Results are cached under build/cache, keyed by the rendered
+deck, the content of every file it includes and the ngspice version line. A failed measure, an ngspice error line, a
+missing, doubled or cut-off point or a non-zero exit stops the deck with its cell, arc and point named, and nothing
+of that deck is cached. No point ever takes a default or a neighbour's value.
 
 2 Cells
 =======
@@ -153,27 +158,60 @@ written unchanged. The input edge is the library's ramp, whose full swing takes 
    * - capacitance
      - the mean of rise_capacitance and fall_capacitance
 
-Each point has its own stop time and maximum step. The window after the ramp is five times the previous point's
-delay and output slew, scaled by the ratio of the loads, and a row of the grid starts from the first point of the
-row before. A point whose output has not crossed its last slew threshold at the end of its window is run again
-with twice the window, at most three times, before its measure fails. The maximum step is the smaller of 2 ps and
-one twentieth of the input slew.
+The input ramp is written as 16 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
+transient and the charge that the edge couples into the output is integrated in at least 16 steps. With one segment,
+mv_inv_wp1 at tt_n40C_1v10 with a 0.023 ns input into 124.6 fF came out 6.2 ps (0.56 %) faster than at a 0.1 ps
+maximum step, because a 37 ps step spanned the whole 38 ps edge; with 16 segments the difference was 0.006 ps.
+
+Each point has its own window and maximum step, both estimated from the point before it in its slew row. The first
+point of a row takes its estimates from the first point of the row before, and the first point of a block takes
+fixed guesses, listed below. The maximum step is one fortieth of the expected output slew. A point whose measured
+output slew shows that its step was more than 1.25 times too coarse is run again once at the measured slew. The
+window after the ramp is five times the expected delay plus output slew, scaled by the ratio of the loads within a
+row, and a point whose output has not crossed its last slew threshold at the end of its window is run again with
+twice the window, at most three times, before it fails with its point named. A timing point halts its transient with
+``stop when`` once its output is within 10 % of the swing of its final rail and its input has passed its own 50 %
+threshold. The input condition covers a slow input that trails the output, whose delay is negative.
+
+The guesses of a block's first point are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Guess
+     - Timing deck
+     - Capacitance deck
+   * - Output slew, which sets the first step
+     - 100 ps
+     - 100 ps
+   * - Delay plus output slew, which sets the first window
+     - 2 ns
+     - 100 ps
+
+A capacitance deck does not halt, because it integrates the pin current from the start of the ramp to the last time
+point, where the output has settled, and subtracts the standing current there over the window.
 
 5 Index grids
 =============
 
-Every timing group of a section uses the section grid. It starts from the kit's inv_1 index at tt_025C_1v80
-(seven slews from 0.01 ns to 1.5 ns and seven loads from 0.5 fF to 181 fF). The slew axis, shared by every group,
-is continued at its own last ratio until every written corner of the section has a reach: the first slew that holds
-the largest output slew of any characterised cell at that corner, over the slews up to it. Each corner's library
-ends its slew axis at its reach, so a chain at one corner is timed without extrapolation, and the writer refuses a
-library whose largest output slew lies past its last input slew.
+Each corner has its own grid, written by ``python -m mivolt grid SECTION`` to grids/SECTION/CORNER.toml with its
+generator named. The slew axis is shared by every timing group of the corner, so a chain of the cells at that corner
+is timed without extrapolation. It starts from the kit's inv_1 slew index at tt_025C_1v80 (seven slews from 0.01 ns
+to 1.5 ns), is continued at its own last ratio (2.305), and ends at the corner's reach: the first slew that holds the
+largest output slew of any characterised cell at that corner, at the last load, over the slews up to it. Each group
+has its own load axis, which starts from the kit's inv_1 load index (0.5 fF to 181 fF).
 
-``python -m mivolt grid SECTION`` then simulates the midpoint of every interval, on both axes and at the centres,
-at every written corner of the section over its reach, and compares it with the bilinear value that OpenSTA
-interpolates. An interval whose midpoint error is above half of the 5 % or 2 ps bound is split at its midpoint,
-until no interval needs it or an axis holds 16 points. The grids and the reaches are committed under grids/ with
-their generator named, and CI reads them.
+The generator then simulates the midpoint of every interval, on both axes and at the cell centres, and compares it
+with the bilinear value that OpenSTA interpolates there. An interval whose midpoint error is above half of the 5 % or
+2 ps bound is split at its midpoint, until no interval needs it or an axis holds 24 points. Only points that were not
+simulated before are run in each round, and every corner of the section shares one pool. Each group's worst
+midpoint, as a share of the bound, is written into the grid file, and a cell with a group above 1.0 is left out of
+that corner's library whole and listed on signoff/pending.
+
+The base corner of a section (1.80 V, 25 C) starts again from the union of every corner grid of its section, because
+the derating model reads it at each of their points, and is refined at its own conditions up to 48 points an axis.
+A grid file records the cells it was made for, and a library of any other cell is refused until the generator runs
+again, since a new cell can move every reach.
 
 6 Liberty output
 ================
@@ -190,67 +228,88 @@ committed under libs/ as samples, each naming the command that made it in its fi
 7 Figures
 =========
 
-The grids of the two sections were made by ``python -m mivolt grid tt`` and ``python -m mivolt grid ss`` on the
-two inverters. Both ended with 16 slews, the cap, and their notes in grids/ name every interval still above half of
-the bound. The table gives each CI corner's reach and each cell's worst interval midpoint there, as a share of the
-5 % or 2 ps bound, from grids/tt/reach.toml and grids/ss/reach.toml.
+The grids were made by ``python -m mivolt grid tt -j 8`` (1 minute 51 seconds) and ``python -m mivolt grid ss -j 8``
+(2 minutes 21 seconds) on the two inverters, on 20 December 2026 on the 8-core development machine. Every written
+corner of both sections meets the bound between grid points. The table gives, for the CI corners, the number of
+slews, the reach, and each cell's load count and worst interval midpoint as a share of the 5 % or 2 ps bound, from
+the grid files.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Slews
      - Reach (ns)
-     - mv_inv_wp1
-     - mv_inv_wp3
-   * - tt_025C_1v80
-     - 2.47879
-     - 0.685
-     - 0.371
-   * - tt_125C_1v60
-     - 3.45759
-     - 0.454
-     - 0.781
-   * - tt_n40C_1v10
+     - mv_inv_wp1 loads, midpoint
+     - mv_inv_wp3 loads, midpoint
+   * - tt_025C_1v80 (section union)
+     - 35
      - 18.3712
-     - 0.585
-     - 0.547
+     - 33, 0.43
+     - 25, 0.24
+   * - tt_125C_1v60
+     - 17
+     - 3.45759
+     - 13, 0.32
+     - 17, 0.36
+   * - tt_n40C_1v10
+     - 18
+     - 18.3712
+     - 14, 0.32
+     - 15, 0.33
    * - ss_125C_1v40
-     - 5.71377
-     - 0.641
-     - 1.750
+     - 23
+     - 7.96994
+     - 13, 0.36
+     - 22, 0.34
 
-mv_inv_wp3 misses the bound between grid points at ss_125C_1v40, so it is left out of that library and listed on
-signoff/pending. The grids also miss at tt_125C_1v20, tt_125C_1v10, ss_125C_1v20 and ss_125C_1v10, which are not
-built yet and are listed too. The largest output slew of the tt section is 12.53 ns (mv_inv_wp1 rise at 181 fF,
-tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10).
+The corners that missed on the section grids of the first delivery now pass on their own grids: tt_125C_1v20 at 0.58
+(mv_inv_wp1) and 0.88 (mv_inv_wp3), tt_125C_1v10 at 0.69 and 0.75, ss_125C_1v20 at 0.35 and 0.43, and
+ss_125C_1v10 at 0.41 and 0.38. The largest output slew of the tt section is 12.53 ns (mv_inv_wp1 rise at 181 fF,
+tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10), which puts the ss base's union at
+42.3 ns and its 48-slew cap.
 
-The pin capacitance of mv_inv_wp1 at tt_025C_1v80 is compared with a second method in tests/test_characterize.py,
-which holds the two within 10 %. Its second-method deck (small-signal capacitance at 37 DC steps across the swing,
-integrated over the swing) was also run on its own and gave 1.7359 fF, against 1.7331 fF (rise) and 1.7314 fF
-(fall) in libs/mivolt_cells_tt_025C_1v80.lib. The same test file compares cell_rise and
-cell_fall at 0.0531329 ns and 0.00356533 pF with a plain deck that loads the models through ``.lib`` and
-generates its own ramp, within 1 %.
-
-``python -m mivolt bench points -j 2`` gave the run times below on the development machine, with the grids above.
+``python -m mivolt bench points -j 2``, pinned to two cores of the same machine, gave the rates below for the timing
+decks of both inverters on the committed grids, from an empty cache. The first engine is the first delivery's
+(``alterparam`` and ``reset``, a step of at most 2 ps or a twentieth of the input slew, one deck a group).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Points
-     - Cold cache (s)
-     - Cold (points per core-second)
-     - Warm cache (s)
+     - First engine (points per core-second)
+     - Current engine (points per core-second)
+     - Goal
    * - tt_025C_1v80
-     - 772
-     - 18.73
-     - 20.6
-     - 0.37
+     - 4060
+     - 5.8
+     - 89.5
+     - 100
    * - tt_n40C_1v10
-     - 1028
-     - 143.21
-     - 3.6
-     - 0.40
+     - 1044
+     - 2.9
+     - 83.5
+     - 30
 
-``signoff run signoff/cells_ci.toml`` on the CI libraries ended in SIGNOFF OPEN, with the left-out mv_inv_wp3 at
-ss_125C_1v40 as its only open item. Every delay and slew item, at grid points and between them, passed.
+The goal at tt_n40C_1v10 is met. The tt base misses its goal by about a tenth and stands on signoff/pending: about
+half of a point's time goes to ngspice's control interpreter, at about 50 us a statement. The first engine's rates lie
+below the 20.6 and 3.6 measured on the first delivery's grids, because the base now runs to 18.4 ns input slews.
+``python -m mivolt library --ci -j 2`` under ``taskset -c 0,1`` built the 7750 points of the four CI corners in
+47 seconds.
+
+``pytest tests/test_engine.py`` runs a fixed sample of points with the step rule and again at a 1 ps maximum step:
+the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's slowest slew row over
+every load, and the zero-crossing points of mv_inv_wp3 at tt_125C_1v10 (0.5 fF and 3.6 fF, 3.46 ns to 5.71 ns). The
+worst change was 0.36 of the 0.5 % or 0.2 ps bound, on the 4.2 ps transition of mv_inv_wp1 at the tt base. The same
+file holds cases just inside and just past the step slack, the last retry and the block size.
+tests/test_characterize.py compares the first and the last point of a four-point deck, after three ``alter`` steps,
+with a plain deck of one point through ``.lib``, within 1 %.
+
+The pin capacitance of mv_inv_wp1 at tt_025C_1v80 is 1.7328 fF (rise) and 1.7329 fF (fall) in
+libs/mivolt_cells_tt_025C_1v80.lib. ``pytest -s tests/test_characterize.py`` prints 1.7332 fF and 1.7329 fF from its
+own capacitance deck, against 1.7359 fF from small-signal capacitance integrated over the swing, and holds the two
+within 10 %.
+
+``signoff run signoff/cells_ci.toml`` on the CI libraries ended in SIGNOFF PASS: 72 of 72 arcs items passed, at grid
+points and between them, with both inverters written at all four corners.

@@ -191,8 +191,8 @@ plan, raised the cases below.
      - With one grid per group and one reach per corner, a group whose axis lacks the reach value would end early,
        and a chain would extrapolate.
      - high
-     - One slew axis is shared by every group of a section, so the reach is a point of every group.
-     - tests/test_grid.py (cut)
+     - One slew axis is shared by every group of a corner, so the reach is a point of every group (finding 20).
+     - grids/SECTION/CORNER.toml, tests/test_grid.py (corner file round trip)
      - yes
    * - G5
      - A derated transition up to 5 % above the direct one can pass the reach.
@@ -216,9 +216,9 @@ plan, raised the cases below.
    * - G8
      - Adding a weaker cell moves every reach, and stale reaches would be read without notice.
      - medium
-     - reach.toml records the cells it was made for, and a library of any other cell is refused until the grid
-       generator runs again.
-     - tests/test_grid.py (reach made without a cell)
+     - Each corner's grid file records the cells it was made for, and a library of any other cell is refused until
+       the grid generator runs again.
+     - tests/test_grid.py (corner file made without a cell)
      - yes
    * - G9
      - Net slews and the driver lookup 1 fF past the net's load can exceed the reach or the last load.
@@ -229,9 +229,10 @@ plan, raised the cases below.
    * - G10
      - The reach was not defined exactly, and it moves when refinement adds points.
      - low
-     - The reach is the first section slew that holds the largest output slew at the corner over the slews up to
-       it, recomputed every round (tt_125C_1v60 reaches 3.46 ns).
-     - tests/test_grid.py (reach cases), grids/tt/reach.toml
+     - The reach is the first slew of the corner's axis that holds the largest output slew at the corner over the
+       slews up to it. Since the per-corner grids it is found on the axis continued at its own ratio, before any
+       split, and stays the axis end (tt_125C_1v60 reaches 3.46 ns).
+     - tests/test_grid.py (reach cases), grids/tt/tt_125C_1v60.toml
      - yes
    * - G11
      - A reach taken from the last-load column assumes output slew grows with load.
@@ -246,4 +247,156 @@ plan, raised the cases below.
      - Only written corners are refined, and a centre that misses while its edges pass is charged to the axis
        whose edge midpoints come nearer the bound.
      - tests/test_grid.py (centre)
+     - yes
+
+4 Round 2 of the plan
+=====================
+
+The plan's second round (per-corner grids, engine, device law, derating gate) raised the findings below, numbered on
+from the first round. Those of the engine and the grids are built. The others wait for their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Built
+   * - 12
+     - mv_inv_wp3 cell_rise at tt, 125 C, 1.10 V and 3.6 fF changes sign between input slews of 3.46 ns and
+       5.71 ns, and a section axis at its cap could not split that interval twice.
+     - high
+     - One grid per corner, refined at that corner to 24 points an axis. tt_125C_1v10 now passes at 0.75 of the
+       bound and tt_125C_1v20 at 0.88.
+     - grids/tt, tests/test_grid.py (refinement at the cap, union in both orders), signoff arcs
+     - yes
+   * - 13
+     - The first engine ran 20.6 points per core-second at the tt base and 3.6 at tt_n40C_1v10, one corner at a
+       time.
+     - high
+     - ``alter`` between points, one pool over every corner, decks split into blocks.
+     - python -m mivolt bench points
+     - yes
+   * - 14
+     - A step of a twentieth of the input slew walks a low-supply point in hundreds of thousands of steps.
+     - medium
+     - The step follows the expected output slew. The ramp is cut into 16 segments, because one segment let the
+       output lose the edge's charge (datasheet, section 4).
+     - tests/test_engine.py (1 ps sample)
+     - yes
+   * - 15
+     - A smooth overdrive with one width proportional to kθ/q misses 5 % on held-out currents.
+     - high
+     - Width with its own temperature exponent and a 16-norm fit.
+     - device-law bench
+     - no
+   * - 16
+     - The slope part is not linear in the input slew.
+     - high
+     - S modelled on the normalised input slew, fast and slow ranges apart.
+     - derate test on mv_inv_wp1 cell_fall at 0.5 fF
+     - no
+   * - 17
+     - The device law's Der misses a cell's own step derate by 12 % to 31 % at sf_n40C_1v10.
+     - high
+     - Der calibrated per cell edge and load on training step responses.
+     - derate test on the rise step response
+     - no
+   * - 18
+     - derate.written_excess compares replaced arcs with themselves.
+     - high
+     - derate.excess on the model's own tables, inside a domain fixed from training data.
+     - derating bench
+     - no
+   * - 19
+     - Path, mapping and derating rows stood in the CI configurations only.
+     - high
+     - Each row names its domain, and the release configurations hold the same rows.
+     - cells.toml, cells_ci.toml
+     - no
+   * - 20
+     - A chain extrapolates unless every group of a corner shares a slew axis that holds the largest output slew.
+     - high
+     - One slew axis per corner, shared by its groups and ending at its reach.
+     - grids/SECTION/CORNER.toml, tests/test_liberty.py (closure)
+     - yes
+
+5 Engine and corner grids
+=========================
+
+The engine and the per-corner grids were built with changes to the plan: blocks of one edge and side state, the ramp
+in 16 segments, a halt once the output is past its last threshold, a rerun when the step was too coarse, and the
+base corner refined again from the section union. A review of these changes, given only the requirements and the
+plan as built, raised the cases below, each from a short run unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Built
+   * - E1
+     - The base corner's union is refined only within each corner's reach. At tt_025C_1v80, mv_inv_wp1 cell_fall at
+       9.52 fF and 10.57 ns input slew is 1.14 of the bound off its bilinear value, and the cell would be left out.
+     - high
+     - The base corner is refined again from the union, up to 48 points an axis. tt_025C_1v80 passes at 0.43 of
+       the bound (35 slews) and ss_025C_1v80 at 0.52 (48 slews).
+     - grids/tt/tt_025C_1v80.toml, grids/ss/ss_025C_1v80.toml, signoff arcs at tt_025C_1v80
+     - yes
+   * - E2
+     - mv_inv_wp3 cell_rise at tt_125C_1v10 and 3.6 fF is 3.5 times the bound off at the midpoint of 3.46 ns to
+       5.71 ns.
+     - medium
+     - That interval is split at 4.02 ns and 4.59 ns in the committed grid, whose worst midpoint is 0.75 of the
+       bound.
+     - grids/tt/tt_125C_1v10.toml, tests/test_engine.py (zero-crossing sample)
+     - yes
+   * - E3
+     - An end current taken as standing current while the output still moves took 14.7 % off a pin capacitance with
+       10 fF on Y.
+     - medium
+     - The capacitance decks load Y with the first load, 0.5 fF, where a 100 ps and a 20 ns first window gave the
+       same capacitance to 0.001 % at the three CI corners. An end current that carries more than a thousandth of
+       the pin charge over the window now fails the deck.
+     - tests/test_characterize.py (settling just past and just inside), signoff capacitance items
+     - yes
+   * - E4
+     - A cell is left out whole when one of its groups misses, while the plan leaves out the group (reasoning).
+     - medium
+     - The same for the inverters, which have one group. Leaving one arc out of a cell leaves that pin's path
+       untimed, so the choice for cells with several groups comes with them.
+     - tests/test_grid.py (leave-out)
+     - cell only
+   * - E5
+     - The first engine's OpenMP threads could compete with the current engine's runs (reasoning).
+     - low
+     - The engines run one after the other, on the same pinned cores.
+     - python -m mivolt bench points
+     - yes
+   * - E6
+     - For the fastest points the 1 ps reference step is coarser than the engine's own.
+     - low
+     - The reference stays at 1 ps, as the plan sets it. The fastest transitions differ by 0.07 ps, inside the
+       0.2 ps floor.
+     - tests/test_engine.py
+     - yes
+   * - E7
+     - The .spiceinit lines, which change how decks are parsed, were not part of the cache key (reasoning).
+     - low
+     - They are hashed with the deck. Nested includes were already followed.
+     - tests/test_bad_input.py (changed .spiceinit misses the cache)
+     - yes
+   * - E8
+     - The corner count seemed to be 73 (reasoning).
+     - low
+     - None needed: 75 combinations less the three shipped ones leave 72 new corners, and the tt base is simulated
+       besides them.
+     - tests/test_corners.py
      - yes

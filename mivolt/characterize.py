@@ -10,12 +10,17 @@ import numpy as np
 from . import spice
 from .spice import number
 
-RAMP_START = 10e-12
-MOST_STEP  = 2e-12
-RETRIES    = 3
-FIRST_GUESS = 100e-12
-BLOCK       = 400
-NANO, PICO = 1e-9, 1e-12
+RAMP_START   = 10e-12
+RETRIES      = 3
+STEPS        = 40                            # time steps over the expected output slew
+STEP_SLACK   = 1.25                          # a step this much coarser than the rule runs again
+SLEW_GUESS   = 100e-12                       # a block's first output slew, which sets its step
+WINDOW_GUESS = {True: 2e-9, False: 100e-12}  # its first delay plus slew, halted or not
+HALT         = 0.10                          # timing points halt this share of the swing from the rail
+SEGMENTS     = 16                            # equal ramp segments, each corner a breakpoint
+SETTLED      = 0.001                         # most end current times window, as a share of the charge
+BLOCK        = 600                           # most points in one deck
+NANO, PICO   = 1e-9, 1e-12
 
 
 class CharacterizeError(Exception):
@@ -44,73 +49,128 @@ def _thresholds(header, vdd, input_rising, output_rising):
     }
 
 
-def _blocks(points, rows, sides):
-    """Point lists in blocks that an ngspice list variable holds whole."""
-    found = []
-    for offset in range(0, len(points), BLOCK):
-        part = points[offset:offset + BLOCK]
-        found.append({
-            "offset": offset,
-            "size": len(part),
-            "numbers": list(range(1, len(part) + 1)),
-            "lists": {
-                "slews": [number(point["slew"] * NANO) for point in part],
-                "loads": [number(point["load"] * PICO) for point in part],
-                "rises": [int(point["rising"]) for point in part],
-                "rows": rows[offset:offset + BLOCK],
-                **{f"levels_{side.lower()}": [point["levels"][side] for point in part] for side in sides},
-            },
-        })
-    return found
+def _starts(points):
+    """1 where a slew row starts after the first, else 0; the first point takes the guess (2)."""
+    return [2 if index == 0 else int(point["slew"] != points[index - 1]["slew"]) for index, point in enumerate(points)]
 
 
-def _content(kit, cell, corner, group, pin, points, values):
-    """The template's view of a deck: point lists, thresholds and window rules."""
+def ramp(start, low, high):
+    """(base, shape): the PWL vector of a ramp that takes the time T is base + T * shape."""
+    base, shape = [0.0, low, start, low], [0.0, 0.0, 0.0, 0.0]
+    for index in range(1, SEGMENTS + 1):
+        base += [start, low + (high - low) * index / SEGMENTS]
+        shape += [index / SEGMENTS, 0.0]
+    return base, shape
+
+
+def _block(header, corner, group, points, offset, halt):
+    """The template's view of one block: an edge and side state, its point lists, thresholds and guesses."""
+    rising = points[0]["rising"]
+    output_rising = group.output_edge(rising)
+    swing = header.swing_per_slew()
+    low = header.thresholds["slew_lower_threshold_pct_fall"] / 100 * corner.vdd
+    high = header.thresholds["slew_upper_threshold_pct_rise"] / 100 * corner.vdd
+    base, shape = ramp(RAMP_START, 0.0 if rising else corner.vdd, corner.vdd if rising else 0.0)
+    edge = _thresholds(header, corner.vdd, rising, output_rising)
+    return {
+        "offset": offset,
+        "count": len(points),
+        "into": "rise" if rising else "fall",
+        "levels": {side: number(level * corner.vdd) for side, level in sorted(points[0]["levels"].items())},
+        "lists": {
+            "slews": [number(point["slew"] * NANO) for point in points],
+            "loads": [number(point["load"] * PICO) for point in points],
+            "starts": _starts(points),
+        },
+        "first_load": number(points[0]["load"] * PICO),
+        "ramp_base": [number(value) for value in base],
+        "ramp_shape": [number(value) for value in shape],
+        "first_ramp": [number(value + points[0]["slew"] * NANO * swing * step) for value, step in zip(base, shape)],
+        "crossed": f"> {number(high)}" if output_rising else f"< {number(low)}",
+        "halt": (f"> {number((1 - HALT) * corner.vdd)}" if output_rising else f"< {number(HALT * corner.vdd)}") if halt else "",
+        "halt_input": f"{'>' if rising else '<'} {edge['input']}",
+        "slew_guess": number(SLEW_GUESS),
+        "window_guess": number(WINDOW_GUESS[halt]),
+        "edge": edge,
+    }
+
+
+def _content(kit, cell, corner, group, parts, values, halt):
+    """The template's view of a deck: blocks of one edge and side state each, and the rules they share."""
     header = kit.header()
-    negative = group.timing_sense == "negative_unate"
-    sides = sorted({side for state in group.sides for side in state})
-    rows, previous = [], None
-    for point in points:
-        row = (point["state"], point["rising"], point["slew"])
-        rows.append(1 if row != previous else 0)
-        previous = row
+    pin = group.related
+    offsets = [sum(len(part) for part in parts[:index]) for index in range(len(parts))]
     return {
         "cell": cell.name,
-        "arc": group.key if pin == group.related else f"pin {pin}",
+        "arc": group.key,
         "corner": corner.name,
         "related": pin,
         "watch": group.output.lower(),
         "nodes": _nodes(cell),
-        "sides": sides,
-        "slews": [number(point["slew"] * NANO) for point in points],
-        "loads": [number(point["load"] * PICO) for point in points],
-        "blocks": _blocks(points, rows, sides),
-        "guess": number(FIRST_GUESS),
-        "most_step": number(MOST_STEP),
+        "saved": [f"v({pin.lower()})", f"v({group.output.lower()})", "v(vpwr)", "v(temperature)",
+                  *([] if halt else [f"i(v{pin.lower()})"])],
+        "blocks": [_block(header, corner, group, part, offset, halt) for part, offset in zip(parts, offsets)],
+        "points": sum(len(part) for part in parts),
+        "segments": SEGMENTS,
+        "steps": STEPS,
+        "step_slack": STEP_SLACK,
         "retries": RETRIES,
         "start": number(RAMP_START),
         "swing": number(header.swing_per_slew()),
-        "vdd": number(corner.vdd),
-        "falls_when": 1 if negative else 0,
-        "low": number(header.thresholds["slew_lower_threshold_pct_fall"] / 100 * corner.vdd),
-        "high": number(header.thresholds["slew_upper_threshold_pct_rise"] / 100 * corner.vdd),
-        "rise": _thresholds(header, corner.vdd, True, not negative),
-        "fall": _thresholds(header, corner.vdd, False, negative),
         "printed": values,
     }
-
-
-def _deck(kit, cell, corner, template, name, content, labels):
-    text = spice.render(template, deck=content, models=kit.section(corner.process), netlist=cell.netlist,
-                        temp=number(corner.temp), vdd=number(corner.vdd), process=corner.process)
-    return spice.Deck(name=name, text=text, cell=cell.name, arc=content["arc"], vdd=corner.vdd, temp=corner.temp,
-                      points=tuple(labels), values=tuple(content["printed"]))
 
 
 def _label(point, group):
     state = " ".join(f"{pin}={level}" for pin, level in sorted(point["levels"].items()))
     edge = "rise" if point["rising"] else "fall"
     return f"{group.related} {edge}{', ' + state if state else ''}, slew {point['slew']:.6g} ns, load {point['load']:.6g} pF"
+
+
+def _rows(points):
+    """Points cut into slew rows."""
+    rows = []
+    for index, point in enumerate(points):
+        row = (point["state"], point["rising"], point["slew"])
+        if index == 0 or row != (points[index - 1]["state"], points[index - 1]["rising"], points[index - 1]["slew"]):
+            rows.append([])
+        rows[-1].append(point)
+    return rows
+
+
+def blocks(points):
+    """Point lists of one edge and side state each, at most BLOCK points of whole slew rows."""
+    found = []
+    for row in _rows(points):
+        if len(row) > BLOCK:
+            raise CharacterizeError(f"a slew row of {len(row)} points does not fit a block of {BLOCK}")
+        same = found and (found[-1][0]["state"], found[-1][0]["rising"]) == (row[0]["state"], row[0]["rising"])
+        if same and len(found[-1]) + len(row) <= BLOCK:
+            found[-1].extend(row)
+        else:
+            found.append(list(row))
+    return found
+
+
+def decks(kit, cell, group, corner, points, template, name, values, halt=False):
+    """[(points, deck)]: blocks packed into decks of at most BLOCK points, in order."""
+    packed = []
+    for part in blocks(points):
+        if packed and sum(len(block) for block in packed[-1]) + len(part) <= BLOCK:
+            packed[-1].append(part)
+        else:
+            packed.append([part])
+    found = []
+    for index, parts in enumerate(packed, 1):
+        content = _content(kit, cell, corner, group, parts, values, halt)
+        label = name if len(packed) == 1 else f"{name}.{index}"
+        text = spice.render(template, deck=content, models=kit.section(corner.process), netlist=cell.netlist,
+                            temp=number(corner.temp), vdd=number(corner.vdd), process=corner.process)
+        every = [point for part in parts for point in part]
+        deck = spice.Deck(name=label, text=text, cell=cell.name, arc=content["arc"], vdd=corner.vdd, temp=corner.temp,
+                          points=tuple(_label(point, group) for point in every), values=tuple(values))
+        found.append((every, deck))
+    return found
 
 
 # --- Timing ------------------------------------------------------------------------
@@ -126,30 +186,31 @@ def timing_points(group, grid):
             for load in grid.loads]
 
 
-def timing_deck(kit, cell, group, corner, grid):
-    points = timing_points(group, grid)
-    content = _content(kit, cell, corner, group, group.related, points, TIMING_VALUES)
-    return _deck(kit, cell, corner, "timing.sp.j2", f"{cell.name}.{group.key}.{corner.name}", content,
-                 [_label(point, group) for point in points])
+def point_key(point):
+    return point["state"], point["rising"], point["slew"], point["load"]
 
 
-def timing_tables(kit, group, grid, rows):
-    """{table name: ns array [slew, load]}, each entry the slowest side state."""
+def timing_decks(kit, cell, group, corner, points, name=None):
+    """[(points, deck)] of one timing group at one corner."""
+    return decks(kit, cell, group, corner, points, "timing.sp.j2", name or f"{cell.name}.{group.key}.{corner.name}",
+                 TIMING_VALUES, halt=True)
+
+
+def timing_tables(kit, group, grid, found):
+    """{table name: ns array [slew, load]} from {point key: row}, each entry the slowest side state."""
     header = kit.header()
-    points = timing_points(group, grid)
     shape = (len(grid.slews), len(grid.loads))
     tables = {}
-    for point, row in zip(points, rows, strict=True):
-        rises = group.output_edge(point["rising"])
-        edge = "rise" if rises else "fall"
+    for point in timing_points(group, grid):
+        row = found.get(point_key(point))
+        if row is None:
+            raise CharacterizeError(f"{group.key} has no result for {_label(point, group)}")
+        edge = "rise" if group.output_edge(point["rising"]) else "fall"
         at = (grid.slews.index(point["slew"]), grid.loads.index(point["load"]))
         for name, value in ((f"cell_{edge}", row["delay"] / NANO),
                             (f"{edge}_transition", row["transition"] / NANO / header.slew_derate)):
             table = tables.setdefault(name, np.full(shape, -np.inf))
             table[at] = max(table[at], value)
-    for name, table in tables.items():
-        if not np.isfinite(table).all():
-            raise CharacterizeError(f"{group.key} {name} has entries that no point filled")
     return tables
 
 
@@ -164,28 +225,31 @@ def capacitance_points(group, grid):
             for rising in (True, False)]
 
 
-def capacitance_deck(kit, cell, group, corner, grid):
-    points = capacitance_points(group, grid)
-    content = _content(kit, cell, corner, group, group.related, points, CAPACITANCE_VALUES)
-    return _deck(kit, cell, corner, "capacitance.sp.j2", f"{cell.name}.{group.related}_capacitance.{corner.name}",
-                 content, [_label(point, group) for point in points])
+def capacitance_decks(kit, cell, group, corner, grid):
+    return decks(kit, cell, group, corner, capacitance_points(group, grid), "capacitance.sp.j2",
+                 f"{cell.name}.{group.related}_capacitance.{corner.name}", CAPACITANCE_VALUES)
 
 
-def pin_capacitance(group, grid, rows, vdd):
-    """(rise, fall) in pF: charge drawn over the swing, less the standing current."""
-    found = {}
-    for point, row in zip(capacitance_points(group, grid), rows, strict=True):
+def pin_capacitance(group, found, vdd):
+    """(rise, fall) in pF from {input rising: row}: charge drawn over the swing, less the standing current."""
+    farads = {}
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        if rising not in found:
+            raise CharacterizeError(f"pin {group.related} {edge} has no capacitance result")
+        row = found[rising]
+        if abs(row["standing"] * row["window"]) > SETTLED * abs(row["charge"]):
+            raise CharacterizeError(f"pin {group.related} {edge}: the pin current has not settled at the end of the window "
+                                    f"({row['standing']:.3g} A over {row['window']:.3g} s against {row['charge']:.3g} C)")
         delivered = -(row["charge"] - row["standing"] * row["window"])
-        farads = (delivered if point["rising"] else -delivered) / vdd
-        if farads <= 0:
-            edge = "rise" if point["rising"] else "fall"
-            raise CharacterizeError(f"pin {group.related} {edge}: the source took {farads / PICO:.4g} pF of charge "
+        farads[edge] = (delivered if rising else -delivered) / vdd
+        if farads[edge] <= 0:
+            raise CharacterizeError(f"pin {group.related} {edge}: the source took {farads[edge] / PICO:.4g} pF of charge "
                                     "over the swing, which has the wrong sign")
-        found["rise" if point["rising"] else "fall"] = farads / PICO
-    return found["rise"], found["fall"]
+    return farads["rise"] / PICO, farads["fall"] / PICO
 
 
-# --- One corner ---------------------------------------------------------------------
+# --- Corners in one pool ------------------------------------------------------------
 
 @dataclass
 class CellTables:
@@ -195,38 +259,64 @@ class CellTables:
     grids: dict = field(default_factory=dict)
 
 
-def corner_decks(kit, cells, corner, grids):
-    """[(cell, group, kind, deck)] for every timing group and input pin."""
+@dataclass(frozen=True)
+class Job:
+    """Cells of one corner on their grids: {cell name: {group key: Grid}}."""
+
+    corner: object
+    cells: tuple
+    grids: dict = field(compare=False)
+
+
+def job_decks(kit, job):
+    """[(cell, group, kind, points, deck)] for every timing group and input pin of a job."""
     found = []
-    for cell in cells:
+    for cell in job.cells:
         for group in cell.groups:
-            found.append((cell, group, "timing", timing_deck(kit, cell, group, corner, grids[cell.name][group.key])))
+            grid = job.grids[cell.name][group.key]
+            found += [(cell, group, "timing", points, deck)
+                      for points, deck in timing_decks(kit, cell, group, job.corner, timing_points(group, grid))]
         for pin in cell.inputs:
             group = next(group for group in cell.groups if group.related == pin)
-            found.append((cell, group, "capacitance", capacitance_deck(kit, cell, group, corner, grids[cell.name][group.key])))
+            grid = job.grids[cell.name][group.key]
+            found += [(cell, group, "capacitance", points, deck)
+                      for points, deck in capacitance_decks(kit, cell, group, job.corner, grid)]
     return found
 
 
-def characterize(kit, cells, corner, grids, runner):
-    """({cell name: CellTables}, [errors]). A cell with any failed deck is left out."""
-    planned = corner_decks(kit, cells, corner, grids)
-    results, errors = runner.run([deck for *_, deck in planned], label=corner.name)
-    tables, failed = {}, set()
-    for cell, group, kind, deck in planned:
-        if deck.name not in results:
-            failed.add(cell.name)
-            continue
-        grid = grids[cell.name][group.key]
-        entry = tables.setdefault(cell.name, CellTables(cell))
-        entry.grids[group.key] = grid
-        try:
-            if kind == "timing":
-                entry.timing[group.key] = timing_tables(kit, group, grid, results[deck.name])
-            else:
-                entry.capacitance[group.related] = pin_capacitance(group, grid, results[deck.name], corner.vdd)
-        except CharacterizeError as error:
-            errors.append(f"deck {deck.name} (cell {cell.name}): {error}")
-            failed.add(cell.name)
-    for name in failed:
-        tables.pop(name, None)
+def characterize(kit, jobs, runner, label="points"):
+    """({corner: {cell name: CellTables}}, {corner: [errors]}) with every deck of every job in one pool.
+
+    A cell with any failed deck is left out of its corner.
+    """
+    planned = {job.corner: job_decks(kit, job) for job in jobs}
+    results, failed_decks = runner.run([entry[-1] for entries in planned.values() for entry in entries], label=label)
+    tables, errors = {}, {}
+    for job in jobs:
+        failed, timing, charges, problems = set(), {}, {}, []
+        for cell, group, kind, block, deck in planned[job.corner]:
+            if deck.name in failed_decks:
+                problems.append(failed_decks[deck.name])
+                failed.add(cell.name)
+                continue
+            found = timing.setdefault((cell.name, group.key), {}) if kind == "timing" else charges.setdefault((cell.name, group.related), {})
+            for point, row in zip(block, results[deck.name], strict=True):
+                found[point_key(point) if kind == "timing" else point["rising"]] = row
+        cells = {}
+        for cell in job.cells:
+            if cell.name in failed:
+                continue
+            entry = CellTables(cell)
+            try:
+                for pin in cell.inputs:
+                    group = next(group for group in cell.groups if group.related == pin)
+                    entry.capacitance[pin] = pin_capacitance(group, charges[cell.name, pin], job.corner.vdd)
+                for group in cell.groups:
+                    entry.grids[group.key] = job.grids[cell.name][group.key]
+                    entry.timing[group.key] = timing_tables(kit, group, entry.grids[group.key], timing[cell.name, group.key])
+            except CharacterizeError as error:
+                problems.append(f"cell {cell.name} at {job.corner.name}: {error}")
+                continue
+            cells[cell.name] = entry
+        tables[job.corner], errors[job.corner] = cells, problems
     return tables, errors

@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from . import cells, characterize, corners, devicelaw, grid, liberty, report, spice
+from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice
 from .cells import ROOT
 from .kit import Kit, KitError
 
@@ -20,19 +20,26 @@ class UsageError(Exception):
 
 # --- library ---------------------------------------------------------------------
 
-def build_library(kit, corner, chosen, runner, cell_set="cells"):
-    """Characterise one corner and write its library. Returns (path, errors, left out)."""
-    left = grid.misses(corner, chosen)
-    kept = [cell for cell in chosen if cell.name not in left]
-    if not kept:
-        return None, [f"every cell misses the bound between grid points at {corner.name}"], left
-    grids = grid.corner_grids(corner, kept)
-    tables, errors = characterize.characterize(kit, kept, corner, grids, runner)
-    if errors:
-        return None, errors, left
-    command = f"python -m mivolt library {corner.name}"
-    text = liberty.render(kit, cell_set, corner, [tables[cell.name] for cell in kept], command)
-    return liberty.write(liberty.library_path(runner.build, cell_set, corner), text), [], left
+def build_libraries(kit, targets, chosen, runner, cell_set="cells"):
+    """{corner: (path or None, [errors], {left-out cell: (group key, midpoint error)})}, every corner in one pool."""
+    jobs, left = [], {}
+    for corner in targets:
+        corner_grid = grid.load(corner, chosen)
+        left[corner] = grid.misses(corner_grid, chosen)
+        if kept := tuple(cell for cell in chosen if cell.name not in left[corner]):
+            jobs.append(characterize.Job(corner, kept, corner_grid.grids(kept)))
+    tables, errors = characterize.characterize(kit, jobs, runner, label=", ".join(corner.name for corner in targets))
+    built = {}
+    for corner in targets:
+        if corner not in tables:
+            built[corner] = (None, [f"every cell misses the bound between grid points at {corner.name}"], left[corner])
+        elif errors[corner]:
+            built[corner] = (None, errors[corner], left[corner])
+        else:
+            entries = [tables[corner][cell.name] for cell in chosen if cell.name in tables[corner]]
+            text = liberty.render(kit, cell_set, corner, entries, f"python -m mivolt library {corner.name}")
+            built[corner] = (liberty.write(liberty.library_path(runner.build, cell_set, corner), text), [], left[corner])
+    return built
 
 
 def library_command(arguments):
@@ -45,10 +52,9 @@ def library_command(arguments):
     if outside := [corner.name for corner in targets if corner not in allowed]:
         raise UsageError(f"{', '.join(outside)} is no corner of the set (python -m mivolt corners lists it)")
     failed = False
-    for corner in targets:
-        path, errors, left = build_library(kit, corner, chosen, runner)
-        for name, value in left.items():
-            print(f"{corner.name}: {name} left out, its grid midpoints reach {value:.2f} of the 5 % or 2 ps bound "
+    for corner, (path, errors, left) in build_libraries(kit, targets, chosen, runner).items():
+        for name, (key, value) in left.items():
+            print(f"{corner.name}: {name} left out, its {key} grid midpoints reach {value:.2f} of the 5 % or 2 ps bound "
                   f"(list it as NAME:liberty:{name}/{corner.name}/present)", file=sys.stderr)
         for error in errors:
             print(f"error: {error}", file=sys.stderr)
@@ -93,6 +99,7 @@ def parser():
     grid.add_parser(commands)
     devicelaw.add_parser(commands)
     report.add_parsers(commands)
+    bench.add_parser(commands)
     return top
 
 
@@ -101,6 +108,6 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
-            liberty.LibertyError, characterize.CharacterizeError, report.PendingError) as error:
+            liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -74,6 +74,7 @@ def thresholds(kit, runner, processes=PROCESSES, devices=DEVICES):
     planned = {(process, device): threshold_deck(kit, device, process)
                for process in processes for device in devices}
     results, errors = runner.run(list(planned.values()), label="thresholds")
+    errors = list(errors.values())
     found = {}
     for where, deck in planned.items():
         if deck.name in results:

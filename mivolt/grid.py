@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # grid.py
-# Section index grids: reading, bilinear lookup, midpoint refinement
+# Corner index grids: files, bilinear lookup, midpoint refinement
 # ----------------------------------------------------------------------------
 
 import tomllib
@@ -10,8 +10,10 @@ import numpy as np
 
 from .cells import ROOT
 
-GRIDS      = ROOT / "grids"
-MOST_POINTS = 16
+GRIDS       = ROOT / "grids"
+MOST_POINTS = 24
+BASE_POINTS = 48
+MOST_SLEWS  = 64
 BOUND_SHARE = 0.05
 BOUND_NS    = 0.002
 
@@ -21,7 +23,7 @@ class GridError(Exception):
 
 
 def significant(value):
-    """Six significant digits, all that an ngspice list variable keeps."""
+    """Six significant digits, as written to every deck and library."""
     return float(f"{value:.6g}")
 
 
@@ -44,56 +46,99 @@ class Grid:
                 raise GridError(f"{name} carry more than six significant digits: {axis}")
 
 
-# --- Files ---------------------------------------------------------------------------
+# --- Corner files ---------------------------------------------------------------------
 
-def path(section, cell):
-    return GRIDS / section / f"{cell}.toml"
+@dataclass(frozen=True)
+class CornerGrid:
+    """One corner's slew axis, shared by every group, and each group's loads and worst midpoint."""
+
+    cells: tuple
+    slews: tuple
+    loads: dict
+    midpoint: dict
+
+    def grids(self, chosen):
+        """{cell name: {group key: Grid}}."""
+        return {cell.name: {group.key: Grid(self.slews, self.loads[cell.name, group.key]) for group in cell.groups}
+                for cell in chosen}
 
 
-def _read(file, what, section):
+def path(corner, folder=GRIDS):
+    return folder / corner.process / f"{corner.name}.toml"
+
+
+def _numbers(values, what, file):
+    if not isinstance(values, list) or not all(isinstance(value, (int, float)) for value in values):
+        raise GridError(f"{file}: {what} must be a list of numbers")
+    return tuple(float(value) for value in values)
+
+
+def load(corner, chosen, folder=GRIDS):
+    """The CornerGrid of grids/SECTION/CORNER.toml, holding every group of the chosen cells."""
+    file = path(corner, folder)
     if not file.is_file():
-        raise GridError(f"no {what} for section {section}: {file} is missing (python -m mivolt grid {section} writes it)")
+        raise GridError(f"no grid for {corner.name}: {file} is missing (python -m mivolt grid {corner.process} writes it)")
     try:
-        return tomllib.loads(file.read_text())
+        data = tomllib.loads(file.read_text())
     except tomllib.TOMLDecodeError as error:
         raise GridError(f"{file}: {error}") from None
+    made_for = data.get("cells", [])
+    if missing := [cell.name for cell in chosen if cell.name not in made_for]:
+        raise GridError(f"{file} was made without {', '.join(missing)}, whose output slews can move the reach; "
+                        f"run python -m mivolt grid {corner.process} again")
+    slews = _numbers(data.get("slews"), "slews", file)
+    loads, midpoint = {}, {}
+    for cell in chosen:
+        for group in cell.groups:
+            entry = data.get(cell.name, {}).get(group.key)
+            if not isinstance(entry, dict) or "loads" not in entry or "midpoint" not in entry:
+                raise GridError(f"{file}: [{cell.name}.{group.key}] needs loads and midpoint")
+            if not isinstance(entry["midpoint"], (int, float)) or entry["midpoint"] < 0:
+                raise GridError(f"{file}: [{cell.name}.{group.key}] midpoint must be a number of zero or more")
+            loads[cell.name, group.key] = _numbers(entry["loads"], f"[{cell.name}.{group.key}] loads", file)
+            midpoint[cell.name, group.key] = float(entry["midpoint"])
+            try:
+                Grid(slews, loads[cell.name, group.key])
+            except GridError as error:
+                raise GridError(f"{file}: [{cell.name}.{group.key}]: {error}") from None
+    return CornerGrid(tuple(made_for), slews, loads, midpoint)
 
 
-def load(section, cell, folder=GRIDS):
-    """{group key: Grid} from grids/SECTION/CELL.toml."""
-    file = folder / section / f"{cell}.toml"
-    data = _read(file, f"grid of {cell}", section)
-    grids = {}
-    for key, entry in data.items():
-        if not isinstance(entry, dict) or "slews" not in entry or "loads" not in entry:
-            raise GridError(f"{file}: [{key}] needs slews and loads")
-        try:
-            grids[key] = Grid(tuple(float(value) for value in entry["slews"]), tuple(float(value) for value in entry["loads"]))
-        except (GridError, TypeError, ValueError) as error:
-            raise GridError(f"{file}: [{key}]: {error}") from None
-    return grids
-
-
-def grids_for(section, cells, folder=GRIDS):
-    found = {}
-    for cell in cells:
-        grids = load(section, cell.name, folder)
-        if missing := [group.key for group in cell.groups if group.key not in grids]:
-            raise GridError(f"{folder / section / (cell.name + '.toml')} has no grid for {', '.join(missing)}")
-        found[cell.name] = grids
-    return found
-
-
-def write(file, section, grids, notes):
-    """grids: {group key: Grid}; notes: comment lines on how the grid was made."""
-    lines = [f"# Generated by python -m mivolt grid {section}; do not edit.", *(f"# {note}" for note in notes), ""]
-    for key, grid in grids.items():
-        lines += [f"[{key}]",
-                  "slews = [" + ", ".join(f"{value:.7g}" for value in grid.slews) + "]    # ns",
-                  "loads = [" + ", ".join(f"{value:.7g}" for value in grid.loads) + "]    # pF",
+def write(file, section, grid, notes):
+    """A corner's grid file, with notes on how it was made."""
+    numbers = lambda axis: "[" + ", ".join(f"{value:.7g}" for value in axis) + "]"
+    lines = [f"# Generated by python -m mivolt grid {section}; do not edit.", *(f"# {note}" for note in notes), "",
+             "cells = [" + ", ".join(f'"{name}"' for name in grid.cells) + "]",
+             f"slews = {numbers(grid.slews)}    # ns", ""]
+    for (cell, key), loads in grid.loads.items():
+        lines += [f"[{cell}.{key}]",
+                  f"loads    = {numbers(loads)}    # pF",
+                  f"midpoint = {grid.midpoint[cell, key]:.3f}    # worst interval midpoint over the bound",
                   ""]
     file.parent.mkdir(parents=True, exist_ok=True)
     file.write_text("\n".join(lines))
+
+
+def misses(grid, chosen):
+    """{cell name: (group key, worst midpoint)} of the cells with a group past the bound between points."""
+    found = {}
+    for cell in chosen:
+        worst = max(((group.key, grid.midpoint[cell.name, group.key]) for group in cell.groups), key=lambda item: item[1])
+        if worst[1] > 1.0:
+            found[cell.name] = worst
+    return found
+
+
+def union(grids):
+    """The CornerGrid that holds every slew and every group's loads of the given grids, midpoints unset."""
+    if not grids:
+        raise GridError("no grid to join")
+    keys = list(grids[0].loads)
+    if any(list(grid.loads) != keys for grid in grids):
+        raise GridError("grids of different groups cannot be joined")
+    slews = tuple(sorted(set().union(*(grid.slews for grid in grids))))
+    loads = {key: tuple(sorted(set().union(*(grid.loads[key] for grid in grids)))) for key in keys}
+    return CornerGrid(grids[0].cells, slews, loads, dict.fromkeys(keys, 0.0))
 
 
 # --- Lookup ----------------------------------------------------------------------------
@@ -203,89 +248,6 @@ def reach(slews, column):
     return None
 
 
-def cut(grid, last):
-    """The grid up to and including the slew last."""
-    if last not in grid.slews:
-        raise GridError(f"reach {last} ns is not a slew of the grid {grid.slews}")
-    return Grid(grid.slews[:grid.slews.index(last) + 1], grid.loads)
-
-
-def reach_path(section, folder=GRIDS):
-    return folder / section / "reach.toml"
-
-
-def load_reach(corner, chosen, folder=GRIDS):
-    """The last input slew, in ns, of a corner's library of the chosen cells."""
-    file = reach_path(corner.process, folder)
-    data = _read(file, "reach", corner.process)
-    value = data.get("reach", {}).get(corner.name)
-    if not isinstance(value, (int, float)) or value <= 0:
-        raise GridError(f"{file} gives no reach for {corner.name}")
-    if missing := sorted({cell.name for cell in chosen} - set(data.get("cells", []))):
-        raise GridError(f"{file} was made without {', '.join(missing)}, whose slews can move every reach; "
-                        f"run python -m mivolt grid {corner.process} again")
-    return float(value)
-
-
-def midpoint_error(corner, cell_name, folder=GRIDS):
-    """A cell's worst interval midpoint at a corner, as a share of the bound, from the last refinement."""
-    data = _read(reach_path(corner.process, folder), "reach", corner.process)
-    value = data.get("midpoint", {}).get(cell_name, {}).get(corner.name)
-    if not isinstance(value, (int, float)):
-        raise GridError(f"{reach_path(corner.process, folder)} gives no midpoint error of {cell_name} at {corner.name}")
-    return float(value)
-
-
-def misses(corner, chosen, folder=GRIDS):
-    """{cell name: worst midpoint} of the cells whose grid misses the bound between points at a corner."""
-    found = {cell.name: midpoint_error(corner, cell.name, folder) for cell in chosen}
-    return {name: value for name, value in found.items() if value > 1.0}
-
-
-def corner_grids(corner, chosen, folder=GRIDS):
-    """{cell name: {group key: Grid}} of a corner: the section grids cut at the corner's reach."""
-    last = load_reach(corner, chosen, folder)
-    return {name: {key: cut(grid, last) for key, grid in grids.items()} for name, grids in grids_for(corner.process, chosen, folder).items()}
-
-
-# --- Generator -------------------------------------------------------------------------------
-
-def _run(runner, decks, label):
-    results, errors = runner.run(decks, label=label)
-    if errors:
-        raise GridError("; ".join(errors))
-    return results
-
-
-def written_corners(kit, process):
-    """The corners of a section that get a library: the new ones and the tt base."""
-    from . import corners
-
-    return [corner for corner in corners.section(process) if corner in set(corners.simulated(kit))]
-
-
-def last_load_column(kit, chosen, process, slews, loads, runner):
-    """{corner: [(largest output slew at the last load, where)] for each slew}, over every characterised group.
-
-    The last load is taken as the worst, since output slew grows with load.
-    """
-    from . import characterize
-
-    probe = Grid(tuple(slews), (loads[-2], loads[-1]))
-    written = written_corners(kit, process)
-    planned = [(cell, group, corner, characterize.timing_deck(kit, cell, group, corner, probe))
-               for cell in chosen for group in cell.groups for corner in written]
-    results = _run(runner, [deck for *_, deck in planned], f"{process} slew reach")
-    found = {corner: [(0.0, None)] * len(slews) for corner in written}
-    for cell, group, corner, deck in planned:
-        tables = characterize.timing_tables(kit, group, probe, results[deck.name])
-        for index in range(len(slews)):
-            value, where = greatest([(f"{cell.name} {group.key} {{name}}", {name: tables[name][index, -1:] for name in tables})])
-            if value > found[corner][index][0]:
-                found[corner][index] = (value, where)
-    return found
-
-
 def greatest(found):
     """(ns, where) of the largest output slew over [(where, tables)]; where holds {name} for the table."""
     best, place = None, None
@@ -299,96 +261,149 @@ def greatest(found):
     return best, place
 
 
-def reaches(kit, chosen, process, slews, loads, runner):
-    """(slews, {corner: reach index}, notes), the axis continued at its own last ratio until every corner has a reach."""
-    ratio = slews[-1] / slews[-2]
-    while True:
-        columns = last_load_column(kit, chosen, process, slews, loads, runner)
-        found = {corner: reach(slews, column) for corner, column in columns.items()}
-        if None not in found.values():
-            break
-        slews = slews + (significant(slews[-1] * ratio),)
-    notes = []
-    for corner, index in found.items():
-        value, where = max(columns[corner][:index + 1], key=lambda entry: entry[0])
-        notes.append(f"{corner.name} reaches {slews[index]:.6g} ns: largest output slew {value:.4g} ns ({where})")
-    return slews, found, notes
+# --- Generator -------------------------------------------------------------------------------
+
+def written_corners(kit, process):
+    """The corners of a section that get a library: the new ones and the tt base."""
+    from . import corners
+
+    return [corner for corner in corners.section(process) if corner in set(corners.simulated(kit))]
 
 
-def refine(kit, chosen, process, slews, loads, runner, limit=MOST_POINTS):
-    """(slews, {(cell, group key): loads}, {corner: reach index}, {(cell, corner): worst midpoint}, notes).
+class Results:
+    """Rows simulated so far for each corner and group, so that a round runs only new points."""
 
-    Every corner of the section is checked over its own reach. The slew axis is shared by every group; a slew
-    interval is split where any group misses half the bound at its midpoint, a load interval where its own group does.
-    """
-    from . import characterize
+    def __init__(self):
+        self.rows = {}
 
-    groups = [(cell, group) for cell in chosen for group in cell.groups]
-    axes = {(cell.name, group.key): tuple(loads) for cell, group in groups}
-    slews = tuple(slews)
-    for round_number in range(1, 4 * limit):
-        slews, found, reach_notes = reaches(kit, chosen, process, slews, loads, runner)
-        planned = [(cell, group, corner, Grid(slews[:found[corner] + 1], axes[cell.name, group.key]))
-                   for cell, group in groups for corner in found]
-        decks = [characterize.timing_deck(kit, cell, group, corner, dense(coarse)) for cell, group, corner, coarse in planned]
-        results = _run(runner, decks, f"{process} refinement round {round_number}")
-        slew_worst = dict.fromkeys(range(len(slews) - 1), 0.0)
-        load_worst = {key: dict.fromkeys(range(len(axis) - 1), 0.0) for key, axis in axes.items()}
-        where, misses = {}, {}
-        for (cell, group, corner, coarse), deck in zip(planned, decks):
-            tables = characterize.timing_tables(kit, group, dense(coarse), results[deck.name]).values()
-            across, down = worst_intervals(coarse, tables)
-            key = (cell.name, corner)
-            misses[key] = max(misses.get(key, 0.0), *across.values(), *down.values())
+    def missing(self, corner, cell, group, grid):
+        from . import characterize
+
+        known = self.rows.get((corner, cell.name, group.key), {})
+        return [point for point in characterize.timing_points(group, grid) if characterize.point_key(point) not in known]
+
+    def tables(self, kit, corner, cell, group, grid):
+        from . import characterize
+
+        return characterize.timing_tables(kit, group, grid, self.rows.get((corner, cell.name, group.key), {}))
+
+    def simulate(self, kit, runner, wanted, label):
+        """Run every point of [(corner, cell, group, grid)] that is not known yet, in one pool."""
+        from . import characterize
+
+        planned = []
+        for corner, cell, group, grid in wanted:
+            if points := self.missing(corner, cell, group, grid):
+                name = f"{cell.name}.{group.key}.{corner.name}"
+                planned += [(corner, cell, group, part, deck) for part, deck in characterize.timing_decks(kit, cell, group, corner, points, name)]
+        results, failed = runner.run([deck for *_, deck in planned], label=label)
+        if failed:
+            raise GridError("; ".join(failed.values()))
+        for corner, cell, group, part, deck in planned:
+            found = self.rows.setdefault((corner, cell.name, group.key), {})
+            found.update((characterize.point_key(point), row) for point, row in zip(part, results[deck.name], strict=True))
+
+
+def reaches(kit, chosen, written, start, loads, runner, results):
+    """({corner: slews up to its reach}, {corner: note}), the start axis continued at its own last ratio."""
+    ratio = start[-1] / start[-2]
+    axes = {corner: tuple(start) for corner in written}
+    probe = (loads[-2], loads[-1])
+    found, notes = {}, {}
+    while waiting := [corner for corner in written if corner not in found]:
+        wanted = [(corner, cell, group, Grid(axes[corner], probe)) for corner in waiting for cell in chosen for group in cell.groups]
+        results.simulate(kit, runner, wanted, "slew reach")
+        for corner in waiting:
+            column = []
+            for index in range(len(axes[corner])):
+                column.append(greatest([(f"{cell.name} {group.key} {{name}}",
+                                         {name: table[index, -1:] for name, table in
+                                          results.tables(kit, corner, cell, group, Grid(axes[corner], probe)).items()})
+                                        for cell in chosen for group in cell.groups]))
+            index = reach(axes[corner], column)
+            if index is None:
+                if len(axes[corner]) >= MOST_SLEWS:
+                    raise GridError(f"{corner.name} has no reach within {MOST_SLEWS} slews")
+                axes[corner] += (significant(axes[corner][-1] * ratio),)
+                continue
+            found[corner] = axes[corner][:index + 1]
+            value, where = max(column[:index + 1], key=lambda entry: entry[0])
+            notes[corner] = f"reach {found[corner][-1]:.6g} ns: largest output slew {value:.4g} ns ({where})"
+    return found, notes
+
+
+def _intervals(kit, corner, grid, chosen, results):
+    """(slew interval worst, {group: load interval worst}, {group: worst midpoint}) of a corner's dense tables."""
+    slew_worst, load_worst, worst = dict.fromkeys(range(len(grid.slews) - 1), 0.0), {}, {}
+    for cell in chosen:
+        for group in cell.groups:
+            coarse = Grid(grid.slews, grid.loads[cell.name, group.key])
+            across, down = worst_intervals(coarse, results.tables(kit, corner, cell, group, dense(coarse)).values())
             for interval, value in across.items():
-                if value > slew_worst[interval]:
-                    slew_worst[interval], where[("slew", interval)] = value, f"{cell.name} {group.key} at {corner.name}"
-            for interval, value in down.items():
-                if value > load_worst[cell.name, group.key][interval]:
-                    load_worst[cell.name, group.key][interval] = value
-                    where[("load", cell.name, group.key, interval)] = corner.name
-        new_slews, slew_left = split(slews, slew_worst, limit)
-        new_axes, load_left = {}, {}
-        for key, axis in axes.items():
-            new_axes[key], load_left[key] = split(axis, load_worst[key], limit)
-        if new_slews == slews and new_axes == axes:
-            break
-        slews, axes = new_slews, new_axes
-    else:
-        raise GridError(f"refinement of section {process} did not settle")
+                slew_worst[interval] = max(slew_worst[interval], value)
+            load_worst[cell.name, group.key] = down
+            worst[cell.name, group.key] = max(*across.values(), *down.values())
+    return slew_worst, load_worst, worst
 
-    worst = max([*slew_worst.values(), *(value for axis in load_worst.values() for value in axis.values())])
-    notes = [f"{len(slews)} slews after {round_number} rounds; worst midpoint {worst:.2f} of the bound over every corner's reach",
-             *reach_notes]
-    notes += [f"slew interval {slews[i]:.6g} to {slews[i + 1]:.6g} ns still at {slew_worst[i]:.2f} of the bound "
-              f"({where['slew', i]}), at the {limit}-point cap" for i in slew_left]
-    for (name, key), left in load_left.items():
-        notes += [f"{name} {key}: load interval {axes[name, key][j]:.6g} to {axes[name, key][j + 1]:.6g} pF still at "
-                  f"{load_worst[name, key][j]:.2f} of the bound (at {where['load', name, key, j]}), at the {limit}-point cap" for j in left]
-    return slews, axes, found, misses, notes
+
+def refine(kit, chosen, grids, runner, results, limit=MOST_POINTS):
+    """({corner: CornerGrid}, {corner: [notes]}): each corner refined on its own until its midpoints pass or an axis is full."""
+    keys = [(cell.name, group.key) for cell in chosen for group in cell.groups]
+    grids = dict(grids)
+    done, notes = {}, {}
+    for round_number in range(1, 4 * limit):
+        if not (active := [corner for corner in grids if corner not in done]):
+            break
+        wanted = [(corner, cell, group, dense(Grid(grids[corner].slews, grids[corner].loads[cell.name, group.key])))
+                  for corner in active for cell in chosen for group in cell.groups]
+        results.simulate(kit, runner, wanted, f"refinement round {round_number}")
+        for corner in active:
+            grid = grids[corner]
+            slew_worst, load_worst, worst = _intervals(kit, corner, grid, chosen, results)
+            slews, slews_left = split(grid.slews, slew_worst, limit)
+            split_loads = {key: split(grid.loads[key], load_worst[key], limit) for key in keys}
+            if slews == grid.slews and all(split_loads[key][0] == grid.loads[key] for key in keys):
+                done[corner] = CornerGrid(grid.cells, grid.slews, grid.loads, worst)
+                notes[corner] = [f"{len(grid.slews)} slews after {round_number} rounds"]
+                notes[corner] += [f"slew interval {grid.slews[i]:.6g} to {grid.slews[i + 1]:.6g} ns still at "
+                                  f"{slew_worst[i]:.2f} of the bound, at the {limit}-point cap" for i in slews_left]
+                for key in keys:
+                    notes[corner] += [f"{key[0]} {key[1]}: load interval {grid.loads[key][j]:.6g} to {grid.loads[key][j + 1]:.6g} pF "
+                                      f"still at {load_worst[key][j]:.2f} of the bound, at the {limit}-point cap"
+                                      for j in split_loads[key][1]]
+            else:
+                grids[corner] = CornerGrid(grid.cells, slews, {key: split_loads[key][0] for key in keys}, {})
+    else:
+        raise GridError(f"refinement did not settle at {', '.join(corner.name for corner in grids if corner not in done)}")
+    return done, notes
 
 
 def generate(kit, chosen, process, runner, start="inv_1"):
-    """({cell name: {group key: Grid}}, {corner: reach in ns}, {(cell, corner): worst midpoint}, notes) for one section."""
+    """({corner: CornerGrid}, {corner: [notes]}) of every written corner of a section.
+
+    The base corner starts again from the union of every corner grid of the section, since the derating model
+    reads it at each of their points, and is refined there up to BASE_POINTS an axis.
+    """
+    from . import corners
+
     slews, loads = kit.index(start)
-    notes = [f"start: the kit's {start} index at its template corner"]
-    slews, axes, found, misses, more = refine(kit, chosen, process, tuple(slews), tuple(loads), runner)
-    grids = {cell.name: {group.key: Grid(slews, axes[cell.name, group.key]) for group in cell.groups} for cell in chosen}
-    return grids, {corner: slews[index] for corner, index in found.items()}, misses, notes + more
+    written = written_corners(kit, process)
+    names = tuple(cell.name for cell in chosen)
+    keys = [(cell.name, group.key) for cell in chosen for group in cell.groups]
+    results = Results()
+    axes, reach_notes = reaches(kit, chosen, written, tuple(slews), tuple(loads), runner, results)
+    grids, notes = refine(kit, chosen, {corner: CornerGrid(names, axes[corner], dict.fromkeys(keys, tuple(loads)), {})
+                                        for corner in written}, runner, results)
+    for corner in written:
+        notes[corner] = [f"start: the kit's {start} index at its template corner", reach_notes[corner], *notes[corner]]
 
-
-def write_reach(file, section, found, cell_names, misses=None):
-    lines = [f"# Generated by python -m mivolt grid {section}; do not edit.",
-             "# Last input slew of each corner's library: the first section slew that holds the largest",
-             "# output slew of any characterised cell at that corner. Under midpoint, each cell's worst",
-             "# interval midpoint at each corner, as a share of the 5 % or 2 ps bound.", "",
-             "cells = [" + ", ".join(f'"{name}"' for name in cell_names) + "]", "", "[reach]"]
-    lines += [f"{corner.name} = {value:.7g}" for corner, value in found.items()]
-    for name in cell_names:
-        lines += ["", f"[midpoint.{name}]"]
-        lines += [f"{corner.name} = {value:.3f}" for (cell, corner), value in (misses or {}).items() if cell == name]
-    file.parent.mkdir(parents=True, exist_ok=True)
-    file.write_text("\n".join(lines) + "\n")
+    base = corners.base(process)
+    joined = union(list(grids.values()))
+    found, more = refine(kit, chosen, {base: joined}, runner, results, BASE_POINTS)
+    grids[base] = found[base]
+    notes[base] = [f"start: the union of the {len(grids)} corner grids of section {process}, {len(joined.slews)} slews",
+                   f"own grid: {len(axes[base])} slews before refinement, {reach_notes[base]}", *more[base]]
+    return grids, notes
 
 
 def grid_command(arguments):
@@ -398,19 +413,16 @@ def grid_command(arguments):
     kit = Kit()
     chosen = cells.chosen(arguments.cells)
     runner = spice.Runner(arguments.build, arguments.jobs)
-    grids, found, misses, notes = generate(kit, chosen, arguments.section, runner)
-    for name, cell_grids in grids.items():
-        write(path(arguments.section, name), arguments.section, cell_grids, notes)
-        print(f"wrote {path(arguments.section, name).relative_to(ROOT)}")
-    write_reach(reach_path(arguments.section), arguments.section, found, [cell.name for cell in chosen], misses)
-    print(f"wrote {reach_path(arguments.section).relative_to(ROOT)}")
-    for note in notes:
-        print(f"  {note}")
+    grids, notes = generate(kit, chosen, arguments.section, runner)
+    for corner, grid in grids.items():
+        write(path(corner), arguments.section, grid, notes[corner])
+        worst = max(grid.midpoint.values())
+        print(f"wrote {path(corner).relative_to(ROOT)}: {len(grid.slews)} slews, worst midpoint {worst:.2f} of the bound")
     return 0
 
 
 def add_parser(commands):
-    command = commands.add_parser("grid", help="extend and refine the index grids of one process section")
+    command = commands.add_parser("grid", help="extend and refine the index grids of every corner of a process section")
     command.add_argument("section", choices=("tt", "ss", "ff", "sf", "fs"))
     command.add_argument("--cells", nargs="+", help="own cells (default: every characterised cell)")
     command.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")

@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # report.py
-# Pending list check and run-time benchmark
+# Pending list check
 # ----------------------------------------------------------------------------
 
 import re
-import shutil
-import time
 
 from .cells import ROOT
 
@@ -72,41 +70,6 @@ def pending_command(arguments):
     return 0
 
 
-# --- Benchmark ---------------------------------------------------------------------
-
-def bench_points(arguments):
-    """Table points per core-second at one corner, from an empty cache and from a full one."""
-    from . import cells, characterize, corners, grid, spice
-    from .kit import Kit
-
-    kit = Kit()
-    corner = corners.parse(arguments.corner)
-    chosen = cells.chosen(arguments.cells)
-    grids = grid.corner_grids(corner, chosen)
-    folder = ROOT / "build" / "bench"
-    shutil.rmtree(folder, ignore_errors=True)
-    runner = spice.Runner(folder, arguments.jobs, progress=False)
-    points = sum(len(deck.points) for *_, deck in characterize.corner_decks(kit, chosen, corner, grids))
-    print(f"{len(chosen)} cells at {corner.name}: {points} points on {runner.jobs} workers")
-    for label in ("cold cache", "warm cache"):
-        began = time.perf_counter()
-        _, errors = characterize.characterize(kit, chosen, corner, grids, runner)
-        seconds = time.perf_counter() - began
-        if errors:
-            raise PendingError("; ".join(errors))
-        print(f"{label:<11} {seconds:8.2f} s  {points / (seconds * runner.jobs):10.1f} points per core-second")
-    shutil.rmtree(folder, ignore_errors=True)
-    return 0
-
-
 def add_parsers(commands):
     check = commands.add_parser("pending", help="check signoff/pending: rows well formed, no accuracy gate")
     check.set_defaults(handler=pending_command)
-
-    bench = commands.add_parser("bench", help="benchmarks and figures")
-    benches = bench.add_subparsers(dest="bench", required=True)
-    points = benches.add_parser("points", help="table points per core-second, cold and warm cache")
-    points.add_argument("--corner", default="tt_025C_1v80")
-    points.add_argument("--cells", nargs="+")
-    points.add_argument("-j", "--jobs", type=int)
-    points.set_defaults(handler=bench_points)

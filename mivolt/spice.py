@@ -22,6 +22,9 @@ from .cells import ROOT
 
 TEMPLATES = ROOT / "templates" / "decks"
 SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+# num_threads sets the device loop only. The OpenMP runtime still starts a thread for each
+# core and its locks took a quarter of a deck's time, so every run also gets OMP_NUM_THREADS=1.
+THREADS = {"OMP_NUM_THREADS": "1"}
 # ngspice buffers stdout into a pipe but not stderr, which puts error lines ahead of the
 # point markers. Line buffering keeps both in order, so an error is read against its own point.
 LINE_BUFFERED = ("stdbuf", "-oL") if shutil.which("stdbuf") else ()
@@ -151,6 +154,7 @@ def version():
 def key(deck):
     hasher = hashlib.sha256()
     hasher.update(deck.text.encode())
+    hasher.update("\n".join(SPICEINIT).encode())
     for path in kits.included(deck.text, deck.folder):
         hasher.update(f"\n{path} {kits.digest(path)}".encode())
     hasher.update(version().encode())
@@ -174,10 +178,10 @@ def _prepare(folder):
 
 
 def _simulate(job):
-    name, text = job
+    name, text, extra = job
     deck = _folder / f"{name}.sp"
     deck.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(_folder))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(_folder), **extra)
     done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", deck.name], cwd=_folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     (_folder / f"{name}.log").write_text(done.stdout)
@@ -185,8 +189,9 @@ def _simulate(job):
 
 
 class Runner:
-    def __init__(self, build=None, jobs=None, progress=True):
+    def __init__(self, build=None, jobs=None, progress=True, environment=None):
         self.build = Path(build or ROOT / "build")
+        self.environment = THREADS if environment is None else environment
         self.jobs = max(1, jobs or len(os.sched_getaffinity(0)))
         self.progress = progress
         self.cache = self.build / "cache"
@@ -194,11 +199,11 @@ class Runner:
         self.simulated = 0
 
     def run(self, decks, label="decks"):
-        """({deck name: rows}, [errors]). A deck that fails is named and leaves the others and the cache untouched."""
+        """({deck name: rows}, {deck name: error}). A deck that fails leaves the others and the cache untouched."""
         names = [deck.name for deck in decks]
         if len(set(names)) != len(names):
             raise SpiceError("two decks of one run share a name")
-        results, errors, waiting, keys = {}, [], [], {}
+        results, errors, waiting, keys = {}, {}, [], {}
         for deck in decks:
             keys[deck.name] = key(deck)
             stored = self.cache / f"{keys[deck.name]}.log"
@@ -216,7 +221,7 @@ class Runner:
             try:
                 results[name] = read(deck, text, code)
             except SpiceError as error:
-                errors.append(f"{error}; see {folder}/{name}.sp and .log")
+                errors[name] = f"{error}; see {folder}/{name}.sp and .log"
                 continue
             self.cache.mkdir(parents=True, exist_ok=True)
             temporary = self.cache / f"{keys[name]}.tmp{os.getpid()}"
@@ -225,16 +230,20 @@ class Runner:
         return results, errors
 
     def _map(self, decks, label):
-        jobs = [(deck.name, deck.text) for deck in decks]
+        """(name, output, exit code, folder) of each deck, the largest decks first; the bar counts points."""
+        decks = sorted(decks, key=lambda deck: -len(deck.points))
+        sizes = {deck.name: len(deck.points) for deck in decks}
+        jobs = [(deck.name, deck.text, self.environment) for deck in decks]
         if not jobs:
             return
-        bar = tqdm(total=len(jobs), desc=label, unit="deck", disable=not self.progress, leave=False)
+        bar = tqdm(total=sum(sizes.values()), desc=label, unit="point", disable=not self.progress, leave=False)
         if self.jobs == 1 or len(jobs) == 1:
             global _folder
             _folder = _prepare(self.runs / "w00")
             for job in jobs:
-                yield _simulate(job)
-                bar.update()
+                found = _simulate(job)
+                bar.update(sizes[found[0]])
+                yield found
         else:
             context = multiprocessing.get_context("fork")
             numbers = context.Queue()
@@ -243,6 +252,6 @@ class Runner:
                 numbers.put(index)
             with context.Pool(workers, initializer=_start, initargs=(numbers, str(self.runs))) as pool:
                 for found in pool.imap_unordered(_simulate, jobs):
+                    bar.update(sizes[found[0]])
                     yield found
-                    bar.update()
         bar.close()

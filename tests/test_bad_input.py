@@ -82,7 +82,7 @@ def earlier(tmp_path):
     shutil.copy(CASES / "changing_model.spice", model)
     runner = _runner(tmp_path / "build")
     results, errors = runner.run([_rc_deck("earlier", model)])
-    assert errors == [] and "earlier" in results
+    assert not errors and "earlier" in results
     return runner
 
 
@@ -145,7 +145,8 @@ def test_missing_include_stops_run(tmp_path, earlier):
 def test_garbled_device_line(kit, tmp_path, earlier):
     cell = cells.cell("mv_inv_wp1")
     grid = Grid((0.01, 0.0230506), (0.0005, 0.00133517))
-    deck = characterize.timing_deck(kit, cell, cell.groups[0], Corner("tt", 1.8, 25), grid)
+    group = cell.groups[0]
+    _, deck = characterize.timing_decks(kit, cell, group, Corner("tt", 1.8, 25), characterize.timing_points(group, grid))[0]
     assert str(cell.netlist) in deck.text
     garbled = dataclasses.replace(deck, text=deck.text.replace(str(cell.netlist), str(CASES / "garbled_device.spice")))
 
@@ -155,9 +156,10 @@ def test_garbled_device_line(kit, tmp_path, earlier):
     results, errors = earlier.run([garbled, _rc_deck("beside", model)])
 
     assert list(results) == ["beside"]
-    assert len(errors) == 1
-    assert deck.name in errors[0] and "ngspice says" in errors[0]
-    assert "unknown subckt" in errors[0] and "xmn" in errors[0].lower()
+    assert list(errors) == [deck.name]
+    message = errors[deck.name]
+    assert deck.name in message and "ngspice says" in message
+    assert "unknown subckt" in message and "xmn" in message.lower()
     assert earlier.simulated == simulated + 2
 
     after = _snapshot(earlier)
@@ -170,16 +172,33 @@ def test_garbled_device_line(kit, tmp_path, earlier):
 def test_garbled_point_value_names_its_point(kit, tmp_path, earlier):
     cell = cells.cell("mv_inv_wp1")
     grid = Grid((0.01, 0.0230506), (0.0005, 0.00133517))
-    deck = characterize.timing_deck(kit, cell, cell.groups[0], Corner("tt", 1.8, 25), grid)
-    loads = "set loads = ( $loads 5e-16 1.33517e-15 5e-16 "
-    assert loads in deck.text
-    garbled = dataclasses.replace(deck, text=deck.text.replace(loads, "set loads = ( $loads 5e-16 1.33517e-15 abc "))
+    group = cell.groups[0]
+    _, deck = characterize.timing_decks(kit, cell, group, Corner("tt", 1.8, 25), characterize.timing_points(group, grid))[0]
+    load = "  alter cload = loads[at]\n"
+    assert load in deck.text
+    garbled = dataclasses.replace(deck, text=deck.text.replace(load, load + "  if index = 3\n    let broken = absent\n  end\n"))
 
     before = _snapshot(earlier)
     results, errors = earlier.run([garbled])
-    assert results == {} and len(errors) == 1
-    assert deck.point_text(3) in errors[0] and "abc" in errors[0]
+    assert results == {} and list(errors) == [deck.name]
+    message = errors[deck.name]
+    assert deck.point_text(3) in message and "absent" in message
     assert _snapshot(earlier) == before
+
+
+# ngspice reads an index past a vector's end as its last entry, so a short list is refused.
+def test_short_point_list_fails_the_deck(kit, earlier):
+    cell = cells.cell("mv_inv_wp1")
+    grid = Grid((0.01, 0.0230506), (0.0005, 0.00133517))
+    group = cell.groups[0]
+    _, deck = characterize.timing_decks(kit, cell, group, Corner("tt", 1.8, 25), characterize.timing_points(group, grid))[0]
+    loads = "compose loads values\n+ 5e-16 1.33517e-15 5e-16 1.33517e-15 0\n"
+    assert loads in deck.text
+    garbled = dataclasses.replace(deck, text=deck.text.replace(loads, "compose loads values\n+ 5e-16 1.33517e-15 5e-16\n"))
+
+    results, errors = earlier.run([garbled])
+    assert results == {} and list(errors) == [deck.name]
+    assert "outside any point" in errors[deck.name] and "list loads holds 2 entries for 4 points" in errors[deck.name]
 
 
 # --- Bad logs through the runner ----------------------------------------------------
@@ -208,13 +227,14 @@ def test_bad_log_leaves_cache(monkeypatch, tmp_path, case):
     runner = _runner(tmp_path / "build")
     clean = _log_deck("clean", tuple(f"clean point {number}" for number in range(1, 9)))
     results, errors = runner.run([clean])
-    assert errors == [] and len(results["clean"]) == 8
+    assert not errors and len(results["clean"]) == 8
     before = _snapshot(runner)
 
     results, errors = runner.run([deck])
     assert results == {}
-    assert len(errors) == 1
-    assert deck.name in errors[0] and deck.point_text(point) in errors[0] and piece in errors[0]
+    assert list(errors) == [deck.name]
+    message = errors[deck.name]
+    assert deck.name in message and deck.point_text(point) in message and piece in message
     assert _snapshot(runner) == before
 
 
@@ -227,16 +247,16 @@ def test_changed_model_misses_cache(tmp_path):
     runner = _runner(tmp_path / "build")
 
     first, errors = runner.run([deck])
-    assert errors == [] and runner.simulated == 1
+    assert not errors and runner.simulated == 1
 
     again, errors = runner.run([deck])
-    assert errors == [] and runner.simulated == 1
+    assert not errors and runner.simulated == 1
     assert again == first
     entries = _snapshot(runner)
 
     model.write_text(model.read_text().replace("cload=1p", "cload=2p"))
     changed, errors = runner.run([deck])
-    assert errors == [] and runner.simulated == 2
+    assert not errors and runner.simulated == 2
     assert changed["model"][0]["delay"] / first["model"][0]["delay"] == pytest.approx(2, rel=0.05)
 
     after = _snapshot(runner)
@@ -257,7 +277,7 @@ def test_changed_nested_include_misses_cache(tmp_path):
 
     model.write_text(model.read_text().replace("cload=1p", "cload=3p"))
     results, errors = runner.run([deck])
-    assert errors == [] and runner.simulated == 2
+    assert not errors and runner.simulated == 2
 
 
 # Copies made with cp -p or rsync -t keep their source's time stamp, so an edit of
@@ -276,4 +296,13 @@ def test_changed_model_with_kept_time_misses_cache(tmp_path):
     assert model.stat().st_size == status.st_size
 
     results, errors = runner.run([deck])
-    assert errors == [] and runner.simulated == 2
+    assert not errors and runner.simulated == 2
+
+
+def test_changed_spiceinit_misses_cache(tmp_path, monkeypatch):
+    model = tmp_path / "load.spice"
+    shutil.copy(CASES / "changing_model.spice", model)
+    deck = _rc_deck("init", model)
+    first = spice.key(deck)
+    monkeypatch.setattr(spice, "SPICEINIT", (*spice.SPICEINIT, "set ngbehavior=ps"))
+    assert spice.key(deck) != first

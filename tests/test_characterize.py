@@ -24,16 +24,19 @@ def kit():
     return Kit()
 
 
+def _characterize(kit, folder, grid=SMALL, corner=BASE, name="mv_inv_wp1"):
+    cell = cells.cell(name)
+    job = characterize.Job(corner, (cell,), {cell.name: {cell.groups[0].key: grid}})
+    runner = spice.Runner(folder, jobs=2, progress=False)
+    tables, errors = characterize.characterize(kit, [job], runner)
+    assert not errors[corner]
+    return tables[corner][cell.name]
+
+
 @pytest.fixture(scope="module")
 def tables(kit, tmp_path_factory):
-    runner = spice.Runner(tmp_path_factory.mktemp("build"), jobs=2, progress=False)
-    cell = cells.cell("mv_inv_wp1")
-    group = cell.groups[0]
-    decks = [characterize.timing_deck(kit, cell, group, BASE, SMALL), characterize.capacitance_deck(kit, cell, group, BASE, SMALL)]
-    results, errors = runner.run(decks)
-    assert not errors
-    return (characterize.timing_tables(kit, group, SMALL, results[decks[0].name]),
-            characterize.pin_capacitance(group, SMALL, results[decks[1].name], BASE.vdd))
+    entry = _characterize(kit, tmp_path_factory.mktemp("build"))
+    return entry.timing["A_negative"], entry.capacitance["A"]
 
 
 def _ngspice(folder, text):
@@ -50,11 +53,16 @@ def _measured(text, name):
     return float(found[1])
 
 
-# --- Delay against a second deck through .lib ---
+# --- Delay against a second deck of one point through .lib ---
 
-def test_delay_against_lib_deck(kit, tables, tmp_path):
-    """A plain deck that loads the models through .lib, with its own ramp and its own measures."""
-    ramp = SLEW / 0.6
+@pytest.mark.parametrize("at", [(0, 0), (1, 1)])
+def test_delay_against_lib_deck(kit, tables, tmp_path, at):
+    """A plain deck of one point that loads the models through .lib, with its own ramp and measures.
+
+    The last entry comes after the loop has altered the load and the ramp three times.
+    """
+    slew, load = SMALL.slews[at[0]], SMALL.loads[at[1]]
+    ramp = slew / 0.6
     text = f"""* second deck: mv_inv_wp1 through .lib, one rise and one fall
 .lib {kit.models} tt
 .include {cells.cell("mv_inv_wp1").netlist}
@@ -64,7 +72,7 @@ vpwr vpwr 0 1.8
 vgnd vgnd 0 0
 va a 0 pwl(0 0 0.1n 0 {0.1 + ramp}n 1.8 3n 1.8 {3 + ramp}n 0)
 xdut a vgnd vgnd vpwr vpwr y mv_inv_wp1
-cload y 0 {LOAD}p
+cload y 0 {load}p
 .tran 1p 6n 0 1p
 .meas tran falling trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
 .meas tran rising trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
@@ -72,10 +80,10 @@ cload y 0 {LOAD}p
 """
     output = _ngspice(tmp_path, text)
     timing, _ = tables
-    assert timing["cell_fall"][0, 0] == pytest.approx(_measured(output, "falling") * 1e9, rel=0.01)
-    assert timing["cell_rise"][0, 0] == pytest.approx(_measured(output, "rising") * 1e9, rel=0.01)
+    assert timing["cell_fall"][at] == pytest.approx(_measured(output, "falling") * 1e9, rel=0.01)
+    assert timing["cell_rise"][at] == pytest.approx(_measured(output, "rising") * 1e9, rel=0.01)
     # the edges differ by more than the tolerance, so an exchange would show
-    assert abs(timing["cell_rise"][0, 0] / timing["cell_fall"][0, 0] - 1) > 0.1
+    assert abs(timing["cell_rise"][at] / timing["cell_fall"][at] - 1) > 0.1
 
 
 # --- Pin capacitance against a second method ---
@@ -114,6 +122,7 @@ quit
     volts = np.linspace(0, 1.8, steps + 1)
     average = float(np.sum((np.array(values[1:]) + np.array(values[:-1])) / 2 * np.diff(volts))) / 1.8 / 1e-12
     _, (rise, fall) = tables
+    print(f"pin A: {rise * 1000:.4f} fF rise, {fall * 1000:.4f} fF fall, {average * 1000:.4f} fF small-signal")
     assert rise == pytest.approx(average, rel=0.1)
     assert fall == pytest.approx(average, rel=0.1)
 
@@ -121,25 +130,29 @@ quit
 # --- Point blocks ---
 
 def test_blocks_read_back_as_one_list(kit, tables, tmp_path, monkeypatch):
-    """Points split into blocks of three give the same tables as one block."""
+    """Points split into blocks of one row give the tables of a block for each edge.
+
+    A block starts its estimates afresh, so its steps and values differ within the step rule's bound.
+    """
     monkeypatch.setattr(characterize, "BLOCK", 3)
     cell = cells.cell("mv_inv_wp1")
-    deck = characterize.timing_deck(kit, cell, cell.groups[0], BASE, SMALL)
-    assert deck.text.count("foreach k") == 3
-    results, errors = spice.Runner(tmp_path, jobs=1, progress=False).run([deck])
-    assert not errors
-    blocked = characterize.timing_tables(kit, cell.groups[0], SMALL, results[deck.name])
+    group = cell.groups[0]
+    planned = characterize.timing_decks(kit, cell, group, BASE, characterize.timing_points(group, SMALL))
+    assert [len(points) for points, _ in planned] == [2, 2, 2, 2]
+    blocked = _characterize(kit, tmp_path).timing["A_negative"]
     timing, _ = tables
     for name, table in timing.items():
-        assert np.array_equal(blocked[name], table), name
+        assert np.all(np.abs(blocked[name] - table) <= np.maximum(0.005 * np.abs(table), 0.0002)), name
+        assert len(np.unique(np.round(table, 4))) == table.size, name
 
 
 # --- Slowest side state ---
 
 def _rows(group, grid, delays):
     """Reader rows for every point, the delay of each side state given, the transition a tenth of it."""
-    return [{"delay": delays[point["state"]] * 1e-9, "transition": delays[point["state"]] * 1e-10,
-             "supply": 1.8, "temperature": 25.0} for point in characterize.timing_points(group, grid)]
+    return {characterize.point_key(point): {"delay": delays[point["state"]] * 1e-9, "transition": delays[point["state"]] * 1e-10,
+                                            "supply": 1.8, "temperature": 25.0}
+            for point in characterize.timing_points(group, grid)}
 
 
 @pytest.mark.parametrize("delays", [(0.3, 0.2), (0.2, 0.3)])
@@ -152,17 +165,34 @@ def test_slowest_side_state_in_both_orders(kit, delays):
         assert np.allclose(tables[name], 0.03)
 
 
-def test_short_rows_refused(kit):
+def test_missing_point_refused(kit):
     group = cells.cell("mv_inv_wp1").groups[0]
     rows = _rows(group, SMALL, (0.3,))
-    with pytest.raises(ValueError):
-        characterize.timing_tables(kit, group, SMALL, rows[:-1])
+    rows.pop(next(iter(rows)))
+    with pytest.raises(characterize.CharacterizeError, match="no result for A rise, slew 0.0531329 ns, load 0.00356533 pF"):
+        characterize.timing_tables(kit, group, SMALL, rows)
 
 
 def test_capacitance_of_the_wrong_sign_refused():
     group = cells.cell("mv_inv_wp1").groups[0]
-    rows = [{"charge": charge, "standing": 0.0, "window": 1e-9} for charge in (3e-15, -3e-15)]
+    rows = {rising: {"charge": charge, "standing": 0.0, "window": 1e-9} for rising, charge in ((True, 3e-15), (False, -3e-15))}
     with pytest.raises(characterize.CharacterizeError, match="wrong sign"):
-        characterize.pin_capacitance(group, SMALL, rows, 1.8)
-    rows = [{"charge": charge, "standing": 0.0, "window": 1e-9} for charge in (-3.6e-15, 3.6e-15)]
-    assert characterize.pin_capacitance(group, SMALL, rows, 1.8) == pytest.approx((0.002, 0.002))
+        characterize.pin_capacitance(group, rows, 1.8)
+    rows = {rising: {"charge": charge, "standing": 0.0, "window": 1e-9} for rising, charge in ((True, -3.6e-15), (False, 3.6e-15))}
+    assert characterize.pin_capacitance(group, rows, 1.8) == pytest.approx((0.002, 0.002))
+    with pytest.raises(characterize.CharacterizeError, match="fall has no capacitance result"):
+        characterize.pin_capacitance(group, {True: rows[True]}, 1.8)
+
+
+@pytest.mark.parametrize("standing, fails", [(1.001e-7, True), (0.999e-7, False)])
+def test_capacitance_refused_until_the_pin_current_settles(standing, fails):
+    """An end current that carries a thousandth of the pin charge over the window is not a standing current."""
+    group = cells.cell("mv_inv_wp1").groups[0]
+    rows = {rising: {"charge": charge, "standing": standing if rising else 0.0, "window": 1e-9}
+            for rising, charge in ((True, -1e-13), (False, 1e-13))}
+    if fails:
+        with pytest.raises(characterize.CharacterizeError, match="rise: the pin current has not settled"):
+            characterize.pin_capacitance(group, rows, 1.8)
+    else:
+        rise, _ = characterize.pin_capacitance(group, rows, 1.8)
+        assert rise == pytest.approx((1e-13 + 0.999e-7 * 1e-9) / 1.8 / 1e-12)

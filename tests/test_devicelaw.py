@@ -69,7 +69,7 @@ def test_threshold_carries_target_current(kit, tmp_path, device):
     assert 0.3 < found["tt", device] < 1.2
 
     results, errors = runner.run([_operating_point(kit, device, "tt", found["tt", device])])
-    assert errors == []
+    assert not errors
     assert results[f"op.{device}.tt"][0]["current"] == pytest.approx(666.667e-9, rel=0.01)
 
 
@@ -93,14 +93,14 @@ def test_missed_crossing_fails_with_deck_named(kit, tmp_path):
 
     results, errors = _runner(tmp_path).run([unreachable])
     assert results == {}
-    assert len(errors) == 1 and "threshold.nfet_01v8.tt" in errors[0]
+    assert list(errors) == [deck.name] and "threshold.nfet_01v8.tt" in errors[deck.name]
 
 
 # --- Command ---------------------------------------------------------------------
 
 class FakeRunner:
     def __init__(self, rows, errors=()):
-        self.rows, self.errors = rows, list(errors)
+        self.rows, self.errors = rows, {f"deck {number}": error for number, error in enumerate(errors)}
 
     def __call__(self, build=None, jobs=None, progress=True):
         return self

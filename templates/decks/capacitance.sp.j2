@@ -1,38 +1,33 @@
 * {{ deck.cell }} pin {{ deck.related }} at {{ deck.corner }}: charge over swing, rise and fall apart
 {% include "header.sp.j2" %}
-.param slew={{ deck.slews[0] }} cload={{ deck.loads[0] }} rising=1
-{% for pin in deck.sides %}
-.param level_{{ pin | lower }}=0
-{% endfor %}
 
-* pin under test: the library's ramp, {{ deck.swing }} slews for the full swing
-v{{ deck.related | lower }} {{ deck.related | lower }} 0 pwl(0 {vdd*(1-rising)} {{ deck.start }} {vdd*(1-rising)} {{ '{' }}{{ deck.start }}+slew*{{ deck.swing }}{{ '}' }} {vdd*rising})
-{% for pin in deck.sides %}
-v{{ pin | lower }} {{ pin | lower }} 0 {vdd*level_{{ pin | lower }}}
+* pin under test: the library's ramp, {{ deck.swing }} slews for the full swing in {{ deck.segments }} equal
+* segments, whose corners are breakpoints; each point alters it
+v{{ deck.related | lower }} {{ deck.related | lower }} 0 pwl({{ deck.blocks[0].first_ramp | join(" ") }})
+{% for pin, volts in deck.blocks[0].levels.items() %}
+v{{ pin | lower }} {{ pin | lower }} 0 {{ volts }}
 {% endfor %}
 xdut {{ deck.nodes | join(" ") }} {{ deck.cell }}
-cload {{ deck.watch }} 0 {cload}
+cload {{ deck.watch }} 0 {{ deck.blocks[0].first_load }}
 
 .control
 set numdgt=10
-save v({{ deck.related | lower }}) v({{ deck.watch }}) v(vpwr) v(temperature) i(v{{ deck.related | lower }})
+save {{ deck.saved | join(" ") }}
 {% from "loop.sp.j2" import points %}
-{% set measures %}
-  * output edge, which sets the window
-  if $rising = 1
-    meas tran delay trig v({{ deck.related | lower }}) val={{ deck.rise.input }} rise=1 targ v({{ deck.watch }}) val={{ deck.rise.output }} {{ deck.rise.edge }}=1
-    meas tran transition trig v({{ deck.watch }}) val={{ deck.rise.first }} {{ deck.rise.edge }}=1 targ v({{ deck.watch }}) val={{ deck.rise.second }} {{ deck.rise.edge }}=1
-  else
-    meas tran delay trig v({{ deck.related | lower }}) val={{ deck.fall.input }} fall=1 targ v({{ deck.watch }}) val={{ deck.fall.output }} {{ deck.fall.edge }}=1
-    meas tran transition trig v({{ deck.watch }}) val={{ deck.fall.first }} {{ deck.fall.edge }}=1 targ v({{ deck.watch }}) val={{ deck.fall.second }} {{ deck.fall.edge }}=1
-  end
+{% macro measures(block) %}
+      * output edge, which sets the window
+      meas tran delay trig v({{ deck.related | lower }}) val={{ block.edge.input }} {{ block.into }}=1 targ v({{ deck.watch }}) val={{ block.edge.output }} {{ block.edge.edge }}=1
+      meas tran transition trig v({{ deck.watch }}) val={{ block.edge.first }} {{ block.edge.edge }}=1 targ v({{ deck.watch }}) val={{ block.edge.second }} {{ block.edge.edge }}=1
 
-  * charge from the ramp start until the output has settled, and the standing current
-  meas tran charge integ i(v{{ deck.related | lower }}) from={{ deck.start }} to=$stop
-  meas tran standing find i(v{{ deck.related | lower }}) at=$stop
-  let window = $stop - {{ deck.start }}
-{% endset %}
-{{ points(deck, measures) }}
+      * charge from the ramp start to the last time point, where the output has settled,
+      * and the standing current there
+      meas tran charge integ i(v{{ deck.related | lower }}) from={{ deck.start }}
+      let standing = i(v{{ deck.related | lower }})[length(time) - 1]
+      let window = time[length(time) - 1] - {{ deck.start }}
+{% endmacro %}
+{% for block in deck.blocks %}
+{{ points(deck, block, measures) }}
+{% endfor %}
 quit
 .endc
 .end

@@ -1,90 +1,122 @@
-{# Point loop: window estimate, retries, echoed conditions #}
-{# ngspice keeps list variables to six digits, so grid values carry no more, and cuts a
-   list near a thousand entries, so the points come in blocks. #}
-{% macro points(deck, measures) %}
-set total = {{ deck.guess }}
-set first = {{ deck.guess }}
-set lastload = {{ deck.loads[0] }}
-{% for block in deck.blocks %}
+{# Point loop: alter between points, window and step estimates, retries, echoed conditions #}
+{# A block holds one input edge and one side state, so the edge is fixed here and the loop
+   body stays short: ngspice spends about 50 us on each control statement. Point values
+   are vectors of the const plot, which destroy all keeps and every plot sees. A vector of
+   one entry is a scalar that refuses an index, so each list ends with an unused entry.
+   An index past the end reads the last entry without a word, so the lengths are checked. #}
+{% macro points(deck, block, measures) %}
 
-* points {{ block.offset + 1 }} to {{ block.offset + block.size }}
+* points {{ block.offset + 1 }} to {{ block.offset + block.count }}: {{ deck.related }} {{ block.into }}{% for pin, volts in block.levels.items() %}, {{ pin }} at {{ volts }} V{% endfor %}
+
+{% for pin, volts in block.levels.items() %}
+alter v{{ pin | lower }} dc = {{ volts }}
+{% endfor %}
 {% for name, values in block.lists.items() %}
-set {{ name }} = ( )
-{% for chunk in values | batch(40) %}
-set {{ name }} = ( ${{ name }} {{ chunk | join(" ") }} )
+compose {{ name }} values
+{% for chunk in (values + [0]) | batch(8) %}
++ {{ chunk | join(" ") }}
 {% endfor %}
 {% endfor %}
-foreach k {{ block.numbers | join(" ") }}
-  let number = $k + {{ block.offset }}
-  set number = "$&number"
-  echo "mivolt point $number"
-  set slew = $slews[$k]
-  set cload = $loads[$k]
-  set rising = $rises[$k]
-  alterparam slew = $slew
-  alterparam cload = $cload
-  alterparam rising = $rising
-{% for pin in deck.sides %}
-  set level = $levels_{{ pin | lower }}[$k]
-  alterparam level_{{ pin | lower }} = $level
+{% for name in block.lists %}
+let entries = length({{ name }}) - 1
+if entries <> {{ block.count }}
+  echo "error: list {{ name }} holds $&entries entries for {{ block.count }} points"
+end
 {% endfor %}
-  reset
+compose rampbase values
+{% for chunk in block.ramp_base | batch(8) %}
++ {{ chunk | join(" ") }}
+{% endfor %}
+compose rampshape values
+{% for chunk in block.ramp_shape | batch(8) %}
++ {{ chunk | join(" ") }}
+{% endfor %}
+{% if block.halt %}
 
-  * window: a row starts from the last row's first point, then scales with load
-  if $rows[$k] = 1
-    let total = $first
-  else
-    let total = $total * $cload / $lastload
-  end
-  let step = {{ deck.most_step }}
-  if $slew / 20 < step
-    let step = $slew / 20
-  end
-  set step = "$&step"
+* halt once the output is past its last threshold and the input past its own, since a
+* slow input can trail the output (a negative delay); delete drops the saves too
+delete all
+save {{ deck.saved | join(" ") }}
+stop when v({{ deck.watch }}) {{ block.halt }} when v({{ deck.related | lower }}) {{ block.halt_input }}
+{% endif %}
 
-  * too short a window is run again with twice the window, at most {{ deck.retries }} times
+set total = {{ block.window_guess }}
+set outslew = {{ block.slew_guess }}
+set first = {{ block.window_guess }}
+set firstslew = {{ block.slew_guess }}
+
+let index = 1
+while index <= {{ block.count }}
+  let at = index - 1
+  let number = index + {{ block.offset }}
+  echo "mivolt point $&number"
+
+  * input edge and load of this point
+  let ramp = rampbase + slews[at] * {{ deck.swing }} * rampshape
+  alter @v{{ deck.related | lower }}[pwl] = ramp
+  alter cload = loads[at]
+
+  * estimates: a row starts from the last row's first point, a point within
+  * a row from the one before, its window scaled with load
+  if starts[at] = 1
+    set total = $first
+    set outslew = $firstslew
+  end
+  if starts[at] = 0
+    let scaled = $total * loads[at] / loads[at - 1]
+    set total = "$&scaled"
+  end
+
+  * too short a window is run again with twice the window, at most {{ deck.retries }} times;
+  * a step coarser than the rule by {{ deck.step_slack }} times is run again at the measured slew
   set tries = 0
+  set refined = 0
   set done = 0
   while $done = 0
-    let stop = {{ deck.start }} + $slew * {{ deck.swing }} + 5 * total
-    set stop = "$&stop"
-    tran $step $stop 0 $step
+    let stop = {{ deck.start }} + slews[at] * {{ deck.swing }} + 5 * $total
+    let step = $outslew / {{ deck.steps }}
+    tran $&step $&stop 0 $&step
     let last = v({{ deck.watch }})[length(v({{ deck.watch }})) - 1]
-    if $rising = {{ deck.falls_when }}
-      if last < {{ deck.low }}
-        set done = 1
+    if last {{ block.crossed }}
+{{ measures(block) }}
+      set done = 1
+      if step > {{ deck.step_slack }} * transition / {{ deck.steps }}
+        if $refined = 0
+          set refined = 1
+          set done = 0
+          set outslew = "$&transition"
+          echo "mivolt finer step $&number"
+          destroy all
+        end
       end
     else
-      if last > {{ deck.high }}
-        set done = 1
-      end
-    end
-    if $done = 0
       if $tries = {{ deck.retries }}
+        echo "error: point $&number has not crossed its last threshold after {{ deck.retries }} longer windows"
         set done = 1
       else
         let tries = $tries + 1
         set tries = "$&tries"
-        let total = total * 2
-        echo "mivolt retry $number $tries"
+        let doubled = $total * 2
+        set total = "$&doubled"
+        echo "mivolt retry $&number $tries"
         destroy all
       end
     end
   end
 
-{{ measures }}
   let supply = v(vpwr)[length(v(vpwr)) - 1]
   let temperature = v(temperature)[0]
   print {{ deck.printed | join(" ") }}
-  echo "mivolt done $number"
+  echo "mivolt done $&number"
 
   let sum = abs(delay) + transition
   set total = "$&sum"
-  if $rows[$k] = 1
+  set outslew = "$&transition"
+  if starts[at] > 0
     set first = "$&sum"
+    set firstslew = "$&transition"
   end
-  set lastload = $cload
   destroy all
+  let index = index + 1
 end
-{% endfor %}
 {% endmacro %}

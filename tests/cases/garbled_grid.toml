@@ -1,3 +1,3 @@
 # Grid file cut off inside an array
-[A_negative]
+cells = ["mv_inv_wp1", "mv_inv_wp3"]
 slews = [0.01, 0.0230506,

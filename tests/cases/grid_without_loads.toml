@@ -1,3 +1,10 @@
 # Grid file whose group lacks its load axis
-[A_negative]
+cells = ["mv_inv_wp1", "mv_inv_wp3"]
 slews = [0.01, 0.0230506]
+
+[mv_inv_wp1.A_negative]
+midpoint = 0.5
+
+[mv_inv_wp3.A_negative]
+loads    = [0.0005, 0.00133517]
+midpoint = 0.5

@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# test_engine.py
+# Step rule, retries and blocks of the point loop
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from mivolt import cells, characterize, corners, grid, spice
+from mivolt.kit import Kit
+
+RULE      = "    let step = $outslew / 40\n"
+REFERENCE = "    let step = 1e-12\n"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def _points(slews, loads, edges=(True, False)):
+    return [{"state": 0, "levels": {}, "rising": rising, "slew": slew, "load": load}
+            for rising in edges for slew in slews for load in loads]
+
+
+def _ngspice(folder, deck):
+    (folder / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
+    (folder / "deck.sp").write_text(deck.text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    return done.stdout + done.stderr
+
+
+# --- Step rule against a 1 ps maximum step ---
+
+def _sample(kit):
+    """(cell, corner, points): the fast, large-load, slowest-row and zero-crossing points."""
+    slow = corners.parse("tt_n40C_1v10")
+    chosen = cells.chosen()
+    slow_grid = grid.load(slow, chosen).grids(chosen)["mv_inv_wp1"]["A_negative"]
+    return [
+        ("mv_inv_wp1", corners.parse("tt_025C_1v80"), _points((0.01,), (0.0005,))),
+        ("mv_inv_wp3", corners.parse("tt_025C_1v80"), _points((0.01,), (0.0005,))),
+        ("mv_inv_wp1", slow, _points((0.01,), (slow_grid.loads[-1],))),
+        ("mv_inv_wp1", slow, _points((slow_grid.slews[-1],), slow_grid.loads)),
+        ("mv_inv_wp3", corners.parse("tt_125C_1v10"), _points((3.45759, 4.58568, 5.71377), (0.0005, 0.00356533))),
+    ]
+
+
+def test_step_rule_against_one_picosecond(kit, tmp_path):
+    """Every sample value within 0.5 % or 0.2 ps of the same deck at a 1 ps maximum step."""
+    decks, pairs = [], []
+    for number, (name, corner, points) in enumerate(_sample(kit)):
+        cell = cells.cell(name)
+        for part, deck in characterize.timing_decks(kit, cell, cell.groups[0], corner, points, f"sample{number}"):
+            assert deck.text.count(RULE) == len(re.findall(r"^\* points \d+ to \d+", deck.text, re.M))
+            reference = dataclasses.replace(deck, name=deck.name + ".reference", text=deck.text.replace(RULE, REFERENCE))
+            decks += [deck, reference]
+            pairs.append((deck.name, reference.name))
+    results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run(decks)
+    assert not failed
+    worst = 0.0
+    for ruled, reference in pairs:
+        for found, wanted in zip(results[ruled], results[reference], strict=True):
+            for value in ("delay", "transition"):
+                worst = max(worst, abs(found[value] - wanted[value]) / max(0.005 * abs(wanted[value]), 0.2e-12))
+    print(f"worst sample change {worst:.2f} of the 0.5 % or 0.2 ps bound")
+    assert worst <= 1.0
+
+
+# --- Step check and retries, just inside and just past ---
+
+FAST = corners.parse("tt_025C_1v80")
+
+
+def _one_point(kit, load=0.181284):
+    cell = cells.cell("mv_inv_wp1")
+    return characterize.timing_decks(kit, cell, cell.groups[0], FAST, _points((0.01,), (load,), (True,)), "point")[0][1]
+
+
+def _measured(output, name):
+    return float(re.search(rf"^{name} = (\S+)$", output, re.M)[1])
+
+
+@pytest.fixture(scope="module")
+def settled(kit, tmp_path_factory):
+    """Delay and fall transition of the point with the rule's own step."""
+    output = _ngspice(tmp_path_factory.mktemp("settled"), _one_point(kit))
+    return _measured(output, "delay"), _measured(output, "transition")
+
+
+@pytest.mark.parametrize("share, again", [(1.01, True), (0.99, False)])
+def test_step_just_past_the_slack_runs_again(kit, tmp_path, monkeypatch, settled, share, again):
+    _, transition = settled
+    monkeypatch.setattr(characterize, "SLEW_GUESS", characterize.STEP_SLACK * transition * share)
+    output = _ngspice(tmp_path, _one_point(kit))
+    assert ("mivolt finer step 1" in output) == again
+    assert _measured(output, "transition") == pytest.approx(transition, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, passes", [(1.05, True), (0.95, False)])
+def test_window_just_past_the_last_retry(kit, tmp_path, monkeypatch, settled, share, passes):
+    """The window that holds the output's last threshold only after three doublings, and one just short of it."""
+    delay, transition = settled
+    ramp = 0.01e-9 * kit.header().swing_per_slew()
+    crossing = characterize.RAMP_START + ramp / 2 + delay + transition / 2
+    needed = (crossing - characterize.RAMP_START - ramp) / (5 * 2 ** characterize.RETRIES)
+    monkeypatch.setitem(characterize.WINDOW_GUESS, True, needed * share)
+    output = _ngspice(tmp_path, _one_point(kit))
+    assert output.count("mivolt retry 1") == characterize.RETRIES
+    assert ("has not crossed its last threshold" in output) != passes
+
+
+# --- Blocks ---
+
+def test_block_just_past_its_size(kit, monkeypatch):
+    cell = cells.cell("mv_inv_wp1")
+    loads = tuple(float(f"{0.0005 * 1.2 ** index:.6g}") for index in range(24))
+    for rows, decks in ((characterize.BLOCK // 24, 1), (characterize.BLOCK // 24 + 1, 2)):
+        slews = tuple(float(f"{0.01 * 1.1 ** index:.6g}") for index in range(rows))
+        planned = characterize.timing_decks(kit, cell, cell.groups[0], FAST, _points(slews, loads, (True,)))
+        assert [len(points) for points, _ in planned] == ([rows * 24] if decks == 1 else [characterize.BLOCK, 24])
+
+
+def test_longest_list_fits_ngspice(kit, tmp_path):
+    """ngspice refuses a compose of about a thousand words, so a full block is composed once."""
+    cell = cells.cell("mv_inv_wp1")
+    slews = tuple(float(f"{0.01 * 1.05 ** index:.6g}") for index in range(characterize.BLOCK // 2))
+    (_, deck), = characterize.timing_decks(kit, cell, cell.groups[0], FAST, _points(slews, (0.0005, 0.001), (True,)))
+    lists = re.search(r"^compose slews values\n.*?(?=^set total)", deck.text, re.M | re.S)[0]
+    text = f"* longest list\nr1 a 0 1\nv1 a 0 1\n.control\n{lists}quit\n.endc\n.end\n"
+    output = _ngspice(tmp_path, dataclasses.replace(deck, text=text))
+    assert "too many" not in output and "error" not in output.lower()
+
+
+@pytest.mark.parametrize("points, expected", [
+    (_points((0.01, 0.02), (0.5, 1.0), (True,)), [2, 0, 1, 0]),
+    (_points((0.01,), (0.5, 1.0, 2.0), (True,)), [2, 0, 0]),
+])
+def test_row_starts(points, expected):
+    assert characterize._starts(points) == expected
+
+
+def test_blocks_keep_edges_apart():
+    found = characterize.blocks(_points((0.01, 0.02), (0.5, 1.0)))
+    assert [[point["rising"] for point in block] for block in found] == [[True] * 4, [False] * 4]
+    assert np.all([len(block) for block in found])

@@ -32,15 +32,15 @@ corners afresh and runs it whole:
 
 The package is run as `python -m mivolt` from the virtual environment.
 
-| Command                          | Action                                                                   |
-|----------------------------------|--------------------------------------------------------------------------|
-| `library [CORNER ...]`           | characterise corners and write their libraries (default tt_n40C_1v10)    |
-| `library --ci`                   | the four corners of signoff/cells_ci.toml                                |
-| `grid SECTION`                   | extend and refine the index grids of a process section into grids/       |
-| `corners`                        | list the 72 new corners and the shipped ones that are dropped            |
-| `threshold`                      | constant-current thresholds of the three devices in every section        |
-| `bench points`                   | table points per core-second, from an empty and from a full cache        |
-| `pending`                        | check signoff/pending for malformed rows and accuracy gates              |
+| Command                          | Action                                                                    |
+|----------------------------------|---------------------------------------------------------------------------|
+| `library [CORNER ...]`           | characterise corners and write their libraries (default tt_n40C_1v10)     |
+| `library --ci`                   | the four corners of signoff/cells_ci.toml                                 |
+| `grid SECTION`                   | extend and refine the index grid of every corner of a section into grids/ |
+| `corners`                        | list the 72 new corners and the shipped ones that are dropped             |
+| `threshold`                      | constant-current thresholds of the three devices in every section         |
+| `bench points`                   | table points per core-second of the first and the current engine          |
+| `pending`                        | check signoff/pending for malformed rows and accuracy gates               |
 
 Every command takes `-j` for the number of worker processes where it runs ngspice (default: one a core).
 
