@@ -302,7 +302,8 @@ below the 20.6 and 3.6 measured on the first delivery's grids, because the base 
 the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's slowest slew row over
 every load, and the zero-crossing points of mv_inv_wp3 at tt_125C_1v10 (0.5 fF and 3.6 fF, 3.46 ns to 5.71 ns). The
 worst change was 0.36 of the 0.5 % or 0.2 ps bound, on the 4.2 ps transition of mv_inv_wp1 at the tt base. The same
-file holds cases just inside and just past the step slack, the last retry and the block size.
+file runs the zero-crossing points again without the halt, which gives every value unchanged, and holds cases just
+inside and just past the step slack, the last retry and the block size.
 tests/test_characterize.py compares the first and the last point of a four-point deck, after three ``alter`` steps,
 with a plain deck of one point through ``.lib``, within 1 %.
 

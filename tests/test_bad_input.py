@@ -142,11 +142,17 @@ def test_missing_include_stops_run(tmp_path, earlier):
 
 # --- Garbled netlist -----------------------------------------------------------------
 
-def test_garbled_device_line(kit, tmp_path, earlier):
+def _rising_deck(kit):
+    """The first deck of mv_inv_wp1 on a two-by-two grid: four points with a rising input."""
     cell = cells.cell("mv_inv_wp1")
     grid = Grid((0.01, 0.0230506), (0.0005, 0.00133517))
     group = cell.groups[0]
-    _, deck = characterize.timing_decks(kit, cell, group, Corner("tt", 1.8, 25), characterize.timing_points(group, grid))[0]
+    return characterize.timing_decks(kit, cell, group, Corner("tt", 1.8, 25), characterize.timing_points(group, grid))[0][1]
+
+
+def test_garbled_device_line(kit, tmp_path, earlier):
+    cell = cells.cell("mv_inv_wp1")
+    deck = _rising_deck(kit)
     assert str(cell.netlist) in deck.text
     garbled = dataclasses.replace(deck, text=deck.text.replace(str(cell.netlist), str(CASES / "garbled_device.spice")))
 
@@ -170,10 +176,7 @@ def test_garbled_device_line(kit, tmp_path, earlier):
 # ngspice writes errors to stderr at once but holds stdout back, so an error of one
 # point must not be reported against the point before it.
 def test_garbled_point_value_names_its_point(kit, tmp_path, earlier):
-    cell = cells.cell("mv_inv_wp1")
-    grid = Grid((0.01, 0.0230506), (0.0005, 0.00133517))
-    group = cell.groups[0]
-    _, deck = characterize.timing_decks(kit, cell, group, Corner("tt", 1.8, 25), characterize.timing_points(group, grid))[0]
+    deck = _rising_deck(kit)
     load = "  alter cload = loads[at]\n"
     assert load in deck.text
     garbled = dataclasses.replace(deck, text=deck.text.replace(load, load + "  if index = 3\n    let broken = absent\n  end\n"))
@@ -188,10 +191,7 @@ def test_garbled_point_value_names_its_point(kit, tmp_path, earlier):
 
 # ngspice reads an index past a vector's end as its last entry, so a short list is refused.
 def test_short_point_list_fails_the_deck(kit, earlier):
-    cell = cells.cell("mv_inv_wp1")
-    grid = Grid((0.01, 0.0230506), (0.0005, 0.00133517))
-    group = cell.groups[0]
-    _, deck = characterize.timing_decks(kit, cell, group, Corner("tt", 1.8, 25), characterize.timing_points(group, grid))[0]
+    deck = _rising_deck(kit)
     loads = "compose loads values\n+ 5e-16 1.33517e-15 5e-16 1.33517e-15 0\n"
     assert loads in deck.text
     garbled = dataclasses.replace(deck, text=deck.text.replace(loads, "compose loads values\n+ 5e-16 1.33517e-15 5e-16\n"))

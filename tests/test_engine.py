@@ -73,6 +73,28 @@ def test_step_rule_against_one_picosecond(kit, tmp_path):
     assert worst <= 1.0
 
 
+# --- Halt against the full window ---
+
+def test_halt_leaves_every_value_as_the_full_window_gives_it(kit, tmp_path):
+    """The zero-crossing points, whose slow input trails the output, with and without the halt."""
+    cell = cells.cell("mv_inv_wp3")
+    points = _points((3.45759, 4.58568, 5.71377), (0.0005, 0.00356533))
+    decks, pairs = [], []
+    for _, deck in characterize.timing_decks(kit, cell, cell.groups[0], corners.parse("tt_125C_1v10"), points, "halt"):
+        whole = re.sub(r"^stop when .*\n", "", deck.text, flags=re.M)
+        assert whole.count("\n") == deck.text.count("\n") - 2
+        decks += [deck, dataclasses.replace(deck, name=deck.name + ".whole", text=whole)]
+        pairs.append((deck.name, deck.name + ".whole"))
+    results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run(decks)
+    assert not failed
+    delays = []
+    for halted, whole in pairs:
+        for found, wanted in zip(results[halted], results[whole], strict=True):
+            assert found == wanted
+            delays.append(found["delay"])
+    assert min(delays) < 0 < max(delays)
+
+
 # --- Step check and retries, just inside and just past ---
 
 FAST = corners.parse("tt_025C_1v80")

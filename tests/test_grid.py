@@ -263,17 +263,19 @@ def test_reach_none_when_the_axis_is_short():
 # --- Refinement at one corner ---
 
 class Surface:
-    """Rows of every point from a delay and slew surface, in place of ngspice."""
+    """Rows of every point from a delay and slew surface for each cell, in place of ngspice."""
 
-    def __init__(self, delay):
+    def __init__(self, delay, others=None):
         self.delay = delay
+        self.others = others or {}
         self.rounds = 0
 
     def simulate(self, kit, runner, wanted, label):
         self.rounds += 1
 
     def tables(self, kit, corner, cell, group, grid):
-        table = np.array([[self.delay(slew, load) for load in grid.loads] for slew in grid.slews])
+        delay = self.others.get(cell.name, self.delay)
+        table = np.array([[delay(slew, load) for load in grid.loads] for slew in grid.slews])
         return {"cell_rise": table, "cell_fall": table * 0.5, "rise_transition": table, "fall_transition": table * 0.5}
 
 
@@ -307,3 +309,45 @@ def test_corner_that_misses_at_the_cap():
     from mivolt import cells
 
     assert grid.misses(found, cells.chosen(["mv_inv_wp1"]))["mv_inv_wp1"][0] == "A_negative"
+
+
+KINK   = lambda slew, load: 1.0 + 0.2 * abs(slew - 3.0) + load
+SMOOTH = lambda slew, load: 0.1 + 0.2 * slew + 3.0 * load
+
+
+@pytest.mark.parametrize("first, second", [(KINK, SMOOTH), (SMOOTH, KINK)])
+def test_shared_slew_axis_follows_the_worse_cell_in_both_orders(first, second):
+    from mivolt import cells, corners
+
+    corner = corners.parse("tt_125C_1v10")
+    chosen = cells.chosen()
+    loads = {(cell.name, "A_negative"): (0.001, 0.01, 0.1) for cell in chosen}
+    start = grid.CornerGrid(tuple(cell.name for cell in chosen), (0.5, 1.0, 2.0, 4.0, 8.0), loads, {})
+    surface = Surface(first, {"mv_inv_wp3": second})
+    found = grid.refine(None, chosen, {corner: start}, None, surface, 9)[0][corner]
+    assert 3.0 in found.slews
+    kinked = "mv_inv_wp1" if first is KINK else "mv_inv_wp3"
+    smooth = "mv_inv_wp3" if first is KINK else "mv_inv_wp1"
+    assert found.midpoint[smooth, "A_negative"] < 1e-9
+    assert found.midpoint[kinked, "A_negative"] <= 0.5
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 1.2), (1.2, 0.4)])
+def test_worst_group_of_a_cell_in_both_orders(first, second):
+    from mivolt import cells
+
+    two = cells.Cell("two", "inv_1", "inv_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), "Y", "(!(A&B))",
+                     (cells.Group("A", "Y", "combinational", "negative_unate"), cells.Group("B", "Y", "combinational", "negative_unate")))
+    written = grid.CornerGrid(("two",), (0.01, 1.0), {("two", "A_negative"): (0.001, 0.1), ("two", "B_negative"): (0.001, 0.1)},
+                              {("two", "A_negative"): first, ("two", "B_negative"): second})
+    assert grid.misses(written, [two]) == {"two": ("B_negative" if second > first else "A_negative", 1.2)}
+
+
+def test_reach_search_that_never_ends_fails(monkeypatch):
+    from mivolt import cells, corners
+
+    monkeypatch.setattr(grid, "MOST_SLEWS", 9)
+    chosen = cells.chosen(["mv_inv_wp1"])
+    with pytest.raises(GridError, match="tt_n40C_1v10 has no reach within 9 slews"):
+        grid.reaches(None, chosen, [corners.parse("tt_n40C_1v10")], (0.01, 0.1, 1.0), (0.001, 0.1), None,
+                     Surface(lambda slew, load: 1e12))
