@@ -313,4 +313,5 @@ own capacitance deck, against 1.7359 fF from small-signal capacitance integrated
 within 10 %.
 
 ``signoff run signoff/cells_ci.toml`` on the CI libraries ended in SIGNOFF PASS: 72 of 72 arcs items passed, at grid
-points and between them, with both inverters written at all four corners.
+points and between them, with both inverters written at all four corners. ``bash .ci/run`` on a clean clone with an
+empty HOME, under ``taskset -c 0,1``, took 141 s from the set-up of the virtual environment to the pending list.

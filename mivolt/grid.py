@@ -8,7 +8,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import cells, characterize, corners, spice
 from .cells import ROOT
+from .kit import Kit
 
 GRIDS       = ROOT / "grids"
 MOST_POINTS = 24
@@ -265,8 +267,6 @@ def greatest(found):
 
 def written_corners(kit, process):
     """The corners of a section that get a library: the new ones and the tt base."""
-    from . import corners
-
     return [corner for corner in corners.section(process) if corner in set(corners.simulated(kit))]
 
 
@@ -277,20 +277,14 @@ class Results:
         self.rows = {}
 
     def missing(self, corner, cell, group, grid):
-        from . import characterize
-
         known = self.rows.get((corner, cell.name, group.key), {})
         return [point for point in characterize.timing_points(group, grid) if characterize.point_key(point) not in known]
 
     def tables(self, kit, corner, cell, group, grid):
-        from . import characterize
-
         return characterize.timing_tables(kit, group, grid, self.rows.get((corner, cell.name, group.key), {}))
 
     def simulate(self, kit, runner, wanted, label):
         """Run every point of [(corner, cell, group, grid)] that is not known yet, in one pool."""
-        from . import characterize
-
         planned = []
         for corner, cell, group, grid in wanted:
             if points := self.missing(corner, cell, group, grid):
@@ -384,8 +378,6 @@ def generate(kit, chosen, process, runner, start="inv_1"):
     The base corner starts again from the union of every corner grid of the section, since the derating model
     reads it at each of their points, and is refined there up to BASE_POINTS an axis.
     """
-    from . import corners
-
     slews, loads = kit.index(start)
     written = written_corners(kit, process)
     names = tuple(cell.name for cell in chosen)
@@ -407,9 +399,6 @@ def generate(kit, chosen, process, runner, start="inv_1"):
 
 
 def grid_command(arguments):
-    from . import cells, spice
-    from .kit import Kit
-
     kit = Kit()
     chosen = cells.chosen(arguments.cells)
     runner = spice.Runner(arguments.build, arguments.jobs)

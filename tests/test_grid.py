@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from mivolt import grid
+from mivolt import cells, corners, grid
 from mivolt.grid import Grid, GridError
 
 CASES = grid.ROOT / "tests" / "cases"
@@ -130,8 +130,6 @@ def test_split_leaves_passing_intervals():
 # --- Corner files ---
 
 def _corner_grid(first=0.5, second=0.5):
-    from mivolt import cells
-
     chosen = cells.chosen(["mv_inv_wp1", "mv_inv_wp3"])
     loads = {(cell.name, "A_negative"): (0.0005, 0.00133517, 0.181284) for cell in chosen}
     midpoint = {("mv_inv_wp1", "A_negative"): first, ("mv_inv_wp3", "A_negative"): second}
@@ -148,8 +146,6 @@ def test_grid_refuses_bad_axes():
 
 
 def test_corner_file_round_trip(tmp_path):
-    from mivolt import corners
-
     corner = corners.parse("tt_n40C_1v10")
     chosen, written = _corner_grid(0.25, 1.5)
     grid.write(grid.path(corner, tmp_path), "tt", written, ["a note"])
@@ -165,8 +161,6 @@ def test_corner_file_round_trip(tmp_path):
     ("grid_text_midpoint.toml", "midpoint must be a number"),
 ])
 def test_corner_file_garbled(tmp_path, case, message):
-    from mivolt import corners
-
     corner = corners.parse("tt_n40C_1v10")
     chosen, _ = _corner_grid()
     file = grid.path(corner, tmp_path)
@@ -177,8 +171,6 @@ def test_corner_file_garbled(tmp_path, case, message):
 
 
 def test_corner_file_missing_or_made_without_a_cell(tmp_path):
-    from mivolt import corners
-
     corner = corners.parse("tt_n40C_1v10")
     chosen, written = _corner_grid()
     with pytest.raises(GridError, match="missing"):
@@ -280,8 +272,6 @@ class Surface:
 
 
 def _refine(delay, limit):
-    from mivolt import cells, corners
-
     corner = corners.parse("tt_125C_1v10")
     chosen = cells.chosen(["mv_inv_wp1"])
     start = grid.CornerGrid(("mv_inv_wp1",), (0.5, 1.0, 2.0, 4.0, 8.0), {("mv_inv_wp1", "A_negative"): (0.001, 0.01, 0.1)}, {})
@@ -306,8 +296,6 @@ def test_corner_that_misses_at_the_cap():
     found = _refine(lambda slew, load: 0.2 * abs(slew - 3.1) - 0.1 + load, limit=6)
     assert len(found.slews) == 6
     assert found.midpoint["mv_inv_wp1", "A_negative"] > 1.0
-    from mivolt import cells
-
     assert grid.misses(found, cells.chosen(["mv_inv_wp1"]))["mv_inv_wp1"][0] == "A_negative"
 
 
@@ -317,8 +305,6 @@ SMOOTH = lambda slew, load: 0.1 + 0.2 * slew + 3.0 * load
 
 @pytest.mark.parametrize("first, second", [(KINK, SMOOTH), (SMOOTH, KINK)])
 def test_shared_slew_axis_follows_the_worse_cell_in_both_orders(first, second):
-    from mivolt import cells, corners
-
     corner = corners.parse("tt_125C_1v10")
     chosen = cells.chosen()
     loads = {(cell.name, "A_negative"): (0.001, 0.01, 0.1) for cell in chosen}
@@ -334,8 +320,6 @@ def test_shared_slew_axis_follows_the_worse_cell_in_both_orders(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.4, 1.2), (1.2, 0.4)])
 def test_worst_group_of_a_cell_in_both_orders(first, second):
-    from mivolt import cells
-
     two = cells.Cell("two", "inv_1", "inv_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), "Y", "(!(A&B))",
                      (cells.Group("A", "Y", "combinational", "negative_unate"), cells.Group("B", "Y", "combinational", "negative_unate")))
     written = grid.CornerGrid(("two",), (0.01, 1.0), {("two", "A_negative"): (0.001, 0.1), ("two", "B_negative"): (0.001, 0.1)},
@@ -344,8 +328,6 @@ def test_worst_group_of_a_cell_in_both_orders(first, second):
 
 
 def test_reach_search_that_never_ends_fails(monkeypatch):
-    from mivolt import cells, corners
-
     monkeypatch.setattr(grid, "MOST_SLEWS", 9)
     chosen = cells.chosen(["mv_inv_wp1"])
     with pytest.raises(GridError, match="tt_n40C_1v10 has no reach within 9 slews"):
