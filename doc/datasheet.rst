@@ -159,9 +159,10 @@ written unchanged. The input edge is the library's ramp, whose full swing takes 
      - the mean of rise_capacitance and fall_capacitance
 
 The input ramp is written as 16 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
-transient and the charge that the edge couples into the output is integrated in at least 16 steps. With one segment,
-mv_inv_wp1 at tt_n40C_1v10 with a 0.023 ns input into 124.6 fF came out 6.2 ps (0.56 %) faster than at a 0.1 ps
-maximum step, because a 37 ps step spanned the whole 38 ps edge; with 16 segments the difference was 0.006 ps.
+transient and the charge that the edge couples into the output is integrated in at least 16 steps. A one-point deck
+of mv_inv_wp1 at tt_n40C_1v10 with a 0.023 ns input into 124.6 fF, run outside the test suite on 20 December 2026
+at a 37 ps and at a 0.1 ps maximum step, gave delays 6.2 ps (0.56 %) apart with one segment, because a 37 ps step
+spanned the whole 38 ps edge, and 0.006 ps apart with 16 segments.
 
 Each point has its own window and maximum step, both estimated from the point before it in its slew row. The first
 point of a row takes its estimates from the first point of the row before, and the first point of a block takes
@@ -292,8 +293,10 @@ decks of both inverters on the committed grids, from an empty cache. The first e
      - 83.5
      - 30
 
-The goal at tt_n40C_1v10 is met. The tt base misses its goal by about a tenth and stands on signoff/pending: about
-half of a point's time goes to ngspice's control interpreter, at about 50 us a statement. The first engine's rates lie
+The goal at tt_n40C_1v10 is met. The tt base misses its goal by about a tenth and stands on signoff/pending. One
+deck of the tt base (594 points) took 9 ms a point with 272 time points a point, and a long transient takes about
+17 us a time point, so about half of a point's time lies outside its time steps, in control statements and
+transient set-up. The first engine's rates lie
 below the 20.6 and 3.6 measured on the first delivery's grids, because the base now runs to 18.4 ns input slews.
 ``python -m mivolt library --ci -j 2`` under ``taskset -c 0,1`` built the 7750 points of the four CI corners in
 47 seconds.
@@ -314,4 +317,5 @@ within 10 %.
 
 ``signoff run signoff/cells_ci.toml`` on the CI libraries ended in SIGNOFF PASS: 72 of 72 arcs items passed, at grid
 points and between them, with both inverters written at all four corners. ``bash .ci/run`` on a clean clone with an
-empty HOME, under ``taskset -c 0,1``, took 141 s from the set-up of the virtual environment to the pending list.
+empty HOME, under ``taskset -c 0,1``, took 141 s and 115 s in two runs on 20 December 2026, from the set-up of the
+virtual environment to the pending list.

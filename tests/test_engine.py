@@ -172,3 +172,25 @@ def test_blocks_keep_edges_apart():
     found = characterize.blocks(_points((0.01, 0.02), (0.5, 1.0)))
     assert [[point["rising"] for point in block] for block in found] == [[True] * 4, [False] * 4]
     assert np.all([len(block) for block in found])
+
+
+# --- First engine of the benchmark ---
+
+def test_first_engine_agrees_with_the_current_one(kit, tmp_path):
+    """The benchmark's first-engine deck, a second simulation of the same points, within 1 %."""
+    from mivolt import bench
+
+    cell = cells.cell("mv_inv_wp1")
+    group = cell.groups[0]
+    small = grid.Grid((0.0531329, 0.122474), (0.00356533, 0.00952062))
+    first = bench.first_deck(kit, cell, group, FAST, small)
+    current = [deck for _, deck in characterize.timing_decks(kit, cell, group, FAST, characterize.timing_points(group, small))]
+    old, failed = spice.Runner(tmp_path / "first", jobs=1, progress=False, environment={}).run([first])
+    assert not failed
+    new, failed = spice.Runner(tmp_path / "current", jobs=1, progress=False).run(current)
+    assert not failed
+    rows = [row for deck in current for row in new[deck.name]]
+    assert len(rows) == len(old[first.name]) == 8
+    for found, wanted in zip(rows, old[first.name], strict=True):
+        assert found["delay"] == pytest.approx(wanted["delay"], rel=0.01)
+        assert found["transition"] == pytest.approx(wanted["transition"], rel=0.01)
