@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // mv_nand4.v
-// Four-input NAND, functional model
+// Four-input NAND, functional model with path delays
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -21,6 +21,14 @@ module mv_nand4 (
 );
 
     nand (Y, A, B, C, D);
+
+    // tt_025C_1v80 cell_rise and cell_fall at 0.122474 ns and 0.00789055 pF
+    specify
+        (A => Y) = (0.104, 0.136);
+        (B => Y) = (0.110, 0.144);
+        (C => Y) = (0.115, 0.146);
+        (D => Y) = (0.119, 0.146);
+    endspecify
 
 endmodule
 `endcelldefine

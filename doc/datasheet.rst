@@ -27,8 +27,8 @@ of that deck is cached. No point ever takes a default or a neighbour's value.
 =======
 
 The own cells are drawn on nfet_01v8 and pfet_01v8 with L = 0.15 um, sized like their sky130_fd_sc_hd twins. The
-port order and supply names follow the twin. The table lists the cells, of which the two inverters are characterised
-now.
+port order and supply names follow the twin. The table lists the cells, of which the five combinational cells are
+characterised now.
 
 .. list-table::
    :header-rows: 1
@@ -56,19 +56,19 @@ now.
      - nand4_1
      - Wn 0.65 um, Wp 1.00 um
      - 6.256
-     - no
+     - yes
    * - mv_nor4
      - Y = !(A | B | C | D)
      - nor4_1
      - Wn 0.65 um, Wp 1.00 um
      - 6.256
-     - no
+     - yes
    * - mv_mux2i
      - Y = !((A0 & !S) | (A1 & S))
      - mux2i_1
      - as mux2i_1
      - 10.0096
-     - no
+     - yes
    * - mv_ebufn
      - Z = A, three_state TE_B
      - ebufn_2
@@ -76,9 +76,46 @@ now.
      - 11.2608
      - no
 
-The area is the footprint of the twin's layout, read from the kit's LEF. The Verilog models carry path delays in a
-``specify`` block: each is the tt_025C_1v80 cell_rise or cell_fall at 0.122474 ns and 0.00952062 pF, rounded to
-1 ps, which lies inside the tables of every corner. An SDF gives a simulation the delays of another corner.
+The area is the footprint of the twin's layout, read from the kit's LEF. The timing groups of the characterised
+cells are listed below. Side inputs are held at every state that the group allows, each in a block of its own, and
+each table entry takes the slowest state. No group carries a ``when``, as in the twins' tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Related pin
+     - timing_sense
+     - Side states
+   * - mv_inv_wp1, mv_inv_wp3
+     - A
+     - negative_unate
+     - none
+   * - mv_nand4
+     - A, B, C, D
+     - negative_unate
+     - other inputs 1
+   * - mv_nor4
+     - A, B, C, D
+     - negative_unate
+     - other inputs 0
+   * - mv_mux2i
+     - A0 (A1)
+     - negative_unate
+     - S = 0 (1), other data input 0 and 1
+   * - mv_mux2i
+     - S
+     - positive_unate
+     - A0 = 1, A1 = 0
+   * - mv_mux2i
+     - S
+     - negative_unate
+     - A0 = 0, A1 = 1
+
+Every group is combinational. The Verilog models carry path delays in a ``specify`` block, the two S paths of
+mv_mux2i as conditional paths with their polarity. Each delay is the tt_025C_1v80 cell_rise or cell_fall at
+0.122474 ns and the middle load of the twin's load index, rounded to 1 ps, and lies inside the tables of every
+corner. An SDF gives a simulation the delays of another corner.
 
 3 Corners
 =========
@@ -152,9 +189,9 @@ written unchanged. The input edge is the library's ramp, whose full swing takes 
    * - rise_transition, fall_transition
      - output 20 % to 80 %, or 80 % to 20 %, divided by slew_derate_from_library (1.0)
    * - rise_capacitance, fall_capacitance
-     - charge drawn by the pin's source from the start of its ramp until the output has crossed its last slew
-       threshold, less the standing current over that time, divided by the swing; at the first slew and load of
-       the grid
+     - charge drawn by the pin's source from the start of its ramp to the end of its window, less the standing
+       current of the held final state over the window, divided by the swing; at the first slew and load of the
+       grid, with the side inputs of the pin's first timing group
    * - capacitance
      - the mean of rise_capacitance and fall_capacitance
 
@@ -190,7 +227,13 @@ The guesses of a block's first point are given below.
      - 100 ps
 
 A capacitance deck does not halt, because it integrates the pin current from the start of the ramp to the last time
-point, where the output has settled, and subtracts the standing current there over the window.
+point. Its window after the ramp must hold five measured delays plus output slews, and a point whose window is
+shorter runs again once at the measured ones. The standing current is the pin current of an operating point with
+the pin held at its final level, which is zero for a gate. A deck whose standing current carries more than a
+thousandth of the pin charge over the window fails. The end current is not used, because the inner node of a
+transistor stack creeps up in subthreshold long after the output has settled. With a 0.5 ns and a 500 ns window,
+mv_nand4 B fall at the tt base drew 2.0805 fF and 2.1004 fF, 0.96 % apart, while its end current times the window
+stayed between 1.2 and 1.8 thousandths of the charge (a probe run outside the test suite on 20 December 2026).
 
 5 Index grids
 =============
@@ -200,14 +243,15 @@ generator named. The slew axis is shared by every timing group of the corner, so
 is timed without extrapolation. It starts from the kit's inv_1 slew index at tt_025C_1v80 (seven slews from 0.01 ns
 to 1.5 ns), is continued at its own last ratio (2.305), and ends at the corner's reach: the first slew that holds the
 largest output slew of any characterised cell at that corner, at the last load, over the slews up to it. Each group
-has its own load axis, which starts from the kit's inv_1 load index (0.5 fF to 181 fF).
+has its own load axis, which starts from the load index of the cell's twin at tt_025C_1v80 (inv_1 0.5 fF to
+181 fF, nand4_1 to 125 fF, nor4_1 to 37 fF, mux2i_1 to 69 fF).
 
 The generator then simulates the midpoint of every interval, on both axes and at the cell centres, and compares it
 with the bilinear value that OpenSTA interpolates there. An interval whose midpoint error is above half of the 5 % or
 2 ps bound is split at its midpoint, until no interval needs it or an axis holds 24 points. Only points that were not
 simulated before are run in each round, and every corner of the section shares one pool. Each group's worst
-midpoint, as a share of the bound, is written into the grid file, and a cell with a group above 1.0 is left out of
-that corner's library whole and listed on signoff/pending.
+midpoint, as a share of the bound, is written into the grid file. A group above 1.0 is left out of that corner's
+library and listed on signoff/pending by arc, and a cell goes whole only when every one of its groups is left out.
 
 The base corner of a section (1.80 V, 25 C) starts again from the union of every corner grid of its section, because
 the derating model reads it at each of their points, and is refined at its own conditions up to 48 points an axis.
@@ -226,13 +270,42 @@ cell_rise, cell_fall, rise_transition and fall_transition. max_transition on eve
 max_capacitance the last load. Leakage and internal power are not written. The libraries of the CI corners are
 committed under libs/ as samples, each naming the command that made it in its first line.
 
-7 Figures
+7 Decoder mapping
+=================
+
+paths/decoder.v holds a 4-to-16 row decoder as plain Verilog (``rows = 1 << address``). ``python -m mivolt bench
+map`` synthesises it with Yosys and maps it with ``abc -liberty`` onto the corner library of $SIGNOFF_CORNER, or
+onto the file given by ``--library``, through paths/map_decoder.tcl. It prints the figures below, and signoff runs it
+at every corner of signoff/cells_ci.toml, where the ``unmapped`` row bounds map.unmapped_cells at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - map.unmapped_cells
+     - cell instances of the mapped netlist whose type is not a cell of the library
+   * - map.cells
+     - library cell instances of the mapped netlist
+
+ABC's mapper aborts on the own cells alone, because it needs a buffer and a two-input AND or NAND equivalent to
+build its supergates, and none of the own cells is one. paths/abc_standin.lib therefore gives ABC a buffer, an
+inverter and a two-input NAND at 1000 area units and 100 ns, which ABC takes only where no own cell matches. A
+stand-in left in the netlist is not a library cell and counts as unmapped. A library on which the decoder can only
+be built from stand-ins fails with the message that it has no cell that can build the decoder, as do a garbled
+library and a missing Yosys with their own messages.
+
+The second method simulates the mapped netlist of the tt_025C_1v80 sample with Icarus Verilog against the cells'
+Verilog models at all 16 addresses, and every row must be high at its own address and low at every other
+(tests/test_mapping.py).
+
+8 Figures
 =========
 
-The grids were made by ``python -m mivolt grid tt -j 8`` (1 minute 51 seconds) and ``python -m mivolt grid ss -j 8``
-(2 minutes 21 seconds) on the two inverters, on 20 December 2026 on the 8-core development machine. Every written
-corner of both sections meets the bound between grid points. The table gives, for the CI corners, the number of
-slews, the reach, and each cell's load count and worst interval midpoint as a share of the 5 % or 2 ps bound, from
+The grids were made by ``python -m mivolt grid tt -j 8`` (20 minutes 57 seconds) and ``python -m mivolt grid ss -j
+8`` (30 minutes 23 seconds) on the five combinational cells, on 20 December 2026 on the 8-core development machine.
+The table gives, for the CI corners, the number of slews, the reach, the fewest and most loads of a group, the
+timing points of a library build and the worst group's interval midpoint as a share of the 5 % or 2 ps bound, from
 the grid files.
 
 .. list-table::
@@ -241,34 +314,41 @@ the grid files.
    * - Corner
      - Slews
      - Reach (ns)
-     - mv_inv_wp1 loads, midpoint
-     - mv_inv_wp3 loads, midpoint
+     - Loads of a group
+     - Timing points
+     - Worst midpoint
    * - tt_025C_1v80 (section union)
-     - 35
+     - 36
      - 18.3712
-     - 33, 0.43
-     - 25, 0.24
+     - 14 to 33
+     - 23904
+     - 0.48 (mv_nor4 B)
    * - tt_125C_1v60
-     - 17
-     - 3.45759
-     - 13, 0.32
-     - 17, 0.36
-   * - tt_n40C_1v10
      - 18
+     - 3.45759
+     - 7 to 17
+     - 5832
+     - 0.45 (mv_nor4 D)
+   * - tt_n40C_1v10
+     - 19
      - 18.3712
-     - 14, 0.32
-     - 15, 0.33
+     - 7 to 15
+     - 5890
+     - 0.46 (mv_mux2i A1)
    * - ss_125C_1v40
-     - 23
+     - 24
      - 7.96994
-     - 13, 0.36
-     - 22, 0.34
+     - 7 to 22
+     - 8592
+     - 0.49 (mv_nor4 D)
 
-The corners that missed on the section grids of the first delivery now pass on their own grids: tt_125C_1v20 at 0.58
-(mv_inv_wp1) and 0.88 (mv_inv_wp3), tt_125C_1v10 at 0.69 and 0.75, ss_125C_1v20 at 0.35 and 0.43, and
-ss_125C_1v10 at 0.41 and 0.38. The largest output slew of the tt section is 12.53 ns (mv_inv_wp1 rise at 181 fF,
-tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10), which puts the ss base's union at
-42.3 ns and its 48-slew cap.
+Every group of every written tt and ss corner meets the bound between grid points except four at ss_125C_1v10,
+which is not a CI corner: mv_inv_wp3 A at 1.56, mv_nand4 A at 1.39 and B at 1.18, and mv_mux2i A1 at 1.03. There the
+slew axis holds its 24-point cap, and the intervals from 7.97 ns to 15.77 ns still miss, because several cells'
+delays pass through zero at slow slews in different intervals. The four groups stand on signoff/pending and would
+be left out of that corner's library. The largest output slew of the tt section is still 12.53 ns (mv_inv_wp1 rise at
+181 fF, tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10), so the new cells moved no
+reach of a CI corner.
 
 ``python -m mivolt bench points -j 2``, pinned to two cores of the same machine, gave the rates below for the timing
 decks of both inverters on the committed grids, from an empty cache. The first engine is the first delivery's
@@ -315,7 +395,10 @@ libs/mivolt_cells_tt_025C_1v80.lib. ``pytest -s tests/test_characterize.py`` pri
 own capacitance deck, against 1.7359 fF from small-signal capacitance integrated over the swing, and holds the two
 within 10 %.
 
-``signoff run signoff/cells_ci.toml`` on the CI libraries ended in SIGNOFF PASS: 72 of 72 arcs items passed, at grid
-points and between them, with both inverters written at all four corners. ``bash .ci/run`` on a clean clone with an
-empty HOME, under ``taskset -c 0,1``, took 141 s and 115 s in two runs on 20 December 2026, from the set-up of the
-virtual environment to the pending list.
+``signoff run signoff/cells_ci.toml`` on the CI libraries passed 500 of 500 arcs items, at grid points and between
+them, 81 liberty items and 40 logic items, with the five cells written at all four corners. The map bench printed
+map.unmapped_cells = 0 and map.cells = 21 (5 mv_inv_wp1, 1 mv_nand4, 15 mv_nor4) at every CI corner. The run ends in
+SIGNOFF OPEN, because signoff refuses a command bench that does not read $SIGNOFF_HEADER and prints the same
+figures at every corner, although each corner maps its own library. The unmapped row and its planted fault stand on
+signoff/pending with a reason starting 'tool:', and tests/test_mapping.py maps every committed CI sample and applies
+the fault to a copy in their place.

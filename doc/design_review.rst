@@ -373,7 +373,7 @@ plan as built, raised the cases below, each from a short run unless the row says
      - The same for the inverters, which have one group. Leaving one arc out of a cell leaves that pin's path
        untimed, so the choice for cells with several groups comes with them.
      - tests/test_grid.py (leave-out)
-     - cell only
+     - yes (section 6, C2)
    * - E5
      - The first engine's OpenMP threads could compete with the current engine's runs (reasoning).
      - low
@@ -399,4 +399,60 @@ plan as built, raised the cases below, each from a short run unless the row says
      - None needed: 75 combinations less the three shipped ones leave 72 new corners, and the tt base is simulated
        besides them.
      - tests/test_corners.py
+     - yes
+
+6 Combinational cells and mapping
+=================================
+
+The four-input NAND and NOR and the inverting mux joined the flow with the engine and grids of section 5 unchanged,
+except for the pin capacitance window and standing current, the group leave-out and the decoder mapping. The cases
+below were raised by runs of the new cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Closed
+   * - C1
+     - The settling guard stopped every stacked cell: at the tt base, mv_nand4 B fall drew an end current times
+       window of 1.8e-3 of its charge with a 0.5 ns window, and still 1.2e-3 with 500 ns, because the inner stack
+       node creeps up in subthreshold and its current falls as one over time. The charge grew by 0.96 % over those
+       three decades of window.
+     - high
+     - The standing current is now the pin current of an operating point with the pin held at its final level,
+       which is zero for a gate, and the guard of a thousandth of the charge applies to it. A window after the
+       ramp shorter than five measured delays plus output slews runs again at the measured ones, which covers
+       case E3 of section 5 without taking an end current for a standing one.
+     - tests/test_engine.py (window just inside and just past, 10 fF on Y, held state of mv_nand4 B),
+       tests/test_characterize.py (standing current just past and just inside)
+     - yes
+   * - C2
+     - A cell with several groups would leave the library whole when one group misses (case E4).
+     - medium
+     - A group past the bound is left out of its corner's library on its own and listed by arc; a cell goes whole
+       only when every group is left out.
+     - tests/test_grid.py (group leave-out in both orders), tests/test_liberty.py (left group),
+       tests/test_characterize.py (no timing deck for a left group)
+     - yes
+   * - C3
+     - ABC's mapper aborts on the five own cells: with ``abc -liberty`` alone it crashes in ``&nf``, and the
+       ``map`` command asks for an AND2 or NAND2 equivalent, which no own cell is.
+     - high
+     - paths/abc_standin.lib gives ABC a buffer, an inverter and a two-input NAND at 1000 area units and 100 ns,
+       so they are taken only where no own cell matches. A stand-in in the mapped netlist is not a library cell
+       and counts in map.unmapped_cells.
+     - tests/test_mapping.py, map bench at every CI corner, fault map_without_abc
+     - yes
+   * - C4
+     - mv_nand4 C rise at the tt base, 1.5 ns and 0.69 fF, the first point of its deck, stopped on "timestep too
+       small" at the first ramp corner. The loop built the ramp times from a ten-digit swing, which put the corner
+       3e-20 s off its own time (a grid run).
+     - high
+     - The full ramp time of each point is rounded once and listed with the points, and the ramp is built from it.
+     - tests/test_engine.py (the same three points)
      - yes

@@ -6,7 +6,7 @@
 import shutil
 import time
 
-from . import cells, characterize, corners, grid, spice
+from . import cells, characterize, corners, grid, mapping, spice
 from .cells import ROOT
 from .characterize import NANO, PICO, _label, _nodes, _thresholds, timing_points
 from .kit import Kit
@@ -113,3 +113,4 @@ def add_parser(commands):
     points.add_argument("--cells", nargs="+")
     points.add_argument("-j", "--jobs", type=int)
     points.set_defaults(handler=bench_points)
+    mapping.add_parser(benches)

@@ -92,7 +92,7 @@ CELLS = {cell.name: cell for cell in (
 )}
 
 # The cells that the flow characterises now. The others stand on signoff/pending.
-CHARACTERISED = ("mv_inv_wp1", "mv_inv_wp3")
+CHARACTERISED = ("mv_inv_wp1", "mv_inv_wp3", "mv_nand4", "mv_nor4", "mv_mux2i")
 
 
 def cell(name):

@@ -18,7 +18,7 @@ SLEW_GUESS   = 100e-12                       # a block's first output slew, whic
 WINDOW_GUESS = {True: 2e-9, False: 100e-12}  # its first delay plus slew, halted or not
 HALT         = 0.10                          # timing points halt this share of the swing from the rail
 SEGMENTS     = 16                            # equal ramp segments, each corner a breakpoint
-SETTLED      = 0.001                         # most end current times window, as a share of the charge
+SETTLED      = 0.001                         # most standing current times window, as a share of the charge
 BLOCK        = 600                           # most points in one deck
 NANO, PICO   = 1e-9, 1e-12
 
@@ -78,14 +78,15 @@ def _block(header, corner, group, points, offset, halt):
         "into": "rise" if rising else "fall",
         "levels": {side: number(level * corner.vdd) for side, level in sorted(points[0]["levels"].items())},
         "lists": {
-            "slews": [number(point["slew"] * NANO) for point in points],
+            "ramps": [number(point["slew"] * NANO * swing) for point in points],
             "loads": [number(point["load"] * PICO) for point in points],
             "starts": _starts(points),
         },
         "first_load": number(points[0]["load"] * PICO),
         "ramp_base": [number(value) for value in base],
         "ramp_shape": [number(value) for value in shape],
-        "first_ramp": [number(value + points[0]["slew"] * NANO * swing * step) for value, step in zip(base, shape)],
+        "held": [] if halt else [number(value if index % 2 == 0 else base[-1]) for index, value in enumerate(base)],
+        "first_ramp": [number(value + float(number(points[0]["slew"] * NANO * swing)) * step) for value, step in zip(base, shape)],
         "crossed": f"> {number(high)}" if output_rising else f"< {number(low)}",
         "halt": (f"> {number((1 - HALT) * corner.vdd)}" if output_rising else f"< {number(HALT * corner.vdd)}") if halt else "",
         "halt_input": f"{'>' if rising else '<'} {edge['input']}",
@@ -239,8 +240,9 @@ def pin_capacitance(group, found, vdd):
             raise CharacterizeError(f"pin {group.related} {edge} has no capacitance result")
         row = found[rising]
         if abs(row["standing"] * row["window"]) > SETTLED * abs(row["charge"]):
-            raise CharacterizeError(f"pin {group.related} {edge}: the pin current has not settled at the end of the window "
-                                    f"({row['standing']:.3g} A over {row['window']:.3g} s against {row['charge']:.3g} C)")
+            raise CharacterizeError(f"pin {group.related} {edge}: the standing current at the final level carries more than "
+                                    f"{SETTLED:g} of the pin charge over the window ({row['standing']:.3g} A over "
+                                    f"{row['window']:.3g} s against {row['charge']:.3g} C)")
         delivered = -(row["charge"] - row["standing"] * row["window"])
         farads[edge] = (delivered if rising else -delivered) / vdd
         if farads[edge] <= 0:
@@ -257,22 +259,29 @@ class CellTables:
     timing: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     grids: dict = field(default_factory=dict)
+    left: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
 class Job:
-    """Cells of one corner on their grids: {cell name: {group key: Grid}}."""
+    """Cells of one corner on their grids: {cell name: {group key: Grid}}.
+
+    left holds {(cell name, group key): worst midpoint} of the groups past the bound, which get no timing decks.
+    """
 
     corner: object
     cells: tuple
     grids: dict = field(compare=False)
+    left: dict = field(default_factory=dict, compare=False)
 
 
 def job_decks(kit, job):
-    """[(cell, group, kind, points, deck)] for every timing group and input pin of a job."""
+    """[(cell, group, kind, points, deck)] for every kept timing group and every input pin of a job."""
     found = []
     for cell in job.cells:
         for group in cell.groups:
+            if (cell.name, group.key) in job.left:
+                continue
             grid = job.grids[cell.name][group.key]
             found += [(cell, group, "timing", points, deck)
                       for points, deck in timing_decks(kit, cell, group, job.corner, timing_points(group, grid))]
@@ -306,12 +315,14 @@ def characterize(kit, jobs, runner, label="points"):
         for cell in job.cells:
             if cell.name in failed:
                 continue
-            entry = CellTables(cell)
+            entry = CellTables(cell, left={key: value for (name, key), value in job.left.items() if name == cell.name})
             try:
                 for pin in cell.inputs:
                     group = next(group for group in cell.groups if group.related == pin)
                     entry.capacitance[pin] = pin_capacitance(group, charges[cell.name, pin], job.corner.vdd)
                 for group in cell.groups:
+                    if group.key in entry.left:
+                        continue
                     entry.grids[group.key] = job.grids[cell.name][group.key]
                     entry.timing[group.key] = timing_tables(kit, group, entry.grids[group.key], timing[cell.name, group.key])
             except CharacterizeError as error:

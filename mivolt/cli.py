@@ -21,13 +21,17 @@ class UsageError(Exception):
 # --- library ---------------------------------------------------------------------
 
 def build_libraries(kit, targets, chosen, runner, cell_set="cells"):
-    """{corner: (path or None, [errors], {left-out cell: (group key, midpoint error)})}, every corner in one pool."""
+    """{corner: (path or None, [errors], {(cell, group key): midpoint error})}, every corner in one pool.
+
+    A group past the bound between grid points is left out, and a cell whose every group is left out goes whole.
+    """
     jobs, left = [], {}
     for corner in targets:
         corner_grid = grid.load(corner, chosen)
         left[corner] = grid.misses(corner_grid, chosen)
-        if kept := tuple(cell for cell in chosen if cell.name not in left[corner]):
-            jobs.append(characterize.Job(corner, kept, corner_grid.grids(kept)))
+        kept = tuple(cell for cell in chosen if any((cell.name, group.key) not in left[corner] for group in cell.groups))
+        if kept:
+            jobs.append(characterize.Job(corner, kept, corner_grid.grids(kept), left[corner]))
     tables, errors = characterize.characterize(kit, jobs, runner, label=", ".join(corner.name for corner in targets))
     built = {}
     for corner in targets:
@@ -53,9 +57,14 @@ def library_command(arguments):
         raise UsageError(f"{', '.join(outside)} is no corner of the set (python -m mivolt corners lists it)")
     failed = False
     for corner, (path, errors, left) in build_libraries(kit, targets, chosen, runner).items():
-        for name, (key, value) in left.items():
-            print(f"{corner.name}: {name} left out, its {key} grid midpoints reach {value:.2f} of the 5 % or 2 ps bound "
-                  f"(list it as NAME:liberty:{name}/{corner.name}/present)", file=sys.stderr)
+        for name in sorted({name for name, _ in left}):
+            groups = [(key, value) for (cell, key), value in left.items() if cell == name]
+            whole = len(groups) == len(cells.cell(name).groups)
+            for key, value in groups:
+                print(f"{corner.name}: {name} {key} left out, its grid midpoints reach {value:.2f} of the 5 % or 2 ps bound",
+                      file=sys.stderr)
+            print(f"{corner.name}: list it as " + (f"NAME:liberty:{name}/{corner.name}/present" if whole else
+                  f"mivolt:arc:{name}/" + "+".join(key for key, _ in groups) + f"/{corner.name}"), file=sys.stderr)
         for error in errors:
             print(f"error: {error}", file=sys.stderr)
         if errors:

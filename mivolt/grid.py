@@ -122,13 +122,9 @@ def write(file, section, grid, notes):
 
 
 def misses(grid, chosen):
-    """{cell name: (group key, worst midpoint)} of the cells with a group past the bound between points."""
-    found = {}
-    for cell in chosen:
-        worst = max(((group.key, grid.midpoint[cell.name, group.key]) for group in cell.groups), key=lambda item: item[1])
-        if worst[1] > 1.0:
-            found[cell.name] = worst
-    return found
+    """{(cell name, group key): worst midpoint} of the groups past the bound between points."""
+    return {(cell.name, group.key): grid.midpoint[cell.name, group.key] for cell in chosen for group in cell.groups
+            if grid.midpoint[cell.name, group.key] > 1.0}
 
 
 def union(grids):
@@ -299,20 +295,24 @@ class Results:
 
 
 def reaches(kit, chosen, written, start, loads, runner, results):
-    """({corner: slews up to its reach}, {corner: note}), the start axis continued at its own last ratio."""
+    """({corner: slews up to its reach}, {corner: note}), the start axis continued at its own last ratio.
+
+    loads holds each cell's load axis; its last two loads are simulated.
+    """
     ratio = start[-1] / start[-2]
     axes = {corner: tuple(start) for corner in written}
-    probe = (loads[-2], loads[-1])
+    probe = {cell.name: tuple(loads[cell.name][-2:]) for cell in chosen}
     found, notes = {}, {}
     while waiting := [corner for corner in written if corner not in found]:
-        wanted = [(corner, cell, group, Grid(axes[corner], probe)) for corner in waiting for cell in chosen for group in cell.groups]
+        wanted = [(corner, cell, group, Grid(axes[corner], probe[cell.name]))
+                  for corner in waiting for cell in chosen for group in cell.groups]
         results.simulate(kit, runner, wanted, "slew reach")
         for corner in waiting:
             column = []
             for index in range(len(axes[corner])):
                 column.append(greatest([(f"{cell.name} {group.key} {{name}}",
                                          {name: table[index, -1:] for name, table in
-                                          results.tables(kit, corner, cell, group, Grid(axes[corner], probe)).items()})
+                                          results.tables(kit, corner, cell, group, Grid(axes[corner], probe[cell.name])).items()})
                                         for cell in chosen for group in cell.groups]))
             index = reach(axes[corner], column)
             if index is None:
@@ -378,16 +378,18 @@ def generate(kit, chosen, process, runner, start="inv_1"):
     The base corner starts again from the union of every corner grid of the section, since the derating model
     reads it at each of their points, and is refined there up to BASE_POINTS an axis.
     """
-    slews, loads = kit.index(start)
+    slews = kit.index(start)[0]
+    loads = {cell.name: tuple(kit.index(cell.twin)[1]) for cell in chosen}
     written = written_corners(kit, process)
     names = tuple(cell.name for cell in chosen)
-    keys = [(cell.name, group.key) for cell in chosen for group in cell.groups]
+    starts = {(cell.name, group.key): loads[cell.name] for cell in chosen for group in cell.groups}
     results = Results()
-    axes, reach_notes = reaches(kit, chosen, written, tuple(slews), tuple(loads), runner, results)
-    grids, notes = refine(kit, chosen, {corner: CornerGrid(names, axes[corner], dict.fromkeys(keys, tuple(loads)), {})
-                                        for corner in written}, runner, results)
+    axes, reach_notes = reaches(kit, chosen, written, tuple(slews), loads, runner, results)
+    grids, notes = refine(kit, chosen, {corner: CornerGrid(names, axes[corner], dict(starts), {}) for corner in written},
+                          runner, results)
     for corner in written:
-        notes[corner] = [f"start: the kit's {start} index at its template corner", reach_notes[corner], *notes[corner]]
+        notes[corner] = [f"start: the kit's {start} slew index and each twin's load index at the template corner",
+                         reach_notes[corner], *notes[corner]]
 
     base = corners.base(process)
     joined = union(list(grids.values()))

@@ -59,6 +59,8 @@ def _cell(kit, entry):
                        "fall_capacitance": value(fall), "max_transition": value(last_slew)})
     timings = []
     for group in cell.groups:
+        if group.key in entry.left:
+            continue
         if group.key not in entry.timing:
             raise LibertyError(f"{cell.name} has no tables for {group.key}")
         tables, grid = entry.timing[group.key], grids[group.key]

@@ -185,14 +185,35 @@ def test_capacitance_of_the_wrong_sign_refused():
 
 
 @pytest.mark.parametrize("standing, fails", [(1.001e-7, True), (0.999e-7, False)])
-def test_capacitance_refused_until_the_pin_current_settles(standing, fails):
-    """An end current that carries a thousandth of the pin charge over the window is not a standing current."""
+def test_capacitance_refused_with_a_large_standing_current(standing, fails):
+    """A standing current that carries a thousandth of the pin charge over the window makes the figure untrustworthy."""
     group = cells.cell("mv_inv_wp1").groups[0]
     rows = {rising: {"charge": charge, "standing": standing if rising else 0.0, "window": 1e-9}
             for rising, charge in ((True, -1e-13), (False, 1e-13))}
     if fails:
-        with pytest.raises(characterize.CharacterizeError, match="rise: the pin current has not settled"):
+        with pytest.raises(characterize.CharacterizeError, match="rise: the standing current at the final level carries more than 0.001"):
             characterize.pin_capacitance(group, rows, 1.8)
     else:
         rise, _ = characterize.pin_capacitance(group, rows, 1.8)
         assert rise == pytest.approx((1e-13 + 0.999e-7 * 1e-9) / 1.8 / 1e-12)
+
+
+# --- Side states and left-out groups in the decks ---
+
+def test_every_side_state_is_a_block_of_its_own(kit):
+    cell = cells.cell("mv_mux2i")
+    group = cell.groups[0]
+    (_, deck), = characterize.timing_decks(kit, cell, group, BASE, characterize.timing_points(group, SMALL))
+    blocks = re.findall(r"^\* points \d+ to \d+: (.*)$", deck.text, re.M)
+    assert blocks == ["A0 rise, A1 at 0 V, S at 0 V", "A0 fall, A1 at 0 V, S at 0 V",
+                      "A0 rise, A1 at 1.8 V, S at 0 V", "A0 fall, A1 at 1.8 V, S at 0 V"]
+    assert deck.text.count("alter va1 dc = 1.8") == 2 and deck.text.count("alter vs dc = 0") == 4
+
+
+def test_left_group_gets_no_timing_deck(kit):
+    cell = cells.cell("mv_nand4")
+    job = characterize.Job(BASE, (cell,), {cell.name: {group.key: SMALL for group in cell.groups}},
+                           {("mv_nand4", "B_negative"): 1.2})
+    planned = characterize.job_decks(kit, job)
+    assert sorted({group.key for _, group, kind, _, _ in planned if kind == "timing"}) == ["A_negative", "C_negative", "D_negative"]
+    assert sorted(group.related for _, group, kind, _, _ in planned if kind == "capacitance") == ["A", "B", "C", "D"]

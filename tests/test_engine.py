@@ -41,7 +41,7 @@ def _ngspice(folder, deck):
 def _sample(kit):
     """(cell, corner, points): the fast, large-load, slowest-row and zero-crossing points."""
     slow = corners.parse("tt_n40C_1v10")
-    chosen = cells.chosen()
+    chosen = cells.chosen(["mv_inv_wp1"])
     slow_grid = grid.load(slow, chosen).grids(chosen)["mv_inv_wp1"]["A_negative"]
     return [
         ("mv_inv_wp1", corners.parse("tt_025C_1v80"), _points((0.01,), (0.0005,))),
@@ -138,6 +138,67 @@ def test_window_just_past_the_last_retry(kit, tmp_path, monkeypatch, settled, sh
     assert ("has not crossed its last threshold" in output) != passes
 
 
+# --- Ramp corners ---
+
+def test_first_point_of_a_block_on_its_own_ramp(kit, tmp_path):
+    """mv_nand4 C at 1.5 ns stopped on 'timestep too small' at the first ramp corner while the ramp times came from
+    a ten-digit swing, 3e-20 s off the corner's own time; the full ramp times are now listed per point."""
+    cell = cells.cell("mv_nand4")
+    group = cell.groups[2]
+    points = [{"state": 0, "levels": dict(group.sides[0]), "rising": True, "slew": 1.5, "load": load}
+              for load in (0.000688537, 0.0005, 0.001)]
+    (_, deck), = characterize.timing_decks(kit, cell, group, FAST, points, "corner")
+    output = _ngspice(tmp_path, deck)
+    assert "Timestep too small" not in output and "error" not in output.lower()
+    assert len(re.findall(r"^delay = ", output, re.M)) == 3
+
+
+# --- Capacitance window and standing current ---
+
+def _capacitance_deck(kit, name="mv_inv_wp1", pin="A", load=0.01):
+    """Both edges of one pin at the tt base, with the output loaded well past the grid's first load."""
+    cell = cells.cell(name)
+    group = next(group for group in cell.groups if group.related == pin)
+    points = [{"state": 0, "levels": dict(group.sides[0]), "rising": rising, "slew": 0.01, "load": load} for rising in (True, False)]
+    return characterize.decks(kit, cell, group, FAST, points, "capacitance.sp.j2", "capacitance", characterize.CAPACITANCE_VALUES)[0][1]
+
+
+@pytest.fixture(scope="module")
+def capacitance_settled(kit, tmp_path_factory):
+    """Delay plus output slew of the first (rising) point, from a deck whose first window is long enough."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setitem(characterize.WINDOW_GUESS, False, 2e-9)
+        output = _ngspice(tmp_path_factory.mktemp("capacitance"), _capacitance_deck(kit))
+    assert "mivolt wider window" not in output
+    return abs(_measured(output, "delay")) + _measured(output, "transition"), _measured(output, "charge")
+
+
+@pytest.mark.parametrize("share, again", [(0.99, True), (1.01, False)])
+def test_capacitance_window_just_past_five_delays_runs_again(kit, tmp_path, monkeypatch, capacitance_settled, share, again):
+    """A window after the ramp of just under five measured delays plus slews runs again at the measured ones."""
+    total, charge = capacitance_settled
+    monkeypatch.setitem(characterize.WINDOW_GUESS, False, total * share)
+    output = _ngspice(tmp_path, _capacitance_deck(kit))
+    assert ("mivolt wider window 1" in output) == again
+    assert _measured(output, "charge") == pytest.approx(charge, rel=1e-3)
+
+
+def test_short_capacitance_window_gives_the_long_window_charge(kit, tmp_path, monkeypatch, capacitance_settled):
+    """10 fF on Y and a window that ends soon after the output's last threshold, which once took 14.7 % off."""
+    total, charge = capacitance_settled
+    monkeypatch.setitem(characterize.WINDOW_GUESS, False, 0.3 * total)
+    output = _ngspice(tmp_path, _capacitance_deck(kit))
+    assert "mivolt wider window 1" in output
+    assert _measured(output, "charge") == pytest.approx(charge, rel=1e-3)
+
+
+def test_standing_current_is_the_held_state(kit, tmp_path):
+    """The gate of mv_nand4 B draws no current in either held state, though its stack still creeps at the window end."""
+    output = _ngspice(tmp_path, _capacitance_deck(kit, "mv_nand4", "B", 0.0005))
+    standing = [float(value) for value in re.findall(r"^standing = (\S+)$", output, re.M)]
+    assert len(standing) == 2 and all(abs(value) < 1e-15 for value in standing)
+
+
 # --- Blocks ---
 
 def test_block_just_past_its_size(kit, monkeypatch):
@@ -154,7 +215,7 @@ def test_longest_list_fits_ngspice(kit, tmp_path):
     cell = cells.cell("mv_inv_wp1")
     slews = tuple(float(f"{0.01 * 1.05 ** index:.6g}") for index in range(characterize.BLOCK // 2))
     (_, deck), = characterize.timing_decks(kit, cell, cell.groups[0], FAST, _points(slews, (0.0005, 0.001), (True,)))
-    lists = re.search(r"^compose slews values\n.*?(?=^set total)", deck.text, re.M | re.S)[0]
+    lists = re.search(r"^compose ramps values\n.*?(?=^set total)", deck.text, re.M | re.S)[0]
     text = f"* longest list\nr1 a 0 1\nv1 a 0 1\n.control\n{lists}quit\n.endc\n.end\n"
     output = _ngspice(tmp_path, dataclasses.replace(deck, text=text))
     assert "too many" not in output and "error" not in output.lower()

@@ -183,11 +183,11 @@ def test_corner_file_missing_or_made_without_a_cell(tmp_path):
 
 
 @pytest.mark.parametrize("first, second, expected", [
-    (1.0, 1.001, {"mv_inv_wp3": ("A_negative", 1.001)}),
-    (1.001, 1.0, {"mv_inv_wp1": ("A_negative", 1.001)}),
+    (1.0, 1.001, {("mv_inv_wp3", "A_negative"): 1.001}),
+    (1.001, 1.0, {("mv_inv_wp1", "A_negative"): 1.001}),
     (0.999, 1.0, {}),
 ])
-def test_cells_past_the_bound_left_out(first, second, expected):
+def test_groups_past_the_bound_left_out(first, second, expected):
     chosen, written = _corner_grid(first, second)
     assert grid.misses(written, chosen) == expected
 
@@ -296,7 +296,7 @@ def test_corner_that_misses_at_the_cap():
     found = _refine(lambda slew, load: 0.2 * abs(slew - 3.1) - 0.1 + load, limit=6)
     assert len(found.slews) == 6
     assert found.midpoint["mv_inv_wp1", "A_negative"] > 1.0
-    assert grid.misses(found, cells.chosen(["mv_inv_wp1"]))["mv_inv_wp1"][0] == "A_negative"
+    assert list(grid.misses(found, cells.chosen(["mv_inv_wp1"]))) == [("mv_inv_wp1", "A_negative")]
 
 
 KINK   = lambda slew, load: 1.0 + 0.2 * abs(slew - 3.0) + load
@@ -306,7 +306,7 @@ SMOOTH = lambda slew, load: 0.1 + 0.2 * slew + 3.0 * load
 @pytest.mark.parametrize("first, second", [(KINK, SMOOTH), (SMOOTH, KINK)])
 def test_shared_slew_axis_follows_the_worse_cell_in_both_orders(first, second):
     corner = corners.parse("tt_125C_1v10")
-    chosen = cells.chosen()
+    chosen = cells.chosen(["mv_inv_wp1", "mv_inv_wp3"])
     loads = {(cell.name, "A_negative"): (0.001, 0.01, 0.1) for cell in chosen}
     start = grid.CornerGrid(tuple(cell.name for cell in chosen), (0.5, 1.0, 2.0, 4.0, 8.0), loads, {})
     surface = Surface(first, {"mv_inv_wp3": second})
@@ -319,17 +319,17 @@ def test_shared_slew_axis_follows_the_worse_cell_in_both_orders(first, second):
 
 
 @pytest.mark.parametrize("first, second", [(0.4, 1.2), (1.2, 0.4)])
-def test_worst_group_of_a_cell_in_both_orders(first, second):
+def test_only_the_group_past_the_bound_leaves_in_both_orders(first, second):
     two = cells.Cell("two", "inv_1", "inv_1", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), "Y", "(!(A&B))",
                      (cells.Group("A", "Y", "combinational", "negative_unate"), cells.Group("B", "Y", "combinational", "negative_unate")))
     written = grid.CornerGrid(("two",), (0.01, 1.0), {("two", "A_negative"): (0.001, 0.1), ("two", "B_negative"): (0.001, 0.1)},
                               {("two", "A_negative"): first, ("two", "B_negative"): second})
-    assert grid.misses(written, [two]) == {"two": ("B_negative" if second > first else "A_negative", 1.2)}
+    assert grid.misses(written, [two]) == {("two", "B_negative" if second > first else "A_negative"): 1.2}
 
 
 def test_reach_search_that_never_ends_fails(monkeypatch):
     monkeypatch.setattr(grid, "MOST_SLEWS", 9)
     chosen = cells.chosen(["mv_inv_wp1"])
     with pytest.raises(GridError, match="tt_n40C_1v10 has no reach within 9 slews"):
-        grid.reaches(None, chosen, [corners.parse("tt_n40C_1v10")], (0.01, 0.1, 1.0), (0.001, 0.1), None,
+        grid.reaches(None, chosen, [corners.parse("tt_n40C_1v10")], (0.01, 0.1, 1.0), {"mv_inv_wp1": (0.001, 0.1)}, None,
                      Surface(lambda slew, load: 1e12))

@@ -64,6 +64,28 @@ def test_incomplete_tables_refused(kit):
         liberty.render(kit, "cells", CORNER, [], "test")
 
 
+def _nand4(left=()):
+    cell = cells.cell("mv_nand4")
+    tables = {table: np.linspace(0.01, 0.5, 9).reshape(3, 3) for table in liberty.TABLES}
+    kept = [group.key for group in cell.groups if group.key not in left]
+    return CellTables(cell, {key: dict(tables) for key in kept}, {pin: (0.002, 0.0021) for pin in cell.inputs},
+                      {key: GRID for key in kept}, {key: 1.2 for key in left})
+
+
+def test_group_left_out_and_the_rest_written(kit):
+    text = liberty.render(kit, "cells", CORNER, [_nand4(left=("B_negative",))], "test")
+    output = next(pin for pin in parse_liberty(text).get_groups("cell")[0].get_groups("pin") if str(pin.args[0]).strip('"') == "Y")
+    assert [str(timing["related_pin"]).strip('"') for timing in output.get_groups("timing")] == ["A", "C", "D"]
+    assert text.count('pin ("B")') == 1
+
+
+def test_group_missing_without_leave_out_refused(kit):
+    entry = _nand4()
+    del entry.timing["C_negative"]
+    with pytest.raises(LibertyError, match="mv_nand4 has no tables for C_negative"):
+        liberty.render(kit, "cells", CORNER, [entry], "test")
+
+
 def test_failed_write_keeps_the_earlier_library(tmp_path):
     path = liberty.write(tmp_path / "lib" / "a.lib", "first\n")
     with pytest.raises(TypeError):

@@ -11,9 +11,10 @@ import pytest
 from liberty.parser import parse_liberty
 
 from mivolt import cells
+from mivolt.kit import Kit
 
 SAMPLE = cells.ROOT / "libs" / "mivolt_cells_tt_025C_1v80.lib"
-SLEW, LOAD = 0.122474, 0.00952062
+SLEW   = 0.122474
 
 
 def _level(function, levels):
@@ -56,19 +57,44 @@ def test_model_compiles_with_power_pins(name, tmp_path):
     assert done.returncode == 0 and not done.stderr, done.stderr
 
 
-def _table(cell_name, table_name):
+def _tables(cell_name):
+    """{(related pin, timing_sense): group} of one cell in the base sample."""
     library = parse_liberty(SAMPLE.read_text())
     cell = next(group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell_name)
-    table = cell.get_groups("pin")[-1].get_groups("timing")[0].get_groups(table_name)[0]
+    output = next(pin for pin in cell.get_groups("pin") if pin.get_groups("timing"))
+    return {(str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]).strip('"')): timing for timing in output.get_groups("timing")}
+
+
+def _entry(timing, table_name, load):
+    table = timing.get_groups(table_name)[0]
     slews = [float(value) for value in str(table["index_1"][0]).strip('"').split(",")]
     loads = [float(value) for value in str(table["index_2"][0]).strip('"').split(",")]
-    return table.get_array("values")[slews.index(SLEW), loads.index(LOAD)]
+    return table.get_array("values")[slews.index(SLEW), loads.index(load)]
+
+
+def _paths(text):
+    """[(pin, sense or None, rise, fall)] of the specify block; +=> and -=> give the sense."""
+    found = re.findall(r"^\s*(?:if \(.*\) )?\((\w+) ([+-]?)=> \w+\) = \(([\d.]+), ([\d.]+)\);", text, re.M)
+    senses = {"+": "positive_unate", "-": "negative_unate", "": None}
+    return [(pin, senses[sign], float(rise), float(fall)) for pin, sign, rise, fall in found]
 
 
 @pytest.mark.parametrize("name", cells.CHARACTERISED)
 def test_path_delays_are_the_base_entry(name):
-    """Each path delay is the tt_025C_1v80 entry at 0.122474 ns and 0.00952062 pF, to 1 ps."""
-    text = cells.cell(name).verilog.read_text()
-    rise, fall = (float(value) for value in re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", text).groups())
-    assert rise == pytest.approx(_table(name, "cell_rise"), abs=0.0005)
-    assert fall == pytest.approx(_table(name, "cell_fall"), abs=0.0005)
+    """Each path delay is the tt_025C_1v80 entry at 0.122474 ns and the twin's middle load, to 1 ps."""
+    cell = cells.cell(name)
+    load = Kit().index(cell.twin)[1][3]
+    tables = _tables(name)
+    paths = _paths(cell.verilog.read_text())
+    assert len(paths) == len(cell.groups)
+    for pin, sense, rise, fall in paths:
+        if sense is None:
+            (sense,) = [group.timing_sense for group in cell.groups if group.related == pin]
+        timing = tables[pin, sense]
+        assert rise == pytest.approx(_entry(timing, "cell_rise", load), abs=0.0005), (pin, sense)
+        assert fall == pytest.approx(_entry(timing, "cell_fall", load), abs=0.0005), (pin, sense)
+
+
+def test_path_reader_takes_the_sense_of_each_polarity():
+    text = "if ((!A0&A1)) (S -=> Y) = (0.1, 0.2);\nif ((A0&!A1)) (S +=> Y) = (0.3, 0.4);\n(A => Y) = (0.5, 0.6);\n"
+    assert _paths(text) == [("S", "negative_unate", 0.1, 0.2), ("S", "positive_unate", 0.3, 0.4), ("A", None, 0.5, 0.6)]

@@ -14,19 +14,29 @@ cload {{ deck.watch }} 0 {{ deck.blocks[0].first_load }}
 set numdgt=10
 save {{ deck.saved | join(" ") }}
 {% from "loop.sp.j2" import points %}
+{% macro prepare(block) %}
+  * standing current of the final state, from an operating point with the pin held there
+  let hold = held + ramps[at] * rampshape
+  alter @v{{ deck.related | lower }}[pwl] = hold
+  op
+  let held_current = i(v{{ deck.related | lower }})
+  set standing = "$&held_current"
+  destroy all
+  alter @v{{ deck.related | lower }}[pwl] = ramp
+
+{% endmacro %}
 {% macro measures(block) %}
       * output edge, which sets the window
       meas tran delay trig v({{ deck.related | lower }}) val={{ block.edge.input }} {{ block.into }}=1 targ v({{ deck.watch }}) val={{ block.edge.output }} {{ block.edge.edge }}=1
       meas tran transition trig v({{ deck.watch }}) val={{ block.edge.first }} {{ block.edge.edge }}=1 targ v({{ deck.watch }}) val={{ block.edge.second }} {{ block.edge.edge }}=1
 
-      * charge from the ramp start to the last time point, where the output has settled,
-      * and the standing current there
+      * charge from the ramp start to the last time point, where the output has settled
       meas tran charge integ i(v{{ deck.related | lower }}) from={{ deck.start }}
-      let standing = i(v{{ deck.related | lower }})[length(time) - 1]
+      let standing = $standing
       let window = time[length(time) - 1] - {{ deck.start }}
 {% endmacro %}
 {% for block in deck.blocks %}
-{{ points(deck, block, measures) }}
+{{ points(deck, block, measures, prepare) }}
 {% endfor %}
 quit
 .endc

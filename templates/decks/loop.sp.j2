@@ -4,7 +4,7 @@
    are vectors of the const plot, which destroy all keeps and every plot sees. A vector of
    one entry is a scalar that refuses an index, so each list ends with an unused entry.
    An index past the end reads the last entry without a word, so the lengths are checked. #}
-{% macro points(deck, block, measures) %}
+{% macro points(deck, block, measures, prepare=none) %}
 
 * points {{ block.offset + 1 }} to {{ block.offset + block.count }}: {{ deck.related }} {{ block.into }}{% for pin, volts in block.levels.items() %}, {{ pin }} at {{ volts }} V{% endfor %}
 
@@ -31,6 +31,12 @@ compose rampshape values
 {% for chunk in block.ramp_shape | batch(8) %}
 + {{ chunk | join(" ") }}
 {% endfor %}
+{% if block.held %}
+compose held values
+{% for chunk in block.held | batch(8) %}
++ {{ chunk | join(" ") }}
+{% endfor %}
+{% endif %}
 {% if block.halt %}
 
 * halt once the output is past its last threshold and the input past its own, since a
@@ -52,7 +58,7 @@ while index <= {{ block.count }}
   echo "mivolt point $&number"
 
   * input edge and load of this point
-  let ramp = rampbase + slews[at] * {{ deck.swing }} * rampshape
+  let ramp = rampbase + ramps[at] * rampshape
   alter @v{{ deck.related | lower }}[pwl] = ramp
   alter cload = loads[at]
 
@@ -67,27 +73,48 @@ while index <= {{ block.count }}
     set total = "$&scaled"
   end
 
+{% if prepare %}
+{{ prepare(block) }}
+{% endif %}
   * too short a window is run again with twice the window, at most {{ deck.retries }} times;
   * a step coarser than the rule by {{ deck.step_slack }} times is run again at the measured slew
   set tries = 0
   set refined = 0
+  set widened = 0
   set done = 0
   while $done = 0
-    let stop = {{ deck.start }} + slews[at] * {{ deck.swing }} + 5 * $total
+    let stop = {{ deck.start }} + ramps[at] + 5 * $total
     let step = $outslew / {{ deck.steps }}
     tran $&step $&stop 0 $&step
     let last = v({{ deck.watch }})[length(v({{ deck.watch }})) - 1]
     if last {{ block.crossed }}
 {{ measures(block) }}
       set done = 1
-      if step > {{ deck.step_slack }} * transition / {{ deck.steps }}
-        if $refined = 0
-          set refined = 1
+{% if not block.halt %}
+
+      * a window that ends within five measured delays plus slews runs again at the measured ones
+      let sum = abs(delay) + transition
+      if stop - {{ deck.start }} - ramps[at] < 5 * sum
+        if $widened = 0
+          set widened = 1
           set done = 0
-          set outslew = "$&transition"
-          echo "mivolt finer step $&number"
-          destroy all
+          set total = "$&sum"
+          echo "mivolt wider window $&number"
         end
+      end
+{% endif %}
+      if $done = 1
+        if step > {{ deck.step_slack }} * transition / {{ deck.steps }}
+          if $refined = 0
+            set refined = 1
+            set done = 0
+            set outslew = "$&transition"
+            echo "mivolt finer step $&number"
+          end
+        end
+      end
+      if $done = 0
+        destroy all
       end
     else
       if $tries = {{ deck.retries }}
