@@ -456,3 +456,11 @@ below were raised by runs of the new cells.
      - The full ramp time of each point is rounded once and listed with the points, and the ramp is built from it.
      - tests/test_engine.py (the same three points)
      - yes
+   * - C5
+     - ``signoff run`` refuses the map bench at every CI corner, because the command does not read
+       $SIGNOFF_HEADER and prints the same figures at each, although each corner maps its own library.
+     - medium
+     - None in the project, since a bench that reads the header only to be accepted would work round the tool. The
+       unmapped row and its fault stand on signoff/pending with reasons starting 'tool:'.
+     - tests/test_mapping.py (every committed CI sample, the fault applied to a copy)
+     - tool
