@@ -47,12 +47,6 @@ def _fails(arguments, capsys):
 
 # --- Mapping ---------------------------------------------------------------------
 
-def test_decoder_maps_onto_own_cells(mapped):
-    assert mapped.unmapped == {}
-    assert sum(mapped.cells.values()) > 0
-    assert all(name.startswith("mv_") for name in mapped.cells), mapped.cells
-
-
 def test_bench_prints_both_figures(mapped, capsys):
     code, out, err = _bench(["--library", str(LIBRARY)], capsys)
     assert code == 0, err
@@ -72,6 +66,7 @@ def test_decoder_maps_onto_every_committed_corner(sample, tmp_path):
     """Stands in for the unmapped row of signoff at each CI corner; [[rebuilt]] holds the samples to the build."""
     found = mapping.map_decoder(sample, tmp_path)
     assert found.unmapped == {} and sum(found.cells.values()) > 0
+    assert all(name.startswith("mv_") for name in found.cells), found.cells
 
 
 def test_planted_fault_leaves_cells_unmapped(tmp_path, monkeypatch):
