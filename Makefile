@@ -9,7 +9,7 @@ RUN     := $(VENV)/bin/python
 JOBS    ?=
 JOBFLAG := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: lib ci-libs samples grids test signoff clean
+.PHONY: lib ci-libs samples grids twin-grids twin-libs-ci twin-libs survey test signoff acceptance clean
 
 # --- Set-up ---
 
@@ -27,22 +27,46 @@ lib: $(VENV)/installed
 ci-libs: $(VENV)/installed
 	$(RUN) -m mivolt library --ci $(JOBFLAG)
 
-samples: ci-libs
+samples: ci-libs twin-libs-ci
 	for corner in tt_025C_1v80 tt_125C_1v60 tt_n40C_1v10 ss_125C_1v40; do \
 	    cp build/lib/cells/$$corner/mivolt_cells_$$corner.lib libs/; \
+	done
+	for corner in tt_025C_1v80 ss_n40C_1v28; do \
+	    cp build/lib/twins/$$corner/mivolt_twins_$$corner.lib libs/; \
 	done
 
 grids: $(VENV)/installed
 	$(RUN) -m mivolt grid tt $(JOBFLAG)
 	$(RUN) -m mivolt grid ss $(JOBFLAG)
 
+# --- Twins at the shipped corners ---
+
+twin-grids: $(VENV)/installed
+	$(RUN) -m mivolt grid twins $(JOBFLAG)
+
+twin-libs-ci: $(VENV)/installed
+	$(RUN) -m mivolt twins --ci $(JOBFLAG)
+
+twin-libs: $(VENV)/installed
+	$(RUN) -m mivolt twins --all $(JOBFLAG)
+
+# The survey's verdict fails (exit 1) at every corner past the median bound, which is what it measures;
+# a configuration or run error (exit 2) still stops it.
+survey: twin-libs
+	signoff run signoff/twin_survey.toml || [ $$? -eq 1 ]
+	$(RUN) -m mivolt survey
+
 # --- Checks ---
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q
 
-signoff: ci-libs
+signoff: ci-libs twin-libs-ci
 	signoff run signoff/cells_ci.toml
+	signoff run signoff/twins_ci.toml
+
+acceptance: twin-libs
+	signoff run signoff/twins.toml
 
 clean:
 	rm -rf build

@@ -299,7 +299,171 @@ The second method simulates the mapped netlist of the tt_025C_1v80 sample with I
 Verilog models at all 16 addresses, and every row must be high at its own address and low at every other
 (tests/test_mapping.py).
 
-8 Figures
+8 Twins and the kit survey
+==========================
+
+The kit's tables are the one reference that the project did not make. The twins inv_1, nand4_1, nor4_1 and mux2i_1
+are therefore characterised by the same decks on the kit's own subcircuits, which every deck includes in place from
+libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice. A twin takes its port order from the kit's ``.subckt`` line,
+and its pins, timing groups and side states from the own cell of the same function, whose ports must be the same
+set. ``python -m mivolt twins`` writes build/lib/twins/CORNER/mivolt_twins_CORNER.lib at any of the sixteen shipped
+corners, with the kit's cell names and LEF areas.
+
+Each twin starts at each corner from the kit's own index of that twin at that corner, seven slews by seven loads,
+and ``python -m mivolt grid twins`` adds interval midpoints by the rule of section 5 until each passes half of the
+bound. The grids are committed as grids/twins/CORNER/TWIN.toml. The slew axis keeps the kit's range and is not
+continued to the reach, because the twin libraries serve the comparison with the kit and are never timed in a chain.
+A build refuses a grid that no longer holds the kit's index, ends included. Thresholds, units and the driver
+waveform come from the header of that corner's shipped library. A header whose nom_voltage or nom_temperature
+differs from the corner's name is refused, as is a driver waveform that leaves a straight ramp by more than 0.1 %
+of its swing time, because the decks draw straight ramps only. Every shipped header is a straight ramp to within
+1e-6.
+
+A corner name that is not a corner, a corner that the kit does not ship, a shipped corner whose kit library is
+missing (one that has a committed twin grid) and a twin that is not a subcircuit of the kit's SPICE file each stop
+the command with the name and the path, before anything is simulated (tests/test_twins.py).
+
+``make survey`` builds the twins at every shipped corner, runs ``signoff run signoff/twin_survey.toml`` and then
+``python -m mivolt survey``, which reads signoff's kit median and verdict of each corner and the entries of its
+models/reference.CORNER.csv, and writes reports/twin_survey.md with the histograms of signed error for each arc
+class. The survey refuses a report in which liberty, logic or arcs failed or did not run, or in which a configured
+corner has no median. The corner's median is the median magnitude of (own - kit) / |kit| over every entry of the
+project's table. The table below gives it with the median of each twin alone, slowest corner first, from the run
+of 20 December 2026.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Median (%)
+     - inv_1 (%)
+     - nand4_1 (%)
+     - nor4_1 (%)
+     - mux2i_1 (%)
+     - Speed (ps)
+   * - ss_n40C_1v28
+     - 21.68
+     - 29.82
+     - 21.92
+     - 20.62
+     - 21.06
+     - 281.54
+   * - ss_n40C_1v35
+     - 19.50
+     - 25.38
+     - 18.23
+     - 17.64
+     - 19.68
+     - 191.66
+   * - ss_n40C_1v40
+     - 18.35
+     - 22.55
+     - 17.67
+     - 16.75
+     - 19.33
+     - 154.17
+   * - ss_n40C_1v44
+     - 19.88
+     - 21.07
+     - 18.84
+     - 19.71
+     - 21.39
+     - 132.87
+   * - ss_100C_1v40
+     - 19.00
+     - 21.93
+     - 20.18
+     - 15.98
+     - 19.78
+     - 103.03
+   * - ss_n40C_1v60
+     - 15.89
+     - 15.61
+     - 15.37
+     - 15.00
+     - 19.21
+     - 85.45
+   * - ss_100C_1v60
+     - 17.90
+     - 18.42
+     - 19.34
+     - 16.41
+     - 18.72
+     - 73.79
+   * - ss_n40C_1v76
+     - 17.13
+     - 13.48
+     - 15.12
+     - 18.39
+     - 21.59
+     - 63.94
+   * - ff_n40C_1v56
+     - 11.47
+     - 12.33
+     - 13.40
+     - 9.96
+     - 10.47
+     - 57.02
+   * - ff_n40C_1v65
+     - 11.38
+     - 13.05
+     - 13.65
+     - 9.98
+     - 10.69
+     - 49.73
+   * - tt_025C_1v80
+     - 7.67
+     - 10.74
+     - 7.43
+     - 7.75
+     - 6.95
+     - 48.31
+   * - tt_100C_1v80
+     - 8.05
+     - 11.52
+     - 7.64
+     - 7.74
+     - 7.54
+     - 47.87
+   * - ff_100C_1v65
+     - 13.10
+     - 12.55
+     - 20.59
+     - 10.93
+     - 10.81
+     - 47.53
+   * - ff_n40C_1v76
+     - 11.29
+     - 14.00
+     - 12.68
+     - 10.60
+     - 10.51
+     - 43.45
+   * - ff_100C_1v95
+     - 13.02
+     - 13.36
+     - 21.02
+     - 11.58
+     - 10.24
+     - 37.83
+   * - ff_n40C_1v95
+     - 12.08
+     - 16.28
+     - 13.27
+     - 11.82
+     - 10.67
+     - 36.50
+
+Every corner meets the 25 % bound, so none leaves signoff/twins.toml. inv_1 alone lies past it at ss_n40C_1v28
+(29.82 %) and ss_n40C_1v35 (25.38 %), and the corner's median is the gate. The ss corners are fast against the kit
+in cell_fall and fall_transition (most ss entries between -50 % and -10 %), and the ff corners slow in cell_rise,
+cell_fall and rise_transition.
+The speed figure is the mean own cell_rise and cell_fall of the four twins at the first entry of the tables, a
+0.01 ns input into 0.0005 pF at every shipped corner, so signoff/twins_ci.toml holds tt_025C_1v80 and ss_n40C_1v28,
+the slowest corner whose median meets the bound. ``make acceptance`` runs signoff/twins.toml with all sixteen
+corners.
+
+9 Figures
 =========
 
 The grids were made by ``python -m mivolt grid tt -j 8`` (20 minutes 57 seconds) and ``python -m mivolt grid ss -j
@@ -349,6 +513,14 @@ delays pass through zero at slow slews in different intervals. The four groups s
 be left out of that corner's library. The largest output slew of the tt section is still 12.53 ns (mv_inv_wp1 rise at
 181 fF, tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10), so the new cells moved no
 reach of a CI corner.
+
+The twin grids were made by ``python -m mivolt grid twins -j 6`` in 16 minutes 43 seconds on 20 December 2026 on
+the same machine. Every group of every twin ends at or below 0.49 of the bound (nor4_1 at ss_n40C_1v35), with 11
+to 20 slews, so no twin arc is left out. ``python -m mivolt twins --all -j 7`` then ran the 63642 points of the
+sixteen corners in 4 minutes 24 seconds, and ``signoff run signoff/twin_survey.toml`` passed 256 liberty, 64 logic,
+1856 arcs and 16 reference items in 50 s. ``python -m mivolt twins --ci -j 2`` under ``taskset -c 0,1`` built the
+two CI corners (6528 points) in 1 minute 56 seconds, byte for byte the committed samples
+libs/mivolt_twins_tt_025C_1v80.lib and libs/mivolt_twins_ss_n40C_1v28.lib.
 
 ``python -m mivolt bench points -j 2``, pinned to two cores of the same machine, gave the rates below for the timing
 decks of both inverters on the committed grids, from an empty cache. The first engine is the first delivery's

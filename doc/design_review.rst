@@ -464,3 +464,110 @@ below were raised by runs of the new cells.
        unmapped row and its fault stand on signoff/pending with reasons starting 'tool:'.
      - tests/test_mapping.py (every committed CI sample, the fault applied to a copy)
      - tool
+
+7 Twins and the kit survey
+==========================
+
+The twins are characterised by the engine of section 5 on the kit's subcircuits, on grids that start from the kit's
+own index at each shipped corner, and a survey configuration runs them at all sixteen corners. The plan was reviewed
+with only the requirements and itself, and the cases below were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Closed
+   * - T1
+     - ``make survey`` accepts exit 1 of ``signoff run``, which a liberty, logic or arcs failure also gives, so
+       medians of a failed library would be published.
+     - high
+     - The survey refuses a report in which liberty, logic or arcs did not pass or did not run, and one in which a
+       corner of the configuration has no median.
+     - tests/test_survey.py (arcs failed, arcs not run, configured corner without a median)
+     - yes
+   * - T2
+     - A twin group that still misses the bound at the 24-point cap would leave its corner's library, which changes
+       the entries that the median is taken over.
+     - high
+     - None, because the project leaves a missed arc out and lists it by arc with its error, and no twin group comes
+       near the cap (the worst midpoint is 0.49, and no axis holds more than 20 slews).
+     - ``python -m mivolt grid twins``, grid files under grids/twins
+     - yes
+   * - T3
+     - A shipped corner is told from an unshipped one by its committed grid folder, so a corner whose library and
+       grid are both gone reads as unshipped.
+     - medium
+     - None beyond the message: the installed kit is the authority on what it ships, and twins.toml and
+       twin_survey.toml name all sixteen corners, so a lost library fails their runs. A corner without a
+       committed grid stops the build, which never refines.
+     - tests/test_twins.py (missing shipped library, unshipped corner, garbled name, missing grid file)
+     - yes
+   * - T4
+     - A committed grid is not compared with the kit's index, so a kit update would leave grids without its points.
+     - medium
+     - Loading a twin grid refuses one whose axes do not hold the kit's index of that twin at that corner, ends
+       included.
+     - tests/test_twins.py (one inner index value moved on either axis)
+     - yes
+   * - T5
+     - A deck at the wrong section, temperature or supply would give plausible delays.
+     - high
+     - The deck takes section, temperature and supply from the corner's name, and the corner's header must carry the
+       same nom_voltage and nom_temperature.
+     - tests/test_twins.py (ss_n40C_1v28 deck, header at 1.29 V and at -39 C)
+     - yes
+   * - T6
+     - A ramp drawn over the full swing in the index slew would be 1.67 times too fast, and a bent driver waveform
+       would be drawn as a straight one.
+     - medium
+     - The full-swing time is the index slew over the header's slew thresholds and derate, and a waveform that
+       leaves a straight ramp by more than 0.1 % of its swing time is refused.
+     - tests/test_twins.py (input's 20 % to 50 % time in the deck at 0.079 ns and 5 ns, bend of 0.09 % and 0.11 %)
+     - yes
+   * - T7
+     - The speed ranking that picks the CI slow corner rests on the first table entry being one point at every
+       corner, and on the same arcs at each.
+     - medium
+     - Every kit index of the twins starts at 0.01 ns and 0.0005 pF, and the survey refuses corners whose first-entry
+       arcs differ. Other entries are not used, because the kit's later index values differ between corners.
+     - tests/test_twins.py (index origin at every corner), tests/test_survey.py (other first arcs)
+     - yes
+   * - T8
+     - Bin edges, errors past 50 % and kit entries of zero are undefined.
+     - medium
+     - Bins are half open, [a, b), with open bins below -50 % and from 50 %. A kit entry of zero is refused, and a
+       negative one is divided by its magnitude.
+     - tests/test_survey.py (edge values, zero kit entry)
+     - yes
+   * - T9
+     - The survey's own figures need a second calculation.
+     - medium
+     - A hand-made table with its median and bin counts worked by hand, and the inv_1 median of a signoff table
+       against a plain calculation.
+     - tests/test_survey.py
+     - yes
+   * - T10
+     - twins_ci.toml at the slowest corner could break the CI budget.
+     - medium
+     - Measured: the two CI corners take 1 minute 56 seconds on two cores, and their signoff run about 20 s.
+     - ``python -m mivolt twins --ci -j 2`` under ``taskset -c 0,1``, ``bash .ci/run``
+     - yes
+   * - T11
+     - A later grid change can move a corner across the bound unseen.
+     - low
+     - None, because grids change only through ``python -m mivolt grid twins``, after which ``make survey`` runs
+       again, and [[rebuilt]] holds the committed CI samples equal to the build.
+     - signoff rebuilt check in CI
+     - yes
+   * - T12
+     - Twin output slews can lie past the slew axis.
+     - low
+     - None, because the twin libraries serve the comparison with the kit and are never timed in a chain; the
+       datasheet states the kept range.
+     - datasheet section 8
+     - yes

@@ -46,10 +46,12 @@ class Cell:
     function: str
     groups: tuple
     three_state: str = ""
+    source: object = None
 
     @property
     def netlist(self):
-        return ROOT / "cells" / f"{self.name}.spice"
+        """The own netlist, or for a twin the kit's SPICE file where it lies."""
+        return self.source or ROOT / "cells" / f"{self.name}.spice"
 
     @property
     def verilog(self):

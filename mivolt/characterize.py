@@ -19,6 +19,7 @@ WINDOW_GUESS = {True: 2e-9, False: 100e-12}  # its first delay plus slew, halted
 HALT         = 0.10                          # timing points halt this share of the swing from the rail
 SEGMENTS     = 16                            # equal ramp segments, each corner a breakpoint
 SETTLED      = 0.001                         # most standing current times window, as a share of the charge
+STRAIGHT     = 0.001                         # most bend of the library's driver waveform
 BLOCK        = 600                           # most points in one deck
 NANO, PICO   = 1e-9, 1e-12
 
@@ -28,6 +29,18 @@ class CharacterizeError(Exception):
 
 
 # --- Deck contents ---------------------------------------------------------------
+
+def header_of(kit, cell, corner):
+    """A twin reads the header of its corner's shipped library, an own cell that of the template corner."""
+    header = kit.header(corner.name) if cell.source else kit.header()
+    if cell.source and (abs(header.voltage - corner.vdd) > 1e-9 or abs(header.temperature - corner.temp) > 1e-9):
+        raise CharacterizeError(f"{cell.name} at {corner.name}: the corner's library is made at {header.voltage:g} V and "
+                                f"{header.temperature:g} C, not at the {corner.vdd:g} V and {corner.temp:g} C of its name")
+    if (bend := header.bend()) > STRAIGHT:
+        raise CharacterizeError(f"{cell.name} at {corner.name}: driver waveform {header.waveform.name} leaves a straight "
+                                f"ramp by {bend:.2%} of its swing time, and the decks draw straight ramps only")
+    return header
+
 
 def _nodes(cell):
     tied = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -98,7 +111,7 @@ def _block(header, corner, group, points, offset, halt):
 
 def _content(kit, cell, corner, group, parts, values, halt):
     """The template's view of a deck: blocks of one edge and side state each, and the rules they share."""
-    header = kit.header()
+    header = header_of(kit, cell, corner)
     pin = group.related
     offsets = [sum(len(part) for part in parts[:index]) for index in range(len(parts))]
     return {
@@ -197,9 +210,8 @@ def timing_decks(kit, cell, group, corner, points, name=None):
                  TIMING_VALUES, halt=True)
 
 
-def timing_tables(kit, group, grid, found):
+def timing_tables(header, group, grid, found):
     """{table name: ns array [slew, load]} from {point key: row}, each entry the slowest side state."""
-    header = kit.header()
     shape = (len(grid.slews), len(grid.loads))
     tables = {}
     for point in timing_points(group, grid):
@@ -324,7 +336,8 @@ def characterize(kit, jobs, runner, label="points"):
                     if group.key in entry.left:
                         continue
                     entry.grids[group.key] = job.grids[cell.name][group.key]
-                    entry.timing[group.key] = timing_tables(kit, group, entry.grids[group.key], timing[cell.name, group.key])
+                    entry.timing[group.key] = timing_tables(header_of(kit, cell, job.corner), group, entry.grids[group.key],
+                                                            timing[cell.name, group.key])
             except CharacterizeError as error:
                 problems.append(f"cell {cell.name} at {job.corner.name}: {error}")
                 continue

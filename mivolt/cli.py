@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice
+from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice, survey, twins
 from .cells import ROOT
 from .kit import Kit, KitError
 
@@ -24,10 +24,12 @@ def build_libraries(kit, targets, chosen, runner, cell_set="cells"):
     """{corner: (path or None, [errors], {(cell, group key): midpoint error})}, every corner in one pool.
 
     A group past the bound between grid points is left out, and a cell whose every group is left out goes whole.
+    Twins read their own grids and the header of their corner's shipped library, and keep the kit's slew range.
     """
+    twin = cell_set == "twins"
     jobs, left = [], {}
     for corner in targets:
-        corner_grid = grid.load(corner, chosen)
+        corner_grid = twins.load(kit, corner, chosen) if twin else grid.load(corner, chosen)
         left[corner] = grid.misses(corner_grid, chosen)
         kept = tuple(cell for cell in chosen if any((cell.name, group.key) not in left[corner] for group in cell.groups))
         if kept:
@@ -41,9 +43,34 @@ def build_libraries(kit, targets, chosen, runner, cell_set="cells"):
             built[corner] = (None, errors[corner], left[corner])
         else:
             entries = [tables[corner][cell.name] for cell in chosen if cell.name in tables[corner]]
-            text = liberty.render(kit, cell_set, corner, entries, f"python -m mivolt library {corner.name}")
+            command = f"python -m mivolt {'twins' if twin else 'library'} {corner.name}"
+            text = liberty.render(kit, cell_set, corner, entries, command,
+                                  header=kit.header(corner.name) if twin else None, closed=not twin)
             built[corner] = (liberty.write(liberty.library_path(runner.build, cell_set, corner), text), [], left[corner])
     return built
+
+
+def report_built(built, chosen):
+    """Print what each corner wrote and left out; 1 if any corner wrote nothing."""
+    groups = {cell.name: len(cell.groups) for cell in chosen}
+    failed = False
+    for corner, (path, errors, left) in built.items():
+        for name in sorted({name for name, _ in left}):
+            missed = [(key, value) for (cell, key), value in left.items() if cell == name]
+            whole = len(missed) == groups[name]
+            for key, value in missed:
+                print(f"{corner.name}: {name} {key} left out, its grid midpoints reach {value:.2f} of the 5 % or 2 ps bound",
+                      file=sys.stderr)
+            print(f"{corner.name}: list it as " + (f"NAME:liberty:{name}/{corner.name}/present" if whole else
+                  f"mivolt:arc:{name}/" + "+".join(key for key, _ in missed) + f"/{corner.name}"), file=sys.stderr)
+        for error in errors:
+            print(f"error: {error}", file=sys.stderr)
+        if errors:
+            print(f"{corner.name}: no library written; earlier results are kept", file=sys.stderr)
+            failed = True
+        else:
+            print(f"{corner.name}: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return 1 if failed else 0
 
 
 def library_command(arguments):
@@ -55,24 +82,18 @@ def library_command(arguments):
     allowed = set(corners.simulated(kit))
     if outside := [corner.name for corner in targets if corner not in allowed]:
         raise UsageError(f"{', '.join(outside)} is no corner of the set (python -m mivolt corners lists it)")
-    failed = False
-    for corner, (path, errors, left) in build_libraries(kit, targets, chosen, runner).items():
-        for name in sorted({name for name, _ in left}):
-            groups = [(key, value) for (cell, key), value in left.items() if cell == name]
-            whole = len(groups) == len(cells.cell(name).groups)
-            for key, value in groups:
-                print(f"{corner.name}: {name} {key} left out, its grid midpoints reach {value:.2f} of the 5 % or 2 ps bound",
-                      file=sys.stderr)
-            print(f"{corner.name}: list it as " + (f"NAME:liberty:{name}/{corner.name}/present" if whole else
-                  f"mivolt:arc:{name}/" + "+".join(key for key, _ in groups) + f"/{corner.name}"), file=sys.stderr)
-        for error in errors:
-            print(f"error: {error}", file=sys.stderr)
-        if errors:
-            print(f"{corner.name}: no library written; earlier results are kept", file=sys.stderr)
-            failed = True
-        else:
-            print(f"{corner.name}: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    return 1 if failed else 0
+    return report_built(build_libraries(kit, targets, chosen, runner), chosen)
+
+
+def twins_command(arguments):
+    kit = Kit()
+    chosen = twins.chosen(kit, arguments.cells)
+    names = twins.CI_CORNERS if arguments.ci else kit.shipped if arguments.all else arguments.corners
+    if not names:
+        raise UsageError("name the shipped corners, or give --ci or --all")
+    targets = [twins.shipped_corner(kit, name) for name in names]
+    runner = spice.Runner(arguments.build, arguments.jobs)
+    return report_built(build_libraries(kit, targets, chosen, runner, "twins"), chosen)
 
 
 # --- corners ------------------------------------------------------------------------
@@ -101,14 +122,24 @@ def parser():
     library.add_argument("--build", default=ROOT / "build", help="build folder")
     library.set_defaults(handler=library_command)
 
+    shipped = commands.add_parser("twins", help="characterise the kit's twins at shipped corners and write their libraries")
+    shipped.add_argument("corners", nargs="*", help="shipped corner names")
+    shipped.add_argument("--ci", action="store_true", help="the corners of signoff/twins_ci.toml")
+    shipped.add_argument("--all", action="store_true", help="every corner that the kit ships")
+    shipped.add_argument("--cells", nargs="+", help=f"twins (default: {', '.join(twins.SURVEYED)})")
+    shipped.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
+    shipped.add_argument("--build", default=ROOT / "build", help="build folder")
+    shipped.set_defaults(handler=twins_command)
+
     listing = commands.add_parser("corners", help="list the new corners")
     listing.add_argument("--kit", help="kit name under $PDK_ROOT (default $PDK)")
     listing.set_defaults(handler=corners_command)
 
-    grid.add_parser(commands)
+    grid.add_parser(commands, twins.grid_command)
     devicelaw.add_parser(commands)
     report.add_parsers(commands)
     bench.add_parser(commands)
+    survey.add_parser(commands)
     return top
 
 
@@ -117,6 +148,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
-            liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError) as error:
+            liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError, twins.TwinError,
+            survey.SurveyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

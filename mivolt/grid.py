@@ -80,6 +80,11 @@ def load(corner, chosen, folder=GRIDS):
     file = path(corner, folder)
     if not file.is_file():
         raise GridError(f"no grid for {corner.name}: {file} is missing (python -m mivolt grid {corner.process} writes it)")
+    return read(file, chosen, f"python -m mivolt grid {corner.process}")
+
+
+def read(file, chosen, command):
+    """The CornerGrid of one grid file; command is the one that writes it."""
     try:
         data = tomllib.loads(file.read_text())
     except tomllib.TOMLDecodeError as error:
@@ -87,7 +92,7 @@ def load(corner, chosen, folder=GRIDS):
     made_for = data.get("cells", [])
     if missing := [cell.name for cell in chosen if cell.name not in made_for]:
         raise GridError(f"{file} was made without {', '.join(missing)}, whose output slews can move the reach; "
-                        f"run python -m mivolt grid {corner.process} again")
+                        f"run {command} again")
     slews = _numbers(data.get("slews"), "slews", file)
     loads, midpoint = {}, {}
     for cell in chosen:
@@ -277,7 +282,8 @@ class Results:
         return [point for point in characterize.timing_points(group, grid) if characterize.point_key(point) not in known]
 
     def tables(self, kit, corner, cell, group, grid):
-        return characterize.timing_tables(kit, group, grid, self.rows.get((corner, cell.name, group.key), {}))
+        return characterize.timing_tables(characterize.header_of(kit, cell, corner), group, grid,
+                                          self.rows.get((corner, cell.name, group.key), {}))
 
     def simulate(self, kit, runner, wanted, label):
         """Run every point of [(corner, cell, group, grid)] that is not known yet, in one pool."""
@@ -401,6 +407,10 @@ def generate(kit, chosen, process, runner, start="inv_1"):
 
 
 def grid_command(arguments):
+    if arguments.section == "twins":
+        return arguments.twins(arguments)
+    if arguments.corners:
+        raise GridError("--corners is for the twins; a section's corner grids are refined together")
     kit = Kit()
     chosen = cells.chosen(arguments.cells)
     runner = spice.Runner(arguments.build, arguments.jobs)
@@ -412,10 +422,13 @@ def grid_command(arguments):
     return 0
 
 
-def add_parser(commands):
-    command = commands.add_parser("grid", help="extend and refine the index grids of every corner of a process section")
-    command.add_argument("section", choices=("tt", "ss", "ff", "sf", "fs"))
-    command.add_argument("--cells", nargs="+", help="own cells (default: every characterised cell)")
+def add_parser(commands, twins):
+    """twins is the handler of the twins' grids, which refine the kit's index at each shipped corner."""
+    command = commands.add_parser("grid", help="extend and refine the index grids of every corner of a process section, "
+                                               "or refine the twins' grids at the shipped corners")
+    command.add_argument("section", choices=("tt", "ss", "ff", "sf", "fs", "twins"))
+    command.add_argument("--cells", nargs="+", help="own cells, or twins (default: every characterised one)")
+    command.add_argument("--corners", nargs="+", help="twins only: shipped corners (default: every one)")
     command.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
     command.add_argument("--build", default=ROOT / "build", help="build folder")
-    command.set_defaults(handler=grid_command)
+    command.set_defaults(handler=grid_command, twins=twins)

@@ -43,11 +43,20 @@ class Header:
     slew_derate: float
     waveform: Waveform
     templates: tuple
+    voltage: float
+    temperature: float
 
     def swing_per_slew(self):
         """Full input swing over one table slew, 1 / 0.6 for 20 % to 80 %."""
         rise = self.thresholds["slew_upper_threshold_pct_rise"] - self.thresholds["slew_lower_threshold_pct_rise"]
         return self.slew_derate * 100.0 / rise
+
+    def bend(self):
+        """Largest departure of the driver waveform from a straight ramp, as a share of each full-swing time."""
+        full = [slew * self.swing_per_slew() for slew in self.waveform.slews]
+        shares = len(self.waveform.shares)
+        return max(abs(self.waveform.times[row * shares + column] - share * time) / time
+                   for row, time in enumerate(full) for column, share in enumerate(self.waveform.shares))
 
 
 def _number(value):
@@ -141,6 +150,9 @@ class Kit:
     def header(self, corner=TEMPLATE_CORNER):
         path = self.library_path(corner)
         library = parse_liberty(_cut_header(self._library_text(corner)))
+        for key in ("nom_voltage", "nom_temperature"):
+            if key not in library:
+                raise KitError(f"{path} has no {key}")
         thresholds = {}
         for edge in ("rise", "fall"):
             for kind in ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold"):
@@ -168,6 +180,8 @@ class Kit:
             slew_derate=_number(library["slew_derate_from_library"]),
             waveform=Waveform(_text(waveform["driver_waveform_name"]), slews, shares, times),
             templates=tuple(_text(group.args[0]) for group in library.get_groups("lu_table_template")),
+            voltage=_number(library["nom_voltage"]),
+            temperature=_number(library["nom_temperature"]),
         )
 
     @functools.lru_cache(maxsize=None)
@@ -208,6 +222,22 @@ class Kit:
         if not any(line.startswith(".include") for line in lines):
             raise KitError(f"section {process} of {self.models} includes no model file")
         return tuple(lines)
+
+    # --- Netlists ---
+
+    @functools.cached_property
+    def _subcircuits(self):
+        """{subcircuit name: ports} of the kit's SPICE file, continuation lines joined."""
+        text = re.sub(r"\n\+", " ", self.netlist.read_text())
+        return {words[1]: tuple(words[2:]) for words in (line.split() for line in text.splitlines())
+                if len(words) > 1 and words[0].lower() == ".subckt"}
+
+    def ports(self, cell):
+        """Ports of a kit cell's subcircuit, in order."""
+        name = f"{LIBRARY}__{cell}"
+        if name not in self._subcircuits:
+            raise KitError(f"{name} is not a subcircuit of {self.netlist}")
+        return self._subcircuits[name]
 
     # --- Layout ---
 

@@ -91,12 +91,16 @@ def closure(entries, corner):
                                        f"last input slew {last:.6g} ns of the library; the section's reach needs the grid generator again")
 
 
-def render(kit, cell_set, corner, entries, command):
-    """Liberty text of one corner from complete tables."""
+def render(kit, cell_set, corner, entries, command, header=None, closed=True):
+    """Liberty text of one corner from complete tables.
+
+    header defaults to the template corner's; closed asks that every output slew lie on the slew axes.
+    """
     if not entries:
         raise LibertyError(f"no cell to write at {corner.name}")
-    closure(entries, corner)
-    header = kit.header()
+    if closed:
+        closure(entries, corner)
+    header = header or kit.header()
     templates = {}
     for entry in entries:
         for grid in entry.grids.values():

@@ -158,7 +158,7 @@ def _rows(group, grid, delays):
 @pytest.mark.parametrize("delays", [(0.3, 0.2), (0.2, 0.3)])
 def test_slowest_side_state_in_both_orders(kit, delays):
     group = cells.Group("A0", "Y", "combinational", "negative_unate", ({"S": 0, "A1": 0}, {"S": 0, "A1": 1}))
-    tables = characterize.timing_tables(kit, group, SMALL, _rows(group, SMALL, delays))
+    tables = characterize.timing_tables(kit.header(), group, SMALL, _rows(group, SMALL, delays))
     for name in ("cell_rise", "cell_fall"):
         assert np.allclose(tables[name], 0.3)
     for name in ("rise_transition", "fall_transition"):
@@ -170,7 +170,7 @@ def test_missing_point_refused(kit):
     rows = _rows(group, SMALL, (0.3,))
     rows.pop(next(iter(rows)))
     with pytest.raises(characterize.CharacterizeError, match="no result for A rise, slew 0.0531329 ns, load 0.00356533 pF"):
-        characterize.timing_tables(kit, group, SMALL, rows)
+        characterize.timing_tables(kit.header(), group, SMALL, rows)
 
 
 def test_capacitance_of_the_wrong_sign_refused():

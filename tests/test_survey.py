@@ -1,0 +1,304 @@
+# ----------------------------------------------------------------------------
+# test_survey.py
+# Twin survey read from signoff's reference check
+# ----------------------------------------------------------------------------
+
+import csv
+import json
+import shutil
+import statistics
+from pathlib import Path
+
+import pytest
+
+from mivolt import survey
+from mivolt.cli import main
+
+CASES    = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
+HAND     = CASES / "survey_hand"
+TABLE    = "models/reference.{}.csv"
+EARLIER  = "earlier report\n"
+CLASSES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PNG      = b"\x89PNG\r\n\x1a\n"
+SAMPLE   = ("tt_025C_1v80", "ss_n40C_1v28")
+
+
+def _configuration(tmp_path, names):
+    """A configuration naming the corners that signoff was asked for."""
+    path = tmp_path / "twin_survey.toml"
+    path.write_text("".join(f'[[corner]]\nname = "{name}"\n' for name in names))
+    return path
+
+
+def _survey(folder, tmp_path, capsys, *extra, names=("tt_025C_1v80",)):
+    """(exit code, stdout, stderr) of one run writing into tmp_path."""
+    code = main(["survey", "--report", str(folder), "--output", str(tmp_path / "out" / "twin_survey.md"),
+                 "--configuration", str(_configuration(tmp_path, names)), "--build", str(tmp_path / "build"), *extra])
+    shown = capsys.readouterr()
+    return code, shown.out, shown.err
+
+
+def _sample(tmp_path):
+    """The signoff sample (inv_1 at two corners) laid out as signoff writes it."""
+    folder = tmp_path / "signoff"
+    (folder / "models").mkdir(parents=True)
+    shutil.copy(FIXTURES / "survey_report.json", folder / "report.json")
+    for corner in ("tt_025C_1v80", "ss_n40C_1v28"):
+        shutil.copy(FIXTURES / f"survey_reference.{corner}.csv", folder / TABLE.format(corner))
+    return folder
+
+
+def _corners(tmp_path, corners):
+    """A report of {corner: (median, item status, scale of own_ps)} over copies of the hand table."""
+    folder = tmp_path / "signoff"
+    (folder / "models").mkdir(parents=True)
+    rows = list(csv.DictReader((HAND / TABLE.format("tt_025C_1v80")).open()))
+    items, figures = [], {}
+    for name, (median, status, scale) in corners.items():
+        items.append({"name": f"{name}/plain", "status": status, "text": "", "gate": True})
+        figures[f"kit_median_error_{name}_plain_pct"] = {"value": median, "recorded": False, "scale": None}
+        with (folder / TABLE.format(name)).open("w", newline="") as target:
+            writer = csv.DictWriter(target, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows({**row, "own_ps": float(row["own_ps"]) * scale} for row in rows)
+    passed = {name: {"status": "pass", "items": []} for name in ("liberty", "logic", "arcs")}
+    report = {"name": "twin_survey", "verdict": "FAIL", "checks": {**passed, "reference": {"items": items, "figures": figures}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+# --- Hand calculation ----------------------------------------------------------------
+
+def test_hand_case_bins_and_medians(tmp_path):
+    """Errors (own - kit) / |kit| of the eight entries, in %.
+
+    inv_1:   cell_rise 110/100 +10, cell_fall 90/100 -10, rise_transition 109.9/100 +9.9, fall_transition 35/50 -30
+    nand4_1: cell_rise 210/200 +5 and 220.2/200 +10.1, cell_fall 300/200 +50, rise_transition 80/200 -60
+    """
+    [corner] = survey.survey(HAND, _configuration(tmp_path, ["tt_025C_1v80"]))
+
+    # inv_1 |error| 9.9 10 10 30, nand4_1 5 10.1 50 60, all eight 5 9.9 10 10 10.1 30 50 60
+    assert corner.name == "tt_025C_1v80" and corner.median == 10.0 and corner.met
+    assert len(corner.entries) == 8
+    assert corner.twins == pytest.approx({"inv_1": 10.0, "nand4_1": 30.05}, abs=1e-9)
+
+    # Mean own delay at index 0 0: (110 + 90 + 210 + 300) / 4
+    assert corner.speed == pytest.approx(177.5, abs=1e-9)
+
+    # Bins <-50, [-50,-25), [-25,-10), [-10,-5), [-5,0), [0,5), [5,10), [10,25), [25,50), >=50
+    assert corner.histogram("cell_rise")       == [0, 0, 0, 0, 0, 0, 1, 2, 0, 0]
+    assert corner.histogram("cell_fall")       == [0, 0, 0, 1, 0, 0, 0, 0, 0, 1]
+    assert corner.histogram("rise_transition") == [1, 0, 0, 0, 0, 0, 1, 0, 0, 0]
+    assert corner.histogram("fall_transition") == [0, 1, 0, 0, 0, 0, 0, 0, 0, 0]
+
+    assert survey.extremes([corner], "cell_rise")       == (None, (7, 2))
+    assert survey.extremes([corner], "cell_fall")       == ((3, 1), (9, 1))
+    assert survey.extremes([corner], "rise_transition") == ((0, 1), (6, 1))
+    assert survey.extremes([corner], "fall_transition") == ((1, 1), None)
+
+
+def test_hand_case_command(tmp_path, capsys):
+    code, out, err = _survey(HAND, tmp_path, capsys)
+    assert code == 0, err
+    assert out == "median tt_025C_1v80 = 10.00\nslow_corner = tt_025C_1v80\n"
+
+    text = (tmp_path / "out" / "twin_survey.md").read_text()
+    assert text.splitlines()[0] == ("<!-- Generated by python -m mivolt survey from the report of "
+                                    "signoff run signoff/twin_survey.toml; do not edit -->")
+    assert "| tt_025C_1v80 |      10.00 |       8 | yes       |     10.00 |       30.05 |     177.50 |" in text
+    assert "| tt_025C_1v80 |     0 |          0 |          0 |         1 |       0 |      0 |       0 |        0 |" \
+           "        0 |     1 |" in text
+    assert "| cell_fall       | [-10, -5)     |       1 | >= 50         |       1 |" in text
+
+
+@pytest.mark.parametrize("error, expected", [
+    (-50.0001, 0), (-50, 1), (-25, 2), (-10, 3), (-5, 4), (-0.0001, 4),
+    (0, 5), (4.9999, 5), (5, 6), (10, 7), (25, 8), (49.9999, 8), (50, 9),
+])
+def test_edge_goes_to_the_bin_above(error, expected):
+    assert survey.bin_of(error) == expected
+
+
+def test_error_lands_on_the_edge_and_keeps_its_sign():
+    assert survey.Entry("c", "A-Y", "combinational", "cell_rise", "0 0", 105, 100).error == 5
+    assert survey.Entry("c", "A-Y", "combinational", "cell_rise", "0 0", 95, 100).error == -5
+    assert survey.Entry("c", "A-Y", "combinational", "cell_rise", "0 0", -90, -100).error == 10
+
+
+# --- Signoff sample ------------------------------------------------------------------
+
+def test_inv_median_against_a_plain_calculation(tmp_path):
+    with (FIXTURES / "survey_reference.tt_025C_1v80.csv").open() as source:
+        errors = [abs(float(row["own_ps"]) - float(row["kit_ps"])) / abs(float(row["kit_ps"])) * 100
+                  for row in csv.DictReader(source) if row["cell"] == "sky130_fd_sc_hd__inv_1"]
+    corners = {corner.name: corner for corner in survey.survey(_sample(tmp_path), _configuration(tmp_path, SAMPLE))}
+    typical = corners["tt_025C_1v80"]
+
+    assert len(typical.entries) == len(errors) == 884
+    assert abs(typical.twins["inv_1"] - statistics.median(errors)) < 1e-9
+
+    # The median shown is the report's figure, read as it stands
+    assert typical.median == 10.740914195842253
+    assert corners["ss_n40C_1v28"].median == 29.819947758098607 and not corners["ss_n40C_1v28"].met
+
+
+def test_sample_takes_the_next_corner_past_a_failed_slowest(tmp_path, capsys):
+    code, out, err = _survey(_sample(tmp_path), tmp_path, capsys, names=SAMPLE)
+    assert code == 0, err
+    assert out == "median ss_n40C_1v28 = 29.82\nmedian tt_025C_1v80 = 10.74\nslow_corner = tt_025C_1v80\n"
+
+
+def test_plot_writes_one_png_per_arc_class(tmp_path, capsys):
+    code, _, err = _survey(_sample(tmp_path), tmp_path, capsys, "--plot", names=SAMPLE)
+    assert code == 0, err
+    written = sorted((tmp_path / "build" / "survey").iterdir())
+    assert [path.name for path in written] == sorted(f"{table}.png" for table in CLASSES)
+    assert all(path.read_bytes().startswith(PNG) for path in written)
+
+
+# --- Slow corner ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("scales, slow", [((1.0, 2.0), "ss_100C_1v60"), ((2.0, 1.0), "tt_025C_1v80")])
+def test_slowest_corner_is_chosen_in_either_order(tmp_path, capsys, scales, slow):
+    typical, slower = scales
+    folder = _corners(tmp_path, {"tt_025C_1v80": (10.0, "pass", typical), "ss_100C_1v60": (20.0, "pass", slower)})
+    code, out, err = _survey(folder, tmp_path, capsys)
+    assert code == 0, err
+    assert out.splitlines()[-1] == f"slow_corner = {slow}"
+    assert out.splitlines()[0].startswith(f"median {slow} = ")
+
+
+def test_slowest_past_the_bound_gives_way(tmp_path, capsys):
+    folder = _corners(tmp_path, {"tt_025C_1v80": (24.99, "pass", 1.0), "ss_100C_1v60": (25.01, "fail", 2.0),
+                                 "ff_n40C_1v95": (5.0, "pass", 0.5)})
+    code, out, err = _survey(folder, tmp_path, capsys)
+    assert code == 0, err
+    assert out == ("median ss_100C_1v60 = 25.01\nmedian tt_025C_1v80 = 24.99\nmedian ff_n40C_1v95 = 5.00\n"
+                   "slow_corner = tt_025C_1v80\n")
+    text = (tmp_path / "out" / "twin_survey.md").read_text()
+    assert "| ss_100C_1v60 |      25.01 |       8 | no " in text
+    assert "| tt_025C_1v80 |      24.99 |       8 | yes" in text
+
+
+def test_item_status_decides_the_bound(tmp_path, capsys):
+    folder = _corners(tmp_path, {"tt_025C_1v80": (24.99, "fail", 2.0), "ss_100C_1v60": (25.01, "pass", 1.0)})
+    code, out, err = _survey(folder, tmp_path, capsys)
+    assert code == 0, err
+    assert out.splitlines()[-1] == "slow_corner = ss_100C_1v60"
+
+
+def test_no_corner_within_the_bound_fails(tmp_path, capsys):
+    folder = _corners(tmp_path, {"tt_025C_1v80": (25.01, "fail", 1.0), "ss_100C_1v60": (40.0, "fail", 2.0)})
+    code, out, err = _survey(folder, tmp_path, capsys)
+    assert code == 2 and out == ""
+    assert err == "error: no corner meets the 25 % bound on the kit median, so no slow corner can be named\n"
+    assert not (tmp_path / "out").exists()
+
+
+# --- Bad input -----------------------------------------------------------------------
+
+def _json(change):
+    def edit(folder):
+        report = json.loads((folder / "report.json").read_text())
+        change(report)
+        (folder / "report.json").write_text(json.dumps(report))
+    return edit
+
+
+def _csv(change):
+    def edit(folder):
+        path = folder / TABLE.format("tt_025C_1v80")
+        path.write_text(change(path.read_text()))
+    return edit
+
+
+def _second_corner(folder):
+    """A second corner whose nand4_1 cell_fall at 0 0 belongs to another arc."""
+    typical, other = (folder / TABLE.format(name) for name in ("tt_025C_1v80", "ss_100C_1v60"))
+    other.write_text(typical.read_text().replace("nand4_1,A-Y,combinational,cell_fall", "nand4_1,B-Y,combinational,cell_fall"))
+
+    report = json.loads((folder / "report.json").read_text())
+    reference = report["checks"]["reference"]
+    reference["items"].append({"name": "ss_100C_1v60/plain", "status": "pass"})
+    reference["figures"]["kit_median_error_ss_100C_1v60_plain_pct"] = {"value": 12.0}
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+BAD = {
+    "no report":         (lambda folder: (folder / "report.json").unlink(),
+                          "report.json is missing; run signoff run signoff/twin_survey.toml first"),
+    "not json":          (lambda folder: (folder / "report.json").write_text("{"), "is no JSON report"),
+    "no reference":      (_json(lambda report: report["checks"].pop("reference")), "holds no reference check"),
+    "reference not run": (_json(lambda report: (report["checks"].pop("reference"),
+                                                report.update(verdict="PARTIAL", not_run=["reference"]))),
+                          "signoff did not run the reference check (verdict PARTIAL)"),
+    "no figures":        (_json(lambda report: report["checks"]["reference"].pop("figures")),
+                          "the reference check holds no kit median figures"),
+    "figure not set":    (_json(lambda report: report["checks"]["reference"]["figures"]
+                                ["kit_median_error_tt_025C_1v80_plain_pct"].update(value=None)),
+                          "figure kit_median_error_tt_025C_1v80_plain_pct of the reference check holds no number"),
+    "no item":           (_json(lambda report: report["checks"]["reference"]["items"].clear()),
+                          "has a median for tt_025C_1v80 but no item tt_025C_1v80/plain"),
+    "odd status":        (_json(lambda report: report["checks"]["reference"]["items"][0].update(status="skip")),
+                          "item tt_025C_1v80/plain has status 'skip', not pass or fail"),
+    "arcs failed":       (_json(lambda report: report["checks"]["arcs"].update(status="fail")),
+                          "arcs did not pass, and the medians stand only on libraries that pass signoff's other checks"),
+    "arcs not run":      (_json(lambda report: report["checks"].pop("arcs")), "signoff did not run arcs"),
+    "no table":          (lambda folder: (folder / TABLE.format("tt_025C_1v80")).unlink(),
+                          "reference.tt_025C_1v80.csv is missing, but the report holds a kit median for tt_025C_1v80"),
+    "empty table":       (_csv(lambda text: ""), "reference.tt_025C_1v80.csv is empty"),
+    "header only":       (_csv(lambda text: text.splitlines()[0] + "\n"), "holds a header but no entries"),
+    "no column":         (_csv(lambda text: "\n".join(line.rsplit(",", 1)[0] for line in text.splitlines())),
+                          "lacks the column kit_ps"),
+    "short row":         (_csv(lambda text: text.replace(",110,100", ",110")), "line 2: the row does not match the header"),
+    "not a number":      (_csv(lambda text: text.replace(",90,100", ",fast,100")), "line 3: own_ps 'fast' is not a number"),
+    "not finite":        (_csv(lambda text: text.replace(",90,100", ",90,nan")), "line 3: kit_ps 'nan' is not a number"),
+    "unknown table":     (_csv(lambda text: text.replace("cell_fall,0 0,90", "cell_delay,0 0,90")),
+                          "line 3: table 'cell_delay' is none of cell_rise, cell_fall, rise_transition, fall_transition"),
+    "bad index":         (_csv(lambda text: text.replace(",1 0,", ",1,")), "line 5: index '1' is not ROW COLUMN"),
+    "kit zero":          (_csv(lambda text: text.replace(",35,50", ",35,0")),
+                          "line 5: kit_ps is zero and gives no relative error"),
+    "no first delay":    (_csv(lambda text: text.replace("cell_rise,0 0", "cell_rise,1 1")
+                                                  .replace("cell_fall,0 0", "cell_fall,1 1")),
+                          "tt_025C_1v80 has no cell_rise or cell_fall entry at index 0 0"),
+    "other first arcs":  (_second_corner,
+                          "ss_100C_1v60 holds other delay arcs at index 0 0 than tt_025C_1v80, "
+                          "so their speed figures cannot be compared"),
+}
+
+
+@pytest.mark.parametrize("case", BAD)
+def test_bad_input_fails_and_keeps_the_earlier_report(tmp_path, capsys, case):
+    change, message = BAD[case]
+    folder = tmp_path / "signoff"
+    shutil.copytree(HAND, folder)
+    change(folder)
+    earlier = tmp_path / "out" / "twin_survey.md"
+    earlier.parent.mkdir()
+    earlier.write_text(EARLIER)
+
+    code, out, err = _survey(folder, tmp_path, capsys, "--plot")
+    assert code == 2 and out == ""
+    lines = err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: ") and message in lines[0], err
+    assert earlier.read_text() == EARLIER
+    assert sorted(path.name for path in earlier.parent.iterdir()) == ["twin_survey.md"]
+    assert not (tmp_path / "build").exists()
+
+
+def test_configured_corner_without_a_median_fails(tmp_path, capsys):
+    code, out, err = _survey(HAND, tmp_path, capsys, names=("tt_025C_1v80", "ss_n40C_1v28"))
+    assert code == 2 and out == ""
+    assert err.startswith("error: ss_n40C_1v28 of ") and "has no kit median in" in err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("text, message", [(None, "twin_survey.toml is missing"), ("[[corner]\n", "cannot be read"),
+                                           ("[library]\n", "names no corner")])
+def test_missing_or_garbled_configuration_fails(tmp_path, capsys, text, message):
+    configuration = tmp_path / "twin_survey.toml"
+    if text is not None:
+        configuration.write_text(text)
+    with pytest.raises(survey.SurveyError, match=message):
+        survey.survey(HAND, configuration)

@@ -23,10 +23,14 @@ Run the tests:
 ## 2 Sign-off
 
 Mivolt needs the `signoff` command, which re-simulates every written library in ngspice and reads it with OpenSTA
-and Yosys. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI builds the libraries of the CI
-corners afresh and runs it whole:
+and Yosys. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI builds the own and the twin
+libraries of the CI corners afresh and runs signoff/cells_ci.toml and signoff/twins_ci.toml whole:
 
     bash .ci/run
+
+The twins at all sixteen shipped corners are judged by `make acceptance` (signoff/twins.toml). `make survey` runs
+signoff/twin_survey.toml on the same libraries and writes the kit medians and error histograms to
+reports/twin_survey.md.
 
 ## 3 Commands
 
@@ -37,6 +41,9 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `library [CORNER ...]`           | characterise corners and write their libraries (default tt_n40C_1v10)     |
 | `library --ci`                   | the four corners of signoff/cells_ci.toml                                 |
 | `grid SECTION`                   | extend and refine the index grid of every corner of a section into grids/ |
+| `grid twins [--corners ...]`     | refine the kit's index of each twin at the shipped corners                |
+| `twins [CORNER ...]`             | the kit's twins at shipped corners, or `--ci` or `--all`, into build/lib/ |
+| `survey [--plot]`                | kit medians and error histograms of the twins from signoff's report       |
 | `corners`                        | list the 72 new corners and the shipped ones that are dropped             |
 | `threshold`                      | constant-current thresholds of the three devices in every section         |
 | `bench points`                   | table points per core-second of the first and the current engine          |
