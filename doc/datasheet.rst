@@ -550,10 +550,11 @@ deck of the tt base (594 points) took 9 ms a point with 272 time points a point,
 17 us a time point, so about half of a point's time lies outside its time steps, in control statements and
 transient set-up. The first engine's rates lie
 below the 20.6 and 3.6 measured on the first delivery's grids, because the base now runs to 18.4 ns input slews.
-``bash .ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, took 661 s on 20 December 2026, from
-the set-up of the virtual environment to the pending list. Its library build, ``python -m mivolt library --ci`` on
-two workers, ran the 44322 points of the five cells at the four CI corners in 8 minutes 59 seconds, about 41 points
-per core-second over the mix of corners.
+``bash .ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, took 818 s on 20 December 2026 at
+the commit that added the twins, from the set-up of the virtual environment to the pending list. Its library build,
+``python -m mivolt library --ci`` on two workers, ran the 44322 points of the five cells at the four CI corners in
+9 minutes 11 seconds, about 40 points per core-second over the mix of corners, and the twins' build of the two CI
+corners took about 2 minutes.
 
 ``pytest tests/test_engine.py`` runs a fixed sample of points with the step rule and again at a 1 ps maximum step:
 the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's slowest slew row over

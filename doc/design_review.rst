@@ -547,14 +547,14 @@ with only the requirements and itself, and the cases below were raised.
    * - T9
      - The survey's own figures need a second calculation.
      - medium
-     - A hand-made table with its median and bin counts worked by hand, and the inv_1 median of a signoff table
-       against a plain calculation.
+     - A small table in tests/cases whose median and bin counts the test states from its listed errors, and the
+       inv_1 median of a signoff table against a plain calculation.
      - tests/test_survey.py
      - yes
    * - T10
      - twins_ci.toml at the slowest corner could break the CI budget.
      - medium
-     - Measured: the two CI corners take 1 minute 56 seconds on two cores, and their signoff run about 20 s.
+     - Measured: the two CI corners take 1 minute 56 seconds on two cores, and their signoff run under 30 s.
      - ``python -m mivolt twins --ci -j 2`` under ``taskset -c 0,1``, ``bash .ci/run``
      - yes
    * - T11

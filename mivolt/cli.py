@@ -88,9 +88,9 @@ def library_command(arguments):
 def twins_command(arguments):
     kit = Kit()
     chosen = twins.chosen(kit, arguments.cells)
-    names = twins.CI_CORNERS if arguments.ci else kit.shipped if arguments.all else arguments.corners
-    if not names:
-        raise UsageError("name the shipped corners, or give --ci or --all")
+    if sum((bool(arguments.corners), arguments.ci, arguments.all)) != 1:
+        raise UsageError("name the shipped corners, or give --ci or --all, one of the three")
+    names = twins.CI_CORNERS if arguments.ci else list(kit.shipped) if arguments.all else arguments.corners
     targets = [twins.shipped_corner(kit, name) for name in names]
     runner = spice.Runner(arguments.build, arguments.jobs)
     return report_built(build_libraries(kit, targets, chosen, runner, "twins"), chosen)

@@ -47,7 +47,7 @@ def shipped_corner(kit, name):
         missing = kit.libs / f"{LIBRARY}__{name}.lib"
         if path(corner).is_dir():
             raise KitError(f"the kit's library of the shipped corner {name} is missing: {missing} "
-                           f"(grids/twins/{name}.toml was made from it)")
+                           f"(the twin grids under grids/twins/{name} were made from it)")
         raise KitError(f"kit {kit.name} ships no {LIBRARY} library for corner {name}; it ships {', '.join(kit.shipped)}")
     return corner
 

@@ -105,8 +105,13 @@ def test_corner_that_the_kit_does_not_ship(tmp_path, capsys, name, message):
     assert message in line
 
 
-def test_twins_need_corners(capsys):
-    assert "name the shipped corners" in _fails(["twins"], capsys)
+@pytest.mark.parametrize("arguments", [[], ["--ci", "--all"], ["tt_025C_1v80", "--ci"]])
+def test_twins_need_one_corner_choice(capsys, arguments):
+    assert "name the shipped corners, or give --ci or --all, one of the three" in _fails(["twins", *arguments], capsys)
+
+
+def test_corner_choice_is_for_the_twins_only(capsys):
+    assert "--corners is for the twins" in _fails(["grid", "tt", "--corners", "tt_025C_1v80"], capsys)
 
 
 # --- Grids ---
