@@ -317,7 +317,7 @@ A build refuses a grid that no longer holds the kit's index, ends included. Thre
 waveform come from the header of that corner's shipped library. A header whose nom_voltage or nom_temperature
 differs from the corner's name is refused, as is a driver waveform that leaves a straight ramp by more than 0.1 %
 of its swing time, because the decks draw straight ramps only. Every shipped header is a straight ramp to within
-1e-6.
+1e-6 of its swing time (tests/test_twins.py).
 
 A corner name that is not a corner, a corner that the kit does not ship, a shipped corner whose kit library is
 missing (one that has a committed twin grid) and a twin that is not a subcircuit of the kit's SPICE file each stop

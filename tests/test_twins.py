@@ -289,3 +289,7 @@ def test_twin_input_edge_takes_the_index_slew(kit, tmp_path, slew):
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1"))
     measured = float(re.search(r"^input_slew = (\S+)$", done.stdout, re.M)[1])
     assert measured == pytest.approx(slew * 1e-9 / 2, rel=1e-3)
+
+
+def test_every_shipped_waveform_is_a_straight_ramp(kit):
+    assert max(kit.header(name).bend() for name in kit.shipped) < 1e-6
