@@ -149,17 +149,20 @@ class Kit:
     @functools.lru_cache(maxsize=None)
     def header(self, corner=TEMPLATE_CORNER):
         path = self.library_path(corner)
-        library = parse_liberty(_cut_header(self._library_text(corner)))
-        for key in ("nom_voltage", "nom_temperature"):
-            if key not in library:
+        try:
+            return self._header(path, parse_liberty(_cut_header(self._library_text(corner))))
+        except (KeyError, ValueError, IndexError) as error:
+            raise KitError(f"{path}: the library header cannot be read ({type(error).__name__}: {error})") from None
+
+    @staticmethod
+    def _header(path, library):
+        def number(key):
+            if library.get(key) is None:
                 raise KitError(f"{path} has no {key}")
-        thresholds = {}
-        for edge in ("rise", "fall"):
-            for kind in ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold"):
-                key = f"{kind}_pct_{edge}"
-                if key not in library:
-                    raise KitError(f"{path} has no {key}")
-                thresholds[key] = _number(library[key])
+            return _number(library[key])
+
+        thresholds = {f"{kind}_pct_{edge}": number(f"{kind}_pct_{edge}") for edge in ("rise", "fall")
+                      for kind in ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold")}
         waveform = library.get_groups("normalized_driver_waveform")
         if not waveform:
             raise KitError(f"{path} has no normalized_driver_waveform")
@@ -177,11 +180,11 @@ class Kit:
             leakage_power_unit=_text(library["leakage_power_unit"]),
             capacitive_load_unit=(float(load_unit[0]), _text(load_unit[1])),
             thresholds=thresholds,
-            slew_derate=_number(library["slew_derate_from_library"]),
+            slew_derate=number("slew_derate_from_library"),
             waveform=Waveform(_text(waveform["driver_waveform_name"]), slews, shares, times),
             templates=tuple(_text(group.args[0]) for group in library.get_groups("lu_table_template")),
-            voltage=_number(library["nom_voltage"]),
-            temperature=_number(library["nom_temperature"]),
+            voltage=number("nom_voltage"),
+            temperature=number("nom_temperature"),
         )
 
     @functools.lru_cache(maxsize=None)
