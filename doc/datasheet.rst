@@ -275,8 +275,11 @@ committed under libs/ as samples, each naming the command that made it in its fi
 
 paths/decoder.v holds a 4-to-16 row decoder as plain Verilog (``rows = 1 << address``). ``python -m mivolt bench
 map`` synthesises it with Yosys and maps it with ``abc -liberty`` onto the corner library of $SIGNOFF_CORNER, or
-onto the file given by ``--library``, through paths/map_decoder.tcl. It prints the figures below, and signoff runs it
-at every corner of signoff/cells_ci.toml, where the ``unmapped`` row bounds map.unmapped_cells at 0.
+onto the file given by ``--library``, through paths/map_decoder.tcl. OpenSTA then reads the mapped netlist on the
+same library with paths/decoder.sdc (a 0.1 ns input transition and 5 fF on every row) and reports the worst input to
+row path through paths/time_decoder.tcl. A warning from OpenSTA fails the bench. The bench prints the figures below,
+and signoff runs it at every corner of signoff/cells_ci.toml, where the ``unmapped`` row bounds map.unmapped_cells at
+0 and the ``decoder_delay`` row records map.decoder_delay_ns with no bound.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +290,8 @@ at every corner of signoff/cells_ci.toml, where the ``unmapped`` row bounds map.
      - cell instances of the mapped netlist whose type is not a cell of the library
    * - map.cells
      - library cell instances of the mapped netlist
+   * - map.decoder_delay_ns
+     - data arrival time of the worst path, printed only when every cell is a library cell
 
 ABC's mapper aborts on the own cells alone, because it needs a buffer and a two-input AND or NAND equivalent to
 build its supergates, and none of the own cells is one. paths/abc_standin.lib therefore gives ABC a buffer, an
@@ -298,6 +303,18 @@ library and a missing Yosys with their own messages.
 The second method simulates the mapped netlist of the tt_025C_1v80 sample with Icarus Verilog against the cells'
 Verilog models at all 16 addresses, and every row must be high at its own address and low at every other
 (tests/test_mapping.py).
+
+Yosys and OpenSTA run with an environment that the bench sets. ABC echoes each command from Yosys through readline,
+and where TERM is unset or dumb, readline sends a line of more than 78 characters (its 80-column screen) back as a
+carriage return, a '<' and the line's tail. The line ``abc 01> source TMPDIR/yosys-abc-XXXXXX/abc.script`` reaches 79
+characters once TMPDIR is 36 characters long, after which Yosys reads past the end of ABC's script (seen with strace)
+while ABC waits for its next command. Each tool therefore gets a temporary folder of its own under /tmp, TERM=dumb,
+COLUMNS=1024 and no readline set-up (INPUTRC=/dev/null). tests/test_mapping.py runs the bench with TERM unset and
+with TERM=dumb, a TMPDIR of more than 80 characters and a 40-column screen, under a 60 s limit.
+
+The delay is checked by hand at tt_025C_1v80 in tests/test_mapping.py. Each stage of OpenSTA's worst path is read
+from the library's cell_rise or cell_fall table at the stage's input slew and load, as OpenSTA reports them, and the
+stage delays and their sum agree with the report within 0.02 ps and 0.05 ps.
 
 8 Twins and the kit survey
 ==========================
@@ -544,6 +561,12 @@ decks of both inverters on the committed grids, from an empty cache. The first e
      - 2.9
      - 83.5
      - 30
+
+The benchmark prints a corner's rates only when every delay and transition of the first engine lies within 1 % or
+0.5 ps, whichever is larger, of the current engine's value at the same point. The floor covers the first engine's
+2 ps step, which moves a 10 ps transition by up to 0.25 ps. With it, ``python -m mivolt bench points --cells
+mv_inv_wp1 --corners tt_025C_1v80 -j 2`` passed on 20 December 2026, where a plain 1 % failed on 20 of the 4752
+values.
 
 The goal at tt_n40C_1v10 is met. The tt base misses its goal by about a tenth and stands on signoff/pending. One
 deck of the tt base (594 points) took 9 ms a point with 272 time points a point, and a long transient takes about

@@ -16,6 +16,8 @@ CORNERS     = ("tt_025C_1v80", "tt_n40C_1v10")
 FIRST_BLOCK = 400       # the first engine's list variables hold about a thousand entries
 FIRST_STEP  = 2e-12
 FIRST_GUESS = 100e-12
+AGREE_SHARE = 0.01      # share of the first engine's delay or transition, or the floor if larger
+AGREE_FLOOR = 0.5e-12
 
 
 class BenchError(Exception):
@@ -81,8 +83,27 @@ def _timed(runner, decks):
     return time.perf_counter() - began, results
 
 
+def compare(first_decks, first_results, current_decks, current_results):
+    """BenchError at the first point where the two engines differ, or that the current engine lacks.
+
+    The first engine's 2 ps step moves a 10 ps transition by up to a quarter of a ps, so the 1 % has a floor.
+    """
+    current = {(deck.cell, deck.arc, label): row for deck in current_decks
+               for label, row in zip(deck.points, current_results[deck.name], strict=True)}
+    for deck in first_decks:
+        for number, (label, row) in enumerate(zip(deck.points, first_results[deck.name], strict=True), 1):
+            other = current.get((deck.cell, deck.arc, label))
+            if other is None:
+                raise BenchError(f"deck {deck.name}, {deck.point_text(number)}: the current engine has no result")
+            for name in ("delay", "transition"):
+                if abs(other[name] - row[name]) > max(AGREE_SHARE * abs(row[name]), AGREE_FLOOR):
+                    raise BenchError(f"deck {deck.name}, {deck.point_text(number)}: {name} {row[name] / PICO:.4g} ps "
+                                     f"against {other[name] / PICO:.4g} ps from the current engine, past "
+                                     f"{AGREE_SHARE * 100:g} % or {AGREE_FLOOR / PICO:g} ps")
+
+
 def bench_points(arguments):
-    """Table points per core-second of both engines at each corner, from an empty cache."""
+    """Table points per core-second of both engines at each corner, from an empty cache, once they agree."""
     kit = Kit()
     chosen = cells.chosen(arguments.cells)
     folder = ROOT / "build" / "bench"
@@ -97,8 +118,9 @@ def bench_points(arguments):
         new_decks = [deck for cell in chosen for group in cell.groups
                      for _, deck in characterize.timing_decks(kit, cell, group, corner, timing_points(group, grids[cell.name][group.key]))]
         points = sum(len(deck.points) for deck in new_decks)
-        old_seconds, _ = _timed(first, old_decks)
-        new_seconds, _ = _timed(current, new_decks)
+        old_seconds, old_results = _timed(first, old_decks)
+        new_seconds, new_results = _timed(current, new_decks)
+        compare(old_decks, old_results, new_decks, new_results)
         print(f"{corner.name:<14}{points:>8}{current.jobs:>9}{points / (old_seconds * first.jobs):>27.1f}"
               f"{points / (new_seconds * current.jobs):>29.1f}")
     shutil.rmtree(folder, ignore_errors=True)

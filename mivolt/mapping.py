@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,14 +19,18 @@ from liberty.parser import LibertyParserError, parse_liberty
 from . import corners, liberty
 from .cells import ROOT
 
-SCRIPT    = ROOT / "paths" / "map_decoder.tcl"
-STANDINS  = ROOT / "paths" / "abc_standin.lib"
-TOP       = "decoder"
-NETLIST   = "decoder_mapped.v"
-CELLS     = "decoder_mapped.json"
-LOG       = "yosys.log"
-SCL_CACHE = "yosys-liberty-scl-cache"
-TIMEOUT   = 300         # s
+SCRIPT     = ROOT / "paths" / "map_decoder.tcl"
+TIMING     = ROOT / "paths" / "time_decoder.tcl"
+STANDINS   = ROOT / "paths" / "abc_standin.lib"
+TOP        = "decoder"
+NETLIST    = "decoder_mapped.v"
+CELLS      = "decoder_mapped.json"
+LOG        = "yosys.log"
+TIMING_LOG = "sta.log"
+TIMEOUT    = 300        # s
+SHORT_TEMP = "/tmp"
+SCREEN     = 1024       # columns
+KEPT       = ("PATH", "HOME", "LD_LIBRARY_PATH")
 
 
 class MappingError(Exception):
@@ -37,6 +42,12 @@ class Mapping:
     cells: dict
     unmapped: dict
     netlist: Path
+
+
+@dataclass(frozen=True)
+class Timing:
+    delay: float            # ns
+    report: Path
 
 
 # --- Library ---------------------------------------------------------------------
@@ -71,30 +82,44 @@ def count_cells(path, names):
 
 # --- Mapping ---------------------------------------------------------------------
 
-def _yosys(library, folder):
-    yosys = shutil.which("yosys")
-    if not yosys:
-        raise MappingError("yosys not found on PATH")
+def environment(library, temporary):
+    """The environment of Yosys and OpenSTA, the same whatever the caller's terminal.
 
-    # Yosys caches each library converted for ABC by path and by whole-second mtime, so a library rewritten in
-    # place can be read stale. The cache is kept in the work folder and cleared before every run.
-    for cache in folder.glob(f"{SCL_CACHE}*"):
-        shutil.rmtree(cache)
-    try:
-        done = subprocess.run([yosys, "-c", str(SCRIPT)], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT,
-                              env={**os.environ, "MIVOLT_LIBERTY": str(library), "TMPDIR": str(folder.resolve())})
-    except subprocess.TimeoutExpired as error:
-        raise MappingError(f"yosys did not finish mapping onto {library} within {TIMEOUT} s") from error
-    except OSError as error:
-        raise MappingError(f"yosys cannot be run: {error}") from error
-    log = folder / LOG
+    ABC echoes each command from Yosys through readline, which under an unset or dumb TERM sends a line of more
+    than 78 characters back as a carriage return, a '<' and its tail. Yosys then reads on past the end of the
+    script while ABC waits for its next command. The line holds the path of ABC's script under TMPDIR, so TMPDIR
+    is kept short, and TERM, the screen width and the readline set-up are fixed.
+    """
+    kept = {name: os.environ[name] for name in KEPT if name in os.environ}
+    return {**kept, "TERM": "dumb", "COLUMNS": str(SCREEN), "INPUTRC": "/dev/null", "TMPDIR": str(temporary),
+            "MIVOLT_LIBERTY": str(library)}
+
+
+def _run(tool, command, library, folder, log):
+    """Run one tool in folder with its own environment; its output is written to log."""
+    program = shutil.which(tool)
+    if not program:
+        raise MappingError(f"{tool} not found on PATH")
+
+    # A private temporary folder also keeps Yosys's cache of converted libraries, which is keyed by path and
+    # whole-second mtime, from serving a library rewritten in place.
+    with tempfile.TemporaryDirectory(prefix="mivolt-", dir=SHORT_TEMP) as temporary:
+        try:
+            done = subprocess.run([program, *command], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT,
+                                  stdin=subprocess.DEVNULL, env=environment(library, temporary))
+        except subprocess.TimeoutExpired as error:
+            raise MappingError(f"{tool} did not finish on {library} within {TIMEOUT} s") from error
+        except OSError as error:
+            raise MappingError(f"{tool} cannot be run: {error}") from error
+    log = folder / log
     log.write_text(done.stdout + done.stderr)
-    if failed := re.search(r"^ERROR: (.*)$", done.stdout + done.stderr, re.M):
-        raise MappingError(f"yosys failed mapping onto {library}: {failed[1]} (log {log})")
+    if failed := re.search(r"^ERROR: (.*)$|^Error: (.*)$", done.stdout + done.stderr, re.M):
+        raise MappingError(f"{tool} failed on {library}: {failed[1] or failed[2]} (log {log})")
     if done.returncode < 0:
-        raise MappingError(f"yosys crashed with signal {-done.returncode} mapping onto {library} (log {log})")
+        raise MappingError(f"{tool} crashed with signal {-done.returncode} on {library} (log {log})")
     if done.returncode:
-        raise MappingError(f"yosys exited with code {done.returncode} mapping onto {library} (log {log})")
+        raise MappingError(f"{tool} exited with code {done.returncode} on {library} (log {log})")
+    return done.stdout + done.stderr
 
 
 def map_decoder(library, folder):
@@ -107,7 +132,7 @@ def map_decoder(library, folder):
     for name in (NETLIST, CELLS, LOG):
         (folder / name).unlink(missing_ok=True)
 
-    _yosys(library, folder)
+    _run("yosys", ["-c", str(SCRIPT)], library, folder, LOG)
     if not (folder / NETLIST).is_file():
         raise MappingError(f"yosys wrote no {folder / NETLIST}")
     inputs = library_inputs(library)
@@ -117,6 +142,29 @@ def map_decoder(library, folder):
     if set(unmapped) & set(library_inputs(STANDINS)) and all(inputs[name] < 2 for name in used):
         raise MappingError(f"library {library} has no cell that can build the decoder")
     return Mapping(cells=used, unmapped=unmapped, netlist=folder / NETLIST)
+
+
+# --- Timing ----------------------------------------------------------------------
+
+def arrival(text):
+    """Data arrival time in ns of the one path of an OpenSTA report."""
+    if warned := re.search(r"^Warning: (.*)$", text, re.M):
+        raise MappingError(f"OpenSTA warned: {warned[1]}")
+    found = re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", text, re.M)
+    if len(found) != 1:
+        raise MappingError(f"OpenSTA reported {len(found)} data arrival times where one path was asked for")
+    return float(found[0])
+
+
+def time_decoder(library, mapped):
+    """The worst input to row delay of a mapped decoder on its library, by OpenSTA."""
+    folder = mapped.netlist.parent
+    (folder / TIMING_LOG).unlink(missing_ok=True)
+    text = _run("sta", ["-no_init", "-no_splash", "-exit", str(TIMING)], Path(library).resolve(), folder, TIMING_LOG)
+    try:
+        return Timing(delay=arrival(text), report=folder / TIMING_LOG)
+    except MappingError as error:
+        raise MappingError(f"{error} (log {folder / TIMING_LOG})") from error
 
 
 # --- Bench -----------------------------------------------------------------------
@@ -138,11 +186,16 @@ def bench_map(arguments):
         library = arguments.library or _corner_library()
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "map" / Path(library).stem)
         mapped = map_decoder(library, folder)
+        timing = None if mapped.unmapped else time_decoder(library, mapped)
     except MappingError as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(f"unmapped_cells = {sum(mapped.unmapped.values())}")
     print(f"cells = {sum(mapped.cells.values())}")
+    if timing:
+        print(f"decoder_delay_ns = {timing.delay:.5f}")
+    else:
+        print(f"note: the decoder holds cells that are not in {library}, so it is not timed", file=sys.stderr)
     return 0
 
 

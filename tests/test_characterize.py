@@ -184,6 +184,15 @@ def test_capacitance_of_the_wrong_sign_refused():
         characterize.pin_capacitance(group, {True: rows[True]}, 1.8)
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_capacitance_of_exactly_zero_refused(edge):
+    group = cells.cell("mv_inv_wp1").groups[0]
+    rows = {rising: {"charge": charge, "standing": 0.0, "window": 1e-9} for rising, charge in ((True, -3.6e-15), (False, 3.6e-15))}
+    rows[edge == "rise"]["charge"] = 0.0
+    with pytest.raises(characterize.CharacterizeError, match=f"pin A {edge}: the source took -?0 pF .* wrong sign"):
+        characterize.pin_capacitance(group, rows, 1.8)
+
+
 @pytest.mark.parametrize("standing, fails", [(1.001e-7, True), (0.999e-7, False)])
 def test_capacitance_refused_with_a_large_standing_current(standing, fails):
     """A standing current that carries a thousandth of the pin charge over the window makes the figure untrustworthy."""

@@ -237,21 +237,77 @@ def test_blocks_keep_edges_apart():
 
 # --- First engine of the benchmark ---
 
-def test_first_engine_agrees_with_the_current_one(kit, tmp_path):
-    """The benchmark's first-engine deck, a second simulation of the same points, within 1 %."""
+@pytest.fixture(scope="module")
+def engines(kit, tmp_path_factory):
+    """(first deck, its rows, current decks, their rows, failed decks) of one group on a small grid.
+
+    The loads rise over a hundredfold within a row. A row start flagged in the wrong place then gives the last
+    load the window of a small one, which the three doublings do not cover.
+    """
     from mivolt import bench
 
     cell = cells.cell("mv_inv_wp1")
     group = cell.groups[0]
-    small = grid.Grid((0.0531329, 0.122474), (0.00356533, 0.00952062))
+    small = grid.Grid((0.0531329, 0.122474), (0.0005, 0.00133517, 0.181284))
     first = bench.first_deck(kit, cell, group, FAST, small)
     current = [deck for _, deck in characterize.timing_decks(kit, cell, group, FAST, characterize.timing_points(group, small))]
-    old, failed = spice.Runner(tmp_path / "first", jobs=1, progress=False, environment={}).run([first])
+    folder = tmp_path_factory.mktemp("engines")
+    old, old_failed = spice.Runner(folder / "first", jobs=1, progress=False, environment={}).run([first])
+    new, new_failed = spice.Runner(folder / "current", jobs=1, progress=False).run(current)
+    return first, old, current, new, old_failed | new_failed
+
+
+def test_first_engine_agrees_with_the_current_one(engines):
+    """The benchmark's first-engine deck, a second simulation of the same points, within 1 % or 0.5 ps."""
+    from mivolt import bench
+
+    first, old, current, new, failed = engines
     assert not failed
-    new, failed = spice.Runner(tmp_path / "current", jobs=1, progress=False).run(current)
-    assert not failed
-    rows = [row for deck in current for row in new[deck.name]]
-    assert len(rows) == len(old[first.name]) == 8
-    for found, wanted in zip(rows, old[first.name], strict=True):
-        assert found["delay"] == pytest.approx(wanted["delay"], rel=0.01)
-        assert found["transition"] == pytest.approx(wanted["transition"], rel=0.01)
+    (deck,) = current
+    assert deck.points == first.points and len(first.points) == 12
+    bench.compare([first], old, current, new)
+
+
+def _agreement(engines, number, name, value, agrees):
+    """The comparison with one current value of a point set, which must pass or fail as given."""
+    from mivolt import bench
+
+    first, old, (deck,), new, _ = engines
+    moved = [dict(row) for row in new[deck.name]]
+    moved[number - 1][name] = value
+    if agrees:
+        bench.compare([first], old, [deck], {deck.name: moved})
+    else:
+        with pytest.raises(bench.BenchError, match=rf"deck {re.escape(first.name)}, {re.escape(first.point_text(number))}: "
+                                                   rf"{name} .* past 1 % or 0.5 ps"):
+            bench.compare([first], old, [deck], {deck.name: moved})
+
+
+@pytest.mark.parametrize("name", ["delay", "transition"])
+@pytest.mark.parametrize("share, agrees", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_engines_just_past_the_share(engines, name, share, agrees):
+    # point 3 at 0.181284 pF, where 1 % is well over the floor
+    first, old, *_ = engines
+    wanted = old[first.name][2][name]
+    assert 0.0099 * wanted > 0.5e-12
+    _agreement(engines, 3, name, wanted * share, agrees)
+
+
+@pytest.mark.parametrize("name", ["delay", "transition"])
+@pytest.mark.parametrize("offset, agrees", [(0.49e-12, True), (-0.49e-12, True), (0.51e-12, False), (-0.51e-12, False)])
+def test_engines_just_past_the_floor(engines, name, offset, agrees):
+    # point 1 at 0.5 fF, where 1 % is under the floor
+    first, old, *_ = engines
+    wanted = old[first.name][0][name]
+    assert 0.0101 * wanted < 0.49e-12
+    _agreement(engines, 1, name, wanted + offset, agrees)
+
+
+def test_point_missing_from_the_current_engine_fails(engines):
+    from mivolt import bench
+
+    first, old, (deck,), new, _ = engines
+    short = dataclasses.replace(deck, points=deck.points[:-1])
+    with pytest.raises(bench.BenchError, match=r"point 12 \(A fall, slew 0.122474 ns, load 0.181284 pF\): "
+                                               "the current engine has no result"):
+        bench.compare([first], old, [short], {deck.name: new[deck.name][:-1]})

@@ -327,6 +327,19 @@ def test_only_the_group_past_the_bound_leaves_in_both_orders(first, second):
     assert grid.misses(written, [two]) == {("two", "B_negative" if second > first else "A_negative"): 1.2}
 
 
+@pytest.mark.parametrize("first, second, note", [
+    ((2.0, 6.25, 1.0, 1.0, 1.0), (1.0, 1.0, 5.5, 1.0, 1.0), "6.25 ns (mv_inv_wp1 A_negative rise_transition)"),
+    ((2.0, 5.5, 1.0, 1.0, 1.0), (1.0, 1.0, 6.25, 1.0, 1.0), "6.25 ns (mv_inv_wp3 A_negative rise_transition)"),
+], ids=["largest earlier", "largest later"])
+def test_reach_note_holds_the_largest_output_slew_in_both_orders(first, second, note):
+    corner = corners.parse("tt_n40C_1v10")
+    chosen = cells.chosen(["mv_inv_wp1", "mv_inv_wp3"])
+    surface = Surface(lambda slew, load: first[AXIS.index(slew)], {"mv_inv_wp3": lambda slew, load: second[AXIS.index(slew)]})
+    found, notes = grid.reaches(None, chosen, [corner], AXIS, {cell.name: (0.001, 0.1) for cell in chosen}, None, surface)
+    assert found[corner] == AXIS
+    assert notes[corner] == f"reach 9 ns: largest output slew {note}"
+
+
 def test_reach_search_that_never_ends_fails(monkeypatch):
     monkeypatch.setattr(grid, "MOST_SLEWS", 9)
     chosen = cells.chosen(["mv_inv_wp1"])

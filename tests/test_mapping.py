@@ -3,21 +3,27 @@
 # Yosys mapping of the row decoder and its bench
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
-from mivolt import cells, mapping
+from mivolt import cells, grid, mapping
 from mivolt.cli import main
 
 CASES     = Path(__file__).parent / "cases"
 LIBRARY   = cells.ROOT / "libs" / "mivolt_cells_tt_025C_1v80.lib"
 MODELS    = sorted((cells.ROOT / "cells").glob("mv_*.v"))
+SLOW      = cells.ROOT / "libs" / "mivolt_cells_tt_n40C_1v10.lib"
 OWN_CELLS = ("mv_inv_wp1", "mv_inv_wp3", "mv_nand4", "mv_nor4", "mv_mux2i")
 ROWS      = 16
+COUNTS    = {"mv_inv_wp1": 5, "mv_nand4": 1, "mv_nor4": 15}
 
 
 @pytest.fixture(autouse=True)
@@ -47,16 +53,121 @@ def _fails(arguments, capsys):
 
 # --- Mapping ---------------------------------------------------------------------
 
-def test_bench_prints_both_figures(mapped, capsys):
+def test_bench_prints_every_figure(mapped, capsys):
     code, out, err = _bench(["--library", str(LIBRARY)], capsys)
     assert code == 0, err
-    assert out == f"unmapped_cells = 0\ncells = {sum(mapped.cells.values())}\n"
+    assert mapped.cells == COUNTS
+    delay = mapping.time_decoder(LIBRARY, mapped).delay
+    assert out == f"unmapped_cells = 0\ncells = {sum(COUNTS.values())}\ndecoder_delay_ns = {delay:.5f}\n"
 
 
 def test_counts_keep_library_and_unmapped_cells_apart():
     used, unmapped = mapping.count_cells(CASES / "mapped_counts.json", set(OWN_CELLS))
     assert used == {"mv_inv_wp1": 1, "mv_nor4": 3}
     assert unmapped == {"$_AND_": 1, "standin_nand2": 1}
+
+
+# --- Without a terminal ------------------------------------------------------------
+
+@pytest.mark.parametrize("terminal", [None, "dumb"], ids=["unset", "dumb"])
+def test_bench_finishes_without_a_terminal(terminal, tmp_path):
+    """Long TMPDIR and work folder, a narrow screen and no terminal, as a batch job may run it."""
+    deep = tmp_path / ("folder_" * 12)
+    deep.mkdir()
+    environment = {name: value for name, value in os.environ.items() if name not in ("TERM", "COLUMNS", "INPUTRC")}
+    environment.update(TMPDIR=str(deep), SIGNOFF_DIR=str(deep / "signoff"), COLUMNS="40")
+    if terminal:
+        environment["TERM"] = terminal
+
+    # A hung Yosys and its ABC are stopped with the bench, so that none outlives the test
+    process = subprocess.Popen([sys.executable, "-m", "mivolt", "bench", "map", "--library", str(LIBRARY)],
+                               cwd=cells.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               env=environment, start_new_session=True)
+    try:
+        out, err = process.communicate(timeout=60)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        pytest.fail("the map bench did not finish within 60 s")
+    assert process.returncode == 0, err
+    assert out.splitlines()[:2] == ["unmapped_cells = 0", f"cells = {sum(COUNTS.values())}"]
+    assert re.fullmatch(r"decoder_delay_ns = \d+\.\d{5}", out.splitlines()[2])
+
+
+def test_tools_get_a_short_temporary_folder_and_a_fixed_screen(tmp_path, monkeypatch):
+    monkeypatch.setenv("TERM", "xterm")
+    monkeypatch.setenv("COLUMNS", "40")
+    monkeypatch.setenv("TMPDIR", str(tmp_path / ("folder_" * 12)))
+    environment = mapping.environment(LIBRARY, "/tmp/mivolt-abcdefgh")
+    assert (environment["TERM"], environment["COLUMNS"], environment["INPUTRC"]) == ("dumb", str(mapping.SCREEN), "/dev/null")
+    assert environment["TMPDIR"] == "/tmp/mivolt-abcdefgh"
+    echoed = f"abc 01> source {environment['TMPDIR']}/yosys-abc-XXXXXX/abc.script"
+    assert len(echoed) < 80 < mapping.SCREEN
+
+
+# --- Timing ----------------------------------------------------------------------
+
+def _stages(report):
+    """[(cell, input pin, input slew, output edge, load, delay)] of the one path of an OpenSTA report."""
+    pins = re.findall(r"^\s+(?:(\d+\.\d+)\s+)?(\d+\.\d+)\s+(\d+\.\d+)\s+\d+\.\d+ ([\^v]) (\S+)/(\S+) \((\S+)\)$",
+                      report, re.M)
+    stages = []
+    for before, after in zip(pins[::2], pins[1::2], strict=True):
+        assert before[4] == after[4] and not before[0] and after[0], (before, after)
+        stages.append((after[6], before[5], float(before[1]), after[3], float(after[0]), float(after[2])))
+    return stages
+
+
+def _library_table(library, cell, related, name):
+    found = [pin for group in library.get_groups("cell") if group.args[0] == cell for pin in group.get_groups("pin")
+             if pin.args[0] == "Y"]
+    timing = [group for group in found[0].get_groups("timing") if str(group.get("related_pin")).strip('"') == related]
+    assert len(timing) == 1, (cell, related)
+    table = timing[0].get_groups(name)[0]
+    return table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values")
+
+
+def test_decoder_delay_is_the_sum_of_table_delays(mapped):
+    """Each stage of OpenSTA's worst path read from the library's tables by hand, and their sum."""
+    timing = mapping.time_decoder(LIBRARY, mapped)
+    stages = _stages(timing.report.read_text())
+    assert [stage[0] for stage in stages] in (["mv_inv_wp1", "mv_nor4"], ["mv_nand4", "mv_inv_wp1"])
+    library = parse_liberty(LIBRARY.read_text())
+    total = 0.0
+    for cell, related, slew, edge, load, delay in stages:
+        name = "cell_rise" if edge == "^" else "cell_fall"
+        by_hand = grid.bilinear(*_library_table(library, cell, related, name), slew, load)
+        assert by_hand == pytest.approx(delay, abs=2e-5), (cell, name)
+        total += by_hand
+    assert stages[-1][4] == pytest.approx(0.005)
+    assert total == pytest.approx(timing.delay, abs=5e-5)
+
+
+def test_decoder_delay_differs_between_corners(mapped, tmp_path):
+    slow = mapping.time_decoder(SLOW, mapping.map_decoder(SLOW, tmp_path)).delay
+    assert slow > 3 * mapping.time_decoder(LIBRARY, mapped).delay
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 data arrival times"),
+    ("  0.33244   data arrival time\n  0.30000   data arrival time\n", "2 data arrival times"),
+    ("  0.3324x   data arrival time\n", "0 data arrival times"),
+    ("Warning: decoder_mapped.v line 12, module mv_nor4 not found.\n  0.33244   data arrival time\n",
+     "OpenSTA warned: decoder_mapped.v line 12"),
+])
+def test_garbled_timing_report_fails(text, message):
+    with pytest.raises(mapping.MappingError, match=message):
+        mapping.arrival(text)
+
+
+def test_timing_report_read_back():
+    assert mapping.arrival("   0.33244   data arrival time\n") == 0.33244
+
+
+def test_missing_sta_fails(mapped, monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(mapping.MappingError, match="sta not found on PATH"):
+        mapping.time_decoder(LIBRARY, mapped)
 
 
 # --- Every CI corner and the planted fault -----------------------------------------
@@ -79,6 +190,15 @@ def test_planted_fault_leaves_cells_unmapped(tmp_path, monkeypatch):
     monkeypatch.setattr(mapping, "SCRIPT", copy / "paths" / mapping.SCRIPT.name)
     found = mapping.map_decoder(LIBRARY, tmp_path / "work")
     assert sum(found.unmapped.values()) > 0
+
+
+def test_unmapped_decoder_is_not_timed(tmp_path, monkeypatch, capsys):
+    """The count alone is printed, with a note on why no delay is."""
+    monkeypatch.setattr(mapping, "map_decoder", lambda library, folder: mapping.Mapping(
+        cells={"mv_nor4": 3}, unmapped={"standin_nand2": 2}, netlist=tmp_path / mapping.NETLIST))
+    code, out, err = _bench(["--library", str(LIBRARY)], capsys)
+    assert (code, out) == (0, "unmapped_cells = 2\ncells = 3\n")
+    assert "so it is not timed" in err
 
 
 # --- Simulation ------------------------------------------------------------------

@@ -47,7 +47,7 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `corners`                        | list the 72 new corners and the shipped ones that are dropped             |
 | `threshold`                      | constant-current thresholds of the three devices in every section         |
 | `bench points`                   | table points per core-second of the first and the current engine          |
-| `bench map [--library LIB]`      | map paths/decoder.v with Yosys onto a library and count its cells         |
+| `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
 | `pending`                        | check signoff/pending for malformed rows and accuracy gates               |
 
 Every command takes `-j` for the number of worker processes where it runs ngspice (default: one a core).
