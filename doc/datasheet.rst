@@ -344,7 +344,7 @@ the command with the name and the path, before anything is simulated (tests/test
 ``python -m mivolt survey``, which reads signoff's kit median and verdict of each corner and the entries of its
 models/reference.CORNER.csv, and writes reports/twin_survey.md with the histograms of signed error for each arc
 class. The survey refuses a report in which liberty, logic or arcs failed or did not run, or in which a configured
-corner has no median. The corner's median is the median magnitude of (own - kit) / |kit| over every entry of the
+corner has no median. The corner's median is the median magnitude of (own - kit) / \|kit\| over every entry of the
 project's table. The table below gives it with the median of each twin alone, slowest corner first, from the run
 of 20 December 2026.
 
@@ -573,11 +573,14 @@ deck of the tt base (594 points) took 9 ms a point with 272 time points a point,
 17 us a time point, so about half of a point's time lies outside its time steps, in control statements and
 transient set-up. The first engine's rates lie
 below the 20.6 and 3.6 measured on the first delivery's grids, because the base now runs to 18.4 ns input slews.
-``bash .ci/run`` on a clean clone with an empty HOME, under ``taskset -c 0,1``, took 818 s on 20 December 2026 at
-the commit that added the twins, from the set-up of the virtual environment to the pending list. Its library build,
-``python -m mivolt library --ci`` on two workers, ran the 44322 points of the five cells at the four CI corners in
-9 minutes 11 seconds, about 40 points per core-second over the mix of corners, and the twins' build of the two CI
-corners took about 2 minutes.
+
+CI runs as a batch job does, with no terminal. ``env -i PATH="$PATH" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`` on a clean clone, with TERM, TMPDIR and every other variable unset, took 976 s on 20 December 2026 at the
+commit that timed the decoder, from the set-up of the virtual environment to the pending list. Its 317 tests took 75
+s, and its library build, ``python -m mivolt library --ci`` on two workers, ran the 44322 points of the five cells at
+the four CI corners in 11 minutes 23 seconds, about 32 points per core-second over the mix of corners. The twins'
+build of the two CI corners took about 1 minute 40 seconds. The run at the commit that added the twins, with an empty
+HOME and the shell's own environment, took 818 s.
 
 ``pytest tests/test_engine.py`` runs a fixed sample of points with the step rule and again at a 1 ps maximum step:
 the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's slowest slew row over
@@ -593,10 +596,28 @@ libs/mivolt_cells_tt_025C_1v80.lib. ``pytest -s tests/test_characterize.py`` pri
 own capacitance deck, against 1.7359 fF from small-signal capacitance integrated over the swing, and holds the two
 within 10 %.
 
-``signoff run signoff/cells_ci.toml`` on the CI libraries passed 500 of 500 arcs items, at grid points and between
-them, 81 liberty items and 40 logic items, with the five cells written at all four corners. The map bench printed
-map.unmapped_cells = 0 and map.cells = 21 (5 mv_inv_wp1, 1 mv_nand4, 15 mv_nor4) at every CI corner. The run ends in
-SIGNOFF OPEN, because signoff refuses a command bench that does not read $SIGNOFF_HEADER and prints the same
-figures at every corner, although each corner maps its own library. The unmapped row and its planted fault stand on
-signoff/pending with a reason starting 'tool:', and tests/test_mapping.py maps every committed CI sample and applies
-the fault to a copy in their place.
+``signoff run signoff/cells_ci.toml`` in that run passed 500 of 500 arcs items, at grid points and between them, 81
+liberty items and 40 logic items, with the five cells written at all four corners. It now takes the map bench at
+every corner, because the decoder delay differs between corners, and the ``unmapped`` row passed with
+map.unmapped_cells = 0 and map.cells = 21 (5 mv_inv_wp1, 1 mv_nand4, 15 mv_nor4) at each. The table below gives the
+recorded decoder delay of each CI corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - map.decoder_delay_ns
+   * - tt_025C_1v80
+     - 0.33244
+   * - tt_125C_1v60
+     - 0.37266
+   * - tt_n40C_1v10
+     - 2.16750
+   * - ss_125C_1v40
+     - 0.56492
+
+The run ends in SIGNOFF OPEN on the planted fault alone. In the fault's copy the decoder keeps Yosys's generic gates,
+which no library can time, so the bench prints only map.unmapped_cells = 28 and map.cells = 0, the same at every
+corner, and signoff refuses the command as one that never read $SIGNOFF_HEADER and printed the same at every corner.
+The fault stands on signoff/pending with a reason starting 'tool:', and tests/test_mapping.py applies it to a copy of
+paths/ and sees the unmapped count rise from 0.
