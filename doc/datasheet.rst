@@ -307,14 +307,16 @@ Verilog models at all 16 addresses, and every row must be high at its own addres
 Yosys and OpenSTA run with an environment that the bench sets. ABC echoes each command from Yosys through readline,
 and where TERM is unset or dumb, readline sends a line of more than 78 characters (its 80-column screen) back as a
 carriage return, a '<' and the line's tail. The line ``abc 01> source TMPDIR/yosys-abc-XXXXXX/abc.script`` reaches 79
-characters once TMPDIR is 36 characters long, after which Yosys reads past the end of ABC's script (seen with strace)
-while ABC waits for its next command. Each tool therefore gets a temporary folder of its own under /tmp, TERM=dumb,
-COLUMNS=1024 and no readline set-up (INPUTRC=/dev/null). tests/test_mapping.py runs the bench with TERM unset and
-with TERM=dumb, a TMPDIR of more than 80 characters and a 40-column screen, under a 60 s limit.
+characters once TMPDIR is 36 characters long (``yosys -c paths/map_decoder.tcl`` with TERM unset, run from Python
+with captured output on 20 December 2026, passed with a 35-character TMPDIR and hung with 36), after which Yosys
+reads past the end of ABC's script (seen with strace) while ABC waits for its next command. Each tool therefore gets
+a temporary folder of its own under /tmp, TERM=dumb, COLUMNS=1024 and no readline set-up (INPUTRC=/dev/null).
+tests/test_mapping.py runs the bench with TERM unset and with TERM=dumb, a TMPDIR of more than 80 characters and a
+40-column screen, under a 60 s limit.
 
-The delay is checked by hand at tt_025C_1v80 in tests/test_mapping.py. Each stage of OpenSTA's worst path is read
-from the library's cell_rise or cell_fall table at the stage's input slew and load, as OpenSTA reports them, and the
-stage delays and their sum agree with the report within 0.02 ps and 0.05 ps.
+tests/test_mapping.py recomputes the delay at tt_025C_1v80 from the library's tables. Each stage of OpenSTA's worst
+path is read from the cell_rise or cell_fall table at the stage's input slew and load, as OpenSTA reports them, and
+the stage delays and their sum agree with the report within 0.02 ps and 0.05 ps.
 
 8 Twins and the kit survey
 ==========================

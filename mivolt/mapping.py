@@ -186,16 +186,16 @@ def bench_map(arguments):
         library = arguments.library or _corner_library()
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "map" / Path(library).stem)
         mapped = map_decoder(library, folder)
-        timing = None if mapped.unmapped else time_decoder(library, mapped)
+        timing = time_decoder(library, mapped) if not mapped.unmapped else None
     except MappingError as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print(f"unmapped_cells = {sum(mapped.unmapped.values())}")
     print(f"cells = {sum(mapped.cells.values())}")
-    if timing:
-        print(f"decoder_delay_ns = {timing.delay:.5f}")
-    else:
+    if mapped.unmapped:
         print(f"note: the decoder holds cells that are not in {library}, so it is not timed", file=sys.stderr)
+    else:
+        print(f"decoder_delay_ns = {timing.delay:.5f}")
     return 0
 
 

@@ -128,7 +128,7 @@ def _library_table(library, cell, related, name):
 
 
 def test_decoder_delay_is_the_sum_of_table_delays(mapped):
-    """Each stage of OpenSTA's worst path read from the library's tables by hand, and their sum."""
+    """Each stage of OpenSTA's worst path recomputed from the library's tables, and their sum."""
     timing = mapping.time_decoder(LIBRARY, mapped)
     stages = _stages(timing.report.read_text())
     assert [stage[0] for stage in stages] in (["mv_inv_wp1", "mv_nor4"], ["mv_nand4", "mv_inv_wp1"])
