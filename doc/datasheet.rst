@@ -27,8 +27,7 @@ of that deck is cached. No point ever takes a default or a neighbour's value.
 =======
 
 The own cells are drawn on nfet_01v8 and pfet_01v8 with L = 0.15 um, sized like their sky130_fd_sc_hd twins. The
-port order and supply names follow the twin. The table lists the cells, of which the five combinational cells are
-characterised now.
+port order and supply names follow the twin. The table lists the cells, all of which are characterised.
 
 .. list-table::
    :header-rows: 1
@@ -74,48 +73,72 @@ characterised now.
      - ebufn_2
      - as ebufn_2
      - 11.2608
-     - no
+     - yes
 
-The area is the footprint of the twin's layout, read from the kit's LEF. The timing groups of the characterised
-cells are listed below. Side inputs are held at every state that the group allows, each in a block of its own, and
-each table entry takes the slowest state. No group carries a ``when``, as in the twins' tables.
+The area is the footprint of the twin's layout, read from the kit's LEF. The timing groups of the cells are
+listed below. Side inputs are held at every state that the group allows, each in a block of its own, and each table
+entry of a combinational group takes the slowest state. In a three-state group the level of A sets the output's
+edge, so each state feeds its own tables. No group carries a ``when``, as in the twins' tables.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Related pin
+     - timing_type
      - timing_sense
      - Side states
    * - mv_inv_wp1, mv_inv_wp3
      - A
+     - combinational
      - negative_unate
      - none
    * - mv_nand4
      - A, B, C, D
+     - combinational
      - negative_unate
      - other inputs 1
    * - mv_nor4
      - A, B, C, D
+     - combinational
      - negative_unate
      - other inputs 0
    * - mv_mux2i
      - A0 (A1)
+     - combinational
      - negative_unate
      - S = 0 (1), other data input 0 and 1
    * - mv_mux2i
      - S
+     - combinational
      - positive_unate
      - A0 = 1, A1 = 0
    * - mv_mux2i
      - S
+     - combinational
      - negative_unate
      - A0 = 0, A1 = 1
+   * - mv_ebufn
+     - A
+     - combinational
+     - positive_unate
+     - TE_B = 0
+   * - mv_ebufn
+     - TE_B
+     - three_state_enable
+     - negative_unate
+     - A = 0 (cell_fall), A = 1 (cell_rise)
+   * - mv_ebufn
+     - TE_B
+     - three_state_disable
+     - positive_unate
+     - A = 0 (cell_rise, 0 to Z), A = 1 (cell_fall, 1 to Z)
 
-Every group is combinational. The Verilog models carry path delays in a ``specify`` block, the two S paths of
-mv_mux2i as conditional paths with their polarity. Each delay is the tt_025C_1v80 cell_rise or cell_fall at
-0.122474 ns and the middle load of the twin's load index, rounded to 1 ps, and lies inside the tables of every
-corner. An SDF gives a simulation the delays of another corner.
+The Verilog models carry path delays in a ``specify`` block, the two S paths of mv_mux2i as conditional paths with
+their polarity. Each delay is the tt_025C_1v80 cell_rise or cell_fall at 0.122474 ns and the middle load of the
+twin's load index, rounded to 1 ps, and lies inside the tables of every corner. The TE_B path of mv_ebufn carries
+six delays (t01, t10, t0Z, tZ1, t1Z, tZ0), whose first two repeat the enable delays tZ1 and tZ0. An SDF gives a
+simulation the delays of another corner.
 
 3 Corners
 =========
@@ -194,6 +217,17 @@ written unchanged. The input edge is the library's ramp, whose full swing takes 
        grid, with the side inputs of the pin's first timing group
    * - capacitance
      - the mean of rise_capacitance and fall_capacitance
+   * - three_state_enable cell_rise, cell_fall
+     - TE_B 50 % to Z 50 %, with Z starting at the rail opposite its final level
+   * - three_state_disable cell_rise, cell_fall
+     - TE_B 50 % to the equivalent release, with Z held at half the supply: the ramp's start plus the charge that
+       the driver passes from then until its current has settled to 1 % of its enabled value after the ramp,
+       divided by the enabled current; cell_rise is 0 to Z (A = 0), cell_fall 1 to Z (A = 1)
+   * - three_state_disable transitions
+     - zero, written as a scalar, because a disabled output makes no transition
+   * - Z capacitance
+     - the pin capacitance definition applied to Z with TE_B = 1, the driver off, in both states of A; each edge
+       takes the greater state
 
 The input ramp is written as 16 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
 transient and the charge that the edge couples into the output is integrated in at least 16 steps. A one-point deck
@@ -235,28 +269,102 @@ transistor stack creeps up in subthreshold long after the output has settled. Wi
 mv_nand4 B fall at the tt base drew 2.0805 fF and 2.1004 fF, 0.96 % apart, while its end current times the window
 stayed between 1.2 and 1.8 thousandths of the charge (a probe run outside the test suite on 20 December 2026).
 
+The three-state driver needs fixtures that a plain capacitive load cannot give, listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Fixture
+   * - three_state_enable
+     - The table's load on Z. From the operating point of the disabled cell, a pull of 1 mS drives Z to the rail
+       opposite its final level from 0.43 ns to 1.93 ns and lets go by 1.96 ns, and the TE_B ramp starts at 2 ns,
+       so Z floats from the other rail when the driver turns on. Only the TE_B edge that enables the driver
+       (falling) is simulated.
+   * - three_state_disable
+     - Z held at half the supply by a voltage source, so the load never enters the deck and one point a slew
+       stands for its whole row. An operating point before the edge gives the enabled current. The transient halts
+       once TE_B has ended its ramp and the current has settled to 1 % of the enabled value. Only the rising TE_B
+       edge is simulated. The time from the ramp's start to the equivalent release sets the maximum step as the
+       output slew does in a timing deck, and is not written.
+   * - Z capacitance
+     - The capacitance deck with the ramp on Z, TE_B = 1 and no load capacitor.
+   * - TE_B capacitance
+     - The capacitance deck with A = 0 and Z pulled up through 100 kohm, so that Z moves on both TE_B edges and
+       sets the window, which a capacitive load alone cannot do on the disabling edge.
+
+On a capacitive load a disabled output holds its level, so the disable delay needs a definition of its own. signoff
+1.6c simulates no three_state_disable entry (its arcs check notes "entry types that are not simulated:
+three_state_disable") and writes no deck for one, so it offered no definition to read. The driver's current with Z
+held at half the supply shows when the driver lets go, whatever the load, and half the supply is where a second
+driver on the same net meets it. The item stays on signoff/pending as a tool row, and ``python -m mivolt bench
+tristate`` (section 9) holds each written disable entry against a second simulation. signoff re-simulates the
+enable arcs, starting Z at the other rail, and the A arc.
+
+The enable fixture follows signoff's own enable decks, which pull Z to the other rail after an operating point in
+which it floats. The inner node between the two pull-up transistors of the driver is then left where the pull
+leaves it. A pull held from the operating point on left that node elsewhere, and ebufn_2's rise transition at
+ss_100C_1v40 (4.872 ns, 3.02 fF, A = 1) came out 608.6 ps against signoff's 666.2 ps, which failed its arcs item in
+``signoff run signoff/twin_survey.toml`` on 20 December 2026. With the pull as signoff's it is 665.8 ps.
+
+The disable delay is taken from the charge and not from a crossing of the current, because the TE_B ramp drives a
+displacement current through the gate-drain capacitances of the output stage, which stops at the ramp's end and
+turns the current back up. Any crossing near that step jumps with the slew. At tt_n40C_1v10 with A = 1, where the
+enabled current is only 10.6 uA, the current fell to 7.3 % of it and came back to 10.0 %, so its last crossing of
+10 % jumped from 166.5 ps to 78.2 ps between TE_B slews of 0.1749 ns and 0.176 ns. Its first crossing jumped in the
+same way on ebufn_2 near 0.0324 ns in tt and near 0.1222 ns at ss_n40C_1v28, where the grid generator left the group
+6.72 times the bound at its 24-point cap. The equivalent release moved by at most 0.13 ps over the same steps
+(single-point decks and ``python -m mivolt grid``, run on 20 December 2026). The 1 % level lies at least 14 times
+above the off driver's leakage at every 125 C point probed (tt, ff, sf and fs at 1.10 V and ff at 1.80 V, at most
+0.068 % of the enabled current, fs at 1.10 V).
+
+A disable point whose current never falls to the release level is retried with twice the window, up to three times,
+and then fails its deck with the cell, arc and point named. The library is still written without that group, the
+command exits with 1, and the group's row to list is printed. A Z capacitance deck whose driver is still on fails on
+the standing current of its final level, which is checked on both edges before either edge's sign. The off driver
+leaks, and its current is subtracted like any standing current, so Z may carry up to 5 % of its charge over the
+window in standing current against the thousandth of an input. In single-point decks run outside the test suite on
+20 December 2026, mv_ebufn at tt_125C_1v60 (A = 1, Z falling) leaked 24.5 nA, 0.23 % of the charge over the
+0.517 ns window, while the copy whose driver stays on drew 162 uA at tt_025C_1v80.
+tests/test_tristate.py holds both cases on a copy of the cell whose pull-up ignores TE_B.
+
+The Z capacitance window has no output edge to follow, so it is the first window of the capacitance deck, 0.5 ns
+after the ramp. The inner node between the two off pull-up transistors floats and keeps drawing charge after Z has
+settled, so the figure depends on the window: at tt_025C_1v80, A = 1 and Z falling gave 2.96 fF, 3.07 fF and 3.13 fF
+over windows of 100 ps, 527 ps and 2 ns in the same single-point decks.
+
 5 Index grids
 =============
 
-Each corner has its own grid, written by ``python -m mivolt grid SECTION`` to grids/SECTION/CORNER.toml with its
-generator named. The slew axis is shared by every timing group of the corner, so a chain of the cells at that corner
-is timed without extrapolation. It starts from the kit's inv_1 slew index at tt_025C_1v80 (seven slews from 0.01 ns
-to 1.5 ns), is continued at its own last ratio (2.305), and ends at the corner's reach: the first slew that holds the
-largest output slew of any characterised cell at that corner, at the last load, over the slews up to it. Each group
-has its own load axis, which starts from the load index of the cell's twin at tt_025C_1v80 (inv_1 0.5 fF to
-181 fF, nand4_1 to 125 fF, nor4_1 to 37 fF, mux2i_1 to 69 fF).
+Each corner has its own grids, written by ``python -m mivolt grid SECTION`` to grids/SECTION/CORNER.toml with their
+generator named. Every timing group has its own slew axis and load axis, written into its tables as index_1 and
+index_2. Every slew axis of a corner starts from the same axis and ends at the corner's reach, so a chain of the cells
+at that corner is timed without extrapolation. That axis starts from the kit's inv_1 slew index at tt_025C_1v80
+(seven slews from 0.01 ns to 1.5 ns), is continued at its own last ratio (2.305), and ends at the first slew that
+holds the largest output slew of any characterised cell at that corner, at the last load, over the slews up to it.
+A load axis starts from the load index of the cell's twin at tt_025C_1v80 (inv_1 0.5 fF to 181 fF, nand4_1 to
+125 fF, nor4_1 to 37 fF, mux2i_1 to 69 fF, ebufn_2 3.25 fF to 128 fF).
 
 The generator then simulates the midpoint of every interval, on both axes and at the cell centres, and compares it
 with the bilinear value that OpenSTA interpolates there. An interval whose midpoint error is above half of the 5 % or
-2 ps bound is split at its midpoint, until no interval needs it or an axis holds 24 points. Only points that were not
-simulated before are run in each round, and every corner of the section shares one pool. Each group's worst
-midpoint, as a share of the bound, is written into the grid file. A group above 1.0 is left out of that corner's
-library and listed on signoff/pending by arc, and a cell goes whole only when every one of its groups is left out.
+2 ps bound is split at its midpoint, worst first and any interval above the bound before one below it, until no
+interval needs it or the axis holds 24 points. Each group splits its own axes, so a sharp delay of one group spends
+no point of another. Only points that were not simulated before are run in each round, and every corner of the
+section shares one pool. Each group's worst midpoint, as a share of the bound, is written into the grid file. A group
+above 1.0 is left out of that corner's library and listed on signoff/pending by arc, and a cell goes whole only when
+every one of its groups is left out.
 
-The base corner of a section (1.80 V, 25 C) starts again from the union of every corner grid of its section, because
-the derating model reads it at each of their points, and is refined at its own conditions up to 48 points an axis.
-A grid file records the cells it was made for, and a library of any other cell is refused until the generator runs
-again, since a new cell can move every reach.
+With one slew axis shared by every group of a corner, the six cells did not fit. The disable and enable groups of
+mv_ebufn spent the 24 points of tt_n40C_1v10 and tt_125C_1v60 at slews where no other group needed them, the union of
+the fifteen tt corner axes reached 76 slews against the base's cap of 48, so no base interval could be split, and
+groups of mv_nor4, mv_inv_wp1 and mv_mux2i ended up to 4.3 times the bound at the base, with the interval from
+7.97 ns to 13.17 ns left whole (``python -m mivolt grid tt`` on 20 December 2026, with the shared axis).
+
+The base corner of a section (1.80 V, 25 C) starts again, group by group, from the union of that group's grids at
+every corner of its section, because the derating model reads it at each of their points, and is refined at its
+own conditions up to 48 points an axis. A grid file records the cells it was made for, and a library of any other
+cell is refused until the generator runs again, since a new cell can move every reach. The twin grids under
+grids/twins, one file a twin, may give one slew axis at the top of the file for every group that has none.
 
 6 Liberty output
 ================
@@ -266,8 +374,13 @@ build/lib/cells/CORNER/mivolt_cells_CORNER.lib. It carries the kit's units, thre
 normalized driver waveform, nom_process, nom_voltage and nom_temperature, operating_conditions named after the
 corner, voltage_map for VPWR, VPB, VGND and VNB, and one lu_table_template for each grid size. Each cell carries
 its area, pg_pin groups, pin directions, function, pin capacitances, and one timing group for each arc with
-cell_rise, cell_fall, rise_transition and fall_transition. max_transition on every pin is the corner's reach and
-max_capacitance the last load. Leakage and internal power are not written. The libraries of the CI corners are
+cell_rise, cell_fall, rise_transition and fall_transition. The Z pin of mv_ebufn carries three_state "(TE_B)" and
+its capacitance with the driver off. Every row of a disable delay table holds one value, since its deck never sees
+the load, and the disable transitions are scalar zeros, as in the kit's tables. OpenSTA merges the slews of every
+arc into a pin, so any other value would become a slew of Z (the kit's tt_025C_1v80 library with its disable
+transitions set to 0.9 ns gave Z a 0.900 ns slew on the A path, against 0.0305 ns, in an OpenSTA run of ebufn_2
+into inv_1 outside the test suite on 20 December 2026). max_transition on every pin is
+the corner's reach and max_capacitance the last load. Leakage and internal power are not written. The libraries of the CI corners are
 committed under libs/ as samples, each naming the command that made it in its first line.
 
 7 Decoder mapping
@@ -321,12 +434,13 @@ the stage delays and their sum agree with the report within 0.02 ps and 0.05 ps.
 8 Twins and the kit survey
 ==========================
 
-The kit's tables are the one reference that the project did not make. The twins inv_1, nand4_1, nor4_1 and mux2i_1
-are therefore characterised by the same decks on the kit's own subcircuits, which every deck includes in place from
-libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice. A twin takes its port order from the kit's ``.subckt`` line,
-and its pins, timing groups and side states from the own cell of the same function, whose ports must be the same
-set. ``python -m mivolt twins`` writes build/lib/twins/CORNER/mivolt_twins_CORNER.lib at any of the sixteen shipped
-corners, with the kit's cell names and LEF areas.
+The kit's tables are the one reference that the project did not make. The twins inv_1, nand4_1, nor4_1, mux2i_1
+and ebufn_2 are therefore characterised by the same decks on the kit's own subcircuits, which every deck includes in
+place from libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice. A twin takes its port order from the kit's
+``.subckt`` line, and its pins, timing groups and side states from the own cell of the same function (mv_ebufn for
+ebufn_2), whose ports must be the same set. ``python -m mivolt twins`` writes
+build/lib/twins/CORNER/mivolt_twins_CORNER.lib at any of the sixteen shipped corners, with the kit's cell names and
+LEF areas.
 
 Each twin starts at each corner from the kit's own index of that twin at that corner, seven slews by seven loads,
 and ``python -m mivolt grid twins`` adds interval midpoints by the rule of section 5 until each passes half of the
@@ -347,8 +461,11 @@ the command with the name and the path, before anything is simulated (tests/test
 models/reference.CORNER.csv, and writes reports/twin_survey.md with the histograms of signed error for each arc
 class. The survey refuses a report in which liberty, logic or arcs failed or did not run, or in which a configured
 corner has no median. The corner's median is the median magnitude of (own - kit) / \|kit\| over every entry of the
-project's table. The table below gives it with the median of each twin alone, slowest corner first, from the run
-of 20 December 2026.
+project's table. The disable arcs of ebufn_2 are not in it, because signoff simulates no three_state_disable entry
+(its reference table holds only the A and enable arcs of ebufn_2) and the kit's definition of the disable delay is
+not known, so the tristate bench prints the kit's disable delays beside the twin's as recorded rows (section 9). The
+table below gives each corner's median with the median of each twin alone, slowest corner first, from the run of
+20 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -359,83 +476,95 @@ of 20 December 2026.
      - nand4_1 (%)
      - nor4_1 (%)
      - mux2i_1 (%)
+     - ebufn_2 (%)
      - Speed (ps)
    * - ss_n40C_1v28
-     - 21.68
+     - 20.92
      - 29.82
      - 21.92
      - 20.62
      - 21.06
+     - 10.40
      - 281.54
    * - ss_n40C_1v35
-     - 19.50
+     - 18.84
      - 25.38
      - 18.23
      - 17.64
      - 19.68
+     - 11.13
      - 191.66
    * - ss_n40C_1v40
-     - 18.35
+     - 17.81
      - 22.55
      - 17.67
      - 16.75
      - 19.33
+     - 13.43
      - 154.17
    * - ss_n40C_1v44
-     - 19.88
+     - 19.32
      - 21.07
      - 18.84
      - 19.71
      - 21.39
+     - 13.68
      - 132.87
    * - ss_100C_1v40
-     - 19.00
+     - 18.60
      - 21.93
      - 20.18
      - 15.98
      - 19.78
+     - 16.86
      - 103.03
    * - ss_n40C_1v60
-     - 15.89
+     - 15.87
      - 15.61
      - 15.37
      - 15.00
      - 19.21
+     - 15.45
      - 85.45
    * - ss_100C_1v60
-     - 17.90
+     - 17.89
      - 18.42
      - 19.34
      - 16.41
      - 18.72
+     - 17.76
      - 73.79
    * - ss_n40C_1v76
-     - 17.13
+     - 16.89
      - 13.48
      - 15.12
      - 18.39
      - 21.59
+     - 15.22
      - 63.94
    * - ff_n40C_1v56
-     - 11.47
+     - 10.94
      - 12.33
      - 13.40
      - 9.96
      - 10.47
+     - 7.76
      - 57.02
    * - ff_n40C_1v65
-     - 11.38
+     - 11.05
      - 13.05
      - 13.65
      - 9.98
      - 10.69
+     - 6.51
      - 49.73
    * - tt_025C_1v80
-     - 7.67
+     - 7.53
      - 10.74
      - 7.43
      - 7.75
      - 6.95
+     - 6.42
      - 48.31
    * - tt_100C_1v80
      - 8.05
@@ -443,47 +572,100 @@ of 20 December 2026.
      - 7.64
      - 7.74
      - 7.54
+     - 8.04
      - 47.87
    * - ff_100C_1v65
-     - 13.10
+     - 12.15
      - 12.55
      - 20.59
      - 10.93
      - 10.81
+     - 7.90
      - 47.53
    * - ff_n40C_1v76
-     - 11.29
+     - 10.95
      - 14.00
      - 12.68
      - 10.60
      - 10.51
+     - 5.56
      - 43.45
    * - ff_100C_1v95
-     - 13.02
+     - 12.29
      - 13.36
      - 21.02
      - 11.58
      - 10.24
+     - 6.91
      - 37.83
    * - ff_n40C_1v95
-     - 12.08
+     - 11.60
      - 16.28
      - 13.27
      - 11.82
      - 10.67
+     - 5.69
      - 36.50
 
 Every corner meets the 25 % bound, so none leaves signoff/twins.toml. inv_1 alone lies past it at ss_n40C_1v28
 (29.82 %) and ss_n40C_1v35 (25.38 %), and the corner's median is the gate. The ss corners are fast against the kit
 in cell_fall and fall_transition (most ss entries between -50 % and -10 %), and the ff corners slow in cell_rise,
 cell_fall and rise_transition.
-The speed figure is the mean own cell_rise and cell_fall of the four twins at the first entry of the tables, a
-0.01 ns input into 0.0005 pF at every shipped corner, so signoff/twins_ci.toml holds tt_025C_1v80 and ss_n40C_1v28,
-the slowest corner whose median meets the bound. ``make acceptance`` runs signoff/twins.toml with all sixteen
-corners.
+The speed figure is the mean own cell_rise and cell_fall at the first entry of the tables, a 0.01 ns input into
+0.0005 pF at every shipped corner. It is taken over inv_1, nand4_1, nor4_1 and mux2i_1 only, because the load index
+of ebufn_2 starts at 3.25 fF instead of 0.5 fF (mivolt/survey.py, TIMED). signoff/twins_ci.toml holds tt_025C_1v80
+and ss_n40C_1v28, the slowest corner by this figure whose median meets the bound. ``make acceptance`` runs
+signoff/twins.toml with all sixteen corners.
 
-9 Figures
-=========
+9 Tri-state checks
+==================
+
+signoff re-simulates the A arc and the enable arcs of mv_ebufn and ebufn_2, reads their libraries with OpenSTA and
+Yosys, and checks that TE_B and Z carry a capacitance and that TE_B's lies within a factor of 1.35 of its own. It
+simulates no three_state_disable entry and compares no output capacitance. ``python -m mivolt bench tristate`` holds
+both against second simulations at one point, and signoff runs it at every corner of signoff/cells_ci.toml for
+mv_ebufn and, with ``--set twins``, of signoff/twins_ci.toml and signoff/twins.toml for ebufn_2. The bench reads the
+written library of $SIGNOFF_CORNER, or the file given by ``--library``, and prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Bound
+   * - tristate.z_capacitance_error_pct
+     - worst edge of the written Z rise_capacitance and fall_capacitance against a constant-current charge of Z with
+       TE_B = 1, in percent of the second method
+     - at most 10
+   * - tristate.disable_excess
+     - worst of the written disable cell_rise and cell_fall against a plain deck of the same fixture on a fixed
+       1 ps step, over the 5 % or 2 ps bound
+     - at most 1.0
+   * - tristate.z_capacitance_pf, z_capacitance_second_pf, charge_current_ua
+     - the written Z capacitance, the second method's, and its charging current
+     - none
+   * - tristate.disable_slew_ns, disable_rise_ns, disable_fall_ns
+     - the slew of the written axis nearest 0.122474 ns and the written disable delays there
+     - none
+   * - tristate.kit_z_capacitance_pf, kit_disable_rise_ns, kit_disable_fall_ns
+     - ebufn_2 only: the kit's Z capacitance and its disable delays at the same slew and the first load, printed for
+       comparison and never written
+     - none
+
+The constant-current charge starts Z on one rail, held by the same switched pull as the enable deck, and times it to
+the other rail in each state of A. Its current is set so that the written capacitance would take 0.5 ns over the
+swing, the time scale of the ramp deck's window, because the inner node of the off driver keeps drawing charge. The
+second method's capacitance is the current times that time over the supply, each edge the greater state. The
+disable deck of the bench maps A = 0 to cell_rise by its own line and works out the equivalent release with
+``meas`` on a fixed step, with no ``alter`` loop, halt or window estimate.
+
+tests/test_tristate_bench.py builds mv_ebufn at tt_025C_1v80 on a small grid and works out both figures by hand from
+the bench's own rows: the capacitance from current, time and supply, within 10 % of the written one and in the same
+order of rise and fall, and each disable delay within the bound, the two edges apart by more than it. A swapped rise
+and fall of Z would change that order, because the two methods agree on it and the edges differ by more than 3 %.
+
+10 Figures
+==========
 
 The grids were made by ``python -m mivolt grid tt -j 8`` (20 minutes 57 seconds) and ``python -m mivolt grid ss -j
 8`` (30 minutes 23 seconds) on the five combinational cells, on 20 December 2026 on the 8-core development machine.

@@ -571,3 +571,101 @@ with only the requirements and itself, and the cases below were raised.
        datasheet states the kept range.
      - datasheet section 8
      - yes
+
+8 Tri-state driver
+==================
+
+mv_ebufn and its twin ebufn_2 brought the three-state arcs. signoff 1.6c writes no deck for three_state_disable, so
+the disable arc took a definition of its own (datasheet section 4), and a bench holds the figures that signoff does
+not re-simulate against second simulations. The plan was reviewed with only the requirements and itself, with
+single-point ngspice decks and one OpenSTA run, and the cases below were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Closed
+   * - D1
+     - The release time written as the disable group's transition becomes a slew of Z in OpenSTA, which merges the
+       slews of every arc into a pin. The kit's library with its disable transitions set to 0.9 ns gave Z a 0.900 ns
+       slew on the A path, against 0.0305 ns, and mv_ebufn's release time reaches 1037 ps at a 1.5 ns TE_B slew.
+     - high
+     - The disable transitions are scalar zeros, as in the kit. The release time still sets the deck's step and is
+       not written.
+     - tests/test_tristate.py (transitions written as zero), signoff liberty items
+     - yes
+   * - D2
+     - The off driver's leakage broke the standing-current rule of the Z capacitance deck: at tt_125C_1v60 it carried
+       0.23 % of the charge over the window against the 0.1 % limit, so mv_ebufn would leave that CI library.
+     - high
+     - A three-state output takes a share of 5 %, since the leakage is subtracted and a driver left on carries many
+       times the charge.
+     - tests/test_tristate.py (4.9 % and 5.1 %, stuck driver), CI library at tt_125C_1v60
+     - yes
+   * - D3
+     - The Z capacitance depends on the window, because an inner node of the off driver floats (2.96 fF, 3.07 fF
+       and 3.13 fF over 100 ps, 527 ps and 2 ns), and the 10 % comparison with a 20 uA charge could not tell a
+       swapped edge (12.1 % and 10.0 %).
+     - medium
+     - The window is stated as the deck's first, 0.5 ns after the ramp, and the second method's current is set at
+       each corner so that its charge over the swing takes 0.5 ns too. With a fixed 10 uA the two parted by
+       10.03 % at tt_n40C_1v10; matched, the worst of four corners was 5.16 %. A swapped edge is caught by the order
+       of rise and fall, which differ by more than 3 % in both methods, and the 10 % bound of the bench stays.
+     - tests/test_tristate_bench.py (hand check and order at tt_025C_1v80), tristate bench at every CI corner
+     - yes
+   * - D4
+     - The Verilog model had no specify block for mv_ebufn, and the committed samples no mv_ebufn.
+     - medium
+     - The TE_B path carries six delays from the tt_025C_1v80 tables, and the samples were written again.
+     - tests/test_verilog.py, signoff rebuilt and liberty specify items
+     - yes
+   * - D5
+     - The twin's disable tables are never set beside the kit's (0 to Z was 0.36 of the kit's at a 1.5 ns slew in
+       tt).
+     - medium
+     - The twins' bench prints the kit's disable entries at the sample slew beside the twin's as recorded rows. The
+       kit's own definition is not known, so the gap is reported and not bounded.
+     - tristate bench in twins_ci.toml and twins.toml
+     - yes
+   * - D6
+     - The bench mapped its disable states to tables with the writer's own rule, so a swapped edge in the writer
+       would pass it.
+     - low
+     - The bench maps A = 0 to cell_rise (0 to Z) by its own line.
+     - tests/test_tristate_bench.py (release delays by data level)
+     - yes
+   * - D7
+     - A crossing of the driver's current jumps with the slew, because the displacement current of the TE_B ramp
+       stops at the ramp's end and turns the current back up. The last crossing of 10 % jumped by 88 ps between
+       0.1749 ns and 0.176 ns at tt_n40C_1v10 (A = 1), and the first crossing jumped on ebufn_2 near 0.0324 ns in
+       tt and near 0.1222 ns at ss_n40C_1v28, where refinement left the group 6.72 times the bound.
+     - high
+     - The delay is the equivalent release: the charge that the driver passes from the ramp's start until its
+       current settles to 1 % after the ramp, over the enabled current. It moved by at most 0.13 ps over the same
+       steps.
+     - grids/tt, grids/ss and grids/twins, tests/test_tristate.py (plain deck worked out in Python)
+     - yes
+   * - D8
+     - One slew axis shared by every group of a corner cannot hold the six cells: mv_ebufn's groups spent the 24
+       points of tt_n40C_1v10 and tt_125C_1v60, the union of the tt axes reached 76 slews against the base's cap of
+       48, so no base interval could be split, and groups of three other cells ended up to 4.3 times the bound at
+       the base.
+     - high
+     - Each group has its own slew axis, all of a corner's ending at its reach, as section 6 of the plan gives it.
+     - grids/tt and grids/ss, tests/test_grid.py (per-group split, union and files)
+     - yes
+   * - D9
+     - An enable fixture whose pull held Z from the operating point on left the driver's inner pull-up node lower
+       than signoff's, which pulls Z only after an operating point in which it floats. ebufn_2's rise transition at
+       ss_100C_1v40 (4.872 ns, 3.02 fF, A = 1) was 608.6 ps against signoff's 666.2 ps, and the survey's arcs check
+       failed on it.
+     - high
+     - The pull acts from 0.43 ns to 1.93 ns after a free operating point, and the ramp starts at 2 ns, as in
+       signoff's decks; the same point gives 665.8 ps.
+     - signoff arcs items of mv_ebufn and ebufn_2 in CI and in the survey
+     - yes

@@ -6,7 +6,7 @@
 import shutil
 import time
 
-from . import cells, characterize, corners, grid, mapping, spice
+from . import cells, characterize, corners, grid, mapping, spice, tristate
 from .cells import ROOT
 from .characterize import NANO, PICO, _label, _nodes, _thresholds, timing_points
 from .kit import Kit
@@ -105,7 +105,9 @@ def compare(first_decks, first_results, current_decks, current_results):
 def bench_points(arguments):
     """Table points per core-second of both engines at each corner, from an empty cache, once they agree."""
     kit = Kit()
-    chosen = cells.chosen(arguments.cells)
+    chosen = cells.chosen(arguments.cells or [name for name in cells.CHARACTERISED if not cells.cell(name).three_state])
+    if three_state := [cell.name for cell in chosen if cell.three_state]:
+        raise BenchError(f"the first engine has no three-state decks, so {', '.join(three_state)} cannot be compared")
     folder = ROOT / "build" / "bench"
     print(f"{'Corner':<14}{'Points':>8}{'Workers':>9}{'First engine (pt/core-s)':>27}{'Current engine (pt/core-s)':>29}")
     for name in arguments.corners:
@@ -136,3 +138,4 @@ def add_parser(commands):
     points.add_argument("-j", "--jobs", type=int)
     points.set_defaults(handler=bench_points)
     mapping.add_parser(benches)
+    tristate.add_parser(benches)

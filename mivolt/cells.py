@@ -16,13 +16,17 @@ class CellError(ValueError):
 
 @dataclass(frozen=True)
 class Group:
-    """One Liberty timing group: related pin to output, with its side states."""
+    """One Liberty timing group: related pin to output, with its side states.
+
+    A three-state group names its data pin, whose level sets the output's edge.
+    """
 
     related: str
     output: str
     timing_type: str
     timing_sense: str
     sides: tuple = ({},)
+    data: str = ""
 
     @property
     def key(self):
@@ -30,9 +34,26 @@ class Group:
         sense = {"positive_unate": "_positive", "negative_unate": "_negative"}[self.timing_sense]
         return f"{self.related}{suffix}{sense}"
 
-    def output_edge(self, input_rising):
-        """Whether the output rises for a given input edge."""
-        return input_rising if self.timing_sense == "positive_unate" else not input_rising
+    @property
+    def three_state(self):
+        return self.timing_type != "combinational"
+
+    @property
+    def input_edges(self):
+        """Input edges simulated: both, or the one edge that enables or disables the output."""
+        return (True, False) if not self.three_state else (self.timing_sense == "positive_unate",)
+
+    def output_edge(self, input_rising, levels=None):
+        """Whether the output rises for an input edge and side state.
+
+        An enabled output goes to its data level. A disabled one leaves it, and Liberty counts 0 to Z as a rise.
+        """
+        if self.timing_type == "combinational":
+            return input_rising if self.timing_sense == "positive_unate" else not input_rising
+        if not levels or self.data not in levels:
+            raise CellError(f"{self.key} needs the level of its data pin {self.data}")
+        high = bool(levels[self.data])
+        return high if self.timing_type == "three_state_enable" else not high
 
 
 @dataclass(frozen=True)
@@ -88,13 +109,13 @@ CELLS = {cell.name: cell for cell in (
          )),
     Cell("mv_ebufn", "ebufn_2", "ebufn_2", ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), "Z", "(A)", (
         Group("A", "Z", "combinational", "positive_unate", ({"TE_B": 0},)),
-        Group("TE_B", "Z", "three_state_enable", "negative_unate", ({"A": 0}, {"A": 1})),
-        Group("TE_B", "Z", "three_state_disable", "positive_unate", ({"A": 0}, {"A": 1})),
+        Group("TE_B", "Z", "three_state_enable", "negative_unate", ({"A": 0}, {"A": 1}), "A"),
+        Group("TE_B", "Z", "three_state_disable", "positive_unate", ({"A": 0}, {"A": 1}), "A"),
     ), three_state="(TE_B)"),
 )}
 
 # The cells that the flow characterises now. The others stand on signoff/pending.
-CHARACTERISED = ("mv_inv_wp1", "mv_inv_wp3", "mv_nand4", "mv_nor4", "mv_mux2i")
+CHARACTERISED = ("mv_inv_wp1", "mv_inv_wp3", "mv_nand4", "mv_nor4", "mv_mux2i", "mv_ebufn")
 
 
 def cell(name):

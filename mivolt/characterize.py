@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import spice
+from .cells import Group
 from .spice import number
 
 RAMP_START   = 10e-12
@@ -19,8 +20,15 @@ WINDOW_GUESS = {True: 2e-9, False: 100e-12}  # its first delay plus slew, halted
 HALT         = 0.10                          # timing points halt this share of the swing from the rail
 SEGMENTS     = 16                            # equal ramp segments, each corner a breakpoint
 SETTLED      = 0.001                         # most standing current times window, as a share of the charge
+SETTLED_OFF  = 0.05                          # the same for a three-state output, whose off driver leaks
 STRAIGHT     = 0.001                         # most bend of the library's driver waveform
 BLOCK        = 600                           # most points in one deck
+RELEASED     = 0.01                          # a disabled driver's current has settled at this share
+SETTLED_INPUT = 0.001                        # a disabling ramp has ended this share of the swing from its rail
+PULL_ON      = (0.43e-9, 0.46e-9)            # an enabled output is pulled to the other rail from here
+PULL_OFF     = (1.93e-9, 1.96e-9)            # and let go here, as signoff's own enable decks do
+ENABLE_START = 2e-9                          # the enabling ramp starts after that
+PULL         = 1e5                           # ohms, an enable pin's output pull in its capacitance deck
 NANO, PICO   = 1e-9, 1e-12
 
 
@@ -76,14 +84,33 @@ def ramp(start, low, high):
     return base, shape
 
 
+def start_of(group):
+    """Time at which a group's input ramp starts: an enabling one after the output has been set to the other rail."""
+    return ENABLE_START if group.timing_type == "three_state_enable" else RAMP_START
+
+
+def _halt(group, corner, output_rising):
+    """Condition on the watched quantity that ends a point: past the last threshold, or a driver's current settled."""
+    if group.timing_type == "three_state_disable":
+        return "> $halting" if output_rising else "< $halting"
+    return f"> {number((1 - HALT) * corner.vdd)}" if output_rising else f"< {number(HALT * corner.vdd)}"
+
+
+def _halt_input(group, corner, rising, edge):
+    """Condition on the input that ends a point: past its own threshold, or a disabling ramp at its end."""
+    if group.timing_type == "three_state_disable":
+        return f"> {number((1 - SETTLED_INPUT) * corner.vdd)}" if rising else f"< {number(SETTLED_INPUT * corner.vdd)}"
+    return f"{'>' if rising else '<'} {edge['input']}"
+
+
 def _block(header, corner, group, points, offset, halt):
     """The template's view of one block: an edge and side state, its point lists, thresholds and guesses."""
     rising = points[0]["rising"]
-    output_rising = group.output_edge(rising)
+    output_rising = group.output_edge(rising, points[0]["levels"])
     swing = header.swing_per_slew()
     low = header.thresholds["slew_lower_threshold_pct_fall"] / 100 * corner.vdd
     high = header.thresholds["slew_upper_threshold_pct_rise"] / 100 * corner.vdd
-    base, shape = ramp(RAMP_START, 0.0 if rising else corner.vdd, corner.vdd if rising else 0.0)
+    base, shape = ramp(start_of(group), 0.0 if rising else corner.vdd, corner.vdd if rising else 0.0)
     edge = _thresholds(header, corner.vdd, rising, output_rising)
     return {
         "offset": offset,
@@ -101,15 +128,17 @@ def _block(header, corner, group, points, offset, halt):
         "held": [] if halt else [number(value if index % 2 == 0 else base[-1]) for index, value in enumerate(base)],
         "first_ramp": [number(value + float(number(points[0]["slew"] * NANO * swing)) * step) for value, step in zip(base, shape)],
         "crossed": f"> {number(high)}" if output_rising else f"< {number(low)}",
-        "halt": (f"> {number((1 - HALT) * corner.vdd)}" if output_rising else f"< {number(HALT * corner.vdd)}") if halt else "",
-        "halt_input": f"{'>' if rising else '<'} {edge['input']}",
+        "halt": _halt(group, corner, output_rising) if halt else "",
+        "halt_input": _halt_input(group, corner, rising, edge),
         "slew_guess": number(SLEW_GUESS),
         "window_guess": number(WINDOW_GUESS[halt]),
         "edge": edge,
+        "preset": number(0.0 if output_rising else corner.vdd) if group.timing_type == "three_state_enable" else "",
+        "released": _halt(group, corner, output_rising) if group.timing_type == "three_state_disable" else "",
     }
 
 
-def _content(kit, cell, corner, group, parts, values, halt):
+def _content(kit, cell, corner, group, parts, values, halt, pull=False):
     """The template's view of a deck: blocks of one edge and side state each, and the rules they share."""
     header = header_of(kit, cell, corner)
     pin = group.related
@@ -120,16 +149,26 @@ def _content(kit, cell, corner, group, parts, values, halt):
         "corner": corner.name,
         "related": pin,
         "watch": group.output.lower(),
+        "probe": f"i(v{group.output.lower()})" if group.timing_type == "three_state_disable" else f"v({group.output.lower()})",
+        "loaded": group.timing_type != "three_state_disable" and group.output != pin,
+        "preset": group.timing_type == "three_state_enable",
+        "pull": pull,
+        "pull_resistance": number(PULL),
         "nodes": _nodes(cell),
         "saved": [f"v({pin.lower()})", f"v({group.output.lower()})", "v(vpwr)", "v(temperature)",
-                  *([] if halt else [f"i(v{pin.lower()})"])],
+                  *([] if halt else [f"i(v{pin.lower()})"]),
+                  *([f"i(v{group.output.lower()})"] if group.timing_type == "three_state_disable" else [])],
         "blocks": [_block(header, corner, group, part, offset, halt) for part, offset in zip(parts, offsets)],
         "points": sum(len(part) for part in parts),
         "segments": SEGMENTS,
         "steps": STEPS,
         "step_slack": STEP_SLACK,
         "retries": RETRIES,
-        "start": number(RAMP_START),
+        "start": number(start_of(group)),
+        "settled": number(RELEASED),
+        "pull_on": [number(time) for time in PULL_ON],
+        "pull_off": [number(time) for time in PULL_OFF],
+        "half": number(corner.vdd / 2),
         "swing": number(header.swing_per_slew()),
         "printed": values,
     }
@@ -138,7 +177,8 @@ def _content(kit, cell, corner, group, parts, values, halt):
 def _label(point, group):
     state = " ".join(f"{pin}={level}" for pin, level in sorted(point["levels"].items()))
     edge = "rise" if point["rising"] else "fall"
-    return f"{group.related} {edge}{', ' + state if state else ''}, slew {point['slew']:.6g} ns, load {point['load']:.6g} pF"
+    load = "output held at half the supply" if group.timing_type == "three_state_disable" else f"load {point['load']:.6g} pF"
+    return f"{group.related} {edge}{', ' + state if state else ''}, slew {point['slew']:.6g} ns, {load}"
 
 
 def _rows(points):
@@ -166,7 +206,7 @@ def blocks(points):
     return found
 
 
-def decks(kit, cell, group, corner, points, template, name, values, halt=False):
+def decks(kit, cell, group, corner, points, template, name, values, halt=False, pull=False):
     """[(points, deck)]: blocks packed into decks of at most BLOCK points, in order."""
     packed = []
     for part in blocks(points):
@@ -176,7 +216,7 @@ def decks(kit, cell, group, corner, points, template, name, values, halt=False):
             packed.append([part])
     found = []
     for index, parts in enumerate(packed, 1):
-        content = _content(kit, cell, corner, group, parts, values, halt)
+        content = _content(kit, cell, corner, group, parts, values, halt, pull)
         label = name if len(packed) == 1 else f"{name}.{index}"
         text = spice.render(template, deck=content, models=kit.section(corner.process), netlist=cell.netlist,
                             temp=number(corner.temp), vdd=number(corner.vdd), process=corner.process)
@@ -189,15 +229,21 @@ def decks(kit, cell, group, corner, points, template, name, values, halt=False):
 
 # --- Timing ------------------------------------------------------------------------
 
-TIMING_VALUES = ("delay", "transition", "supply", "temperature")
+TABLES         = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DELAYS         = ("cell_rise", "cell_fall")
+TIMING_VALUES  = ("delay", "transition", "supply", "temperature")
+DISABLE_VALUES = ("delay", "transition", "enabled", "supply", "temperature")
 
 
 def timing_points(group, grid):
+    """Points of a group on its grid. A disable deck holds the output at half the supply, so the load
+    never enters it and one load stands for the row."""
+    loads = grid.loads[:1] if group.timing_type == "three_state_disable" else grid.loads
     return [{"state": index, "levels": dict(state), "rising": rising, "slew": slew, "load": load}
             for index, state in enumerate(group.sides)
-            for rising in (True, False)
+            for rising in group.input_edges
             for slew in grid.slews
-            for load in grid.loads]
+            for load in loads]
 
 
 def point_key(point):
@@ -206,24 +252,40 @@ def point_key(point):
 
 def timing_decks(kit, cell, group, corner, points, name=None):
     """[(points, deck)] of one timing group at one corner."""
+    if group.timing_type == "three_state_disable":
+        return decks(kit, cell, group, corner, points, "disable.sp.j2", name or f"{cell.name}.{group.key}.{corner.name}",
+                     DISABLE_VALUES, halt=True)
     return decks(kit, cell, group, corner, points, "timing.sp.j2", name or f"{cell.name}.{group.key}.{corner.name}",
                  TIMING_VALUES, halt=True)
 
 
+def tables_of(group):
+    """Tables that a group's points fill. A disabled output makes no transition, and its library writes zero."""
+    return DELAYS if group.timing_type == "three_state_disable" else TABLES
+
+
 def timing_tables(header, group, grid, found):
-    """{table name: ns array [slew, load]} from {point key: row}, each entry the slowest side state."""
+    """{table name: ns array [slew, load]} from {point key: row}, each entry the slowest side state.
+
+    A disable row fills every load from its one point, and holds the delays only.
+    """
     shape = (len(grid.slews), len(grid.loads))
     tables = {}
     for point in timing_points(group, grid):
         row = found.get(point_key(point))
         if row is None:
             raise CharacterizeError(f"{group.key} has no result for {_label(point, group)}")
-        edge = "rise" if group.output_edge(point["rising"]) else "fall"
-        at = (grid.slews.index(point["slew"]), grid.loads.index(point["load"]))
+        edge = "rise" if group.output_edge(point["rising"], point["levels"]) else "fall"
+        slew = grid.slews.index(point["slew"])
+        at = (slew, slice(None)) if group.timing_type == "three_state_disable" else (slew, grid.loads.index(point["load"]))
         for name, value in ((f"cell_{edge}", row["delay"] / NANO),
                             (f"{edge}_transition", row["transition"] / NANO / header.slew_derate)):
+            if name not in tables_of(group):
+                continue
             table = tables.setdefault(name, np.full(shape, -np.inf))
-            table[at] = max(table[at], value)
+            table[at] = np.maximum(table[at], value)
+    if missing := [name for name in tables_of(group) if name not in tables]:
+        raise CharacterizeError(f"{group.key} has no point for {', '.join(missing)}")
     return tables
 
 
@@ -233,45 +295,99 @@ CAPACITANCE_VALUES = ("delay", "transition", "charge", "standing", "window", "su
 
 
 def capacitance_points(group, grid):
-    state = group.sides[0]
-    return [{"state": 0, "levels": dict(state), "rising": rising, "slew": grid.slews[0], "load": grid.loads[0]}
+    """Both edges at the first slew: an input in its group's first side state, an output in every state."""
+    states = group.sides if group.output == group.related else group.sides[:1]
+    return [{"state": index, "levels": dict(state), "rising": rising, "slew": grid.slews[0], "load": grid.loads[0]}
+            for index, state in enumerate(states)
             for rising in (True, False)]
 
 
 def capacitance_decks(kit, cell, group, corner, grid):
+    """Decks of one pin. An enable pin's output is pulled up weakly, so that it moves on both edges."""
+    pull = group.three_state
+    if pull:
+        sense = "positive_unate" if group.timing_sense == "negative_unate" else "negative_unate"
+        group = Group(group.related, group.output, "combinational", sense, ({**group.sides[0], group.data: 0},))
     return decks(kit, cell, group, corner, capacitance_points(group, grid), "capacitance.sp.j2",
-                 f"{cell.name}.{group.related}_capacitance.{corner.name}", CAPACITANCE_VALUES)
+                 f"{cell.name}.{group.related}_capacitance.{corner.name}", CAPACITANCE_VALUES, pull=pull)
 
 
-def pin_capacitance(group, found, vdd):
-    """(rise, fall) in pF from {input rising: row}: charge drawn over the swing, less the standing current."""
-    farads = {}
+def off_levels(cell):
+    """{pin: level} that puts a three-state output in high impedance, from its three_state expression."""
+    expression = cell.three_state.strip().strip("()").strip()
+    inverted = expression.startswith("!")
+    pin = expression.lstrip("!").strip()
+    if pin not in cell.inputs:
+        raise CharacterizeError(f"{cell.name}: three_state {cell.three_state!r} is not one input pin or its inverse")
+    return {pin: 0 if inverted else 1}
+
+
+def output_group(cell):
+    """The three-state output ramped as a pin, with its driver off and every level of the other inputs."""
+    off = off_levels(cell)
+    others = [pin for pin in cell.inputs if pin not in off]
+    states = [{}]
+    for pin in others:
+        states = [{**state, pin: level} for state in states for level in (0, 1)]
+    return Group(cell.output, cell.output, "combinational", "positive_unate", tuple({**off, **state} for state in states))
+
+
+def pin_capacitance(group, found, vdd, where="", settled=SETTLED):
+    """(rise, fall) in pF from {input rising: row}: charge drawn over the swing, less the standing current.
+
+    settled is the most share of the charge that the standing current may carry over the window.
+    """
     for rising in (True, False):
         edge = "rise" if rising else "fall"
         if rising not in found:
-            raise CharacterizeError(f"pin {group.related} {edge} has no capacitance result")
+            raise CharacterizeError(f"pin {group.related} {edge}{where} has no capacitance result")
+
+    # standing current of both edges first, since a driver left on can give one edge a plausible sign
+    for rising in (True, False):
         row = found[rising]
-        if abs(row["standing"] * row["window"]) > SETTLED * abs(row["charge"]):
-            raise CharacterizeError(f"pin {group.related} {edge}: the standing current at the final level carries more than "
-                                    f"{SETTLED:g} of the pin charge over the window ({row['standing']:.3g} A over "
-                                    f"{row['window']:.3g} s against {row['charge']:.3g} C)")
+        if abs(row["standing"] * row["window"]) > settled * abs(row["charge"]):
+            raise CharacterizeError(f"pin {group.related} {'rise' if rising else 'fall'}{where}: the standing current at the "
+                                    f"final level carries more than {settled:g} of the pin charge over the window "
+                                    f"({row['standing']:.3g} A over {row['window']:.3g} s against {row['charge']:.3g} C)")
+
+    farads = {}
+    for rising in (True, False):
+        edge = "rise" if rising else "fall"
+        row = found[rising]
         delivered = -(row["charge"] - row["standing"] * row["window"])
         farads[edge] = (delivered if rising else -delivered) / vdd
         if farads[edge] <= 0:
-            raise CharacterizeError(f"pin {group.related} {edge}: the source took {farads[edge] / PICO:.4g} pF of charge "
+            raise CharacterizeError(f"pin {group.related} {edge}{where}: the source took {farads[edge] / PICO:.4g} pF of charge "
                                     "over the swing, which has the wrong sign")
     return farads["rise"] / PICO, farads["fall"] / PICO
+
+
+def output_capacitance(group, found, vdd):
+    """(rise, fall) in pF of a three-state output from {(state, rising): row}, each the greatest over the states."""
+    rises, falls = [], []
+    for index, state in enumerate(group.sides):
+        levels = " ".join(f"{pin}={level}" for pin, level in sorted(state.items()))
+        # The off driver's leakage is real and subtracted. At tt_125C_1v60 it carried 0.23 % of the charge over the
+        # window, while a driver left on carries many times the charge, so the output takes a share of its own.
+        rise, fall = pin_capacitance(group, {rising: found[index, rising] for rising in (True, False) if (index, rising) in found},
+                                     vdd, f" ({levels})", SETTLED_OFF)
+        rises.append(rise)
+        falls.append(fall)
+    return max(rises), max(falls)
 
 
 # --- Corners in one pool ------------------------------------------------------------
 
 @dataclass
 class CellTables:
+    """A cell's tables at one corner. failed holds {group key: error} of timing decks that did not run."""
+
     cell: object
     timing: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     grids: dict = field(default_factory=dict)
     left: dict = field(default_factory=dict)
+    failed: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -288,7 +404,7 @@ class Job:
 
 
 def job_decks(kit, job):
-    """[(cell, group, kind, points, deck)] for every kept timing group and every input pin of a job."""
+    """[(cell, group, kind, points, deck)] for every kept timing group, every input pin and every three-state output."""
     found = []
     for cell in job.cells:
         for group in cell.groups:
@@ -302,45 +418,67 @@ def job_decks(kit, job):
             grid = job.grids[cell.name][group.key]
             found += [(cell, group, "capacitance", points, deck)
                       for points, deck in capacitance_decks(kit, cell, group, job.corner, grid)]
+        if cell.three_state:
+            group, grid = output_group(cell), job.grids[cell.name][cell.groups[0].key]
+            found += [(cell, group, "output", points, deck)
+                      for points, deck in capacitance_decks(kit, cell, group, job.corner, grid)]
     return found
 
 
 def characterize(kit, jobs, runner, label="points"):
     """({corner: {cell name: CellTables}}, {corner: [errors]}) with every deck of every job in one pool.
 
-    A cell with any failed deck is left out of its corner.
+    A failed timing deck leaves its group out, held in the cell's failed, and the other groups standing. A failed
+    capacitance deck, or every group failed, leaves the cell out and counts as an error of its corner.
     """
     planned = {job.corner: job_decks(kit, job) for job in jobs}
     results, failed_decks = runner.run([entry[-1] for entries in planned.values() for entry in entries], label=label)
     tables, errors = {}, {}
     for job in jobs:
-        failed, timing, charges, problems = set(), {}, {}, []
+        failed, broken, timing, charges, problems = set(), {}, {}, {}, []
         for cell, group, kind, block, deck in planned[job.corner]:
             if deck.name in failed_decks:
-                problems.append(failed_decks[deck.name])
-                failed.add(cell.name)
+                if kind == "timing":
+                    broken.setdefault(cell.name, {}).setdefault(group.key, failed_decks[deck.name])
+                else:
+                    problems.append(failed_decks[deck.name])
+                    failed.add(cell.name)
                 continue
-            found = timing.setdefault((cell.name, group.key), {}) if kind == "timing" else charges.setdefault((cell.name, group.related), {})
-            for point, row in zip(block, results[deck.name], strict=True):
-                found[point_key(point) if kind == "timing" else point["rising"]] = row
+            if kind == "timing":
+                found = timing.setdefault((cell.name, group.key), {})
+                found.update((point_key(point), row) for point, row in zip(block, results[deck.name], strict=True))
+            elif kind == "output":
+                found = charges.setdefault((cell.name, group.related), {})
+                found.update(((point["state"], point["rising"]), row) for point, row in zip(block, results[deck.name], strict=True))
+            else:
+                found = charges.setdefault((cell.name, group.related), {})
+                found.update((point["rising"], row) for point, row in zip(block, results[deck.name], strict=True))
         cells = {}
         for cell in job.cells:
             if cell.name in failed:
                 continue
-            entry = CellTables(cell, left={key: value for (name, key), value in job.left.items() if name == cell.name})
+            entry = CellTables(cell, left={key: value for (name, key), value in job.left.items() if name == cell.name},
+                               failed=broken.get(cell.name, {}))
             try:
                 for pin in cell.inputs:
                     group = next(group for group in cell.groups if group.related == pin)
                     entry.capacitance[pin] = pin_capacitance(group, charges[cell.name, pin], job.corner.vdd)
+                if cell.three_state:
+                    entry.capacitance[cell.output] = output_capacitance(output_group(cell), charges[cell.name, cell.output],
+                                                                        job.corner.vdd)
                 for group in cell.groups:
-                    if group.key in entry.left:
+                    if group.key in entry.left or group.key in entry.failed:
                         continue
                     entry.grids[group.key] = job.grids[cell.name][group.key]
                     entry.timing[group.key] = timing_tables(header_of(kit, cell, job.corner), group, entry.grids[group.key],
                                                             timing[cell.name, group.key])
             except CharacterizeError as error:
                 problems.append(f"cell {cell.name} at {job.corner.name}: {error}")
+                failed.add(cell.name)
                 continue
-            cells[cell.name] = entry
+            if len(entry.failed) + len(entry.left) < len(cell.groups):
+                cells[cell.name] = entry
+            else:
+                problems += list(entry.failed.values())
         tables[job.corner], errors[job.corner] = cells, problems
     return tables, errors

@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice, survey, twins
+from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice, survey, tristate, twins
 from .cells import ROOT
 from .kit import Kit, KitError
 
@@ -21,9 +21,10 @@ class UsageError(Exception):
 # --- library ---------------------------------------------------------------------
 
 def build_libraries(kit, targets, chosen, runner, cell_set="cells"):
-    """{corner: (path or None, [errors], {(cell, group key): midpoint error})}, every corner in one pool.
+    """{corner: (path or None, [errors], {(cell, group key): midpoint error}, {(cell, group key): run error})}.
 
-    A group past the bound between grid points is left out, and a cell whose every group is left out goes whole.
+    Every corner runs in one pool. A group past the bound between grid points is left out, and a cell whose every
+    group is left out goes whole. A group whose deck failed is left out of a library that is still written.
     Twins read their own grids and the header of their corner's shipped library, and keep the kit's slew range.
     """
     twin = cell_set == "twins"
@@ -38,23 +39,29 @@ def build_libraries(kit, targets, chosen, runner, cell_set="cells"):
     built = {}
     for corner in targets:
         if corner not in tables:
-            built[corner] = (None, [f"every cell misses the bound between grid points at {corner.name}"], left[corner])
+            built[corner] = (None, [f"every cell misses the bound between grid points at {corner.name}"], left[corner], {})
         elif errors[corner]:
-            built[corner] = (None, errors[corner], left[corner])
+            built[corner] = (None, errors[corner], left[corner], {})
         else:
             entries = [tables[corner][cell.name] for cell in chosen if cell.name in tables[corner]]
             command = f"python -m mivolt {'twins' if twin else 'library'} {corner.name}"
             text = liberty.render(kit, cell_set, corner, entries, command,
                                   header=kit.header(corner.name) if twin else None, closed=not twin)
-            built[corner] = (liberty.write(liberty.library_path(runner.build, cell_set, corner), text), [], left[corner])
+            failed = {(entry.cell.name, key): error for entry in entries for key, error in entry.failed.items()}
+            built[corner] = (liberty.write(liberty.library_path(runner.build, cell_set, corner), text), [], left[corner], failed)
     return built
 
 
 def report_built(built, chosen):
-    """Print what each corner wrote and left out; 1 if any corner wrote nothing."""
+    """Print what each corner wrote and left out; 1 if any corner wrote nothing or any deck failed."""
     groups = {cell.name: len(cell.groups) for cell in chosen}
     failed = False
-    for corner, (path, errors, left) in built.items():
+    for corner, (path, errors, left, broken) in built.items():
+        for (name, key), error in broken.items():
+            print(f"error: {error}", file=sys.stderr)
+            print(f"{corner.name}: {name} {key} left out, its deck failed; list it as mivolt:arc:{name}/{key}/{corner.name}",
+                  file=sys.stderr)
+            failed = True
         for name in sorted({name for name, _ in left}):
             missed = [(key, value) for (cell, key), value in left.items() if cell == name]
             whole = len(missed) == groups[name]
@@ -149,6 +156,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
             liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError, twins.TwinError,
-            survey.SurveyError) as error:
+            survey.SurveyError, tristate.TristateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -9,10 +9,11 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from . import characterize
 from .cells import ROOT
 
 TEMPLATES = ROOT / "templates" / "liberty"
-TABLES    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TABLES    = characterize.TABLES
 
 
 class LibertyError(Exception):
@@ -66,6 +67,9 @@ def _cell(kit, entry):
         tables, grid = entry.timing[group.key], grids[group.key]
         written = []
         for name in TABLES:
+            if name not in characterize.tables_of(group):
+                written.append({"name": name, "template": "scalar", "zero": value(0.0)})
+                continue
             if name not in tables:
                 raise LibertyError(f"{cell.name} {group.key} lacks {name}")
             values = np.asarray(tables[name])
@@ -77,6 +81,11 @@ def _cell(kit, entry):
                         "timing_type": group.timing_type, "tables": written})
     output = {"name": cell.output, "function": cell.function, "three_state": cell.three_state,
               "max_transition": value(last_slew), "max_capacitance": value(last_load), "timings": timings}
+    if cell.three_state:
+        if cell.output not in entry.capacitance:
+            raise LibertyError(f"{cell.name} three-state pin {cell.output} has no capacitance")
+        rise, fall = entry.capacitance[cell.output]
+        output.update(capacitance=value((rise + fall) / 2), rise_capacitance=value(rise), fall_capacitance=value(fall))
     return {"name": cell.name, "area": value(kit.footprint(cell.footprint)), "inputs": inputs, "output": output}
 
 
@@ -86,7 +95,7 @@ def closure(entries, corner):
     for entry in entries:
         for key, tables in entry.timing.items():
             for name in ("rise_transition", "fall_transition"):
-                if (largest := float(np.max(tables[name]))) > last:
+                if name in tables and (largest := float(np.max(tables[name]))) > last:
                     raise LibertyError(f"{entry.cell.name} {key} {name} reaches {largest:.6g} ns at {corner.name}, past the "
                                        f"last input slew {last:.6g} ns of the library; the section's reach needs the grid generator again")
 

@@ -4,10 +4,12 @@
 # ----------------------------------------------------------------------------
 
 import re
+import tomllib
 
 from .cells import ROOT
 
 PENDING = ROOT / "signoff" / "pending"
+SIGNOFF = ROOT / "signoff"
 
 # Figures and checks that gate accuracy, which may never stand on the pending list.
 GATES = (
@@ -20,6 +22,8 @@ GATES = (
     ("derate.inversion",           "unseen points"),
     ("path.error_pct",             "timed paths"),
     ("path.chain_derate_error_pct", "timed paths"),
+    ("tristate.z_capacitance_error_pct", "second method"),
+    ("tristate.disable_excess",    "second method"),
 )
 
 
@@ -48,11 +52,29 @@ def pending_rows(text, source="signoff/pending"):
     return rows
 
 
-def gate_rows(rows):
-    """Rows that name an accuracy gate."""
+def spec_figures(folder=SIGNOFF):
+    """{(configuration, row name): figure} of every [[spec]] row under signoff/."""
+    found = {}
+    for path in sorted(folder.glob("*.toml")):
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise PendingError(f"{path}: {error}") from None
+        for row in data.get("spec", []):
+            if "name" not in row or "figure" not in row:
+                raise PendingError(f"{path}: a [[spec]] row needs a name and a figure")
+            found[path.stem, row["name"]] = row["figure"]
+    return found
+
+
+def gate_rows(rows, figures=None):
+    """Rows that name an accuracy gate, by its figure or by the [[spec]] row that bounds it."""
+    figures = spec_figures() if figures is None else figures
     found = []
     for key, _ in rows:
         parts = re.split(r"[:/]", key)
+        if len(parts) >= 3 and parts[1] == "spec" and (parts[0], parts[2]) in figures:
+            parts.append(figures[parts[0], parts[2]])
         for figure, kind in GATES:
             if figure in parts or any(part.startswith(figure + ".") or part.endswith("." + figure) for part in parts):
                 found.append((key, kind))

@@ -35,6 +35,7 @@ COLUMNS  = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 CLASSES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAYS   = ("cell_rise", "cell_fall")
 FIRST    = "0 0"                    # slew 0.01 ns, load 0.0005 pF at every shipped corner
+TIMED    = ("inv_1", "nand4_1", "nor4_1", "mux2i_1")    # ebufn_2's loads start at 3.25 fF instead
 EDGES    = (-50, -25, -10, -5, 0, 5, 10, 25, 50)    # %
 STATUSES = {"pass": True, "fail": False}
 JUDGED   = ("pass", "n/a")          # other checks that leave the medians standing
@@ -106,7 +107,8 @@ def bin_labels():
 
 
 def first_delays(entries):
-    return [entry for entry in entries if entry.table in DELAYS and entry.index == FIRST]
+    """Delay entries at the first index point of the twins that share it."""
+    return [entry for entry in entries if entry.table in DELAYS and entry.index == FIRST and short(entry.cell) in TIMED]
 
 
 # --- Report and tables ------------------------------------------------------------
@@ -319,8 +321,8 @@ def report_text(corners, folder):
         "",
         "The corners are listed slowest first in the table below. The median and whether it meets the bound are "
         "taken from signoff, and the entries are the rows of its reference table. Each twin column gives the median "
-        "magnitude of that twin alone. The speed figure is the mean own cell_rise and cell_fall of every twin at "
-        f"index {FIRST}, which is a 0.01 ns input into 0.0005 pF at every shipped corner.",
+        "magnitude of that twin alone. The speed figure is the mean own cell_rise and cell_fall of "
+        f"{', '.join(TIMED)} at index {FIRST}, which is a 0.01 ns input into 0.0005 pF at every shipped corner.",
         "",
         *_table(header, rows),
         "",

@@ -9,7 +9,7 @@ from . import cells, corners, grid, spice
 from .cells import ROOT
 from .kit import LIBRARY, Kit, KitError
 
-SURVEYED   = ("inv_1", "nand4_1", "nor4_1", "mux2i_1")
+SURVEYED   = ("inv_1", "nand4_1", "nor4_1", "mux2i_1", "ebufn_2")
 OWN        = {"inv_1": "mv_inv_wp1", "nand4_1": "mv_nand4", "nor4_1": "mv_nor4", "mux2i_1": "mv_mux2i", "ebufn_2": "mv_ebufn"}
 FOLDER     = grid.GRIDS / "twins"
 CI_CORNERS = ("tt_025C_1v80", "ss_n40C_1v28")   # the base and the slowest corner of the survey
@@ -56,7 +56,7 @@ def shipped_corner(kit, name):
 
 @dataclass(frozen=True)
 class TwinGrid:
-    """One corner's grids of the twins: a slew axis each, and each group's loads and worst midpoint."""
+    """One corner's grids of the twins: each group's slews, loads and worst midpoint."""
 
     slews: dict
     loads: dict
@@ -64,7 +64,7 @@ class TwinGrid:
 
     def grids(self, chosen):
         """{cell name: {group key: Grid}}."""
-        return {cell.name: {group.key: grid.Grid(self.slews[cell.name], self.loads[cell.name, group.key])
+        return {cell.name: {group.key: grid.Grid(self.slews[cell.name, group.key], self.loads[cell.name, group.key])
                             for group in cell.groups} for cell in chosen}
 
 
@@ -87,12 +87,13 @@ def load(kit, corner, chosen, folder=None):
                                  "(python -m mivolt grid twins writes it)")
         found = grid.read(file, [cell], "python -m mivolt grid twins")
         kit_slews, kit_loads = kit.index(cell.twin, corner.name)
-        axes = [("slews", kit_slews, found.slews)] + [(f"{key} loads", kit_loads, loads) for (_, key), loads in found.loads.items()]
+        axes = [(f"{key} slews", kit_slews, axis) for (_, key), axis in found.slews.items()]
+        axes += [(f"{key} loads", kit_loads, axis) for (_, key), axis in found.loads.items()]
         for name, wanted, axis in axes:
             if not set(wanted) <= set(axis) or (axis[0], axis[-1]) != (wanted[0], wanted[-1]):
                 raise grid.GridError(f"{file}: the {name} do not hold the kit's index of {cell.twin} at {corner.name} "
                                      f"({', '.join(f'{value:g}' for value in wanted)}); run python -m mivolt grid twins again")
-        slews[cell.name] = found.slews
+        slews.update(found.slews)
         loads.update(found.loads)
         midpoint.update(found.midpoint)
     return TwinGrid(slews, loads, midpoint)
@@ -107,7 +108,8 @@ def start(kit, cell, corner):
         grid.Grid(slews, loads)
     except grid.GridError as error:
         raise grid.GridError(f"the kit's index of {cell.twin} at {corner.name}: {error}") from None
-    return grid.CornerGrid((cell.name,), tuple(slews), {(cell.name, group.key): tuple(loads) for group in cell.groups}, {})
+    keys = [(cell.name, group.key) for group in cell.groups]
+    return grid.CornerGrid((cell.name,), dict.fromkeys(keys, tuple(slews)), dict.fromkeys(keys, tuple(loads)), {})
 
 
 def generate(kit, chosen, targets, runner):
@@ -123,7 +125,8 @@ def generate(kit, chosen, targets, runner):
         for corner in targets:
             found[corner][cell.name] = done[corner]
             notes[corner, cell.name] = [f"start: the kit's index of {cell.twin} at {corner.name}, "
-                                        f"{len(starts[corner].slews)} slews by {len(next(iter(starts[corner].loads.values())))} loads",
+                                        f"{len(next(iter(starts[corner].slews.values())))} slews by "
+                                        f"{len(next(iter(starts[corner].loads.values())))} loads",
                                         *more[corner]]
     return found, notes
 

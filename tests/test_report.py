@@ -32,6 +32,22 @@ def test_plain_rows_pass(key):
     assert not report.gate_rows([(key, "any reason at all")])
 
 
+@pytest.mark.parametrize("key, gate", [("cells_ci:spec:disable", True), ("twins_ci:spec:z_capacitance", True),
+                                       ("cells_ci:spec:decoder_delay", False), ("nokit:spec:disable", False)])
+def test_spec_row_resolves_to_its_figure(key, gate):
+    """A signoff key names the row, so its figure is read from the configuration."""
+    assert bool(report.gate_rows([(key, "any reason at all")])) == gate
+
+
+def test_garbled_configuration_fails(tmp_path):
+    (tmp_path / "broken.toml").write_text("[[spec]]\nname = \"disable\"\n")
+    with pytest.raises(PendingError, match="name and a figure"):
+        report.spec_figures(tmp_path)
+    (tmp_path / "broken.toml").write_text("[[spec\n")
+    with pytest.raises(PendingError, match="broken.toml"):
+        report.spec_figures(tmp_path)
+
+
 def test_garbled_list_fails():
     with pytest.raises(PendingError, match="line 2"):
         report.pending_rows((CASES / "pending_garbled").read_text())

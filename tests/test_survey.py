@@ -128,6 +128,14 @@ def test_error_lands_on_the_edge_and_keeps_its_sign():
 
 # --- Signoff sample ------------------------------------------------------------------
 
+def test_speed_leaves_out_the_twin_of_other_loads():
+    """ebufn_2's first entry lies at 3.25 fF, so it does not enter the mean at 0.01 ns and 0.5 fF."""
+    entries = (survey.Entry("sky130_fd_sc_hd__inv_1", "A-Y", "combinational", "cell_rise", "0 0", 20, 20),
+               survey.Entry("sky130_fd_sc_hd__inv_1", "A-Y", "combinational", "cell_fall", "0 0", 10, 10),
+               survey.Entry("sky130_fd_sc_hd__ebufn_2", "A-Z", "combinational", "cell_rise", "0 0", 90, 90))
+    assert survey.Corner("tt_025C_1v80", 5.0, True, entries).speed == 15
+
+
 def test_inv_median_against_a_plain_calculation(tmp_path):
     with (FIXTURES / "survey_reference.tt_025C_1v80.csv").open() as source:
         errors = [abs(float(row["own_ps"]) - float(row["kit_ps"])) / abs(float(row["kit_ps"])) * 100

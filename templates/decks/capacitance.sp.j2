@@ -8,7 +8,14 @@ v{{ deck.related | lower }} {{ deck.related | lower }} 0 pwl({{ deck.blocks[0].f
 v{{ pin | lower }} {{ pin | lower }} 0 {{ volts }}
 {% endfor %}
 xdut {{ deck.nodes | join(" ") }} {{ deck.cell }}
+{% if deck.loaded %}
 cload {{ deck.watch }} 0 {{ deck.blocks[0].first_load }}
+{% endif %}
+{% if deck.pull %}
+
+* the output is driven low while enabled and pulled up weakly while not, so it moves on both edges
+rpull {{ deck.watch }} vpwr {{ deck.pull_resistance }}
+{% endif %}
 
 .control
 set numdgt=10

@@ -4,13 +4,16 @@
    are vectors of the const plot, which destroy all keeps and every plot sees. A vector of
    one entry is a scalar that refuses an index, so each list ends with an unused entry.
    An index past the end reads the last entry without a word, so the lengths are checked. #}
-{% macro points(deck, block, measures, prepare=none) %}
+{% macro points(deck, block, measures, prepare=none, arm=none) %}
 
 * points {{ block.offset + 1 }} to {{ block.offset + block.count }}: {{ deck.related }} {{ block.into }}{% for pin, volts in block.levels.items() %}, {{ pin }} at {{ volts }} V{% endfor %}
 
 {% for pin, volts in block.levels.items() %}
 alter v{{ pin | lower }} dc = {{ volts }}
 {% endfor %}
+{% if block.preset %}
+alter vpreset dc = {{ block.preset }}
+{% endif %}
 {% for name, values in block.lists.items() %}
 compose {{ name }} values
 {% for chunk in (values + [0]) | batch(8) %}
@@ -37,13 +40,16 @@ compose held values
 + {{ chunk | join(" ") }}
 {% endfor %}
 {% endif %}
+{% if arm %}
+{{ arm(block) }}
+{% endif %}
 {% if block.halt %}
 
 * halt once the output is past its last threshold and the input past its own, since a
 * slow input can trail the output (a negative delay); delete drops the saves too
 delete all
 save {{ deck.saved | join(" ") }}
-stop when v({{ deck.watch }}) {{ block.halt }} when v({{ deck.related | lower }}) {{ block.halt_input }}
+stop when {{ deck.probe }} {{ block.halt }} when v({{ deck.related | lower }}) {{ block.halt_input }}
 {% endif %}
 
 set total = {{ block.window_guess }}
@@ -60,7 +66,9 @@ while index <= {{ block.count }}
   * input edge and load of this point
   let ramp = rampbase + ramps[at] * rampshape
   alter @v{{ deck.related | lower }}[pwl] = ramp
+{% if deck.loaded %}
   alter cload = loads[at]
+{% endif %}
 
   * estimates: a row starts from the last row's first point, a point within
   * a row from the one before, its window scaled with load
@@ -86,8 +94,8 @@ while index <= {{ block.count }}
     let stop = {{ deck.start }} + ramps[at] + 5 * $total
     let step = $outslew / {{ deck.steps }}
     tran $&step $&stop 0 $&step
-    let last = v({{ deck.watch }})[length(v({{ deck.watch }})) - 1]
-    if last {{ block.crossed }}
+    let last = {{ deck.probe }}[length({{ deck.probe }}) - 1]
+    if last {{ block.released or block.crossed }}
 {{ measures(block) }}
       set done = 1
 {% if not block.halt %}
@@ -119,7 +127,7 @@ while index <= {{ block.count }}
     else
       if $tries = {{ deck.retries }}
         echo "error: point $&number has not crossed its last threshold after {{ deck.retries }} longer windows"
-        set done = 1
+        quit
       else
         let tries = $tries + 1
         set tries = "$&tries"

@@ -96,6 +96,9 @@ library ("{{ library }}") {
             function : "{{ cell.output.function }}";
 {% if cell.output.three_state %}
             three_state : "{{ cell.output.three_state }}";
+            capacitance : {{ cell.output.capacitance }};
+            rise_capacitance : {{ cell.output.rise_capacitance }};
+            fall_capacitance : {{ cell.output.fall_capacitance }};
 {% endif %}
             max_transition : {{ cell.output.max_transition }};
             max_capacitance : {{ cell.output.max_capacitance }};
@@ -105,11 +108,17 @@ library ("{{ library }}") {
                 timing_sense : "{{ timing.timing_sense }}";
                 timing_type : "{{ timing.timing_type }}";
 {% for table in timing.tables %}
+{% if table.template == "scalar" %}
+                {{ table.name }} ("scalar") {
+                    values ("{{ table.zero }}");
+                }
+{% else %}
                 {{ table.name }} ("{{ table.template }}") {
                     index_1 ("{{ table.slews }}");
                     index_2 ("{{ table.loads }}");
                     values ({% for row in table.rows %}"{{ row }}"{{ ", \\\n                        " if not loop.last }}{% endfor %});
                 }
+{% endif %}
 {% endfor %}
             }
 {% endfor %}

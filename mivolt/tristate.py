@@ -1,0 +1,308 @@
+# ----------------------------------------------------------------------------
+# tristate.py
+# Tri-state figures against a second simulation
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import LibertyParserError, parse_liberty
+
+from . import cells, characterize, corners, grid, liberty, spice, twins
+from .cells import ROOT
+from .characterize import NANO, PICO, _nodes
+from .kit import Kit, KitError
+from .spice import number
+
+CHARGE_TIME    = 0.5e-9    # seconds a charge takes, about the ramp deck's window after its ramp
+CHARGE_STEP    = 1e-12
+CHARGE_STOP    = 5e-9
+RELEASE_STEP   = 1e-12
+HOLD_END       = 2e-12     # the charge deck's pull holds the output on its rail until here
+SAMPLE_SLEW    = 0.122474  # ns; the disable entry is taken at the axis slew nearest this
+CAPACITANCE_PCT = 10       # most difference of the second method, in percent
+
+
+class TristateError(Exception):
+    pass
+
+
+# --- Library figures ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Figures:
+    """A three-state cell's figures as its library writes them."""
+
+    rise_capacitance: float
+    fall_capacitance: float
+    slews: tuple
+    cell_rise: tuple
+    cell_fall: tuple
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def _axis(table, name, where):
+    try:
+        return tuple(float(value) for value in _text(table[name][0] if isinstance(table[name], list) else table[name]).split(","))
+    except (KeyError, TypeError, ValueError, IndexError):
+        raise TristateError(f"{where}: {name} is missing or not a list of numbers") from None
+
+
+def read_figures(path, name):
+    """Figures of one three-state cell of a Liberty file: Z capacitance and the disable delay by slew."""
+    path = Path(path)
+    if not path.is_file():
+        raise TristateError(f"no library {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except (LibertyParserError, UnicodeDecodeError) as error:
+        raise TristateError(f"{path} cannot be read: {' '.join(str(error).split())[:200]}") from None
+    cell = next((group for group in library.get_groups("cell") if _text(group.args[0]) == name), None)
+    if cell is None:
+        raise TristateError(f"{path} has no cell {name}")
+    output = next((pin for pin in cell.get_groups("pin") if pin["three_state"] is not None), None)
+    if output is None:
+        raise TristateError(f"{name} in {path} has no three-state pin")
+    where = f"{name} pin {_text(output.args[0])} in {path}"
+    try:
+        rise, fall = float(output["rise_capacitance"]), float(output["fall_capacitance"])
+    except (TypeError, ValueError):
+        raise TristateError(f"{where}: rise_capacitance and fall_capacitance are needed") from None
+    disable = [timing for timing in output.get_groups("timing") if _text(timing["timing_type"]) == "three_state_disable"]
+    if len(disable) != 1:
+        raise TristateError(f"{where}: {len(disable)} three_state_disable groups, one expected")
+    tables = {}
+    for table_name in ("cell_rise", "cell_fall"):
+        found = disable[0].get_groups(table_name)
+        if len(found) != 1:
+            raise TristateError(f"{where}: the disable group holds {len(found)} {table_name} tables")
+        values = np.asarray(found[0].get_array("values"), float)
+        slews = _axis(found[0], "index_1", f"{where} {table_name}")
+        if values.shape[0] != len(slews):
+            raise TristateError(f"{where}: {table_name} has {values.shape[0]} rows for {len(slews)} slews")
+        if not np.allclose(values, values[:, :1], rtol=0, atol=1e-9):
+            raise TristateError(f"{where}: the disable {table_name} changes with load, which its deck never sees")
+        tables[table_name] = (slews, tuple(values[:, 0]))
+    if tables["cell_rise"][0] != tables["cell_fall"][0]:
+        raise TristateError(f"{where}: the disable tables have different slew axes")
+    return Figures(rise, fall, tables["cell_rise"][0], tables["cell_rise"][1], tables["cell_fall"][1])
+
+
+def _kit_output(kit, twin, corner_name):
+    group = kit.cell_group(twin, corner_name)
+    output = next((pin for pin in group.get_groups("pin") if pin["three_state"] is not None), None)
+    if output is None:
+        raise TristateError(f"the kit's {twin} at {corner_name} has no three-state pin")
+    return output
+
+
+def kit_capacitance(kit, twin, corner_name):
+    """The kit's own capacitance of a twin's three-state pin at a shipped corner, for comparison only."""
+    output = _kit_output(kit, twin, corner_name)
+    if output["capacitance"] is None:
+        raise TristateError(f"the kit's {twin} at {corner_name} has no capacitance on its three-state pin")
+    return float(output["capacitance"])
+
+
+def kit_disable(kit, twin, corner_name, slew):
+    """{table name: ns} of the kit's disable tables at a slew of their index and their first load, for comparison only."""
+    output = _kit_output(kit, twin, corner_name)
+    where = f"the kit's {twin} at {corner_name}"
+    disable = [timing for timing in output.get_groups("timing") if _text(timing["timing_type"]) == "three_state_disable"]
+    if len(disable) != 1:
+        raise TristateError(f"{where}: {len(disable)} three_state_disable groups, one expected")
+    found = {}
+    for name in ("cell_rise", "cell_fall"):
+        tables = disable[0].get_groups(name)
+        if len(tables) != 1:
+            raise TristateError(f"{where}: the disable group holds {len(tables)} {name} tables")
+        slews = _axis(tables[0], "index_1", f"{where} {name}")
+        if slew not in slews:
+            raise TristateError(f"{where}: {name} has no row at {slew:g} ns")
+        found[name] = float(np.asarray(tables[0].get_array("values"), float)[slews.index(slew), 0])
+    return found
+
+
+# --- Second simulations ---------------------------------------------------------------
+
+def _header(kit, corner):
+    """Lines that set models and temperature: signoff's header under a run, else the kit's section."""
+    if header := os.environ.get("SIGNOFF_HEADER"):
+        return [f".include {header}"]
+    return [*kit.section(corner.process), f".temp {number(corner.temp)}", ".option seed=1"]
+
+
+def _netlist(cell):
+    return os.environ.get("SIGNOFF_NETLIST") or str(cell.netlist)
+
+
+def _label(levels):
+    return " ".join(f"{pin}={level}" for pin, level in sorted(levels.items()))
+
+
+def charge_current(picofarads, corner):
+    """Amperes that charge the written capacitance over the swing in CHARGE_TIME.
+
+    The inner node of an off driver floats and keeps drawing charge, so the second method takes the same time scale
+    as the ramp deck, which stops 0.5 ns after its ramp.
+    """
+    if picofarads <= 0:
+        raise TristateError(f"a written capacitance of {picofarads:g} pF cannot set a charging current")
+    return picofarads * PICO * corner.vdd / CHARGE_TIME
+
+
+def charge_deck(kit, cell, corner, current):
+    """Each edge of the output in each state with the driver off, charged by a constant current."""
+    group = characterize.output_group(cell)
+    points = []
+    for state in group.sides:
+        levels = {pin: number(level * corner.vdd) for pin, level in state.items()}
+        for rising in (True, False):
+            points.append({"label": f"{cell.output} {'rise' if rising else 'fall'}, {_label(state)}", "levels": levels,
+                           "start": number(0.0 if rising else corner.vdd), "end": number(corner.vdd if rising else 0.0),
+                           "edge": "rise" if rising else "fall",
+                           "current": number(current if rising else -current)})
+    content = {"cell": cell.name, "output": cell.output, "corner": corner.name, "vdd": number(corner.vdd),
+               "nodes": _nodes(cell), "watch": cell.output.lower(), "points": points,
+               "release_start": number(HOLD_END / 2), "release_end": number(HOLD_END),
+               "current_start": number(0.75 * HOLD_END),
+               "step": number(CHARGE_STEP), "stop": number(CHARGE_STOP)}
+    text = spice.render("charge.sp.j2", deck=content, header=_header(kit, corner), netlist=_netlist(cell))
+    return spice.Deck(name=f"{cell.name}.charge.{corner.name}", text=text, cell=cell.name, arc=f"{cell.output} capacitance",
+                      vdd=corner.vdd, temp=corner.temp, points=tuple(point["label"] for point in points),
+                      values=("time", "supply", "temperature"))
+
+
+def charge_capacitance(rows, cell, corner, current):
+    """(rise, fall) in pF, each the greatest over the states, from the charge deck's rows in its order."""
+    group = characterize.output_group(cell)
+    if len(rows) != 2 * len(group.sides):
+        raise TristateError(f"{cell.name} at {corner.name}: {len(rows)} charge results for {2 * len(group.sides)} points")
+    farads = [current * row["time"] / corner.vdd for row in rows]
+    if any(value <= 0 for value in farads):
+        raise TristateError(f"{cell.name} at {corner.name}: a charge time of zero or less")
+    return max(farads[0::2]) / PICO, max(farads[1::2]) / PICO
+
+
+def release_deck(kit, cell, corner, slew):
+    """The disable arc at one slew in every state, on a fixed step of 1 ps."""
+    group = next(group for group in cell.groups if group.timing_type == "three_state_disable")
+    header = characterize.header_of(kit, cell, corner)
+    full = slew * NANO * header.swing_per_slew()
+    points = [{"label": f"{group.related} rise, {_label(state)}, slew {slew:.6g} ns",
+               "levels": {pin: number(level * corner.vdd) for pin, level in state.items()}} for state in group.sides]
+    content = {"cell": cell.name, "arc": group.key, "corner": corner.name, "vdd": number(corner.vdd),
+               "related": group.related, "nodes": _nodes(cell), "watch": group.output.lower(), "points": points,
+               "start": number(characterize.RAMP_START), "end": number(characterize.RAMP_START + full),
+               "input": number(header.thresholds["input_threshold_pct_rise"] / 100 * corner.vdd),
+               "half": number(corner.vdd / 2), "settled": number(characterize.RELEASED),
+               "step": number(RELEASE_STEP), "stop": number(characterize.RAMP_START + full + 5 * NANO)}
+    text = spice.render("release.sp.j2", deck=content, header=_header(kit, corner), netlist=_netlist(cell))
+    return spice.Deck(name=f"{cell.name}.release.{corner.name}", text=text, cell=cell.name, arc=group.key,
+                      vdd=corner.vdd, temp=corner.temp, points=tuple(point["label"] for point in points),
+                      values=("delay", "enabled", "supply", "temperature"))
+
+
+def release_delays(rows, cell):
+    """{table name: ns} of the release deck.
+
+    Liberty and OpenSTA count 0 to Z as a rise, so a low data pin gives cell_rise. The mapping is written out here
+    rather than taken from the writer's own, so that a swapped edge in the writer shows.
+    """
+    group = next(group for group in cell.groups if group.timing_type == "three_state_disable")
+    if len(rows) != len(group.sides):
+        raise TristateError(f"{cell.name}: {len(rows)} release results for {len(group.sides)} states")
+    found = {}
+    for state, row in zip(group.sides, rows):
+        if row["enabled"] == 0:
+            raise TristateError(f"{cell.name} {_label(state)}: the enabled driver passes no current")
+        found["cell_fall" if state[group.data] else "cell_rise"] = row["delay"] / NANO
+    return found
+
+
+# --- Comparison ----------------------------------------------------------------------------
+
+def capacitance_error(written, second):
+    """Worst difference in percent of the written (rise, fall) from the second method's."""
+    return max(abs(mine - other) / other * 100 for mine, other in zip(written, second))
+
+
+def disable_excess(written, second):
+    """Worst difference of the written disable delays over the 5 % or 2 ps bound of the second simulation's."""
+    return max(grid.excess(second[name], written[name]) for name in ("cell_rise", "cell_fall"))
+
+
+def sample_slew(slews):
+    return min(slews, key=lambda slew: (abs(slew - SAMPLE_SLEW), slew))
+
+
+def measure(kit, cell, corner, library, runner):
+    """{figure: value} of one three-state cell at one corner: its library against the second simulations."""
+    figures = read_figures(library, cell.name)
+    slew = sample_slew(figures.slews)
+    row = figures.slews.index(slew)
+    current = charge_current(max(figures.rise_capacitance, figures.fall_capacitance), corner)
+    decks = [charge_deck(kit, cell, corner, current), release_deck(kit, cell, corner, slew)]
+    results, failed = runner.run(decks, label="tri-state")
+    if failed:
+        raise TristateError("; ".join(failed.values()))
+    second_capacitance = charge_capacitance(results[decks[0].name], cell, corner, current)
+    second_delays = release_delays(results[decks[1].name], cell)
+    written_delays = {"cell_rise": figures.cell_rise[row], "cell_fall": figures.cell_fall[row]}
+    return {
+        "z_capacitance_pf": (figures.rise_capacitance + figures.fall_capacitance) / 2,
+        "z_capacitance_second_pf": sum(second_capacitance) / 2,
+        "charge_current_ua": current / 1e-6,
+        "z_capacitance_error_pct": capacitance_error((figures.rise_capacitance, figures.fall_capacitance), second_capacitance),
+        "disable_slew_ns": slew,
+        "disable_rise_ns": written_delays["cell_rise"],
+        "disable_fall_ns": written_delays["cell_fall"],
+        "disable_excess": disable_excess(written_delays, second_delays),
+    }
+
+
+# --- Bench ------------------------------------------------------------------------------------
+
+def bench_tristate(arguments):
+    """Figures of the three-state cell of a set at $SIGNOFF_CORNER, in the form signoff reads."""
+    try:
+        kit = Kit()
+        name = os.environ.get("SIGNOFF_CORNER") or arguments.corner
+        if not name:
+            raise TristateError("SIGNOFF_CORNER is not set and no --corner is given")
+        corner = corners.parse(name)
+        if arguments.set == "twins":
+            cell = twins.twin(kit, "ebufn_2")
+            corner = twins.shipped_corner(kit, name)
+        else:
+            cell = cells.cell("mv_ebufn")
+        library = arguments.library or liberty.library_path(ROOT / "build", arguments.set, corner)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "tristate" / arguments.set / corner.name)
+        found = measure(kit, cell, corner, library, spice.Runner(folder, 1, progress=False))
+        if arguments.set == "twins":
+            found["kit_z_capacitance_pf"] = kit_capacitance(kit, cell.twin, corner.name)
+            kit_delays = kit_disable(kit, cell.twin, corner.name, found["disable_slew_ns"])
+            found["kit_disable_rise_ns"] = kit_delays["cell_rise"]
+            found["kit_disable_fall_ns"] = kit_delays["cell_fall"]
+    except (TristateError, KitError, corners.CornerError, spice.SpiceError, characterize.CharacterizeError,
+            twins.TwinError) as error:
+        print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def add_parser(benches):
+    command = benches.add_parser("tristate", help="Z capacitance and disable delay of the three-state cell "
+                                                  "against a second simulation")
+    command.add_argument("--set", choices=("cells", "twins"), default="cells", help="own cell or kit twin")
+    command.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER)")
+    command.add_argument("--library", type=Path, help="Liberty file (default: the set's library of the corner under build/lib)")
+    command.set_defaults(handler=bench_tristate)

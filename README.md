@@ -11,7 +11,7 @@ that are not built yet are listed in signoff/pending.
 The machine needs Python 3.11, ngspice 45, OpenSTA (sta), Yosys, Icarus Verilog and the sky130A kit under
 $PDK_ROOT. Each command below creates the virtual environment .venv and installs the package on first use.
 
-Write the default corner library (the five combinational cells at tt_n40C_1v10) to
+Write the default corner library (the six own cells at tt_n40C_1v10) to
 build/lib/cells/tt_n40C_1v10/mivolt_cells_tt_n40C_1v10.lib:
 
     make lib
@@ -48,6 +48,7 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `threshold`                      | constant-current thresholds of the three devices in every section         |
 | `bench points`                   | table points per core-second of the first and the current engine          |
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
+| `bench tristate [--set twins]`   | Z capacitance and disable delay of a library against second simulations   |
 | `pending`                        | check signoff/pending for malformed rows and accuracy gates               |
 
 Every command takes `-j` for the number of worker processes where it runs ngspice (default: one a core).
