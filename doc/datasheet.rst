@@ -659,6 +659,77 @@ second method's capacitance is the current times that time over the supply, each
 disable deck of the bench maps A = 0 to cell_rise by its own line and works out the equivalent release with
 ``meas`` on a fixed step, with no ``alter`` loop, halt or window estimate.
 
+``python -m mivolt bench tristate --corner CORNER`` (with ``--set twins`` for ebufn_2) gave the figures below on the
+CI libraries of 20 December 2026. Capacitances are in fF and delays in ps, at the slew named in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Z written
+     - Z second
+     - Error (%)
+     - Disable rise
+     - Disable fall
+     - Excess
+     - Slew (ns)
+   * - mv_ebufn tt_025C_1v80
+     - 3.170
+     - 3.089
+     - 4.05
+     - 43.3
+     - -18.7
+     - 0.006
+     - 0.122474
+   * - mv_ebufn tt_125C_1v60
+     - 3.438
+     - 3.332
+     - 4.65
+     - 55.6
+     - -9.2
+     - 0.008
+     - 0.122474
+   * - mv_ebufn tt_n40C_1v10
+     - 2.346
+     - 2.249
+     - 5.10
+     - 127.0
+     - 9.9
+     - 0.038
+     - 0.122474
+   * - mv_ebufn ss_125C_1v40
+     - 3.320
+     - 3.196
+     - 5.30
+     - 88.6
+     - -10.0
+     - 0.006
+     - 0.122474
+   * - ebufn_2 tt_025C_1v80
+     - 3.061
+     - 2.981
+     - 3.97
+     - 43.4
+     - -24.2
+     - 0.008
+     - 0.122474
+   * - ebufn_2 ss_n40C_1v28
+     - 2.383
+     - 2.278
+     - 5.16
+     - 84.3
+     - 53.4
+     - 0.020
+     - 0.0793701
+
+The written capacitance lies 4 % to 5.3 % above the constant-current charge at every corner, because the ramp deck
+draws the inner node's charge over its whole window while the charge method stops at the rail. The kit gives
+ebufn_2's Z 2.754 fF at tt_025C_1v80 and 2.434 fF at ss_n40C_1v28, against the twin's own 3.061 fF and 2.383 fF.
+(The 0.00408 pF sometimes quoted for ebufn_2 is the kit's TE_B capacitance, 4.083 fF.) The kit's disable delays at
+the same slews are 83.5 ps and 27.9 ps in tt and 149.5 ps and 88.3 ps at ss_n40C_1v28, 35 ps to 65 ps later than the
+twin's own by the equivalent release. The kit's definition is not known, and these figures are recorded, not
+bounded.
+
 tests/test_tristate_bench.py builds mv_ebufn at tt_025C_1v80 on a small grid and works out both figures by hand from
 the bench's own rows: the capacitance from current, time and supply, within 10 % of the written one and in the same
 order of rise and fall, and each disable delay within the bound, the two edges apart by more than it. A swapped rise
@@ -667,61 +738,65 @@ and fall of Z would change that order, because the two methods agree on it and t
 10 Figures
 ==========
 
-The grids were made by ``python -m mivolt grid tt -j 8`` (20 minutes 57 seconds) and ``python -m mivolt grid ss -j
-8`` (30 minutes 23 seconds) on the five combinational cells, on 20 December 2026 on the 8-core development machine.
-The table gives, for the CI corners, the number of slews, the reach, the fewest and most loads of a group, the
-timing points of a library build and the worst group's interval midpoint as a share of the 5 % or 2 ps bound, from
+The grids of the six cells, with a slew axis for each group, were made on 20 December 2026 on the 8-core
+development machine. ``python -m mivolt grid tt -j 4`` took 36 minutes 15 seconds beside the ss run. ``python -m
+mivolt grid ss -j 4`` ran 51 minutes 15 seconds beside it before its base refinement stopped on an interval too short
+to split at six significant digits (since then such an interval is left as a miss), and the run that wrote the
+files, ``python -m mivolt grid ss -j 8``, took 7 minutes 38 seconds, mostly from the cache. The table gives, for the
+CI corners, the fewest and most slews of a group, the reach, the fewest and most loads of a group, the timing points
+of a library build and the worst written group's interval midpoint as a share of the 5 % or 2 ps bound, read from
 the grid files.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Slews
+     - Slews of a group
      - Reach (ns)
      - Loads of a group
      - Timing points
-     - Worst midpoint
+     - Worst written midpoint
    * - tt_025C_1v80 (section union)
-     - 36
+     - 17 to 48
      - 18.3712
-     - 14 to 33
-     - 23904
+     - 7 to 37
+     - 19702
      - 0.48 (mv_nor4 B)
    * - tt_125C_1v60
-     - 18
+     - 8 to 23
      - 3.45759
-     - 7 to 17
-     - 5832
-     - 0.45 (mv_nor4 D)
+     - 7 to 20
+     - 5644
+     - 0.47 (mv_nand4 C)
    * - tt_n40C_1v10
-     - 19
+     - 10 to 18
      - 18.3712
      - 7 to 15
-     - 5890
-     - 0.46 (mv_mux2i A1)
+     - 5346
+     - 0.48 (mv_nor4 B)
    * - ss_125C_1v40
-     - 24
+     - 9 to 24
      - 7.96994
-     - 7 to 22
-     - 8592
-     - 0.49 (mv_nor4 D)
+     - 7 to 24
+     - 7376
+     - 0.59 (mv_ebufn TE_B enable)
 
-Every group of every written tt and ss corner meets the bound between grid points except four at ss_125C_1v10,
-which is not a CI corner: mv_inv_wp3 A at 1.56, mv_nand4 A at 1.39 and B at 1.18, and mv_mux2i A1 at 1.03. There the
-slew axis holds its 24-point cap, and the intervals from 7.97 ns to 15.77 ns still miss, because several cells'
-delays pass through zero at slow slews in different intervals. The four groups stand on signoff/pending and would
-be left out of that corner's library. The largest output slew of the tt section is still 12.53 ns (mv_inv_wp1 rise at
-181 fF, tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10), so the new cells moved no
-reach of a CI corner.
+The tt base holds 19702 timing points for six cells, against 23904 for five on the shared axis, because a group's
+axis carries only its own splits. Every group of every written tt and ss corner meets the bound between grid points
+except four, which stand on signoff/pending and are left out of their libraries: the enable group of mv_ebufn at
+tt_025C_1v80 (1.41), at ss_025C_1v80 (7.26) and at ss_125C_1v10 (1.06), and mv_inv_wp3 A at ss_125C_1v10 (1.57).
+The enable delay with A = 1 changes sign across the loads at slow TE_B ramps, and a base corner carries the slews of
+its whole section (to 18.37 ns in tt and 42.35 ns in ss) on 48 points. mv_nand4 A and B and mv_mux2i A1 at
+ss_125C_1v10, which missed on the shared axis, now meet it. The largest output slew of the tt section is still
+12.53 ns (mv_inv_wp1 rise at 181 fF, tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10), so
+the tri-state driver moved no reach.
 
-The twin grids were made by ``python -m mivolt grid twins -j 6`` in 16 minutes 43 seconds on 20 December 2026 on
-the same machine. Every group of every twin ends at or below 0.49 of the bound (nor4_1 at ss_n40C_1v35), with 11
-to 20 slews, so no twin arc is left out. ``python -m mivolt twins --all -j 7`` then ran the 63642 points of the
-sixteen corners in 4 minutes 24 seconds, and ``signoff run signoff/twin_survey.toml`` passed 256 liberty, 64 logic,
-1856 arcs and 16 reference items in 50 s. ``python -m mivolt twins --ci -j 2`` under ``taskset -c 0,1`` built the
-two CI corners (6528 points) in 1 minute 56 seconds, byte for byte the committed samples
-libs/mivolt_twins_tt_025C_1v80.lib and libs/mivolt_twins_ss_n40C_1v28.lib.
+The twin grids of ebufn_2 were made by ``python -m mivolt grid twins --cells ebufn_2 -j 1`` in 27 minutes 34 seconds
+beside the section runs, and every group ends at or below 0.50 of the bound. The other twins keep the grids made
+earlier by ``python -m mivolt grid twins -j 6`` (16 minutes 43 seconds), read as one slew axis for every group of a
+twin, whose groups all end at or below 0.49 of the bound. ``python -m mivolt twins --all -j 2`` then built the
+sixteen corners of the five twins in 5 minutes 1 second, and ``signoff run signoff/twin_survey.toml`` passed 304
+liberty, 80 logic, 2144 arcs and 16 reference items.
 
 ``python -m mivolt bench points -j 2``, pinned to two cores of the same machine, gave the rates below for the timing
 decks of both inverters on the committed grids, from an empty cache. The first engine is the first delivery's
@@ -759,12 +834,12 @@ transient set-up. The first engine's rates lie
 below the 20.6 and 3.6 measured on the first delivery's grids, because the base now runs to 18.4 ns input slews.
 
 CI runs as a batch job does, with no terminal. ``env -i PATH="$PATH" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-.ci/run`` on a clean clone, with TERM, TMPDIR and every other variable unset, took 976 s on 20 December 2026 at the
-commit that timed the decoder, from the set-up of the virtual environment to the pending list. Its 317 tests took 75
-s, and its library build, ``python -m mivolt library --ci`` on two workers, ran the 44322 points of the five cells at
-the four CI corners in 11 minutes 23 seconds, about 32 points per core-second over the mix of corners. The twins'
-build of the two CI corners took about 1 minute 40 seconds. The run at the commit that added the twins, with an empty
-HOME and the shell's own environment, took 818 s.
+.ci/run`` on a clean clone, with TERM, TMPDIR and every other variable unset, took 1249 s on 20 December 2026 at the
+commit that added the tri-state driver, from the set-up of the virtual environment to the pending list. Its 409 tests
+took 142 s, and its library build, ``python -m mivolt library --ci`` on two workers, ran the 38204 points of the six
+cells at the four CI corners in 13 minutes 0 seconds, about 24.5 points per core-second over the mix of corners. The
+twins' build of the two CI corners (7028 points) took 2 minutes 41 seconds. The run before the tri-state driver,
+with five cells on the shared slew axes (44322 points), took 976 s.
 
 ``pytest tests/test_engine.py`` runs a fixed sample of points with the step rule and again at a 1 ps maximum step:
 the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's slowest slew row over
@@ -780,11 +855,13 @@ libs/mivolt_cells_tt_025C_1v80.lib. ``pytest -s tests/test_characterize.py`` pri
 own capacitance deck, against 1.7359 fF from small-signal capacitance integrated over the swing, and holds the two
 within 10 %.
 
-``signoff run signoff/cells_ci.toml`` in that run passed 500 of 500 arcs items, at grid points and between them, 81
-liberty items and 40 logic items, with the five cells written at all four corners. It now takes the map bench at
-every corner, because the decoder delay differs between corners, and the ``unmapped`` row passed with
-map.unmapped_cells = 0 and map.cells = 21 (5 mv_inv_wp1, 1 mv_nand4, 15 mv_nor4) at each. The table below gives the
-recorded decoder delay of each CI corner.
+``signoff run signoff/cells_ci.toml`` in that run passed 564 of 564 arcs items, at grid points and between them, 94
+liberty items, 48 logic items and the three spec rows (``unmapped``, ``z_capacitance`` and ``disable``), with the six
+cells written at all four corners and the enable group of mv_ebufn left out at tt_025C_1v80. ``signoff run
+signoff/twins_ci.toml`` ended in SIGNOFF PASS with 268 arcs, 38 liberty, 10 logic, 2 reference and 2 spec items. The
+map bench runs at every corner, because the decoder delay differs between corners, and the ``unmapped`` row passed
+with map.unmapped_cells = 0 and map.cells = 21 (5 mv_inv_wp1, 1 mv_nand4, 15 mv_nor4) at each. ABC leaves the
+tri-state driver out of the mapping. The table below gives the recorded decoder delay of each CI corner.
 
 .. list-table::
    :header-rows: 1
@@ -796,7 +873,7 @@ recorded decoder delay of each CI corner.
    * - tt_125C_1v60
      - 0.37266
    * - tt_n40C_1v10
-     - 2.16750
+     - 2.16778
    * - ss_125C_1v40
      - 0.56492
 

@@ -54,6 +54,24 @@ def _axis(table, name, where):
         raise TristateError(f"{where}: {name} is missing or not a list of numbers") from None
 
 
+def _disable_tables(output, where):
+    """{table name: (slews, values)} of the delay tables of a three-state pin's one disable group."""
+    disable = [timing for timing in output.get_groups("timing") if _text(timing["timing_type"]) == "three_state_disable"]
+    if len(disable) != 1:
+        raise TristateError(f"{where}: {len(disable)} three_state_disable groups, one expected")
+    found = {}
+    for table_name in ("cell_rise", "cell_fall"):
+        tables = disable[0].get_groups(table_name)
+        if len(tables) != 1:
+            raise TristateError(f"{where}: the disable group holds {len(tables)} {table_name} tables")
+        values = np.asarray(tables[0].get_array("values"), float)
+        slews = _axis(tables[0], "index_1", f"{where} {table_name}")
+        if values.shape[0] != len(slews):
+            raise TristateError(f"{where}: {table_name} has {values.shape[0]} rows for {len(slews)} slews")
+        found[table_name] = (slews, values)
+    return found
+
+
 def read_figures(path, name):
     """Figures of one three-state cell of a Liberty file: Z capacitance and the disable delay by slew."""
     path = Path(path)
@@ -74,18 +92,8 @@ def read_figures(path, name):
         rise, fall = float(output["rise_capacitance"]), float(output["fall_capacitance"])
     except (TypeError, ValueError):
         raise TristateError(f"{where}: rise_capacitance and fall_capacitance are needed") from None
-    disable = [timing for timing in output.get_groups("timing") if _text(timing["timing_type"]) == "three_state_disable"]
-    if len(disable) != 1:
-        raise TristateError(f"{where}: {len(disable)} three_state_disable groups, one expected")
     tables = {}
-    for table_name in ("cell_rise", "cell_fall"):
-        found = disable[0].get_groups(table_name)
-        if len(found) != 1:
-            raise TristateError(f"{where}: the disable group holds {len(found)} {table_name} tables")
-        values = np.asarray(found[0].get_array("values"), float)
-        slews = _axis(found[0], "index_1", f"{where} {table_name}")
-        if values.shape[0] != len(slews):
-            raise TristateError(f"{where}: {table_name} has {values.shape[0]} rows for {len(slews)} slews")
+    for table_name, (slews, values) in _disable_tables(output, where).items():
         if not np.allclose(values, values[:, :1], rtol=0, atol=1e-9):
             raise TristateError(f"{where}: the disable {table_name} changes with load, which its deck never sees")
         tables[table_name] = (slews, tuple(values[:, 0]))
@@ -114,18 +122,11 @@ def kit_disable(kit, twin, corner_name, slew):
     """{table name: ns} of the kit's disable tables at a slew of their index and their first load, for comparison only."""
     output = _kit_output(kit, twin, corner_name)
     where = f"the kit's {twin} at {corner_name}"
-    disable = [timing for timing in output.get_groups("timing") if _text(timing["timing_type"]) == "three_state_disable"]
-    if len(disable) != 1:
-        raise TristateError(f"{where}: {len(disable)} three_state_disable groups, one expected")
     found = {}
-    for name in ("cell_rise", "cell_fall"):
-        tables = disable[0].get_groups(name)
-        if len(tables) != 1:
-            raise TristateError(f"{where}: the disable group holds {len(tables)} {name} tables")
-        slews = _axis(tables[0], "index_1", f"{where} {name}")
+    for name, (slews, values) in _disable_tables(output, where).items():
         if slew not in slews:
             raise TristateError(f"{where}: {name} has no row at {slew:g} ns")
-        found[name] = float(np.asarray(tables[0].get_array("values"), float)[slews.index(slew), 0])
+        found[name] = float(values[slews.index(slew), 0])
     return found
 
 
