@@ -730,8 +730,8 @@ the same slews are 83.5 ps and 27.9 ps in tt and 149.5 ps and 88.3 ps at ss_n40C
 twin's own by the equivalent release. The kit's definition is not known, and these figures are recorded, not
 bounded.
 
-tests/test_tristate_bench.py builds mv_ebufn at tt_025C_1v80 on a small grid and works out both figures by hand from
-the bench's own rows: the capacitance from current, time and supply, within 10 % of the written one and in the same
+tests/test_tristate_bench.py builds mv_ebufn at tt_025C_1v80 on a small grid and recomputes both figures from the
+bench's own rows: the capacitance from current, time and supply, within 10 % of the written one and in the same
 order of rise and fall, and each disable delay within the bound, the two edges apart by more than it. A swapped rise
 and fall of Z would change that order, because the two methods agree on it and the edges differ by more than 3 %.
 

@@ -577,8 +577,9 @@ with only the requirements and itself, and the cases below were raised.
 
 mv_ebufn and its twin ebufn_2 brought the three-state arcs. signoff 1.6c writes no deck for three_state_disable, so
 the disable arc took a definition of its own (datasheet section 4), and a bench holds the figures that signoff does
-not re-simulate against second simulations. The plan was reviewed with only the requirements and itself, with
-single-point ngspice decks and one OpenSTA run, and the cases below were raised.
+not re-simulate against second simulations. Cases D1 to D6 were raised by a review that had only the requirements
+and the plan and ran single-point ngspice decks and one OpenSTA run. Cases D7 to D9 were raised by the grid and
+survey runs of the delivery, after the review.
 
 .. list-table::
    :header-rows: 1
@@ -616,7 +617,7 @@ single-point ngspice decks and one OpenSTA run, and the cases below were raised.
        each corner so that its charge over the swing takes 0.5 ns too. With a fixed 10 uA the two parted by
        10.03 % at tt_n40C_1v10; matched, the worst of four corners was 5.16 %. A swapped edge is caught by the order
        of rise and fall, which differ by more than 3 % in both methods, and the 10 % bound of the bench stays.
-     - tests/test_tristate_bench.py (hand check and order at tt_025C_1v80), tristate bench at every CI corner
+     - tests/test_tristate_bench.py (recomputed charge and order at tt_025C_1v80), tristate bench at every CI corner
      - yes
    * - D4
      - The Verilog model had no specify block for mv_ebufn, and the committed samples no mv_ebufn.

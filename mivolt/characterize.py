@@ -127,14 +127,14 @@ def _block(header, corner, group, points, offset, halt):
         "ramp_shape": [number(value) for value in shape],
         "held": [] if halt else [number(value if index % 2 == 0 else base[-1]) for index, value in enumerate(base)],
         "first_ramp": [number(value + float(number(points[0]["slew"] * NANO * swing)) * step) for value, step in zip(base, shape)],
-        "crossed": f"> {number(high)}" if output_rising else f"< {number(low)}",
+        "crossed": (_halt(group, corner, output_rising) if group.timing_type == "three_state_disable"
+                    else f"> {number(high)}" if output_rising else f"< {number(low)}"),
         "halt": _halt(group, corner, output_rising) if halt else "",
         "halt_input": _halt_input(group, corner, rising, edge),
         "slew_guess": number(SLEW_GUESS),
         "window_guess": number(WINDOW_GUESS[halt]),
         "edge": edge,
         "preset": number(0.0 if output_rising else corner.vdd) if group.timing_type == "three_state_enable" else "",
-        "released": _halt(group, corner, output_rising) if group.timing_type == "three_state_disable" else "",
     }
 
 

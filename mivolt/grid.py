@@ -245,8 +245,7 @@ def split(axis, worst, limit=MOST_POINTS):
     failing = sorted((interval for interval, value in worst.items() if value > 0.5), key=lambda interval: -worst[interval])
     middle = {interval: significant((axis[interval] + axis[interval + 1]) / 2) for interval in failing}
     whole = [interval for interval in failing
-             if not (inside(axis[interval], axis[interval + 1]) and inside(axis[interval], middle[interval])
-                     and inside(middle[interval], axis[interval + 1]))]
+             if not (inside(axis[interval], middle[interval]) and inside(middle[interval], axis[interval + 1]))]
     failing = [interval for interval in failing if interval not in whole]
     room = max(0, limit - len(axis))
     chosen, left = failing[:room], failing[room:]

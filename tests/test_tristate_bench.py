@@ -256,7 +256,7 @@ def test_bench_against_the_library(kit, built, tmp_path):
     assert not failed and runner.simulated == simulated
     charge, release = (results[deck.name] for deck in decks)
 
-    # charge by hand: C = I t / V, the greatest of A=0 and A=1 per edge
+    # charge recomputed: C = I t / V, the greatest of A=0 and A=1 per edge
     picofarads = [current * row["time"] / 1.8 / 1e-12 for row in charge]
     by_hand = (max(picofarads[0], picofarads[2]), max(picofarads[1], picofarads[3]))
     for written, second in zip((figures.rise_capacitance, figures.fall_capacitance), by_hand):

@@ -95,7 +95,7 @@ while index <= {{ block.count }}
     let step = $outslew / {{ deck.steps }}
     tran $&step $&stop 0 $&step
     let last = {{ deck.probe }}[length({{ deck.probe }}) - 1]
-    if last {{ block.released or block.crossed }}
+    if last {{ block.crossed }}
 {{ measures(block) }}
       set done = 1
 {% if not block.halt %}
