@@ -13,6 +13,7 @@ from .kit import Kit
 from .spice import number
 
 CORNERS     = ("tt_025C_1v80", "tt_n40C_1v10")
+INVERTERS   = ("mv_inv_wp1", "mv_inv_wp3")
 FIRST_BLOCK = 400       # the first engine's list variables hold about a thousand entries
 FIRST_STEP  = 2e-12
 FIRST_GUESS = 100e-12
@@ -76,11 +77,11 @@ def first_deck(kit, cell, group, corner, grid_of_group):
 # --- Benchmark -----------------------------------------------------------------------
 
 def _timed(runner, decks):
-    began = time.perf_counter()
+    began = time.monotonic()
     results, failed = runner.run(decks, label="bench")
     if failed:
         raise BenchError("; ".join(failed.values()))
-    return time.perf_counter() - began, results
+    return time.monotonic() - began, results
 
 
 def compare(first_decks, first_results, current_decks, current_results):
@@ -102,29 +103,101 @@ def compare(first_decks, first_results, current_decks, current_results):
                                      f"{AGREE_SHARE * 100:g} % or {AGREE_FLOOR / PICO:g} ps")
 
 
+def idle_share(runs, workers, began, ended):
+    """Share of a pool's run after its first worker fell idle; a worker that ran nothing was idle from the start."""
+    if ended <= began:
+        raise BenchError(f"the run ended at {ended:.6g} s, not after its start at {began:.6g} s")
+    last = {}
+    for run in runs:
+        if not began <= run.began <= run.ended <= ended:
+            raise BenchError(f"deck {run.name} ran from {run.began:.6g} s to {run.ended:.6g} s, outside the pool's run")
+        last[run.worker] = max(last.get(run.worker, run.ended), run.ended)
+    if len(last) > workers:
+        raise BenchError(f"{len(last)} workers ran decks in a pool of {workers}")
+    idle = min(last.values()) if len(last) == workers else began
+    return (ended - idle) / (ended - began)
+
+
+def cell_costs(planned, runs):
+    """{cell name: (points, seconds, time points)} summed over every deck of the cell that ran."""
+    by_name = {run.name: run for run in runs}
+    found = {}
+    for cell, _, _, points, deck in planned:
+        run = by_name.get(deck.name)
+        if run is None:
+            raise BenchError(f"deck {deck.name} has no timed run; was it read from a cache?")
+        if run.timepoints is None:
+            raise BenchError(f"deck {deck.name} printed no time point count")
+        total = found.setdefault(cell.name, [0, 0.0, 0])
+        total[0] += len(points)
+        total[1] += run.ended - run.began
+        total[2] += run.timepoints
+    return {name: tuple(total) for name, total in found.items()}
+
+
+def _inverters(kit, job, folder, jobs, seconds):
+    """(points, first engine, current engine) in points per core-second; the current engine's from the whole-corner run."""
+    groups = [(cell, group) for cell in job.cells if cell.name in INVERTERS for group in cell.groups
+              if (cell.name, group.key) not in job.left]
+    if not groups:
+        return None
+    corner, grids = job.corner, job.grids
+    first = spice.Runner(folder / "first", jobs, progress=False, environment={})
+    old_decks = [first_deck(kit, cell, group, corner, grids[cell.name][group.key]) for cell, group in groups]
+    new_decks = [deck for cell, group in groups
+                 for _, deck in characterize.timing_decks(kit, cell, group, corner, timing_points(group, grids[cell.name][group.key]))]
+    current = spice.Runner(folder / "whole", jobs, progress=False)
+    _, new_results = _timed(current, new_decks)
+    if current.simulated:
+        raise BenchError("the inverters' timing decks were not all read back from the whole-corner run")
+    _, old_results = _timed(first, old_decks)
+    compare(old_decks, old_results, new_decks, new_results)
+    points = sum(len(deck.points) for deck in new_decks)
+    old_seconds = sum(run.ended - run.began for run in first.timed)
+    new_seconds = sum(seconds[deck.name] for deck in new_decks)
+    return points, points / old_seconds, points / new_seconds
+
+
 def bench_points(arguments):
-    """Table points per core-second of both engines at each corner, from an empty cache, once they agree."""
+    """Whole corners from an empty cache, each cell's cost a point, and the inverters' timing decks on both engines."""
     kit = Kit()
-    chosen = cells.chosen(arguments.cells or [name for name in cells.CHARACTERISED if not cells.cell(name).three_state])
-    if three_state := [cell.name for cell in chosen if cell.three_state]:
-        raise BenchError(f"the first engine has no three-state decks, so {', '.join(three_state)} cannot be compared")
+    chosen = cells.chosen(arguments.cells)
     folder = ROOT / "build" / "bench"
-    print(f"{'Corner':<14}{'Points':>8}{'Workers':>9}{'First engine (pt/core-s)':>27}{'Current engine (pt/core-s)':>29}")
     for name in arguments.corners:
         corner = corners.parse(name)
-        grids = grid.load(corner, chosen).grids(chosen)
+        corner_grid = grid.load(corner, chosen)
+        planned_job = grid.job(corner, corner_grid, chosen)
+        if planned_job is None:
+            raise BenchError(f"every group of the chosen cells misses the bound between grid points at {corner.name}")
+        planned = characterize.job_decks(kit, planned_job)
         shutil.rmtree(folder, ignore_errors=True)
-        first = spice.Runner(folder / "first", arguments.jobs, progress=False, environment={})
-        current = spice.Runner(folder / "current", arguments.jobs, progress=False)
-        old_decks = [first_deck(kit, cell, group, corner, grids[cell.name][group.key]) for cell in chosen for group in cell.groups]
-        new_decks = [deck for cell in chosen for group in cell.groups
-                     for _, deck in characterize.timing_decks(kit, cell, group, corner, timing_points(group, grids[cell.name][group.key]))]
-        points = sum(len(deck.points) for deck in new_decks)
-        old_seconds, old_results = _timed(first, old_decks)
-        new_seconds, new_results = _timed(current, new_decks)
-        compare(old_decks, old_results, new_decks, new_results)
-        print(f"{corner.name:<14}{points:>8}{current.jobs:>9}{points / (old_seconds * first.jobs):>27.1f}"
-              f"{points / (new_seconds * current.jobs):>29.1f}")
+        runner = spice.Runner(folder / "whole", arguments.jobs, progress=False)
+        decks = [entry[-1] for entry in planned]
+        began = time.monotonic()
+        _, failed = runner.run(decks, label="bench")
+        ended = time.monotonic()
+        if failed:
+            raise BenchError("; ".join(failed.values()))
+        points = sum(len(deck.points) for deck in decks)
+        share = idle_share(runner.timed, runner.jobs, began, ended)
+        costs = cell_costs(planned, runner.timed)
+        deck_seconds = {run.name: run.ended - run.began for run in runner.timed}
+        left = ", ".join(f"{cell} {key}" for cell, key in planned_job.left) or "none"
+
+        print(f"{corner.name}: {len(planned_job.cells)} cells, every deck from an empty cache (groups left out: {left})")
+        print(f"  {'Points':<36}{points:>10}")
+        print(f"  {'Workers':<36}{runner.jobs:>10}")
+        print(f"  {'Wall time (s)':<36}{ended - began:>10.1f}")
+        print(f"  {'Points per core-second':<36}{points / ((ended - began) * runner.jobs):>10.1f}")
+        print(f"  {'Share after the first worker idled':<36}{share:>10.3f}")
+        print(f"  {'Cell':<14}{'Points':>8}{'ms a point':>13}{'Time points a point':>22}")
+        for cell in planned_job.cells:
+            count, seconds, steps = costs[cell.name]
+            print(f"  {cell.name:<14}{count:>8}{seconds / count * 1e3:>13.2f}{steps / count:>22.0f}")
+        if row := _inverters(kit, planned_job, folder, arguments.jobs, deck_seconds):
+            count, old, new = row
+            print(f"  Inverters' timing decks, {count} points: first engine {old:.1f}, current engine {new:.1f} "
+                  "points per core-second")
     shutil.rmtree(folder, ignore_errors=True)
     return 0
 
@@ -132,7 +205,7 @@ def bench_points(arguments):
 def add_parser(commands):
     bench = commands.add_parser("bench", help="benchmarks")
     benches = bench.add_subparsers(dest="bench", required=True)
-    points = benches.add_parser("points", help="table points per core-second of the first and the current engine")
+    points = benches.add_parser("points", help="whole corners from an empty cache: points per core-second and each cell's cost")
     points.add_argument("--corners", nargs="+", default=list(CORNERS))
     points.add_argument("--cells", nargs="+")
     points.add_argument("-j", "--jobs", type=int)

@@ -3,6 +3,8 @@
 # The own cells, their pins and timing groups
 # ----------------------------------------------------------------------------
 
+import functools
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -77,6 +79,29 @@ class Cell:
     @property
     def verilog(self):
         return ROOT / "cells" / f"{self.name}.v"
+
+    @property
+    def devices(self):
+        """Transistors of the cell's subcircuit, which set the cost of its points."""
+        return _devices(Path(self.netlist), self.name)
+
+
+@functools.lru_cache(maxsize=None)
+def _devices(netlist, name):
+    inside, count = False, None
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, count = True, 0
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and re.match(r"[xm]", words[0], re.I):
+            count += 1
+    if not count:
+        raise CellError(f"{netlist} holds no subcircuit {name} with a device in it")
+    return count
 
 
 def _nand4_groups():

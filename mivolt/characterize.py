@@ -29,6 +29,8 @@ PULL_ON      = (0.43e-9, 0.46e-9)            # an enabled output is pulled to th
 PULL_OFF     = (1.93e-9, 1.96e-9)            # and let go here, as signoff's own enable decks do
 ENABLE_START = 2e-9                          # the enabling ramp starts after that
 PULL         = 1e5                           # ohms, an enable pin's output pull in its capacitance deck
+POINT_COST   = 2                             # a point's own cost in devices: control statements, deck loading
+ENABLE_COST  = 3                             # the preset phase before an enabling edge triples a point's steps
 NANO, PICO   = 1e-9, 1e-12
 
 
@@ -206,6 +208,12 @@ def blocks(points):
     return found
 
 
+def cost(cell, group, points):
+    """Estimated run cost of a deck, in device evaluations a time point, so the pool ends together."""
+    steps = ENABLE_COST if group.timing_type == "three_state_enable" else 1
+    return points * steps * (cell.devices + POINT_COST)
+
+
 def decks(kit, cell, group, corner, points, template, name, values, halt=False, pull=False):
     """[(points, deck)]: blocks packed into decks of at most BLOCK points, in order."""
     packed = []
@@ -222,7 +230,8 @@ def decks(kit, cell, group, corner, points, template, name, values, halt=False, 
                             temp=number(corner.temp), vdd=number(corner.vdd), process=corner.process)
         every = [point for part in parts for point in part]
         deck = spice.Deck(name=label, text=text, cell=cell.name, arc=content["arc"], vdd=corner.vdd, temp=corner.temp,
-                          points=tuple(_label(point, group) for point in every), values=tuple(values))
+                          points=tuple(_label(point, group) for point in every), values=tuple(values),
+                          cost=cost(cell, group, len(every)))
         found.append((every, deck))
     return found
 

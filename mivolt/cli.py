@@ -32,9 +32,8 @@ def build_libraries(kit, targets, chosen, runner, cell_set="cells"):
     for corner in targets:
         corner_grid = twins.load(kit, corner, chosen) if twin else grid.load(corner, chosen)
         left[corner] = grid.misses(corner_grid, chosen)
-        kept = tuple(cell for cell in chosen if any((cell.name, group.key) not in left[corner] for group in cell.groups))
-        if kept:
-            jobs.append(characterize.Job(corner, kept, corner_grid.grids(kept), left[corner]))
+        if planned := grid.job(corner, corner_grid, chosen):
+            jobs.append(planned)
     tables, errors = characterize.characterize(kit, jobs, runner, label=", ".join(corner.name for corner in targets))
     built = {}
     for corner in targets:

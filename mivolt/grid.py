@@ -137,6 +137,13 @@ def misses(grid, chosen):
             if grid.midpoint[cell.name, group.key] > 1.0}
 
 
+def job(corner, corner_grid, chosen):
+    """The characterize.Job of a corner's built groups, or None when every group misses the bound."""
+    left = misses(corner_grid, chosen)
+    kept = tuple(cell for cell in chosen if any((cell.name, group.key) not in left for group in cell.groups))
+    return characterize.Job(corner, kept, corner_grid.grids(kept), left) if kept else None
+
+
 def union(grids):
     """The CornerGrid that holds each group's slews and loads of every given grid, midpoints unset."""
     if not grids:

@@ -11,6 +11,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -40,6 +41,8 @@ ERROR = re.compile(
 START = re.compile(r"mivolt point (\d+)\s*$")
 END = re.compile(r"mivolt done (\d+)\s*$")
 VALUE = re.compile(r"^([a-z_]\w*) = (\S+)\s*$", re.I)
+# every deck ends with rusage tranpoints, the accepted time points of all its transients
+TIMEPOINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.M)
 
 
 class SpiceError(Exception):
@@ -59,6 +62,12 @@ class Deck:
     points: tuple
     values: tuple
     folder: Path = field(default=ROOT, compare=False)
+    cost: float = field(default=0.0, compare=False)
+
+    @property
+    def estimate(self):
+        """Run cost that orders the pool: the deck's own estimate, or else its point count."""
+        return self.cost or len(self.points)
 
     def point_text(self, number):
         return f"point {number} ({self.points[number - 1]})"
@@ -163,6 +172,17 @@ def key(deck):
 
 # --- Runner ----------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Run:
+    """One simulated deck: its worker folder, monotonic start and end, and accepted time points."""
+
+    name: str
+    worker: str
+    began: float
+    ended: float
+    timepoints: int | None
+
+
 _folder = None
 
 
@@ -182,10 +202,12 @@ def _simulate(job):
     deck = _folder / f"{name}.sp"
     deck.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(_folder), **extra)
+    began = time.monotonic()
     done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", deck.name], cwd=_folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    ended = time.monotonic()
     (_folder / f"{name}.log").write_text(done.stdout)
-    return name, done.stdout, done.returncode, str(_folder)
+    return name, done.stdout, done.returncode, str(_folder), began, ended
 
 
 class Runner:
@@ -197,6 +219,7 @@ class Runner:
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
         self.simulated = 0
+        self.timed = []
 
     def run(self, decks, label="decks"):
         """({deck name: rows}, {deck name: error}). A deck that fails leaves the others and the cache untouched."""
@@ -216,8 +239,10 @@ class Runner:
             waiting.append(deck)
         self.simulated += len(waiting)
         by_name = {deck.name: deck for deck in waiting}
-        for name, text, code, folder in self._map(waiting, label):
+        for name, text, code, folder, began, ended in self._map(waiting, label):
             deck = by_name[name]
+            counted = TIMEPOINTS.findall(text)
+            self.timed.append(Run(name, Path(folder).name, began, ended, int(counted[-1]) if counted else None))
             try:
                 results[name] = read(deck, text, code)
             except SpiceError as error:
@@ -230,8 +255,8 @@ class Runner:
         return results, errors
 
     def _map(self, decks, label):
-        """(name, output, exit code, folder) of each deck, the largest decks first; the bar counts points."""
-        decks = sorted(decks, key=lambda deck: -len(deck.points))
+        """(name, output, exit code, folder, start, end) of each deck, the costliest first; the bar counts points."""
+        decks = sorted(decks, key=lambda deck: -deck.estimate)
         sizes = {deck.name: len(deck.points) for deck in decks}
         jobs = [(deck.name, deck.text, self.environment) for deck in decks]
         if not jobs:

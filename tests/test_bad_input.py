@@ -223,7 +223,7 @@ BAD_LOGS = {
 def test_bad_log_leaves_cache(monkeypatch, tmp_path, case):
     deck, point, piece = BAD_LOGS[case]
     logs = {"clean": (CASES / "clean_timing.log").read_text(), deck.name: (CASES / case).read_text()}
-    monkeypatch.setattr(spice, "_simulate", lambda job: (job[0], logs[job[0]], 0, "w00"))
+    monkeypatch.setattr(spice, "_simulate", lambda job: (job[0], logs[job[0]], 0, "w00", 0.0, 1.0))
     runner = _runner(tmp_path / "build")
     clean = _log_deck("clean", tuple(f"clean point {number}" for number in range(1, 9)))
     results, errors = runner.run([clean])

@@ -45,6 +45,7 @@ save {{ deck.saved | join(" ") }}
 {% for block in deck.blocks %}
 {{ points(deck, block, measures, prepare) }}
 {% endfor %}
+rusage tranpoints
 quit
 .endc
 .end

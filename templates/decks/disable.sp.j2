@@ -41,6 +41,7 @@ destroy all
 {% for block in deck.blocks %}
 {{ points(deck, block, measures, arm=arm) }}
 {% endfor %}
+rusage tranpoints
 quit
 .endc
 .end

@@ -31,6 +31,7 @@ save {{ deck.saved | join(" ") }}
 {% for block in deck.blocks %}
 {{ points(deck, block, measures) }}
 {% endfor %}
+rusage tranpoints
 quit
 .endc
 .end
