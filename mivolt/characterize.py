@@ -13,12 +13,12 @@ from .spice import number
 
 RAMP_START   = 10e-12
 RETRIES      = 3
-STEPS        = 40                            # time steps over the expected output slew
+STEPS        = 10                            # most step: this share of the expected output slew
 STEP_SLACK   = 1.25                          # a step this much coarser than the rule runs again
 SLEW_GUESS   = 100e-12                       # a block's first output slew, which sets its step
 WINDOW_GUESS = {True: 2e-9, False: 100e-12}  # its first delay plus slew, halted or not
 HALT         = 0.10                          # timing points halt this share of the swing from the rail
-SEGMENTS     = 16                            # equal ramp segments, each corner a breakpoint
+SEGMENTS     = 4                             # equal ramp segments, each corner a breakpoint
 SETTLED      = 0.001                         # most standing current times window, as a share of the charge
 SETTLED_OFF  = 0.05                          # the same for a three-state output, whose off driver leaks
 STRAIGHT     = 0.001                         # most bend of the library's driver waveform

@@ -14,7 +14,7 @@ import pytest
 from mivolt import cells, characterize, corners, grid, spice
 from mivolt.kit import Kit
 
-RULE      = "    let step = $outslew / 40\n"
+RULE      = f"    let step = $outslew / {characterize.STEPS}\n"
 REFERENCE = "    let step = 1e-12\n"
 
 
@@ -38,38 +38,56 @@ def _ngspice(folder, deck):
 
 # --- Step rule against a 1 ps maximum step ---
 
+def _corner_points(name, index, corner, side=0):
+    """Both edges at a group's first and last slew, each at its first, middle and last load."""
+    chosen = cells.chosen([name])
+    group = cells.cell(name).groups[index]
+    axes = grid.load(corner, chosen).grids(chosen)[name][group.key]
+    loads = (axes.loads[0], axes.loads[len(axes.loads) // 2], axes.loads[-1])
+    return [{**point, "levels": dict(group.sides[side])} for point in _points((axes.slews[0], axes.slews[-1]), loads)]
+
+
 def _sample(kit):
-    """(cell, corner, points): the fast, large-load, slowest-row and zero-crossing points."""
-    slow = corners.parse("tt_n40C_1v10")
+    """(cell, group index, corner, points): the fast, large-load, slowest-row and zero-crossing inverter points, and
+    multi-input points at the first and last slews, among them a slow input whose output crosses a charge-sharing
+    step (mv_mux2i A0 with A1 = 1) and a delay of a few ps at an 18 ns input (mv_nand4 D)."""
+    fast, slow = corners.parse("tt_025C_1v80"), corners.parse("tt_n40C_1v10")
     chosen = cells.chosen(["mv_inv_wp1"])
     slow_grid = grid.load(slow, chosen).grids(chosen)["mv_inv_wp1"]["A_negative"]
     return [
-        ("mv_inv_wp1", corners.parse("tt_025C_1v80"), _points((0.01,), (0.0005,))),
-        ("mv_inv_wp3", corners.parse("tt_025C_1v80"), _points((0.01,), (0.0005,))),
-        ("mv_inv_wp1", slow, _points((0.01,), (slow_grid.loads[-1],))),
-        ("mv_inv_wp1", slow, _points((slow_grid.slews[-1],), slow_grid.loads)),
-        ("mv_inv_wp3", corners.parse("tt_125C_1v10"), _points((3.45759, 4.58568, 5.71377), (0.0005, 0.00356533))),
+        ("mv_inv_wp1", 0, fast, _points((0.01,), (0.0005,))),
+        ("mv_inv_wp3", 0, fast, _points((0.01,), (0.0005,))),
+        ("mv_inv_wp1", 0, slow, _points((0.01,), (slow_grid.loads[-1],))),
+        ("mv_inv_wp1", 0, slow, _points((slow_grid.slews[-1],), slow_grid.loads)),
+        ("mv_inv_wp3", 0, corners.parse("tt_125C_1v10"), _points((3.45759, 4.58568, 5.71377), (0.0005, 0.00356533))),
+        ("mv_nand4", 3, fast, _corner_points("mv_nand4", 3, fast)),
+        ("mv_nand4", 0, slow, _corner_points("mv_nand4", 0, slow)),
+        ("mv_mux2i", 0, fast, _corner_points("mv_mux2i", 0, fast, side=1)),
+        ("mv_mux2i", 0, slow, _corner_points("mv_mux2i", 0, slow)),
+        ("mv_mux2i", 2, slow, _corner_points("mv_mux2i", 2, slow)),
     ]
 
 
 def test_step_rule_against_one_picosecond(kit, tmp_path):
     """Every sample value within 0.5 % or 0.2 ps of the same deck at a 1 ps maximum step."""
     decks, pairs = [], []
-    for number, (name, corner, points) in enumerate(_sample(kit)):
+    for number, (name, index, corner, points) in enumerate(_sample(kit)):
         cell = cells.cell(name)
-        for part, deck in characterize.timing_decks(kit, cell, cell.groups[0], corner, points, f"sample{number}"):
+        for part, deck in characterize.timing_decks(kit, cell, cell.groups[index], corner, points, f"sample{number}"):
             assert deck.text.count(RULE) == len(re.findall(r"^\* points \d+ to \d+", deck.text, re.M))
             reference = dataclasses.replace(deck, name=deck.name + ".reference", text=deck.text.replace(RULE, REFERENCE))
             decks += [deck, reference]
             pairs.append((deck.name, reference.name))
     results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run(decks)
     assert not failed
-    worst = 0.0
+    worst, where = 0.0, ""
     for ruled, reference in pairs:
-        for found, wanted in zip(results[ruled], results[reference], strict=True):
+        for number, (found, wanted) in enumerate(zip(results[ruled], results[reference], strict=True), 1):
             for value in ("delay", "transition"):
-                worst = max(worst, abs(found[value] - wanted[value]) / max(0.005 * abs(wanted[value]), 0.2e-12))
-    print(f"worst sample change {worst:.2f} of the 0.5 % or 0.2 ps bound")
+                excess = abs(found[value] - wanted[value]) / max(0.005 * abs(wanted[value]), 0.2e-12)
+                if excess > worst:
+                    worst, where = excess, f"{ruled} point {number} {value}"
+    print(f"worst sample change {worst:.2f} of the 0.5 % or 0.2 ps bound ({where})")
     assert worst <= 1.0
 
 
