@@ -17,7 +17,7 @@ STEPS        = 10                            # most step: this share of the expe
 STEP_SLACK   = 1.25                          # a step this much coarser than the rule runs again
 SLEW_GUESS   = 100e-12                       # a block's first output slew, which sets its step
 WINDOW_GUESS = {True: 2e-9, False: 100e-12}  # its first delay plus slew, halted or not
-HALT         = 0.10                          # timing points halt this share of the swing from the rail
+HALT         = 0.02                          # timing points halt this share of the swing past the last threshold
 SEGMENTS     = 4                             # equal ramp segments, each corner a breakpoint
 SETTLED      = 0.001                         # most standing current times window, as a share of the charge
 SETTLED_OFF  = 0.05                          # the same for a three-state output, whose off driver leaks
@@ -91,11 +91,11 @@ def start_of(group):
     return ENABLE_START if group.timing_type == "three_state_enable" else RAMP_START
 
 
-def _halt(group, corner, output_rising):
+def _halt(group, corner, output_rising, low, high):
     """Condition on the watched quantity that ends a point: past the last threshold, or a driver's current settled."""
     if group.timing_type == "three_state_disable":
         return "> $halting" if output_rising else "< $halting"
-    return f"> {number((1 - HALT) * corner.vdd)}" if output_rising else f"< {number(HALT * corner.vdd)}"
+    return f"> {number(high + HALT * corner.vdd)}" if output_rising else f"< {number(low - HALT * corner.vdd)}"
 
 
 def _halt_input(group, corner, rising, edge):
@@ -129,9 +129,9 @@ def _block(header, corner, group, points, offset, halt):
         "ramp_shape": [number(value) for value in shape],
         "held": [] if halt else [number(value if index % 2 == 0 else base[-1]) for index, value in enumerate(base)],
         "first_ramp": [number(value + float(number(points[0]["slew"] * NANO * swing)) * step) for value, step in zip(base, shape)],
-        "crossed": (_halt(group, corner, output_rising) if group.timing_type == "three_state_disable"
+        "crossed": (_halt(group, corner, output_rising, low, high) if group.timing_type == "three_state_disable"
                     else f"> {number(high)}" if output_rising else f"< {number(low)}"),
-        "halt": _halt(group, corner, output_rising) if halt else "",
+        "halt": _halt(group, corner, output_rising, low, high) if halt else "",
         "halt_input": _halt_input(group, corner, rising, edge),
         "slew_guess": number(SLEW_GUESS),
         "window_guess": number(WINDOW_GUESS[halt]),

@@ -16,6 +16,7 @@ from mivolt.kit import Kit
 
 RULE      = f"    let step = $outslew / {characterize.STEPS}\n"
 REFERENCE = "    let step = 1e-12\n"
+METHOD    = (".option method=trap\n", ".option method=gear\n")
 
 
 @pytest.fixture(scope="module")
@@ -69,13 +70,15 @@ def _sample(kit):
 
 
 def test_step_rule_against_one_picosecond(kit, tmp_path):
-    """Every sample value within 0.5 % or 0.2 ps of the same deck at a 1 ps maximum step."""
+    """Every sample value within 0.5 % or 0.2 ps of the same deck at a 1 ps maximum step by Gear's method."""
     decks, pairs = [], []
     for number, (name, index, corner, points) in enumerate(_sample(kit)):
         cell = cells.cell(name)
         for part, deck in characterize.timing_decks(kit, cell, cell.groups[index], corner, points, f"sample{number}"):
             assert deck.text.count(RULE) == len(re.findall(r"^\* points \d+ to \d+", deck.text, re.M))
-            reference = dataclasses.replace(deck, name=deck.name + ".reference", text=deck.text.replace(RULE, REFERENCE))
+            assert deck.text.count(METHOD[0]) == 1
+            text = deck.text.replace(RULE, REFERENCE).replace(*METHOD)
+            reference = dataclasses.replace(deck, name=deck.name + ".reference", text=text)
             decks += [deck, reference]
             pairs.append((deck.name, reference.name))
     results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run(decks)

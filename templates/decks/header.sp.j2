@@ -7,7 +7,7 @@
 
 .temp {{ temp }}
 .option seed=1
-.option method=gear
+.option method=trap
 * trtol is set far below its default of 7, so that the truncation error sets the step
 * wherever a waveform bends. At the default only the maximum step ever acted, and a
 * charge-sharing node of mv_mux2i under a slow input left 1.7 ps on a delay.
