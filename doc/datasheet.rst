@@ -229,21 +229,27 @@ written unchanged. The input edge is the library's ramp, whose full swing takes 
      - the pin capacitance definition applied to Z with TE_B = 1, the driver off, in both states of A; each edge
        takes the greater state
 
-The input ramp is written as 16 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
-transient and the charge that the edge couples into the output is integrated in at least 16 steps. A one-point deck
-of mv_inv_wp1 at tt_n40C_1v10 with a 0.023 ns input into 124.6 fF, run outside the test suite on 20 December 2026
-at a 37 ps and at a 0.1 ps maximum step, gave delays 6.2 ps (0.56 %) apart with one segment, because a 37 ps step
-spanned the whole 38 ps edge, and 0.006 ps apart with 16 segments.
+Transients use trapezoidal integration with the truncation tolerance trtol at 0.001, far below its default of 7, so
+the truncation error sets the step wherever a waveform bends. With Gear's method at the default tolerance only the
+maximum step ever acted, and a charge-sharing inner node of mv_mux2i (A0 rising at 18.37 ns with A1 = 1 and S = 0,
+6.79 fF, tt_025C_1v80) left 1.67 ps on a delay of -200.7 ps, 1.67 times the 0.5 % bound of the engine's sample test.
+The input ramp is written as 4 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
+transient and the edge is walked in at least 16 steps whatever the maximum step. A one-point deck of mv_inv_wp1 at
+tt_n40C_1v10 with a 0.023 ns input into 124.6 fF, run outside the test suite on 20 December 2026 at a 147 ps maximum
+step (a tenth of its output slew) and at 0.1 ps, gave delays 0.33 ps, 0.43 ps and 0.48 ps apart with 1, 4 and 16
+segments. With Gear's method at the default tolerance and one segment, a 37 ps step (a fortieth of the output slew)
+had left the same point 6.2 ps apart, because it spanned the whole 38 ps edge.
 
 Each point has its own window and maximum step, both estimated from the point before it in its slew row. The first
 point of a row takes its estimates from the first point of the row before, and the first point of a block takes
-fixed guesses, listed below. The maximum step is one fortieth of the expected output slew. A point whose measured
+fixed guesses, listed below. The maximum step is one tenth of the expected output slew. A point whose measured
 output slew shows that its step was more than 1.25 times too coarse is run again once at the measured slew. The
 window after the ramp is five times the expected delay plus output slew, scaled by the ratio of the loads within a
 row, and a point whose output has not crossed its last slew threshold at the end of its window is run again with
 twice the window, at most three times, before it fails with its point named. A timing point halts its transient with
-``stop when`` once its output is within 10 % of the swing of its final rail and its input has passed its own 50 %
-threshold. The input condition covers a slow input that trails the output, whose delay is negative.
+``stop when`` once its output is 2 % of the swing past its last slew threshold and its input has passed its own 50 %
+threshold. The input condition covers a slow input that trails the output, whose delay is negative. A halted
+transient holds every time point up to the halt, so its measured values are those of the full window.
 
 The guesses of a block's first point are given below.
 

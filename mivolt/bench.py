@@ -103,6 +103,13 @@ def compare(first_decks, first_results, current_decks, current_results):
                                      f"{AGREE_SHARE * 100:g} % or {AGREE_FLOOR / PICO:g} ps")
 
 
+def rate(points, seconds, workers):
+    """Points per core-second."""
+    if seconds <= 0 or workers < 1:
+        raise BenchError(f"{points} points in {seconds:.6g} s on {workers} workers give no rate")
+    return points / (seconds * workers)
+
+
 def idle_share(runs, workers, began, ended):
     """Share of a pool's run after its first worker fell idle; a worker that ran nothing was idle from the start."""
     if ended <= began:
@@ -155,7 +162,7 @@ def _inverters(kit, job, folder, jobs, seconds):
     points = sum(len(deck.points) for deck in new_decks)
     old_seconds = sum(run.ended - run.began for run in first.timed)
     new_seconds = sum(seconds[deck.name] for deck in new_decks)
-    return points, points / old_seconds, points / new_seconds
+    return points, rate(points, old_seconds, 1), rate(points, new_seconds, 1)
 
 
 def bench_points(arguments):
@@ -188,7 +195,7 @@ def bench_points(arguments):
         print(f"  {'Points':<36}{points:>10}")
         print(f"  {'Workers':<36}{runner.jobs:>10}")
         print(f"  {'Wall time (s)':<36}{ended - began:>10.1f}")
-        print(f"  {'Points per core-second':<36}{points / ((ended - began) * runner.jobs):>10.1f}")
+        print(f"  {'Points per core-second':<36}{rate(points, ended - began, runner.jobs):>10.1f}")
         print(f"  {'Share after the first worker idled':<36}{share:>10.3f}")
         print(f"  {'Cell':<14}{'Points':>8}{'ms a point':>13}{'Time points a point':>22}")
         for cell in planned_job.cells:

@@ -41,8 +41,8 @@ ERROR = re.compile(
 START = re.compile(r"mivolt point (\d+)\s*$")
 END = re.compile(r"mivolt done (\d+)\s*$")
 VALUE = re.compile(r"^([a-z_]\w*) = (\S+)\s*$", re.I)
-# every deck ends with rusage tranpoints, the accepted time points of all its transients
-TIMEPOINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.M)
+# every deck ends with rusage accept, the accepted time points of all its transients
+TIMEPOINTS = re.compile(r"^Accepted timepoints = (\d+)\s*$", re.M)
 
 
 class SpiceError(Exception):

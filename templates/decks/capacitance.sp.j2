@@ -45,7 +45,7 @@ save {{ deck.saved | join(" ") }}
 {% for block in deck.blocks %}
 {{ points(deck, block, measures, prepare) }}
 {% endfor %}
-rusage tranpoints
+rusage accept
 quit
 .endc
 .end

@@ -41,7 +41,7 @@ destroy all
 {% for block in deck.blocks %}
 {{ points(deck, block, measures, arm=arm) }}
 {% endfor %}
-rusage tranpoints
+rusage accept
 quit
 .endc
 .end

@@ -31,7 +31,7 @@ save {{ deck.saved | join(" ") }}
 {% for block in deck.blocks %}
 {{ points(deck, block, measures) }}
 {% endfor %}
-rusage tranpoints
+rusage accept
 quit
 .endc
 .end

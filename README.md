@@ -46,7 +46,7 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `survey [--plot]`                | kit medians and error histograms of the twins from signoff's report       |
 | `corners`                        | list the 72 new corners and the shipped ones that are dropped             |
 | `threshold`                      | constant-current thresholds of the three devices in every section         |
-| `bench points`                   | table points per core-second of the first and the current engine          |
+| `bench points`                   | whole corners from an empty cache: points per core-second, cost a cell    |
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
 | `bench tristate [--set twins]`   | Z capacitance and disable delay of a library against second simulations   |
 | `pending`                        | check signoff/pending for malformed rows and accuracy gates               |
