@@ -856,8 +856,8 @@ inside and just past the step slack, the last retry and the block size.
 tests/test_characterize.py compares the first and the last point of a four-point deck, after three ``alter`` steps,
 with a plain deck of one point through ``.lib``, within 1 %.
 
-The pin capacitance of mv_inv_wp1 at tt_025C_1v80 is 1.7328 fF (rise) and 1.7329 fF (fall) in
-libs/mivolt_cells_tt_025C_1v80.lib. ``pytest -s tests/test_characterize.py`` prints 1.7332 fF and 1.7329 fF from its
+The pin capacitance of mv_inv_wp1 at tt_025C_1v80 is 1.7323 fF (rise) and 1.7329 fF (fall) in
+libs/mivolt_cells_tt_025C_1v80.lib. ``pytest -s tests/test_characterize.py`` prints 1.7329 fF and 1.7330 fF from its
 own capacitance deck, against 1.7359 fF from small-signal capacitance integrated over the swing, and holds the two
 within 10 %.
 
