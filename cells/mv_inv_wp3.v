@@ -21,7 +21,7 @@ module mv_inv_wp3 (
 
     // tt_025C_1v80 cell_rise and cell_fall at 0.122474 ns and 0.00952062 pF
     specify
-        (A => Y) = (0.078, 0.083);
+        (A => Y) = (0.078, 0.082);
     endspecify
 
 endmodule

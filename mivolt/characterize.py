@@ -15,6 +15,9 @@ RAMP_START   = 10e-12
 RETRIES      = 3
 STEPS        = 10                            # most step: this share of the expected output slew
 STEP_SLACK   = 1.25                          # a step this much coarser than the rule runs again
+STEP_FLOOR   = 30e-12                        # most step of a delay held to the 0.2 ps floor, see below
+ENGINE_SHARE = 0.005                         # the engine's own bound: 0.5 % of a delay
+ENGINE_FLOOR = 0.2e-12                       # or 0.2 ps, whichever is larger
 SLEW_GUESS   = 100e-12                       # a block's first output slew, which sets its step
 WINDOW_GUESS = {True: 2e-9, False: 100e-12}  # its first delay plus slew, halted or not
 HALT         = 0.02                          # timing points halt this share of the swing past the last threshold
@@ -32,6 +35,11 @@ PULL         = 1e5                           # ohms, an enable pin's output pull
 POINT_COST   = 2                             # a point's own cost in devices: control statements, deck loading
 ENABLE_COST  = 3                             # the preset phase before an enabling edge triples a point's steps
 NANO, PICO   = 1e-9, 1e-12
+
+# The step also stays within STEP_FLOOR times the square root of the expected delay's bound over
+# ENGINE_FLOOR. A slow input whose output crosses 50 % near its own crossing leaves a delay of a few
+# ps on an output slew of several ns: at ss_125C_1v10 and 18.37 ns a tenth of the slew (370 ps) put
+# 5.3 times the 0.2 ps floor on such a delay, and the capped step at most 0.80 times on that row.
 
 
 class CharacterizeError(Exception):
@@ -165,6 +173,9 @@ def _content(kit, cell, corner, group, parts, values, halt, pull=False):
         "segments": SEGMENTS,
         "steps": STEPS,
         "step_slack": STEP_SLACK,
+        "step_floor": number(STEP_FLOOR),
+        "share": number(ENGINE_SHARE),
+        "floor": number(ENGINE_FLOOR),
         "retries": RETRIES,
         "start": number(start_of(group)),
         "settled": number(RELEASED),

@@ -41,7 +41,7 @@ ERROR = re.compile(
 START = re.compile(r"mivolt point (\d+)\s*$")
 END = re.compile(r"mivolt done (\d+)\s*$")
 VALUE = re.compile(r"^([a-z_]\w*) = (\S+)\s*$", re.I)
-# every deck ends with rusage accept, the accepted time points of all its transients
+# timing, disable and capacitance decks end with rusage accept, the accepted time points of all their transients
 TIMEPOINTS = re.compile(r"^Accepted timepoints = (\d+)\s*$", re.M)
 
 

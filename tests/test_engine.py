@@ -48,11 +48,22 @@ def _corner_points(name, index, corner, side=0):
     return [{**point, "levels": dict(group.sides[side])} for point in _points((axes.slews[0], axes.slews[-1]), loads)]
 
 
+def _row_points(name, index, corner, rising, loads, side=0):
+    """One edge at a group's last slew and the given loads."""
+    chosen = cells.chosen([name])
+    group = cells.cell(name).groups[index]
+    slew = grid.load(corner, chosen).grids(chosen)[name][group.key].slews[-1]
+    return [{**point, "levels": dict(group.sides[side])} for point in _points((slew,), loads, (rising,))]
+
+
 def _sample(kit):
     """(cell, group index, corner, points): the fast, large-load, slowest-row and zero-crossing inverter points, and
     multi-input points at the first and last slews, among them a slow input whose output crosses a charge-sharing
-    step (mv_mux2i A0 with A1 = 1) and a delay of a few ps at an 18 ns input (mv_nand4 D)."""
-    fast, slow = corners.parse("tt_025C_1v80"), corners.parse("tt_n40C_1v10")
+    step (mv_mux2i A0 with A1 = 1) and a delay of a few ps at an 18 ns input (mv_nand4 D). The last slew rows hold
+    delays near zero on output slews of ns, where a step of a tenth of the slew or a loose Newton tolerance left up
+    to 5.3 times the 0.2 ps floor (mv_mux2i A0, mv_nand4 A and the mv_ebufn enable at ss_125C_1v10, mv_nand4 C and
+    the enable at tt_025C_1v80)."""
+    fast, slow, hot = corners.parse("tt_025C_1v80"), corners.parse("tt_n40C_1v10"), corners.parse("ss_125C_1v10")
     chosen = cells.chosen(["mv_inv_wp1"])
     slow_grid = grid.load(slow, chosen).grids(chosen)["mv_inv_wp1"]["A_negative"]
     return [
@@ -66,6 +77,11 @@ def _sample(kit):
         ("mv_mux2i", 0, fast, _corner_points("mv_mux2i", 0, fast, side=1)),
         ("mv_mux2i", 0, slow, _corner_points("mv_mux2i", 0, slow)),
         ("mv_mux2i", 2, slow, _corner_points("mv_mux2i", 2, slow)),
+        ("mv_mux2i", 0, hot, _row_points("mv_mux2i", 0, hot, False, (0.000976797, 0.00113573, 0.00185775))),
+        ("mv_nand4", 0, hot, _row_points("mv_nand4", 0, hot, False, (0.00243641, 0.00267287))),
+        ("mv_ebufn", 1, hot, _row_points("mv_ebufn", 1, hot, False, (0.00709868,), side=1)),
+        ("mv_nand4", 2, fast, _row_points("mv_nand4", 2, fast, True, (0.00125415, 0.00172705))),
+        ("mv_ebufn", 1, fast, _row_points("mv_ebufn", 1, fast, False, (0.0395507, 0.0414294), side=1)),
     ]
 
 
@@ -91,6 +107,40 @@ def test_step_rule_against_one_picosecond(kit, tmp_path):
                 if excess > worst:
                     worst, where = excess, f"{ruled} point {number} {value}"
     print(f"worst sample change {worst:.2f} of the 0.5 % or 0.2 ps bound ({where})")
+    assert worst <= 1.0
+
+
+def _reference(deck):
+    assert deck.text.count(RULE) >= 1 and deck.text.count(METHOD[0]) == 1
+    text = deck.text.replace(RULE, REFERENCE).replace(*METHOD)
+    return dataclasses.replace(deck, name=deck.name + ".reference", text=text)
+
+
+def test_step_rule_on_charge_and_release_decks(kit, tmp_path):
+    """Pin and Z capacitance and the disable delay against the same decks at a 1 ps step by Gear's method."""
+    slow, hot = corners.parse("tt_n40C_1v10"), corners.parse("ss_125C_1v10")
+    nand4, ebufn = cells.cell("mv_nand4"), cells.cell("mv_ebufn")
+    chosen = cells.chosen(["mv_nand4", "mv_ebufn"])
+    grids = {corner: grid.load(corner, chosen).grids(chosen) for corner in (slow, hot)}
+    charges = [(_, deck) for _, deck in characterize.capacitance_decks(kit, nand4, nand4.groups[1], slow,
+                                                                       grids[slow]["mv_nand4"]["B_negative"])]
+    output = characterize.output_group(ebufn)
+    charges += characterize.capacitance_decks(kit, ebufn, output, hot, grids[hot]["mv_ebufn"]["A_positive"])
+    disable = next(group for group in ebufn.groups if group.timing_type == "three_state_disable")
+    axes = grids[slow]["mv_ebufn"][disable.key]
+    points = [point for point in characterize.timing_points(disable, axes) if point["slew"] in (axes.slews[0], axes.slews[-1])]
+    releases = characterize.timing_decks(kit, ebufn, disable, slow, points, "release")
+    decks = [deck for _, deck in charges + releases]
+    results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run(decks + [_reference(deck) for deck in decks])
+    assert not failed
+    worst = 0.0
+    for _, deck in charges:
+        for found, wanted in zip(results[deck.name], results[deck.name + ".reference"], strict=True):
+            worst = max(worst, abs(found["charge"] - wanted["charge"]) / (0.005 * abs(wanted["charge"])))
+    for _, deck in releases:
+        for found, wanted in zip(results[deck.name], results[deck.name + ".reference"], strict=True):
+            worst = max(worst, abs(found["delay"] - wanted["delay"]) / max(0.005 * abs(wanted["delay"]), 0.2e-12))
+    print(f"worst charge or release change {worst:.2f} of the 0.5 % or 0.2 ps bound")
     assert worst <= 1.0
 
 
@@ -139,11 +189,39 @@ def settled(kit, tmp_path_factory):
 
 @pytest.mark.parametrize("share, again", [(1.01, True), (0.99, False)])
 def test_step_just_past_the_slack_runs_again(kit, tmp_path, monkeypatch, settled, share, again):
+    # the delay's cap is lifted, so the slew alone sets the rule
     _, transition = settled
+    monkeypatch.setattr(characterize, "STEP_FLOOR", 1.0)
     monkeypatch.setattr(characterize, "SLEW_GUESS", characterize.STEP_SLACK * transition * share)
     output = _ngspice(tmp_path, _one_point(kit))
     assert ("mivolt finer step 1" in output) == again
     assert _measured(output, "transition") == pytest.approx(transition, rel=1e-3)
+
+
+def _crossing_point(kit):
+    """mv_inv_wp3 cell_rise at tt_125C_1v10, 4.59 ns into 3.6 fF: a delay near zero on an output slew of ns."""
+    cell = cells.cell("mv_inv_wp3")
+    points = _points((4.58568,), (0.00356533,), (False,))
+    return characterize.timing_decks(kit, cell, cell.groups[0], corners.parse("tt_125C_1v10"), points, "crossing")[0][1]
+
+
+@pytest.mark.parametrize("share, again", [(1.01, True), (0.99, False)])
+def test_step_just_past_the_delay_cap_runs_again(kit, tmp_path, monkeypatch, share, again):
+    """A first step from an expected delay whose cap is just past, or just inside, the slack over the measured one.
+
+    The measured delay lies under 40 ps, where its bound is the 0.2 ps floor and its cap STEP_FLOOR, and a cap
+    grows with the square root of the bound, so an expected delay of (1.25 share)^2 times 40 ps sets the first step.
+    """
+    monkeypatch.setattr(characterize, "SLEW_GUESS", 1e-8)
+    plain = _ngspice(tmp_path, _crossing_point(kit))
+    delay, transition = _measured(plain, "delay"), _measured(plain, "transition")
+    assert abs(delay) < 40e-12 and transition / characterize.STEPS > characterize.STEP_FLOOR
+    expected = (characterize.STEP_SLACK * share) ** 2 * characterize.ENGINE_FLOOR / characterize.ENGINE_SHARE
+    deck = _crossing_point(kit)
+    assert deck.text.count("set delayed = 0\n") == 1
+    output = _ngspice(tmp_path, dataclasses.replace(deck, text=deck.text.replace("set delayed = 0\n", f"set delayed = {expected:.6e}\n")))
+    assert ("mivolt finer step 1" in output) == again
+    assert _measured(output, "delay") == pytest.approx(delay, abs=0.2e-12)
 
 
 @pytest.mark.parametrize("share, passes", [(1.05, True), (0.95, False)])

@@ -8,10 +8,12 @@
 .temp {{ temp }}
 .option seed=1
 .option method=trap
-* trtol is set far below its default of 7, so that the truncation error sets the step
-* wherever a waveform bends. At the default only the maximum step ever acted, and a
-* charge-sharing node of mv_mux2i under a slow input left 1.7 ps on a delay.
-.option trtol=0.001
+* reltol is a tenth of its default and trtol far below its default of 7, so that the
+* truncation error sets the step wherever a waveform bends and Newton's error does not
+* build up along a slow edge. At the defaults only the maximum step ever acted, a
+* charge-sharing node of mv_mux2i left 1.7 ps on a delay, and the output of mv_nand4 A
+* at ss_125C_1v10 drifted 0.3 ps along an 18.37 ns input at a 40 ps step.
+.option reltol=1e-4 trtol=0.01
 .param vdd={{ vdd }}
 
 vpwr vpwr 0 {vdd}

@@ -54,8 +54,10 @@ stop when {{ deck.probe }} {{ block.halt }} when v({{ deck.related | lower }}) {
 
 set total = {{ block.window_guess }}
 set outslew = {{ block.slew_guess }}
+set delayed = 0
 set first = {{ block.window_guess }}
 set firstslew = {{ block.slew_guess }}
+set firstdelayed = 0
 
 let index = 1
 while index <= {{ block.count }}
@@ -75,6 +77,7 @@ while index <= {{ block.count }}
   if starts[at] = 1
     set total = $first
     set outslew = $firstslew
+    set delayed = $firstdelayed
   end
   if starts[at] = 0
     let scaled = $total * loads[at] / loads[at - 1]
@@ -85,7 +88,7 @@ while index <= {{ block.count }}
 {{ prepare(block) }}
 {% endif %}
   * too short a window is run again with twice the window, at most {{ deck.retries }} times;
-  * a step coarser than the rule by {{ deck.step_slack }} times is run again at the measured slew
+  * a step coarser than the rule by {{ deck.step_slack }} times is run again at the measured slew and delay
   set tries = 0
   set refined = 0
   set widened = 0
@@ -93,6 +96,10 @@ while index <= {{ block.count }}
   while $done = 0
     let stop = {{ deck.start }} + ramps[at] + 5 * $total
     let step = $outslew / {{ deck.steps }}
+    let cap = {{ deck.step_floor }} * sqrt(($delayed * {{ deck.share }} + {{ deck.floor }} + abs($delayed * {{ deck.share }} - {{ deck.floor }})) / 2 / {{ deck.floor }})
+    if step > cap
+      let step = cap
+    end
     tran $&step $&stop 0 $&step
     let last = {{ deck.probe }}[length({{ deck.probe }}) - 1]
     if last {{ block.crossed }}
@@ -112,11 +119,18 @@ while index <= {{ block.count }}
       end
 {% endif %}
       if $done = 1
-        if step > {{ deck.step_slack }} * transition / {{ deck.steps }}
+        let rule = transition / {{ deck.steps }}
+        let cap = {{ deck.step_floor }} * sqrt((abs(delay) * {{ deck.share }} + {{ deck.floor }} + abs(abs(delay) * {{ deck.share }} - {{ deck.floor }})) / 2 / {{ deck.floor }})
+        if rule > cap
+          let rule = cap
+        end
+        if step > {{ deck.step_slack }} * rule
           if $refined = 0
             set refined = 1
             set done = 0
             set outslew = "$&transition"
+            let delayed = abs(delay)
+            set delayed = "$&delayed"
             echo "mivolt finer step $&number"
           end
         end
@@ -147,9 +161,12 @@ while index <= {{ block.count }}
   let sum = abs(delay) + transition
   set total = "$&sum"
   set outslew = "$&transition"
+  let delayed = abs(delay)
+  set delayed = "$&delayed"
   if starts[at] > 0
     set first = "$&sum"
     set firstslew = "$&transition"
+    set firstdelayed = "$&delayed"
   end
   destroy all
   let index = index + 1
