@@ -229,10 +229,13 @@ written unchanged. The input edge is the library's ramp, whose full swing takes 
      - the pin capacitance definition applied to Z with TE_B = 1, the driver off, in both states of A; each edge
        takes the greater state
 
-Transients use trapezoidal integration with the truncation tolerance trtol at 0.001, far below its default of 7, so
-the truncation error sets the step wherever a waveform bends. With Gear's method at the default tolerance only the
-maximum step ever acted, and a charge-sharing inner node of mv_mux2i (A0 rising at 18.37 ns with A1 = 1 and S = 0,
-6.79 fF, tt_025C_1v80) left 1.67 ps on a delay of -200.7 ps, 1.67 times the 0.5 % bound of the engine's sample test.
+Transients use trapezoidal integration with the Newton tolerance reltol at 1e-4, a tenth of its default, and the
+truncation tolerance trtol at 0.01, far below its default of 7, so the truncation error sets the step wherever a
+waveform bends and Newton's error does not build up along a slow edge. With Gear's method at the default tolerances
+only the maximum step ever acted, and a charge-sharing inner node of mv_mux2i (A0 rising at 18.37 ns with A1 = 1
+and S = 0, 6.79 fF, tt_025C_1v80) left 1.67 ps on a delay of -200.7 ps, 1.67 times the 0.5 % bound of the engine's
+sample test. At the default reltol the output of mv_nand4 A at ss_125C_1v10 (A falling at 18.37 ns, 2.67 fF)
+drifted by 0.30 ps over the edge at a 40 ps step and by 0.13 ps at 10 ps, against 0.001 ps at reltol 1e-4.
 The input ramp is written as 4 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
 transient and the edge is walked in at least 16 steps whatever the maximum step. A one-point deck of mv_inv_wp1 at
 tt_n40C_1v10 with a 0.023 ns input into 124.6 fF, run outside the test suite on 20 December 2026 at a 147 ps maximum
@@ -242,8 +245,12 @@ had left the same point 6.2 ps apart, because it spanned the whole 38 ps edge.
 
 Each point has its own window and maximum step, both estimated from the point before it in its slew row. The first
 point of a row takes its estimates from the first point of the row before, and the first point of a block takes
-fixed guesses, listed below. The maximum step is one tenth of the expected output slew. A point whose measured
-output slew shows that its step was more than 1.25 times too coarse is run again once at the measured slew. The
+fixed guesses, listed below. The maximum step is one tenth of the expected output slew, and at most 30 ps times the
+square root of the expected delay's bound (0.5 % of the delay or 0.2 ps, whichever is larger) over 0.2 ps. The cap
+serves a slow input whose output crosses 50 % near its own crossing, which leaves a delay of a few ps on an output
+slew of several ns: at ss_125C_1v10 and 18.37 ns a tenth of the slew (up to 370 ps) put 5.3 times the 0.2 ps floor
+on such a delay of the mv_ebufn enable. A point whose measured slew and delay show that its step was more than 1.25
+times too coarse is run again once at the measured ones. The
 window after the ramp is five times the expected delay plus output slew, scaled by the ratio of the loads within a
 row, and a point whose output has not crossed its last slew threshold at the end of its window is run again with
 twice the window, at most three times, before it fails with its point named. A timing point halts its transient with
@@ -265,6 +272,9 @@ The guesses of a block's first point are given below.
    * - Delay plus output slew, which sets the first window
      - 2 ns
      - 100 ps
+   * - Delay, which caps the first step at 30 ps
+     - 0
+     - 0
 
 A capacitance deck does not halt, because it integrates the pin current from the start of the ramp to the last time
 point. Its window after the ramp must hold five measured delays plus output slews, and a point whose window is
@@ -804,40 +814,105 @@ twin, whose groups all end at or below 0.49 of the bound. ``python -m mivolt twi
 sixteen corners of the five twins in 5 minutes 1 second, and ``signoff run signoff/twin_survey.toml`` passed 304
 liberty, 80 logic, 2144 arcs and 16 reference items.
 
-``python -m mivolt bench points -j 2``, pinned to two cores of the same machine, gave the rates below for the timing
-decks of both inverters on the committed grids, from an empty cache. The first engine is the first delivery's
-(``alterparam`` and ``reset``, a step of at most 2 ps or a twentieth of the input slew, one deck a group).
+``python -m mivolt bench points -j 2`` builds whole six-cell corners, every timing, disable and capacitance deck,
+from an empty cache on the given workers. It prints the points per core-second over the pool's wall time, the share
+of that time after the first worker fell idle, and each cell's milliseconds and accepted time points a point, summed
+over its decks. It then runs the inverters' timing decks again on the first engine (``alterparam`` and ``reset``, a
+step of at most 2 ps or a twentieth of the input slew, one deck a group) and prints both engines' points per
+core-second over the decks' own run times, once every first-engine value lies within 1 % or 0.5 ps of the current
+one. The figures below come from two runs on 21 December 2026 on the development machine, made at the same time on
+separate core pairs (``taskset -c 0,1`` and ``taskset -c 2,3``) with nothing else running: the engine before this
+change (commit 5178579, which already ordered the pool by cost) and the engine described in section 4 (commit
+5532771).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Points
-     - First engine (points per core-second)
-     - Current engine (points per core-second)
+     - Before (points per core-second)
+     - After (points per core-second)
      - Goal
+     - Share after the first idle worker, after
    * - tt_025C_1v80
-     - 4060
-     - 5.8
-     - 89.5
-     - 100
+     - 19736
+     - 31.7
+     - 59.0
+     - 60
+     - 0.000
    * - tt_n40C_1v10
-     - 1044
-     - 2.9
-     - 83.5
-     - 30
+     - 5380
+     - 25.3
+     - 51.2
+     - 60
+     - 0.005
 
-The benchmark prints a corner's rates only when every delay and transition of the first engine lies within 1 % or
-0.5 ps, whichever is larger, of the current engine's value at the same point. The floor covers the first engine's
-2 ps step, which moves a 10 ps transition by up to 0.25 ps. With it, ``python -m mivolt bench points --cells
-mv_inv_wp1 --corners tt_025C_1v80 -j 2`` passed on 20 December 2026, where a plain 1 % failed on 20 of the 4752
-values.
+Each cell's cost a point in the same runs is given below, before and after, as milliseconds and accepted time points
+a point. The enable group of mv_ebufn is left out at tt_025C_1v80 (section 5), so its cell there holds its A and
+disable groups and its pins only.
 
-The goal at tt_n40C_1v10 is met. The tt base misses its goal by about a tenth and stands on signoff/pending. One
-deck of the tt base (594 points) took 9 ms a point with 272 time points a point, and a long transient takes about
-17 us a time point, so about half of a point's time lies outside its time steps, in control statements and
-transient set-up. The first engine's rates lie
-below the 20.6 and 3.6 measured on the first delivery's grids, because the base now runs to 18.4 ns input slews.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80 before
+     - tt_025C_1v80 after
+     - tt_n40C_1v10 before
+     - tt_n40C_1v10 after
+   * - mv_inv_wp1
+     - 13.78 ms, 337
+     - 6.76 ms, 134
+     - 13.60 ms, 317
+     - 8.74 ms, 117
+   * - mv_inv_wp3
+     - 15.37 ms, 324
+     - 6.87 ms, 136
+     - 15.35 ms, 320
+     - 8.20 ms, 123
+   * - mv_nand4
+     - 30.69 ms, 321
+     - 15.68 ms, 138
+     - 31.64 ms, 326
+     - 17.14 ms, 130
+   * - mv_nor4
+     - 28.49 ms, 333
+     - 15.04 ms, 150
+     - 42.64 ms, 381
+     - 17.04 ms, 137
+   * - mv_mux2i
+     - 39.86 ms, 393
+     - 23.26 ms, 169
+     - 43.68 ms, 357
+     - 19.95 ms, 136
+   * - mv_ebufn
+     - 86.50 ms, 936
+     - 35.84 ms, 296
+     - 96.24 ms, 869
+     - 54.33 ms, 320
+
+The inverters' timing decks ran at 71.3 points per core-second before and 150.7 after at the tt base (first engine
+5.7 and 5.4), and at 72.0 and 125.7 at tt_n40C_1v10 (first engine 2.5 and 2.4), which meets the earlier inverter goal of 100.
+
+Before the change, a multi-input point spent its time in device evaluation. A 600-point block of mv_nand4 A at the
+tt base took 12.5 s of analysis in a 13.8 s run: 73 % in the matrix load, which evaluates the eight transistors,
+over 285 time points a point at 2.9 Newton iterations each. The operating point that each ``tran`` solves first took
+about 7 iterations, under 1 % of the iterations, and the control statements and deck loading took the remaining
+1.2 s (about 2 ms a point). The time points came from two places: the 16 ramp corners, each a breakpoint after which
+ngspice restarts with a tenth of the step (80 of the 195 time points of a 0.01 ns input into 124.5 fF), and a maximum step that
+held every step of a slow input to a fortieth of the output slew, through the quiet part of the ramp as well. The
+change bought its factor of about two by letting the truncation error set the step (section 4) and by the four
+ramp corners and the earlier halt. Runs made beside other jobs on the same machine gave, at the tt base and
+tt_n40C_1v10, 48.2 and 38.4 points per core-second with Gear's method, trtol 0.001, a tenth of the slew and four
+segments, and 58.6 and 44.8 with trapezoidal integration and the earlier halt; ordering the pool by estimated cost
+instead of point count left both rates unchanged within 3 % on two workers (31.9 and 27.1 against 31.8 and 28.0).
+The Newton tolerance and the delay's cap of section 4 were added for accuracy.
+
+Both goals of 60 are missed and stand on signoff/pending, and so does the goal of 100 beyond them. The transistors'
+evaluation now takes most of a point. A 576-point deck of mv_inv_wp1 at the tt base, run alone with ``rusage`` on
+20 December 2026 on the trapezoidal engine before the Newton tolerance was tightened, spent 2.0 s in analysis, 0.3 s
+loading the deck and 0.9 s in control statements, so about a quarter of an inverter point lies outside its time
+steps. At tt_n40C_1v10 mv_ebufn takes about a fifth of the corner's core time at 320 time points a point, most of
+them spent in the 2 ns preset of its enable fixture before the edge, whose timing follows signoff's own decks.
 
 CI runs as a batch job does, with no terminal. ``env -i PATH="$PATH" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
 .ci/run`` on a clean clone, with TERM, TMPDIR and every other variable unset, took 1249 s on 20 December 2026 at the

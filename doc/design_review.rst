@@ -670,3 +670,78 @@ survey runs of the delivery, after the review.
        signoff's decks; the same point gives 665.8 ps.
      - signoff arcs items of mv_ebufn and ebufn_2 in CI and in the survey
      - yes
+
+9 Engine cost
+=============
+
+The engine was changed to lower the cost of multi-input points: trapezoidal integration with tight Newton and
+truncation tolerances, a maximum step of a tenth of the output slew capped by the expected delay's bound, four ramp
+segments, a halt 2 % of the swing past the last threshold, and a pool ordered by estimated cost. Case G1 was raised
+by the engine sample once it held mv_nand4 and mv_mux2i points. Cases G2 to G6 were raised by a review that had only
+the requirements and the plan and ran single points and whole last slew rows against the 1 ps reference, and case
+G3 while G2 was fixed. The review found no fault in the pin and Z capacitance decks (within 0.16 %), in trapezoidal
+ringing on integrated currents, in the disable halt, in the first point of a block or in the new halt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Built
+   * - G1
+     - A charge-sharing inner node of mv_mux2i (A0 rising at 18.37 ns, A1 = 1, S = 0, 6.79 fF, tt_025C_1v80) left
+       1.67 ps on a delay of -200.7 ps under Gear's method at a fortieth of the output slew, 1.67 times the bound,
+       because the default truncation tolerance never shortened a step.
+     - high
+     - Trapezoidal integration with trtol far below its default, so the truncation error sets the step where a
+       waveform bends.
+     - tests/test_engine.py (1 ps sample by Gear's method)
+     - yes
+   * - G2
+     - Delays near zero on the slowest slew rows, where the output slew is several ns, missed the bound under a
+       tenth of the slew: up to 5.27 times at ss_125C_1v10 (mv_ebufn enable, A = 1, 7.10 fF) in 14 of 1088 values,
+       and up to 1.33 times at tt_025C_1v80 in 4 of 1524. A fortieth of the slew also missed two of them (1.36 and
+       1.07).
+     - high
+     - The step is also held to 30 ps times the square root of the expected delay's bound over 0.2 ps, and a point
+       whose measured delay shows a coarser step runs again. Both rows then end at 0.80 and 0.71 of the bound.
+     - tests/test_engine.py (last-row points at both corners); a sweep of every group's last slew row at both
+       corners against the reference, run outside the test suite
+     - yes
+   * - G3
+     - At the default Newton tolerance the output of mv_nand4 A at ss_125C_1v10 (A falling at 18.37 ns, 2.67 fF)
+       drifted along the slow edge, 0.30 ps at a 40 ps step and 0.13 ps at 10 ps, so a finer step alone could not
+       meet the 0.2 ps floor.
+     - high
+     - reltol at 1e-4, with trtol raised to 0.01 so that the truncation tolerance stays where G1 set it; the same
+       point then moves by 0.001 ps.
+     - tests/test_engine.py (mv_nand4 A points at ss_125C_1v10)
+     - yes
+   * - G4
+     - The sample held no ss corner, no mv_ebufn group and no capacitance or disable deck, though the step rule
+       serves all three decks.
+     - medium
+     - The sample gained the ss_125C_1v10 and tt_025C_1v80 last-row points, and a second test holds the pin
+       capacitance of mv_nand4 B, the Z capacitance of mv_ebufn and the disable delay to the same reference.
+     - tests/test_engine.py
+     - yes
+   * - G5
+     - The disable delay depends on the 1 % settling level that halts it: 85.4 ps halted against 102.6 ps on the
+       whole window at tt_n40C_1v10 (A = 1, 0.01 ns).
+     - low
+     - None needed for the engine: both methods agree at each level, and the level is part of the disable
+       definition (datasheet, section 4), which the release deck of the tristate bench shares.
+     - tristate bench at every CI corner
+     - yes
+   * - G6
+     - The cost estimate (points times devices plus two) ranged from 2.5 ms to 6 ms a unit over eight decks of
+       tt_n40C_1v10.
+     - low
+     - None needed: the pool's share after the first worker fell idle stayed at or below 0.005 on two workers at
+       both bench corners.
+     - python -m mivolt bench points
+     - yes
