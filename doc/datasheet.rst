@@ -915,19 +915,31 @@ steps. At tt_n40C_1v10 mv_ebufn takes about a fifth of the corner's core time at
 them spent in the 2 ns preset of its enable fixture before the edge, whose timing follows signoff's own decks.
 
 CI runs as a batch job does, with no terminal. ``env -i PATH="$PATH" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-.ci/run`` on a clean clone, with TERM, TMPDIR and every other variable unset, took 1249 s on 20 December 2026 at the
-commit that added the tri-state driver, from the set-up of the virtual environment to the pending list. Its 409 tests
-took 142 s, and its library build, ``python -m mivolt library --ci`` on two workers, ran the 38204 points of the six
-cells at the four CI corners in 13 minutes 0 seconds, about 24.5 points per core-second over the mix of corners. The
-twins' build of the two CI corners (7028 points) took 2 minutes 41 seconds. The run before the tri-state driver,
-with five cells on the shared slew axes (44322 points), took 976 s.
+.ci/run`` on a clean clone, with TERM, TMPDIR and every other variable unset and nothing else running, took 806 s on
+21 December 2026 at commit 476e80b, from the set-up of the virtual environment to the pending list. Its 435 tests
+took 149 s, and its library build, ``python -m mivolt library --ci`` on two workers, ran the 38204 points of the six
+cells at the four CI corners in about 7 minutes 0 seconds, about 45 points per core-second over the mix of corners.
+The twins' build of the two CI corners (7028 points) took 1 minute 19 seconds. The same command took 1249 s at the
+commit that added the tri-state driver, with the library build in 13 minutes 0 seconds and the twins in 2 minutes 41
+seconds.
 
-``pytest tests/test_engine.py`` runs a fixed sample of points with the step rule and again at a 1 ps maximum step:
-the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's slowest slew row over
-every load, and the zero-crossing points of mv_inv_wp3 at tt_125C_1v10 (0.5 fF and 3.6 fF, 3.46 ns to 5.71 ns). The
-worst change was 0.36 of the 0.5 % or 0.2 ps bound, on the 4.2 ps transition of mv_inv_wp1 at the tt base. The same
-file runs the zero-crossing points again without the halt, which gives every value unchanged, and holds cases just
-inside and just past the step slack, the last retry and the block size.
+Figures of sections 5 to 9 that name a run made before 21 December 2026 come from the engine before this change,
+among them the grids' midpoint errors, the decoder delays and the tri-state bench table. The committed grids were not
+refined again, and the CI run above passed every arcs item between their points on the libraries of the new engine.
+
+``pytest tests/test_engine.py`` runs a fixed sample of points with the step rule and again at a 1 ps maximum step
+by Gear's method: the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's
+slowest slew row over every load, the zero-crossing points of mv_inv_wp3 at tt_125C_1v10 (0.5 fF and 3.6 fF,
+3.46 ns to 5.71 ns), mv_nand4 and mv_mux2i at the first and last slews and the first, middle and last loads of
+tt_025C_1v80 and tt_n40C_1v10, and the last-row points near zero delay of case G2 of the design review (mv_mux2i A0,
+mv_nand4 A and the mv_ebufn enable at ss_125C_1v10, mv_nand4 C and the enable at tt_025C_1v80). The worst change was
+0.65 of the 0.5 % or 0.2 ps bound, on a delay of mv_mux2i A0 at ss_125C_1v10 (18.37 ns, 1.14 fF). The engine before
+this change gave 1.67 on the sample without the last-row points, at the mv_mux2i point of section 4. A second test
+holds the pin capacitance of mv_nand4 B at tt_n40C_1v10, the Z capacitance of mv_ebufn at ss_125C_1v10 and the
+disable delays of mv_ebufn at the first and last slews of tt_n40C_1v10 to the same reference, with a worst change of
+0.31 of the bound. The same file runs the zero-crossing points again without the halt, which gives every value
+unchanged, and holds cases just inside and just past the step slack, the delay's cap, the last retry and the block
+size.
 tests/test_characterize.py compares the first and the last point of a four-point deck, after three ``alter`` steps,
 with a plain deck of one point through ``.lib``, within 1 %.
 

@@ -708,7 +708,8 @@ ringing on integrated currents, in the disable halt, in the first point of a blo
        1.07).
      - high
      - The step is also held to 30 ps times the square root of the expected delay's bound over 0.2 ps, and a point
-       whose measured delay shows a coarser step runs again. Both rows then end at 0.80 and 0.71 of the bound.
+       whose measured delay shows a coarser step runs again. Both rows then end at 0.80 and 0.71 of the bound, and
+       the last rows of ss_n40C_1v10 (42.35 ns) and ss_025C_1v10 at 0.50 and 0.45.
      - tests/test_engine.py (last-row points at both corners); a sweep of every group's last slew row at both
        corners against the reference, run outside the test suite
      - yes
