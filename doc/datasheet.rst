@@ -238,9 +238,9 @@ sample test. At the default reltol the output of mv_nand4 A at ss_125C_1v10 (A f
 drifted by 0.30 ps over the edge at a 40 ps step and by 0.13 ps at 10 ps, against 0.001 ps at reltol 1e-4.
 The input ramp is written as 4 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
 transient and the edge is walked in at least 16 steps whatever the maximum step. A one-point deck of mv_inv_wp1 at
-tt_n40C_1v10 with a 0.023 ns input into 124.6 fF, run outside the test suite on 20 December 2026 at a 147 ps maximum
-step (a tenth of its output slew) and at 0.1 ps, gave delays 0.33 ps, 0.43 ps and 0.48 ps apart with 1, 4 and 16
-segments. With Gear's method at the default tolerance and one segment, a 37 ps step (a fortieth of the output slew)
+tt_n40C_1v10 with a 0.023 ns input into 124.6 fF, run outside the test suite on 20 December 2026 on the trapezoidal
+engine before the Newton tolerance was tightened, at a 147 ps maximum step (a tenth of its output slew) and at
+0.1 ps, gave delays 0.33 ps, 0.43 ps and 0.48 ps apart with 1, 4 and 16 segments. With Gear's method at the default tolerance and one segment, a 37 ps step (a fortieth of the output slew)
 had left the same point 6.2 ps apart, because it spanned the whole 38 ps edge.
 
 Each point has its own window and maximum step, both estimated from the point before it in its slew row. The first
@@ -250,9 +250,8 @@ square root of the expected delay's bound (0.5 % of the delay or 0.2 ps, whichev
 serves a slow input whose output crosses 50 % near its own crossing, which leaves a delay of a few ps on an output
 slew of several ns: at ss_125C_1v10 and 18.37 ns a tenth of the slew (up to 370 ps) put 5.3 times the 0.2 ps floor
 on such a delay of the mv_ebufn enable. A point whose measured slew and delay show that its step was more than 1.25
-times too coarse is run again once at the measured ones. The
-window after the ramp is five times the expected delay plus output slew, scaled by the ratio of the loads within a
-row, and a point whose output has not crossed its last slew threshold at the end of its window is run again with
+times too coarse is run again once at the measured ones. The window after the ramp is five times the expected delay
+plus output slew, scaled by the ratio of the loads within a row, and a point whose output has not crossed its last slew threshold at the end of its window is run again with
 twice the window, at most three times, before it fails with its point named. A timing point halts its transient with
 ``stop when`` once its output is 2 % of the swing past its last slew threshold and its input has passed its own 50 %
 threshold. The input condition covers a slow input that trails the output, whose delay is negative. A halted
