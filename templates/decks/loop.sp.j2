@@ -4,6 +4,10 @@
    are vectors of the const plot, which destroy all keeps and every plot sees. A vector of
    one entry is a scalar that refuses an index, so each list ends with an unused entry.
    An index past the end reads the last entry without a word, so the lengths are checked. #}
+{# Step cap of a delay: STEP_FLOOR times the square root of its bound over the 0.2 ps floor #}
+{% macro cap(deck, delay) -%}
+let cap = {{ deck.step_floor }} * sqrt(({{ delay }} * {{ deck.share }} + {{ deck.floor }} + abs({{ delay }} * {{ deck.share }} - {{ deck.floor }})) / 2 / {{ deck.floor }})
+{%- endmacro %}
 {% macro points(deck, block, measures, prepare=none, arm=none) %}
 
 * points {{ block.offset + 1 }} to {{ block.offset + block.count }}: {{ deck.related }} {{ block.into }}{% for pin, volts in block.levels.items() %}, {{ pin }} at {{ volts }} V{% endfor %}
@@ -96,7 +100,7 @@ while index <= {{ block.count }}
   while $done = 0
     let stop = {{ deck.start }} + ramps[at] + 5 * $total
     let step = $outslew / {{ deck.steps }}
-    let cap = {{ deck.step_floor }} * sqrt(($delayed * {{ deck.share }} + {{ deck.floor }} + abs($delayed * {{ deck.share }} - {{ deck.floor }})) / 2 / {{ deck.floor }})
+    {{ cap(deck, '$delayed') }}
     if step > cap
       let step = cap
     end
@@ -120,7 +124,7 @@ while index <= {{ block.count }}
 {% endif %}
       if $done = 1
         let rule = transition / {{ deck.steps }}
-        let cap = {{ deck.step_floor }} * sqrt((abs(delay) * {{ deck.share }} + {{ deck.floor }} + abs(abs(delay) * {{ deck.share }} - {{ deck.floor }})) / 2 / {{ deck.floor }})
+        {{ cap(deck, 'abs(delay)') }}
         if rule > cap
           let rule = cap
         end
