@@ -142,23 +142,17 @@ def cell_costs(planned, runs):
     return {name: tuple(total) for name, total in found.items()}
 
 
-def _inverters(kit, job, folder, jobs, seconds):
+def _inverters(kit, job, planned, results, seconds, folder, jobs):
     """(points, first engine, current engine) in points per core-second; the current engine's from the whole-corner run."""
-    groups = [(cell, group) for cell in job.cells if cell.name in INVERTERS for group in cell.groups
-              if (cell.name, group.key) not in job.left]
-    if not groups:
+    entries = [(cell, group, deck) for cell, group, kind, _, deck in planned if kind == "timing" and cell.name in INVERTERS]
+    if not entries:
         return None
-    corner, grids = job.corner, job.grids
+    groups = list({(cell.name, group.key): (cell, group) for cell, group, _ in entries}.values())
+    new_decks = [deck for _, _, deck in entries]
     first = spice.Runner(folder / "first", jobs, progress=False, environment={})
-    old_decks = [first_deck(kit, cell, group, corner, grids[cell.name][group.key]) for cell, group in groups]
-    new_decks = [deck for cell, group in groups
-                 for _, deck in characterize.timing_decks(kit, cell, group, corner, timing_points(group, grids[cell.name][group.key]))]
-    current = spice.Runner(folder / "whole", jobs, progress=False)
-    _, new_results = _timed(current, new_decks)
-    if current.simulated:
-        raise BenchError("the inverters' timing decks were not all read back from the whole-corner run")
+    old_decks = [first_deck(kit, cell, group, job.corner, job.grids[cell.name][group.key]) for cell, group in groups]
     _, old_results = _timed(first, old_decks)
-    compare(old_decks, old_results, new_decks, new_results)
+    compare(old_decks, old_results, new_decks, results)
     points = sum(len(deck.points) for deck in new_decks)
     old_seconds = sum(run.ended - run.began for run in first.timed)
     new_seconds = sum(seconds[deck.name] for deck in new_decks)
@@ -181,7 +175,7 @@ def bench_points(arguments):
         runner = spice.Runner(folder / "whole", arguments.jobs, progress=False)
         decks = [entry[-1] for entry in planned]
         began = time.monotonic()
-        _, failed = runner.run(decks, label="bench")
+        results, failed = runner.run(decks, label="bench")
         ended = time.monotonic()
         if failed:
             raise BenchError("; ".join(failed.values()))
@@ -201,7 +195,7 @@ def bench_points(arguments):
         for cell in planned_job.cells:
             count, seconds, steps = costs[cell.name]
             print(f"  {cell.name:<14}{count:>8}{seconds / count * 1e3:>13.2f}{steps / count:>22.0f}")
-        if row := _inverters(kit, planned_job, folder, arguments.jobs, deck_seconds):
+        if row := _inverters(kit, planned_job, planned, results, deck_seconds, folder, arguments.jobs):
             count, old, new = row
             print(f"  Inverters' timing decks, {count} points: first engine {old:.1f}, current engine {new:.1f} "
                   "points per core-second")

@@ -3,6 +3,7 @@
 # Whole-corner benchmark figures and the pool's order
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
 
 import pytest
@@ -115,16 +116,13 @@ def test_time_points_equal_the_sum_of_every_transient(tmp_path):
     assert len(tran.findall(deck.text)) == 2
     echoed = tran.sub(r'\1    let counted = length(time)\n    echo "counted $&counted"\n', deck.text)
     runner = spice.Runner(tmp_path, jobs=1, progress=False)
-    results, failed = runner.run([deck])
-    assert not failed and len(runner.timed) == 1
-    spice._prepare(tmp_path / "echo")
-    (tmp_path / "echo" / "deck.sp").write_text(echoed)
-    spice._folder = tmp_path / "echo"
-    _, output, code, *_ = spice._simulate(("deck", echoed, spice.THREADS))
-    assert code == 0
+    results, failed = runner.run([deck, dataclasses.replace(deck, name="echoed", text=echoed)])
+    timed = {run.name: run for run in runner.timed}
+    assert not failed and sorted(timed) == ["counted", "echoed"]
+    output = (tmp_path / "runs" / "w00" / "echoed.log").read_text()
     counted = [int(value) for value in re.findall(r"^counted (\d+)$", output, re.M)]
     assert len(counted) >= 4
-    assert runner.timed[0].timepoints == sum(counted)
+    assert timed["counted"].timepoints == sum(counted)
 
 
 def test_deck_without_rusage_has_no_time_point_count(tmp_path):
@@ -132,7 +130,7 @@ def test_deck_without_rusage_has_no_time_point_count(tmp_path):
     cell = cells.cell("mv_inv_wp1")
     points = [{"state": 0, "levels": {}, "rising": True, "slew": 0.01, "load": 0.0005}]
     (_, deck), = characterize.timing_decks(kit, cell, cell.groups[0], FAST, points, "uncounted")
-    deck = type(deck)(**{**deck.__dict__, "text": deck.text.replace("rusage accept\n", "")})
+    deck = dataclasses.replace(deck, text=deck.text.replace("rusage accept\n", ""))
     runner = spice.Runner(tmp_path, jobs=1, progress=False)
     _, failed = runner.run([deck])
     assert not failed and runner.timed[0].timepoints is None

@@ -1,8 +1,8 @@
 {# First engine's timing deck, kept as the reference of python -m mivolt bench points #}
 * {{ deck.cell }} {{ deck.arc }} at {{ deck.corner }}: delay and slew at every grid point
 {% include "header.sp.j2" %}
-* the first engine ran Gear's method at the default truncation tolerance
-.option method=gear trtol=7
+* the first engine ran Gear's method at the default tolerances
+.option method=gear reltol=1e-3 trtol=7
 .param slew={{ deck.slews[0] }} cload={{ deck.loads[0] }} rising=1
 {% for pin in deck.sides %}
 .param level_{{ pin | lower }}=0
