@@ -234,8 +234,11 @@ truncation tolerance trtol at 0.01, far below its default of 7, so the truncatio
 waveform bends and Newton's error does not build up along a slow edge. With Gear's method at the default tolerances
 only the maximum step ever acted, and a charge-sharing inner node of mv_mux2i (A0 rising at 18.37 ns with A1 = 1
 and S = 0, 6.79 fF, tt_025C_1v80) left 1.67 ps on a delay of -200.7 ps, 1.67 times the 0.5 % bound of the engine's
-sample test. At the default reltol the output of mv_nand4 A at ss_125C_1v10 (A falling at 18.37 ns, 2.67 fF)
-drifted by 0.30 ps over the edge at a 40 ps step and by 0.13 ps at 10 ps, against 0.001 ps at reltol 1e-4.
+sample test (the extended sample of ``tests/test_engine.py``, run against the code of commit 5178579 on 20 December
+2026).
+At the default reltol the output of mv_nand4 A at ss_125C_1v10 (A falling at 18.37 ns, 2.67 fF) drifted by 0.30 ps
+over the edge at a 40 ps step and by 0.13 ps at 10 ps, against 0.001 ps at reltol 1e-4, in one-point decks run
+outside the test suite on 21 December 2026.
 The input ramp is written as 4 equal PWL segments of the same straight ramp, so each corner is a breakpoint of the
 transient and the edge is walked in at least 16 steps whatever the maximum step. A one-point deck of mv_inv_wp1 at
 tt_n40C_1v10 with a 0.023 ns input into 124.6 fF, run outside the test suite on 20 December 2026 on the trapezoidal
@@ -889,21 +892,29 @@ disable groups and its pins only.
      - 96.24 ms, 869
      - 54.33 ms, 320
 
-The inverters' timing decks ran at 71.3 points per core-second before and 150.7 after at the tt base (first engine
-5.7 and 5.4), and at 72.0 and 125.7 at tt_n40C_1v10 (first engine 2.5 and 2.4), which meets the earlier inverter goal of 100.
+The inverters' timing decks ran at 71.3 points per core-second before and 150.7 after at the tt base, and at 72.0
+and 125.7 at tt_n40C_1v10, which meets the earlier inverter goal of 100. The first engine's rates of the after run
+(5.4 and 2.4) are not quoted, because its deck kept Gear's method and trtol 7 but took the new reltol of 1e-4. With
+all three of its tolerances restored, ``python -m mivolt bench points --cells mv_inv_wp1 mv_inv_wp3 -j 2`` on two
+pinned cores at commit c778d4e on 21 December 2026 gave 6.0 and 2.2 for the first engine (5.7 and 2.5 before), with
+every first-engine value within 1 % or 0.5 ps of the current one, and 119.9 and 133.2 for the current engine on those
+inverter-only corners.
 
 Before the change, a multi-input point spent its time in device evaluation. A 600-point block of mv_nand4 A at the
-tt base took 12.5 s of analysis in a 13.8 s run: 73 % in the matrix load, which evaluates the eight transistors,
+tt base, run alone with ``rusage all`` outside the test suite on 20 December 2026, took 12.5 s of analysis in a
+13.8 s run: 73 % in the matrix load, which evaluates the eight transistors,
 over 285 time points a point at 2.9 Newton iterations each. The operating point that each ``tran`` solves first took
 about 7 iterations, under 1 % of the iterations, and the control statements and deck loading took the remaining
 1.2 s (about 2 ms a point). The time points came from two places: the 16 ramp corners, each a breakpoint after which
-ngspice restarts with a tenth of the step (80 of the 195 time points of a 0.01 ns input into 124.5 fF), and a maximum step that
-held every step of a slow input to a fortieth of the output slew, through the quiet part of the ramp as well. The
+ngspice restarts with a tenth of the step (80 of the 195 time points of a 0.01 ns input into 124.5 fF in the same
+block, from its time vector), and a maximum step that held every step of a slow input to a fortieth of the output slew, through the quiet part of the ramp as well. The
 change bought its factor of about two by letting the truncation error set the step (section 4) and by the four
-ramp corners and the earlier halt. Runs made beside other jobs on the same machine gave, at the tt base and
-tt_n40C_1v10, 48.2 and 38.4 points per core-second with Gear's method, trtol 0.001, a tenth of the slew and four
-segments, and 58.6 and 44.8 with trapezoidal integration and the earlier halt; ordering the pool by estimated cost
-instead of point count left both rates unchanged within 3 % on two workers (31.9 and 27.1 against 31.8 and 28.0).
+ramp corners and the earlier halt. ``python -m mivolt bench points -j 2`` runs made on 20 and 21 December 2026
+beside other jobs on the same machine, so rougher than the table, gave at the tt base and tt_n40C_1v10 48.2 and
+38.4 points per core-second at commit a9ed279 (Gear's method, trtol 0.001, a tenth of the slew and four segments)
+and 58.6 and 44.8 at commit 69e157b (trapezoidal integration and the earlier halt). The same command at commit
+5178579, once with the pool ordered by cost and once, through a wrapper outside the repository that set every
+deck's cost to zero, by point count, gave 31.8 and 28.0 against 31.9 and 27.1, within 4 % on two workers.
 The Newton tolerance and the delay's cap of section 4 were added for accuracy.
 
 Both goals of 60 are missed and stand on signoff/pending, and so does the goal of 100 beyond them. The transistors'
