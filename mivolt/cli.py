@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice, survey, tristate, twins
+from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice, study, survey, tristate, twins
 from .cells import ROOT
 from .kit import Kit, KitError
 
@@ -146,6 +146,7 @@ def parser():
     report.add_parsers(commands)
     bench.add_parser(commands)
     survey.add_parser(commands)
+    study.add_parser(commands)
     return top
 
 
@@ -155,6 +156,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
             liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError, twins.TwinError,
-            survey.SurveyError, tristate.TristateError) as error:
+            survey.SurveyError, tristate.TristateError, study.StudyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
