@@ -161,6 +161,16 @@ def test_deck_cost_by_hand():
     assert characterize.cost(ebufn, enable, 10) == 10 * characterize.ENABLE_COST * (12 + characterize.POINT_COST)
 
 
+# --- Engine comparison ---
+
+@pytest.mark.parametrize("name", ["delay", "transition"])
+def test_disagreement_prints_both_engines_in_ps(name):
+    first, current = _deck("first", 1, 0.0), _deck("current", 1, 0.0)
+    row = {"delay": 20e-12, "transition": 20e-12}
+    with pytest.raises(bench.BenchError, match=re.escape(f"{name} 12.5 ps against 10 ps from the current engine")):
+        bench.compare([first], {"first": [{**row, name: 12.5e-12}]}, [current], {"current": [{**row, name: 10e-12}]})
+
+
 # --- Devices of a netlist ---
 
 def test_devices_of_the_own_cells():

@@ -6,6 +6,7 @@
 import math
 import re
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -226,3 +227,62 @@ def test_left_group_gets_no_timing_deck(kit):
     planned = characterize.job_decks(kit, job)
     assert sorted({group.key for _, group, kind, _, _ in planned if kind == "timing"}) == ["A_negative", "C_negative", "D_negative"]
     assert sorted(group.related for _, group, kind, _, _ in planned if kind == "capacitance") == ["A", "B", "C", "D"]
+
+
+# --- Cells with every group failed or left out ---
+
+class _Runner:
+    """Capacitance decks read back hand-made rows, timing decks of the failing groups fail, and the others read back."""
+
+    def __init__(self, failing):
+        self.failing = failing
+
+    def run(self, decks, label="points"):
+        results, failed = {}, {}
+        for deck in decks:
+            if "_capacitance." in deck.name:
+                results[deck.name] = [{"charge": -3.6e-15 if point.split(",")[0].endswith("rise") else 3.6e-15,
+                                       "standing": 0.0, "window": 1e-9} for point in deck.points]
+            elif deck.arc in self.failing:
+                failed[deck.name] = f"deck {deck.name} failed"
+            else:
+                results[deck.name] = [{"delay": 1e-10, "transition": 1e-10} for _ in deck.points]
+        return results, failed
+
+
+@pytest.mark.parametrize("name, failing, left, kept", [
+    ("mv_inv_wp1", {"A_negative"}, set(), False),
+    ("mv_nand4", {"A_negative", "C_negative"}, {"B_negative", "D_negative"}, False),
+    ("mv_nand4", {"A_negative", "C_negative"}, {"B_negative"}, True),
+])
+def test_cell_is_written_while_one_group_stands(kit, name, failing, left, kept):
+    cell = cells.cell(name)
+    job = characterize.Job(BASE, (cell,), {name: {group.key: SMALL for group in cell.groups}},
+                           {(name, key): 1.2 for key in left})
+    tables, errors = characterize.characterize(kit, [job], _Runner(failing))
+    if kept:
+        assert sorted(tables[BASE][name].timing) == ["D_negative"]
+        assert sorted(tables[BASE][name].failed) == sorted(failing)
+    else:
+        assert name not in tables[BASE]
+        assert sorted(errors[BASE]) == sorted(f"deck {name}.{key}.{BASE.name} failed" for key in failing)
+
+
+# --- Driver waveform bend ---
+
+class _Kit:
+    def __init__(self, bend):
+        self.bent = SimpleNamespace(bend=lambda: bend, waveform=SimpleNamespace(name="driver_waveform_default"))
+
+    def header(self, corner=None):
+        return self.bent
+
+
+def test_driver_waveform_bent_exactly_to_the_limit_is_accepted():
+    stand_in = _Kit(characterize.STRAIGHT)
+    assert characterize.header_of(stand_in, cells.cell("mv_inv_wp1"), BASE) is stand_in.bent
+
+
+def test_driver_waveform_bent_past_the_limit_is_refused():
+    with pytest.raises(characterize.CharacterizeError, match="leaves a straight ramp by 0.10%"):
+        characterize.header_of(_Kit(math.nextafter(characterize.STRAIGHT, 1.0)), cells.cell("mv_inv_wp1"), BASE)
