@@ -22,12 +22,12 @@ module mv_ebufn (
 
     // tt_025C_1v80 cell_rise and cell_fall at 0.122474 ns and 0.0106732 pF. The TE_B path gives t01,
     // t10, t0Z, tZ1, t1Z and tZ0, of which t01 and t10 repeat the enable delays. The enable group is
-    // left out of the tt_025C_1v80 library (signoff/pending), so its delays come from the same deck
-    // run at that point alone. The disable cell_fall there is -0.019 ns and is held at zero, since a
-    // Verilog path delay cannot be negative.
+    // left out of the tt_025C_1v80 library, and no library holds a disable group while the disable
+    // study's result does not pass (signoff/pending), so both come from their own decks run at that
+    // point alone.
     specify
         (A => Z) = (0.156, 0.150);
-        (TE_B => Z) = (0.125, 0.115, 0.043, 0.125, 0.000, 0.115);
+        (TE_B => Z) = (0.125, 0.115, 0.072, 0.125, 0.039, 0.115);
     endspecify
 
 endmodule

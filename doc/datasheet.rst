@@ -134,6 +134,8 @@ edge, so each state feeds its own tables. No group carries a ``when``, as in the
      - positive_unate
      - A = 0 (cell_rise, 0 to Z), A = 1 (cell_fall, 1 to Z)
 
+The three_state_disable group is written only once the disable part is built, which it is not (section 4).
+
 The Verilog models carry path delays in a ``specify`` block, the two S paths of mv_mux2i as conditional paths with
 their polarity. Each delay is the tt_025C_1v80 cell_rise or cell_fall at 0.122474 ns and the middle load of the
 twin's load index, rounded to 1 ps, and lies inside the tables of every corner. The TE_B path of mv_ebufn carries
@@ -220,9 +222,10 @@ written unchanged. The input edge is the library's ramp, whose full swing takes 
    * - three_state_enable cell_rise, cell_fall
      - TE_B 50 % to Z 50 %, with Z starting at the rail opposite its final level
    * - three_state_disable cell_rise, cell_fall
-     - TE_B 50 % to the equivalent release, with Z held at half the supply: the ramp's start plus the charge that
-       the driver passes from then until its current has settled to 1 % of its enabled value after the ramp,
-       divided by the enabled current; cell_rise is 0 to Z (A = 0), cell_fall 1 to Z (A = 1)
+     - TE_B 50 % to the release, the first time after the ramp's start at which the current of a source holding Z
+       25 % of the supply away from its driven rail falls below a share of its value before the edge: 2 % for
+       cell_rise (0 to Z, A = 0) and 5 % for cell_fall (1 to Z, A = 1); chosen by the disable study below, and
+       written in no library while that study's result does not pass
    * - three_state_disable transitions
      - zero, written as a scalar, because a disabled output makes no transition
    * - Z capacitance
@@ -300,11 +303,11 @@ The three-state driver needs fixtures that a plain capacitive load cannot give, 
        so Z floats from the other rail when the driver turns on. Only the TE_B edge that enables the driver
        (falling) is simulated.
    * - three_state_disable
-     - Z held at half the supply by a voltage source, so the load never enters the deck and one point a slew
-       stands for its whole row. An operating point before the edge gives the enabled current. The transient halts
-       once TE_B has ended its ramp and the current has settled to 1 % of the enabled value. Only the rising TE_B
-       edge is simulated. The time from the ramp's start to the equivalent release sets the maximum step as the
-       output slew does in a timing deck, and is not written.
+     - Z held by a voltage source at 0.25 of the supply (A = 0) or 0.75 (A = 1), so the load never enters the
+       deck and one point a slew stands for its whole row. An operating point before the edge gives the enabled
+       current. The transient halts once TE_B has ended its ramp and the current has fallen below the release
+       level. Only the rising TE_B edge is simulated. The time from the ramp's start to the release sets the
+       maximum step as the output slew does in a timing deck, and is not written.
    * - Z capacitance
      - The capacitance deck with the ramp on Z, TE_B = 1 and no load capacitor.
    * - TE_B capacitance
@@ -313,28 +316,99 @@ The three-state driver needs fixtures that a plain capacitive load cannot give, 
 
 On a capacitive load a disabled output holds its level, so the disable delay needs a definition of its own. signoff
 1.6c simulates no three_state_disable entry (its arcs check notes "entry types that are not simulated:
-three_state_disable") and writes no deck for one, so it offered no definition to read. The driver's current with Z
-held at half the supply shows when the driver lets go, whatever the load, and half the supply is where a second
-driver on the same net meets it. The item stays on signoff/pending as a tool row, and ``python -m mivolt bench
-tristate`` (section 9) holds each written disable entry against a second simulation. signoff re-simulates the
-enable arcs, starting Z at the other rail, and the A arc.
+three_state_disable") and writes no deck for one, so it offered no definition to read, and the kit's ebufn_2 tables
+are the only reference. At tt_025C_1v80 the kit's disable cell_rise changes by at most 2.2 ps across the seven
+loads of a row, so the kit's deck saw little of the load, while its cell_fall changes by up to 42.8 ps. The definition is chosen by a study of load-independent definitions against them,
+described below, and the disable groups of mv_ebufn and ebufn_2 are written only while the study's committed result
+meets 25 % on each edge at every shipped corner that the twin survey keeps, for the definition and decks as they
+stand. It does not, so no library holds a disable group (signoff/pending, mivolt:part:disable). The Verilog model of
+mv_ebufn takes its t0Z and t1Z from the disable deck run at its sample point alone. signoff re-simulates the enable
+arcs, starting Z at the other rail, and the A arc.
+
+The study (``python -m mivolt study disable``) simulates the kit's ebufn_2 netlist at the kit's seven slews of each
+shipped corner in four families of definitions, listed below, and compares each with every entry of the kit's
+disable tables, cell_rise and cell_fall apart. The error of an entry is the magnitude of the difference over the
+kit's value, and a slew at which a candidate's event never comes counts past any bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Fixture and event
+     - Candidates
+   * - held current
+     - Z held by a source at a level away from its driven rail, TE_B 50 % to the first fall of the source's
+       current below a share of its enabled value
+     - levels 10 %, 25 %, 50 % and 75 % of the supply, shares 2 %, 3 %, 5 %, 7 %, 10 % and 20 %
+   * - held current, a share per edge
+     - the same, with one share for cell_rise and another for cell_fall, because the two edges release through
+       different devices (the pull-down behind the enable inverter, the pull-up gated by TE_B itself)
+     - levels 10 % and 25 %, every unequal pair of 2 %, 3 %, 5 %, 7 % and 10 %
+   * - equivalent release
+     - Z held as above, the ramp's start plus the charge passed until the current has settled to 1 % of its
+       enabled value, over the enabled current (the first definition of this project)
+     - levels 10 %, 25 %, 50 % and 75 %
+   * - resistive pull
+     - Z pulled to the other rail through a resistor with no load capacitor, TE_B 50 % to Z leaving its enabled
+       level by a share of the supply
+     - 3, 10, 30, 100 and 300 kohm, moves 5 %, 10 %, 20 % and 30 %
+
+The study runs in two phases. Phase one simulated tt_025C_1v80 alone, and the committed choice is the candidate
+whose worse edge has the least median there (ties go to the earlier candidate). The choice was committed before
+phase two simulated the other fifteen corners, so those fifteen are unseen by it. Both phases ran on 21 December
+2026, 88 candidates on 126 points a corner. The chosen definition (Z held 25 % from its rail, 2 % of the current
+for cell_rise and 5 % for cell_fall) gave 15.9 % and 16.2 % at tt_025C_1v80, and its medians at the sixteen corners
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cell_rise (%)
+     - cell_fall (%)
+   * - tt_025C_1v80 (seen)
+     - 15.9
+     - 16.2
+   * - tt_100C_1v80
+     - 15.1
+     - 15.1
+   * - ff_100C_1v65, ff_100C_1v95
+     - 8.1, 14.4
+     - 23.9, 35.9
+   * - ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95
+     - 9.8, 10.2, 12.8, 15.6
+     - 21.1, 14.9, 21.2, 18.7
+   * - ss_100C_1v40, ss_100C_1v60
+     - 25.3, 24.1
+     - 31.0, 29.2
+   * - ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44
+     - 18.6, 20.4, 21.4, 20.3
+     - 143.0, 89.2, 28.8, 3.6
+   * - ss_n40C_1v60, ss_n40C_1v76
+     - 22.4, 20.5
+     - 19.1, 31.1
+
+Seven of the sixteen corners miss 25 % on at least one edge. Over all sixteen corners, read after the choice, no
+candidate meets the bound everywhere, and the least worst median is 49.3 % (Z held 10 % from its rail, 10 % of the
+current, at ss_n40C_1v76 cell_fall). The kit's cell_fall is the hard edge: at 1.5 ns it is -103.7 ps at
+tt_025C_1v80 and +89.4 ps at tt_100C_1v80, and at 10 ns it runs from -1756 ps (ss_100C_1v40) to -4609 ps
+(ss_n40C_1v35), while every candidate's release moves smoothly with temperature. The study's report gives every
+candidate's medians at every corner.
+
+The release is a crossing of the current, and the TE_B ramp drives a displacement current through the gate-drain
+capacitances of the output stage, which stops at the ramp's end and turns the current back up. A crossing near that
+step can jump with the slew. On the twin at tt_025C_1v80 the chosen cell_fall is 38.4 ps, 25.1 ps and 32.4 ps at
+0.01 ns, 0.023 ns and 0.053 ns (the disable deck at the kit's slews, run outside the test suite on 21 December 2026).
+At tt_n40C_1v10 with A = 1, where the enabled current of mv_ebufn is only 10.6 uA, the current fell to 7.3 % of it
+and came back to 10.0 %, so a last crossing of 10 % jumped from 166.5 ps to 78.2 ps between TE_B slews of 0.1749 ns
+and 0.176 ns (single-point decks, 20 December 2026). The grid generator's midpoint check is what holds such a jump
+to the bound once the part is built.
 
 The enable fixture follows signoff's own enable decks, which pull Z to the other rail after an operating point in
 which it floats. The inner node between the two pull-up transistors of the driver is then left where the pull
 leaves it. A pull held from the operating point on left that node elsewhere, and ebufn_2's rise transition at
 ss_100C_1v40 (4.872 ns, 3.02 fF, A = 1) came out 608.6 ps against signoff's 666.2 ps, which failed its arcs item in
 ``signoff run signoff/twin_survey.toml`` on 20 December 2026. With the pull as signoff's it is 665.8 ps.
-
-The disable delay is taken from the charge and not from a crossing of the current, because the TE_B ramp drives a
-displacement current through the gate-drain capacitances of the output stage, which stops at the ramp's end and
-turns the current back up. Any crossing near that step jumps with the slew. At tt_n40C_1v10 with A = 1, where the
-enabled current is only 10.6 uA, the current fell to 7.3 % of it and came back to 10.0 %, so its last crossing of
-10 % jumped from 166.5 ps to 78.2 ps between TE_B slews of 0.1749 ns and 0.176 ns. Its first crossing jumped in the
-same way on ebufn_2 near 0.0324 ns in tt and near 0.1222 ns at ss_n40C_1v28, where the grid generator left the group
-6.72 times the bound at its 24-point cap. The equivalent release moved by at most 0.13 ps over the same steps
-(single-point decks and ``python -m mivolt grid``, run on 20 December 2026). The 1 % level lies at least 14 times
-above the off driver's leakage at every 125 C point probed (tt, ff, sf and fs at 1.10 V and ff at 1.80 V, at most
-0.068 % of the enabled current, fs at 1.10 V).
 
 A disable point whose current never falls to the release level is retried with twice the window, up to three times,
 and then fails its deck with the cell, arc and point named. The library is still written without that group, the
@@ -480,9 +554,8 @@ models/reference.CORNER.csv, and writes reports/twin_survey.md with the histogra
 class. The survey refuses a report in which liberty, logic or arcs failed or did not run, or in which a configured
 corner has no median. The corner's median is the median magnitude of (own - kit) / \|kit\| over every entry of the
 project's table. The disable arcs of ebufn_2 are not in it, because signoff simulates no three_state_disable entry
-(its reference table holds only the A and enable arcs of ebufn_2) and the kit's definition of the disable delay is
-not known, so the tristate bench prints the kit's disable delays beside the twin's as recorded rows (section 9). The
-table below gives each corner's median with the median of each twin alone, slowest corner first, from the run of
+(its reference table holds only the A and enable arcs of ebufn_2) and no library holds a disable group while the
+disable study's result does not pass (section 4). The table below gives each corner's median with the median of each twin alone, slowest corner first, from the run of
 20 December 2026.
 
 .. list-table::
@@ -640,10 +713,10 @@ signoff/twins.toml with all sixteen corners.
 
 signoff re-simulates the A arc and the enable arcs of mv_ebufn and ebufn_2, reads their libraries with OpenSTA and
 Yosys, and checks that TE_B and Z carry a capacitance and that TE_B's lies within a factor of 1.35 of its own. It
-simulates no three_state_disable entry and compares no output capacitance. ``python -m mivolt bench tristate`` holds
-both against second simulations at one point, and signoff runs it at every corner of signoff/cells_ci.toml for
-mv_ebufn and, with ``--set twins``, of signoff/twins_ci.toml and signoff/twins.toml for ebufn_2. The bench reads the
-written library of $SIGNOFF_CORNER, or the file given by ``--library``, and prints the figures below.
+compares no output capacitance. ``python -m mivolt bench tristate`` holds the written Z capacitance against a second
+simulation, and signoff runs it at every corner of signoff/cells_ci.toml for mv_ebufn and, with ``--set twins``, of
+signoff/twins_ci.toml and signoff/twins.toml for ebufn_2. The bench reads the written library of $SIGNOFF_CORNER, or
+the file given by ``--library``, and prints the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -655,30 +728,25 @@ written library of $SIGNOFF_CORNER, or the file given by ``--library``, and prin
      - worst edge of the written Z rise_capacitance and fall_capacitance against a constant-current charge of Z with
        TE_B = 1, in percent of the second method
      - at most 10
-   * - tristate.disable_excess
-     - worst of the written disable cell_rise and cell_fall against a plain deck of the same fixture on a fixed
-       1 ps step, over the 5 % or 2 ps bound
-     - at most 1.0
    * - tristate.z_capacitance_pf, z_capacitance_second_pf, charge_current_ua
      - the written Z capacitance, the second method's, and its charging current
      - none
-   * - tristate.disable_slew_ns, disable_rise_ns, disable_fall_ns
-     - the slew of the written axis nearest 0.122474 ns and the written disable delays there
+   * - tristate.kit_z_capacitance_pf
+     - ebufn_2 only: the kit's Z capacitance, printed for comparison and never written
      - none
-   * - tristate.kit_z_capacitance_pf, kit_disable_rise_ns, kit_disable_fall_ns
-     - ebufn_2 only: the kit's Z capacitance and its disable delays at the same slew and the first load, printed for
-       comparison and never written
-     - none
+
+While the disable part is not built (section 4) the bench refuses a library that holds a disable group. Once it is
+built, the bench also holds the written disable delays at the axis slew nearest 0.122474 ns against a plain deck of
+the same definition on a fixed 1 ps step (tristate.disable_excess, at most 1.0 of the 5 % or 2 ps bound). That deck
+sets each state's held level and share by its own lines, so a swapped edge in the timing deck shows.
 
 The constant-current charge starts Z on one rail, held by the same switched pull as the enable deck, and times it to
 the other rail in each state of A. Its current is set so that the written capacitance would take 0.5 ns over the
 swing, the time scale of the ramp deck's window, because the inner node of the off driver keeps drawing charge. The
-second method's capacitance is the current times that time over the supply, each edge the greater state. The
-disable deck of the bench maps A = 0 to cell_rise by its own line and works out the equivalent release with
-``meas`` on a fixed step, with no ``alter`` loop, halt or window estimate.
+second method's capacitance is the current times that time over the supply, each edge the greater state.
 
 ``python -m mivolt bench tristate --corner CORNER`` (with ``--set twins`` for ebufn_2) gave the figures below on the
-CI libraries of 20 December 2026. Capacitances are in fF and delays in ps, at the slew named in the last column.
+CI libraries of 20 December 2026, in fF. The Z capacitance deck has not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -687,71 +755,41 @@ CI libraries of 20 December 2026. Capacitances are in fF and delays in ps, at th
      - Z written
      - Z second
      - Error (%)
-     - Disable rise
-     - Disable fall
-     - Excess
-     - Slew (ns)
    * - mv_ebufn tt_025C_1v80
      - 3.170
      - 3.089
      - 4.05
-     - 43.3
-     - -18.7
-     - 0.006
-     - 0.122474
    * - mv_ebufn tt_125C_1v60
      - 3.438
      - 3.332
      - 4.65
-     - 55.6
-     - -9.2
-     - 0.008
-     - 0.122474
    * - mv_ebufn tt_n40C_1v10
      - 2.346
      - 2.249
      - 5.10
-     - 127.0
-     - 9.9
-     - 0.038
-     - 0.122474
    * - mv_ebufn ss_125C_1v40
      - 3.320
      - 3.196
      - 5.30
-     - 88.6
-     - -10.0
-     - 0.006
-     - 0.122474
    * - ebufn_2 tt_025C_1v80
      - 3.061
      - 2.981
      - 3.97
-     - 43.4
-     - -24.2
-     - 0.008
-     - 0.122474
    * - ebufn_2 ss_n40C_1v28
      - 2.383
      - 2.278
      - 5.16
-     - 84.3
-     - 53.4
-     - 0.020
-     - 0.0793701
 
 The written capacitance lies 4 % to 5.3 % above the constant-current charge at every corner, because the ramp deck
 draws the inner node's charge over its whole window while the charge method stops at the rail. The kit gives
 ebufn_2's Z 2.754 fF at tt_025C_1v80 and 2.434 fF at ss_n40C_1v28, against the twin's own 3.061 fF and 2.383 fF.
-(The 0.00408 pF sometimes quoted for ebufn_2 is the kit's TE_B capacitance, 4.083 fF.) The kit's disable delays at
-the same slews are 83.5 ps and 27.9 ps in tt and 149.5 ps and 88.3 ps at ss_n40C_1v28, 35 ps to 65 ps later than the
-twin's own by the equivalent release. The kit's definition is not known, and these figures are recorded, not
-bounded.
+(The 0.00408 pF sometimes quoted for ebufn_2 is the kit's TE_B capacitance, 4.083 fF.)
 
-tests/test_tristate_bench.py builds mv_ebufn at tt_025C_1v80 on a small grid and recomputes both figures from the
-bench's own rows: the capacitance from current, time and supply, within 10 % of the written one and in the same
-order of rise and fall, and each disable delay within the bound, the two edges apart by more than it. A swapped rise
-and fall of Z would change that order, because the two methods agree on it and the edges differ by more than 3 %.
+tests/test_tristate_bench.py builds mv_ebufn at tt_025C_1v80 on a small grid and recomputes the capacitance from the
+bench's own rows (current, time and supply), within 10 % of the written one and in the same order of rise and fall.
+A swapped rise and fall of Z would change that order, because the two methods agree on it and the edges differ by
+more than 3 %. The same test holds a library built with the disable group against the fixed-step deck, each edge
+within the bound and the two edges apart by more than it.
 
 10 Figures
 ==========
@@ -816,8 +854,9 @@ twin, whose groups all end at or below 0.49 of the bound. ``python -m mivolt twi
 sixteen corners of the five twins in 5 minutes 1 second, and ``signoff run signoff/twin_survey.toml`` passed 304
 liberty, 80 logic, 2144 arcs and 16 reference items.
 
-``python -m mivolt bench points -j 2`` builds whole six-cell corners, every timing, disable and capacitance deck,
-from an empty cache on the given workers. It prints the points per core-second over the pool's wall time, the share
+``python -m mivolt bench points -j 2`` builds whole six-cell corners, every timing and capacitance deck that the
+library build runs, from an empty cache on the given workers. The runs below still held the disable decks of the
+first definition, since the disable part was taken out of the libraries later (section 4). It prints the points per core-second over the pool's wall time, the share
 of that time after the first worker fell idle, and each cell's milliseconds and accepted time points a point, summed
 over its decks. It then runs the inverters' timing decks again on the first engine (``alterparam`` and ``reset``, a
 step of at most 2 ps or a twentieth of the input slew, one deck a group) and prints both engines' points per
@@ -947,7 +986,8 @@ mv_nand4 A and the mv_ebufn enable at ss_125C_1v10, mv_nand4 C and the enable at
 this change gave 1.67 on the sample without the last-row points, at the mv_mux2i point of section 4. A second test
 holds the pin capacitance of mv_nand4 B at tt_n40C_1v10, the Z capacitance of mv_ebufn at ss_125C_1v10 and the
 disable delays of mv_ebufn at the first and last slews of tt_n40C_1v10 to the same reference, with a worst change of
-0.31 of the bound. The same file runs the zero-crossing points again without the halt, which gives every value
+0.31 of the bound on the first disable definition and 0.14 on the chosen one (``pytest -s tests/test_engine.py``, 21
+December 2026). The same file runs the zero-crossing points again without the halt, which gives every value
 unchanged, and holds cases just inside and just past the step slack, the delay's cap, the last retry and the block
 size.
 tests/test_characterize.py compares the first and the last point of a four-point deck, after three ``alter`` steps,

@@ -746,3 +746,102 @@ ringing on integrated currents, in the disable halt, in the first point of a blo
        both bench corners.
      - python -m mivolt bench points
      - yes
+
+10 Disable definition
+=====================
+
+A second reading of the committed twin samples put the twin's disable class 51.3 % (cell_rise) and 170.3 %
+(cell_fall) off the kit's ebufn_2 tables at tt_025C_1v80, so the definition is now chosen by a study against the kit
+(datasheet, section 4). Cases 36 to 43 were raised by a review of that change that had only the requirements and the
+plan. Cases S1 and S2 were raised by the study's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Closed
+   * - 36
+     - The slowest-state rule applied to the tri-state arcs would write the 0 to Z release into disable cell_fall as
+       well, and an enable deck at the wrong A state has no Z event.
+     - high
+     - A = 0 for enable cell_fall and disable cell_rise, A = 1 for enable cell_rise and disable cell_fall.
+     - tests/test_study.py (the twin's disable deck at tt_025C_1v80, cell_fall below cell_rise at every kit slew),
+       tests/test_tristate.py (output edge by data level)
+     - yes
+   * - 37
+     - One median over both disable tables passes a copied cell_fall.
+     - high
+     - Each edge's median is judged apart at 25 %.
+     - tests/test_study.py (just past 25 % on each edge, both orders, a copied cell_fall that fails)
+     - yes
+   * - 38
+     - Judging the disable class at every shipped corner lets a corner with a poor kit table keep the groups out of
+       every library, and a dropped corner leaves the row without a bench.
+     - high
+     - The study judges the corners that the twin survey keeps, read from the twins' configuration, and reports a
+       dropped corner with its medians. The survey keeps all sixteen today.
+     - tests/test_study.py (kept and dropped corners); disable study report
+     - yes
+   * - 39
+     - A missed disable group left out and listed would put a kit-median gate on the pending list, and the
+       sixteen-corner condition cannot be judged in CI.
+     - high
+     - The disable groups are a part, written only while the committed sixteen-corner result passes and its key
+       (definition, parameters, study, disable and release deck templates) matches. No definition passes, so no
+       library holds a disable group and the part stands on the pending list. The CI re-run of the two twin corners
+       against the committed figures comes with the part.
+     - tests/test_study.py (key of the committed result, built only while the key matches),
+       tests/test_tristate_bench.py (cell table without the group, bench refuses a written group)
+     - part not built
+   * - 40
+     - The derating cannot serve a disable table, whose event is set by the device that turns off.
+     - high
+     - The disable groups lie outside the derating model's scope and are written from direct simulation.
+     - the derating's domain file, not built
+     - no
+   * - 41
+     - A report that shows every candidate at all sixteen corners cannot call fifteen of them unseen unless the
+       choice is made before they are simulated.
+     - medium
+     - Two phases. Phase one simulates tt_025C_1v80 and writes the choice, which was committed before phase two
+       ran. Phase two refuses a choice made for another candidate list, and checks that its own tt figures equal
+       the committed ones.
+     - python -m mivolt study disable, both phases on 21 December 2026; tests/test_study.py (another candidate
+       list refused)
+     - yes
+   * - 42
+     - The window and step rules have no output crossing or output slew to work from in a disable deck.
+     - low
+     - The disable deck halts once TE_B has ended its ramp and the current has fallen below the release level, and
+       takes its step from the time to the release.
+     - tests/test_engine.py (disable points against the 1 ps reference)
+     - yes
+   * - 43
+     - The complete-table rule asks for transitions that a disable group does not have.
+     - low
+     - cell_rise and cell_fall only, with scalar zero transitions.
+     - tests/test_tristate.py (transitions written as zero)
+     - yes
+   * - S1
+     - The kit's cell_fall turns from -103.7 ps at tt_025C_1v80 to +89.4 ps at tt_100C_1v80 at a 1.5 ns slew, which
+       no candidate whose release moves smoothly with temperature follows. The chosen definition misses 25 % at seven
+       of the sixteen corners, up to 143.0 % (ss_n40C_1v28 cell_fall), and the best candidate over all sixteen
+       reaches 49.3 %.
+     - high
+     - None found: the disable part stays not built and on the pending list with the medians of both candidates.
+     - disable study, phase two on 21 December 2026
+     - part not built
+   * - S2
+     - The chosen release is a crossing of the current, which the displacement current at the ramp's end can move
+       with the slew: the twin's cell_fall at tt_025C_1v80 is 38.4 ps, 25.1 ps and 32.4 ps at 0.01 ns, 0.023 ns and
+       0.053 ns.
+     - medium
+     - None while the part is not built. Once it is, the grid generator's midpoint check holds such a step to the
+       bound or leaves the group out.
+     - the disable deck at the kit's slews, run outside the test suite on 21 December 2026
+     - part not built

@@ -4,12 +4,21 @@
 # ----------------------------------------------------------------------------
 
 import functools
+import hashlib
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+# Disable definition, chosen by python -m mivolt study disable
+DISABLE_FAMILY    = "held current, a share per edge"
+DISABLE_LEVEL     = 0.25                                  # output held this share of the supply from its enabled rail
+DISABLE_SHARES    = {"cell_rise": 0.02, "cell_fall": 0.05}  # event: held current at this share of its enabled value
+DISABLE_TEMPLATES = ("study.sp.j2", "disable.sp.j2", "release.sp.j2")
+DISABLE_RESULT    = ROOT / "reports" / "disable_result.toml"
 
 
 class CellError(ValueError):
@@ -104,6 +113,32 @@ def _devices(netlist, name):
     return count
 
 
+# --- Disable part ---------------------------------------------------------------
+
+def disable_parameters():
+    return (("level", DISABLE_LEVEL), ("rise_share", DISABLE_SHARES["cell_rise"]), ("fall_share", DISABLE_SHARES["cell_fall"]))
+
+
+def disable_key(family=DISABLE_FAMILY, parameters=None):
+    """Digest of a disable definition, its parameters and the deck templates that carry it."""
+    hasher = hashlib.sha256()
+    hasher.update(f"{family}\n{tuple(parameters or disable_parameters())!r}\n".encode())
+    for template in DISABLE_TEMPLATES:
+        hasher.update((ROOT / "templates" / "decks" / template).read_bytes())
+    return hasher.hexdigest()
+
+
+def disable_built(path=DISABLE_RESULT):
+    """Whether the disable groups are written: the committed study result passes and its key is the current one."""
+    try:
+        result = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"the disable study's result cannot be read: {error}") from None
+    if not isinstance(result.get("passes"), bool) or not isinstance(result.get("key"), str):
+        raise CellError(f"{path} needs passes and key (python -m mivolt study disable --phase 2 writes them)")
+    return result["passes"] and result["key"] == disable_key()
+
+
 def _nand4_groups():
     pins = ("A", "B", "C", "D")
     return tuple(Group(pin, "Y", "combinational", "negative_unate", ({other: 1 for other in pins if other != pin},)) for pin in pins)
@@ -115,6 +150,10 @@ def _nor4_groups():
 
 
 # --- Cell table ----------------------------------------------------------------
+
+# The disable group of the tri-state driver is written only while the disable study's committed result passes
+# for the current definition and decks. A = 0 gives 0 to Z (cell_rise), A = 1 gives 1 to Z (cell_fall).
+DISABLE = Group("TE_B", "Z", "three_state_disable", "positive_unate", ({"A": 0}, {"A": 1}), "A")
 
 CELLS = {cell.name: cell for cell in (
     Cell("mv_inv_wp1", "inv_1", "inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", "(!A)",
@@ -135,7 +174,7 @@ CELLS = {cell.name: cell for cell in (
     Cell("mv_ebufn", "ebufn_2", "ebufn_2", ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"), ("A", "TE_B"), "Z", "(A)", (
         Group("A", "Z", "combinational", "positive_unate", ({"TE_B": 0},)),
         Group("TE_B", "Z", "three_state_enable", "negative_unate", ({"A": 0}, {"A": 1}), "A"),
-        Group("TE_B", "Z", "three_state_disable", "positive_unate", ({"A": 0}, {"A": 1}), "A"),
+        *((DISABLE,) if disable_built() else ()),
     ), three_state="(TE_B)"),
 )}
 

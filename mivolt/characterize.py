@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import spice
-from .cells import Group
+from .cells import DISABLE_LEVEL, DISABLE_SHARES, Group
 from .spice import number
 
 RAMP_START   = 10e-12
@@ -26,7 +26,6 @@ SETTLED      = 0.001                         # most standing current times windo
 SETTLED_OFF  = 0.05                          # the same for a three-state output, whose off driver leaks
 STRAIGHT     = 0.001                         # most bend of the library's driver waveform
 BLOCK        = 600                           # most points in one deck
-RELEASED     = 0.01                          # a disabled driver's current has settled at this share
 SETTLED_INPUT = 0.001                        # a disabling ramp has ended this share of the swing from its rail
 PULL_ON      = (0.43e-9, 0.46e-9)            # an enabled output is pulled to the other rail from here
 PULL_OFF     = (1.93e-9, 1.96e-9)            # and let go here, as signoff's own enable decks do
@@ -100,7 +99,7 @@ def start_of(group):
 
 
 def _halt(group, corner, output_rising, low, high):
-    """Condition on the watched quantity that ends a point: past the last threshold, or a driver's current settled."""
+    """Condition on the watched quantity that ends a point: past the last threshold, or a driver's current released."""
     if group.timing_type == "three_state_disable":
         return "> $halting" if output_rising else "< $halting"
     return f"> {number(high + HALT * corner.vdd)}" if output_rising else f"< {number(low - HALT * corner.vdd)}"
@@ -113,10 +112,21 @@ def _halt_input(group, corner, rising, edge):
     return f"{'>' if rising else '<'} {edge['input']}"
 
 
+def held_level(group, levels, vdd):
+    """Volts at which a disable deck holds the output: DISABLE_LEVEL of the supply from the rail it was driven to."""
+    return (1 - DISABLE_LEVEL if levels[group.data] else DISABLE_LEVEL) * vdd
+
+
+def release_share(group, levels):
+    """Share of the enabled current at which the driver counts as released, by the edge that the data level gives."""
+    return DISABLE_SHARES["cell_rise" if group.output_edge(True, levels) else "cell_fall"]
+
+
 def _block(header, corner, group, points, offset, halt):
     """The template's view of one block: an edge and side state, its point lists, thresholds and guesses."""
     rising = points[0]["rising"]
     output_rising = group.output_edge(rising, points[0]["levels"])
+    disable = group.timing_type == "three_state_disable"
     swing = header.swing_per_slew()
     low = header.thresholds["slew_lower_threshold_pct_fall"] / 100 * corner.vdd
     high = header.thresholds["slew_upper_threshold_pct_rise"] / 100 * corner.vdd
@@ -145,6 +155,8 @@ def _block(header, corner, group, points, offset, halt):
         "window_guess": number(WINDOW_GUESS[halt]),
         "edge": edge,
         "preset": number(0.0 if output_rising else corner.vdd) if group.timing_type == "three_state_enable" else "",
+        "held_level": number(held_level(group, points[0]["levels"], corner.vdd)) if disable else "",
+        "share": number(release_share(group, points[0]["levels"])) if disable else "",
     }
 
 
@@ -178,10 +190,8 @@ def _content(kit, cell, corner, group, parts, values, halt, pull=False):
         "floor": number(ENGINE_FLOOR),
         "retries": RETRIES,
         "start": number(start_of(group)),
-        "settled": number(RELEASED),
         "pull_on": [number(time) for time in PULL_ON],
         "pull_off": [number(time) for time in PULL_OFF],
-        "half": number(corner.vdd / 2),
         "swing": number(header.swing_per_slew()),
         "printed": values,
     }
@@ -190,7 +200,7 @@ def _content(kit, cell, corner, group, parts, values, halt, pull=False):
 def _label(point, group):
     state = " ".join(f"{pin}={level}" for pin, level in sorted(point["levels"].items()))
     edge = "rise" if point["rising"] else "fall"
-    load = "output held at half the supply" if group.timing_type == "three_state_disable" else f"load {point['load']:.6g} pF"
+    load = "output held by a source" if group.timing_type == "three_state_disable" else f"load {point['load']:.6g} pF"
     return f"{group.related} {edge}{', ' + state if state else ''}, slew {point['slew']:.6g} ns, {load}"
 
 
@@ -256,8 +266,8 @@ DISABLE_VALUES = ("delay", "transition", "enabled", "supply", "temperature")
 
 
 def timing_points(group, grid):
-    """Points of a group on its grid. A disable deck holds the output at half the supply, so the load
-    never enters it and one load stands for the row."""
+    """Points of a group on its grid. A disable deck holds the output by a source, so the load never
+    enters it and one load stands for the row."""
     loads = grid.loads[:1] if group.timing_type == "three_state_disable" else grid.loads
     return [{"state": index, "levels": dict(state), "rising": rising, "slew": slew, "load": load}
             for index, state in enumerate(group.sides)

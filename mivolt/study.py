@@ -3,17 +3,17 @@
 # Disable definition study on the kit's ebufn_2
 # ----------------------------------------------------------------------------
 
-import hashlib
+import datetime
 import math
 import statistics
-import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import LibertyParserError
 
-from . import characterize, spice, twins, tristate
+from . import cells, characterize, spice, twins, tristate
 from .cells import ROOT
 from .characterize import NANO, RAMP_START
 from .kit import Kit, KitError
@@ -31,11 +31,11 @@ MOVES        = (0.05, 0.10, 0.20, 0.30)         # of the supply, the pulled outp
 STEPS        = 500                              # most step: this share of the full ramp
 STEP_FLOOR   = 0.5e-12
 TAIL         = 2e-9                             # run on past the ramp by this, or one more ramp if longer
+RELEASED     = 0.01                             # the equivalent release's current has settled at this share
 EDGES        = {"cell_rise": 0, "cell_fall": 1} # data level: 0 to Z is a rise, 1 to Z a fall
 CHOICE_FILE  = ROOT / "reports" / "disable_choice.toml"
 RESULT_FILE  = ROOT / "reports" / "disable_result.toml"
 REPORT_FILE  = ROOT / "reports" / "disable_study.md"
-TEMPLATES    = ("study.sp.j2", "disable.sp.j2")
 CONFIG       = ROOT / "signoff" / "twins.toml"
 COMMAND      = "python -m mivolt study disable"
 
@@ -112,11 +112,13 @@ def fixtures():
 
 def kit_tables(kit, corner_name):
     """{edge: (slews, values [slew, load])} of the kit's ebufn_2 disable group at a corner."""
-    output = tristate._kit_output(kit, TWIN, corner_name)
     try:
+        output = tristate._kit_output(kit, TWIN, corner_name)
         found = tristate._disable_tables(output, f"the kit's {TWIN} at {corner_name}")
-    except tristate.TristateError as error:
-        raise StudyError(f"{kit.library_path(corner_name)}: {error}") from None
+    except KitError as error:
+        raise StudyError(str(error)) from None
+    except (tristate.TristateError, ValueError, LibertyParserError) as error:
+        raise StudyError(f"{kit.library_path(corner_name)}: {' '.join(str(error).split())[:200]}") from None
     for edge, (slews, values) in found.items():
         if not np.all(np.isfinite(values)) or values.ndim != 2 or len(slews) < 2:
             raise StudyError(f"{kit.library_path(corner_name)}: the disable {edge} of {TWIN} is not a table of numbers")
@@ -153,7 +155,7 @@ def study_decks(kit, cell, corner, slews):
         content = {"cell": cell.name, "corner": corner.name, "fixture": fixture, "nodes": characterize._nodes(cell),
                    "held": level is not None, "resistance": number(resistance or 0), "points": points,
                    "shares": vectors, "start": number(RAMP_START), "input": number(input_level),
-                   "settled": number(characterize.RELEASED), "vdd": number(corner.vdd), "printed": printed}
+                   "settled": number(RELEASED), "vdd": number(corner.vdd), "printed": printed}
         text = spice.render("study.sp.j2", deck=content, models=kit.section(corner.process), netlist=cell.netlist,
                             temp=number(corner.temp), vdd=number(corner.vdd), process=corner.process)
         name = f"study.{TWIN}.{fixture.replace(' ', '_').replace('%', '')}.{corner.name}"
@@ -240,11 +242,7 @@ def kept_corners(config=CONFIG):
 
 def key(candidate):
     """The definition, its parameters and the deck templates, as one digest."""
-    hasher = hashlib.sha256()
-    hasher.update(f"{candidate.family}\n{candidate.name}\n{candidate.parameters!r}\n".encode())
-    for template in TEMPLATES:
-        hasher.update((spice.TEMPLATES / template).read_bytes())
-    return hasher.hexdigest()
+    return cells.disable_key(candidate.family, candidate.parameters)
 
 
 # --- Runs ------------------------------------------------------------------------
@@ -363,7 +361,7 @@ def write_report(path, chosen, choice, found, kept, dropped, order, best_name, d
              f"| levels {', '.join(_percent(level) for level in EDGE_LEVELS)}; every unequal pair of "
              f"{', '.join(_percent(share) for share in EDGE_SHARES)} |",
              f"| equivalent release | the same | time at which the enabled current would have passed the charge that "
-             f"flowed until the current settled at {_percent(characterize.RELEASED)} | levels "
+             f"flowed until the current settled at {_percent(RELEASED)} | levels "
              f"{', '.join(_percent(level) for level in LEVELS)} |",
              f"| resistive pull | Z pulled to the other rail, no load capacitor | Z leaves its enabled level by a share "
              f"of the supply | {', '.join(_ohms(value) for value in RESISTANCES)} ohms; moves "
@@ -398,7 +396,7 @@ def write_report(path, chosen, choice, found, kept, dropped, order, best_name, d
                                                    f"{_cell(found[corner][name]['cell_fall'])}" for corner in corners) + " |")
     lines += ["", "## 4 Run", "",
               f"`{COMMAND} --phase 1` and `{COMMAND} --phase 2` on {date}, ngspice {spice.version()}, "
-              f"{sum(len(found) for found in [found])} corners. The survey's dropped corners: "
+              f"{len(found)} corners. The survey's dropped corners: "
               f"{', '.join(dropped) if dropped else 'none'}.", ""]
     Path(path).write_text("\n".join(lines))
 
@@ -406,7 +404,6 @@ def write_report(path, chosen, choice, found, kept, dropped, order, best_name, d
 # --- Command -----------------------------------------------------------------------
 
 def study_command(arguments):
-    import datetime
     kit = Kit()
     every = candidates()
     order = [candidate.name for candidate in every]
@@ -431,7 +428,7 @@ def study_command(arguments):
                  datetime.date.today().isoformat())
     medians = {corner: found[corner][chosen.name] for corner in found}
     print(f"wrote {arguments.result} and {arguments.report}: {chosen.name} "
-          f"{'meets' if passes(medians, kept) else 'misses'} 25 % on each edge at every kept corner")
+          f"{'meets' if passes(medians, kept) else 'does not meet'} 25 % on each edge at every kept corner")
     return 0
 
 

@@ -72,8 +72,11 @@ def _disable_tables(output, where):
     return found
 
 
-def read_figures(path, name):
-    """Figures of one three-state cell of a Liberty file: Z capacitance and the disable delay by slew."""
+def read_figures(path, name, disable=True):
+    """Figures of one three-state cell of a Liberty file: Z capacitance and, where written, the disable delay by slew.
+
+    While the disable part is not built (disable False) the library must hold no disable group.
+    """
     path = Path(path)
     if not path.is_file():
         raise TristateError(f"no library {path}")
@@ -92,6 +95,11 @@ def read_figures(path, name):
         rise, fall = float(output["rise_capacitance"]), float(output["fall_capacitance"])
     except (TypeError, ValueError):
         raise TristateError(f"{where}: rise_capacitance and fall_capacitance are needed") from None
+    if not disable:
+        if any(_text(timing["timing_type"]) == "three_state_disable" for timing in output.get_groups("timing")):
+            raise TristateError(f"{where}: a three_state_disable group is written, but the disable study's committed "
+                                "result does not build the disable part")
+        return Figures(rise, fall, (), (), ())
     tables = {}
     for table_name, (slews, values) in _disable_tables(output, where).items():
         if not np.allclose(values, values[:, :1], rtol=0, atol=1e-9):
@@ -192,17 +200,25 @@ def charge_capacitance(rows, cell, corner, current):
 
 
 def release_deck(kit, cell, corner, slew):
-    """The disable arc at one slew in every state, on a fixed step of 1 ps."""
-    group = next(group for group in cell.groups if group.timing_type == "three_state_disable")
+    """The disable arc at one slew in every state, on a fixed step of 1 ps.
+
+    The held level and share of each state are written out here rather than taken from the timing deck's own, so
+    that a swapped edge there shows. A low data pin holds the output low, and its release is the 0 to Z cell_rise.
+    """
+    group = cells.DISABLE
     header = characterize.header_of(kit, cell, corner)
     full = slew * NANO * header.swing_per_slew()
-    points = [{"label": f"{group.related} rise, {_label(state)}, slew {slew:.6g} ns",
-               "levels": {pin: number(level * corner.vdd) for pin, level in state.items()}} for state in group.sides]
+    points = []
+    for state in group.sides:
+        high = bool(state[group.data])
+        points.append({"label": f"{group.related} rise, {_label(state)}, slew {slew:.6g} ns",
+                       "levels": {pin: number(level * corner.vdd) for pin, level in state.items()},
+                       "held": number((1 - cells.DISABLE_LEVEL if high else cells.DISABLE_LEVEL) * corner.vdd),
+                       "share": number(cells.DISABLE_SHARES["cell_fall" if high else "cell_rise"])})
     content = {"cell": cell.name, "arc": group.key, "corner": corner.name, "vdd": number(corner.vdd),
                "related": group.related, "nodes": _nodes(cell), "watch": group.output.lower(), "points": points,
                "start": number(characterize.RAMP_START), "end": number(characterize.RAMP_START + full),
                "input": number(header.thresholds["input_threshold_pct_rise"] / 100 * corner.vdd),
-               "half": number(corner.vdd / 2), "settled": number(characterize.RELEASED),
                "step": number(RELEASE_STEP), "stop": number(characterize.RAMP_START + full + 5 * NANO)}
     text = spice.render("release.sp.j2", deck=content, header=_header(kit, corner), netlist=_netlist(cell))
     return spice.Deck(name=f"{cell.name}.release.{corner.name}", text=text, cell=cell.name, arc=group.key,
@@ -216,7 +232,7 @@ def release_delays(rows, cell):
     Liberty and OpenSTA count 0 to Z as a rise, so a low data pin gives cell_rise. The mapping is written out here
     rather than taken from the writer's own, so that a swapped edge in the writer shows.
     """
-    group = next(group for group in cell.groups if group.timing_type == "three_state_disable")
+    group = cells.DISABLE
     if len(rows) != len(group.sides):
         raise TristateError(f"{cell.name}: {len(rows)} release results for {len(group.sides)} states")
     found = {}
@@ -243,29 +259,36 @@ def sample_slew(slews):
     return min(slews, key=lambda slew: (abs(slew - SAMPLE_SLEW), slew))
 
 
-def measure(kit, cell, corner, library, runner):
-    """{figure: value} of one three-state cell at one corner: its library against the second simulations."""
-    figures = read_figures(library, cell.name)
-    slew = sample_slew(figures.slews)
-    row = figures.slews.index(slew)
+def measure(kit, cell, corner, library, runner, disable=None):
+    """{figure: value} of one three-state cell at one corner: its library against the second simulations.
+
+    The disable figures are measured only while the disable part is built (disable None asks the cells table).
+    """
+    disable = cells.disable_built() if disable is None else disable
+    figures = read_figures(library, cell.name, disable)
     current = charge_current(max(figures.rise_capacitance, figures.fall_capacitance), corner)
-    decks = [charge_deck(kit, cell, corner, current), release_deck(kit, cell, corner, slew)]
+    decks = [charge_deck(kit, cell, corner, current)]
+    if disable:
+        slew = sample_slew(figures.slews)
+        decks.append(release_deck(kit, cell, corner, slew))
     results, failed = runner.run(decks, label="tri-state")
     if failed:
         raise TristateError("; ".join(failed.values()))
     second_capacitance = charge_capacitance(results[decks[0].name], cell, corner, current)
-    second_delays = release_delays(results[decks[1].name], cell)
-    written_delays = {"cell_rise": figures.cell_rise[row], "cell_fall": figures.cell_fall[row]}
-    return {
+    found = {
         "z_capacitance_pf": (figures.rise_capacitance + figures.fall_capacitance) / 2,
         "z_capacitance_second_pf": sum(second_capacitance) / 2,
         "charge_current_ua": current / 1e-6,
         "z_capacitance_error_pct": capacitance_error((figures.rise_capacitance, figures.fall_capacitance), second_capacitance),
-        "disable_slew_ns": slew,
-        "disable_rise_ns": written_delays["cell_rise"],
-        "disable_fall_ns": written_delays["cell_fall"],
-        "disable_excess": disable_excess(written_delays, second_delays),
     }
+    if disable:
+        row = figures.slews.index(slew)
+        written_delays = {"cell_rise": figures.cell_rise[row], "cell_fall": figures.cell_fall[row]}
+        second_delays = release_delays(results[decks[1].name], cell)
+        found.update({"disable_slew_ns": slew, "disable_rise_ns": written_delays["cell_rise"],
+                      "disable_fall_ns": written_delays["cell_fall"],
+                      "disable_excess": disable_excess(written_delays, second_delays)})
+    return found
 
 
 # --- Bench ------------------------------------------------------------------------------------
@@ -288,11 +311,12 @@ def bench_tristate(arguments):
         found = measure(kit, cell, corner, library, spice.Runner(folder, 1, progress=False))
         if arguments.set == "twins":
             found["kit_z_capacitance_pf"] = kit_capacitance(kit, cell.twin, corner.name)
-            kit_delays = kit_disable(kit, cell.twin, corner.name, found["disable_slew_ns"])
-            found["kit_disable_rise_ns"] = kit_delays["cell_rise"]
-            found["kit_disable_fall_ns"] = kit_delays["cell_fall"]
+            if "disable_slew_ns" in found:
+                kit_delays = kit_disable(kit, cell.twin, corner.name, found["disable_slew_ns"])
+                found["kit_disable_rise_ns"] = kit_delays["cell_rise"]
+                found["kit_disable_fall_ns"] = kit_delays["cell_fall"]
     except (TristateError, KitError, corners.CornerError, spice.SpiceError, characterize.CharacterizeError,
-            twins.TwinError) as error:
+            twins.TwinError, cells.CellError) as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     for key, value in found.items():

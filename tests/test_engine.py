@@ -120,13 +120,16 @@ def test_step_rule_on_charge_and_release_decks(kit, tmp_path):
     """Pin and Z capacitance and the disable delay against the same decks at a 1 ps step by Gear's method."""
     slow, hot = corners.parse("tt_n40C_1v10"), corners.parse("ss_125C_1v10")
     nand4, ebufn = cells.cell("mv_nand4"), cells.cell("mv_ebufn")
-    chosen = cells.chosen(["mv_nand4", "mv_ebufn"])
+
+    # the disable group as written once its part is built, on its committed grid
+    disable = cells.DISABLE
+    built = dataclasses.replace(ebufn, groups=tuple(group for group in ebufn.groups if group != disable) + (disable,))
+    chosen = [nand4, built]
     grids = {corner: grid.load(corner, chosen).grids(chosen) for corner in (slow, hot)}
     charges = [(_, deck) for _, deck in characterize.capacitance_decks(kit, nand4, nand4.groups[1], slow,
                                                                        grids[slow]["mv_nand4"]["B_negative"])]
     output = characterize.output_group(ebufn)
     charges += characterize.capacitance_decks(kit, ebufn, output, hot, grids[hot]["mv_ebufn"]["A_positive"])
-    disable = next(group for group in ebufn.groups if group.timing_type == "three_state_disable")
     axes = grids[slow]["mv_ebufn"][disable.key]
     points = [point for point in characterize.timing_points(disable, axes) if point["slew"] in (axes.slews[0], axes.slews[-1])]
     releases = characterize.timing_decks(kit, ebufn, disable, slow, points, "release")

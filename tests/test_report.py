@@ -32,7 +32,7 @@ def test_plain_rows_pass(key):
     assert not report.gate_rows([(key, "any reason at all")])
 
 
-@pytest.mark.parametrize("key, gate", [("cells_ci:spec:disable", True), ("twins_ci:spec:z_capacitance", True),
+@pytest.mark.parametrize("key, gate", [("cells_ci:spec:z_capacitance", True), ("twins_ci:spec:z_capacitance", True),
                                        ("cells_ci:spec:decoder_delay", False), ("nokit:spec:disable", False)])
 def test_spec_row_resolves_to_its_figure(key, gate):
     """A signoff key names the row, so its figure is read from the configuration."""

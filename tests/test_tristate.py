@@ -22,7 +22,8 @@ SLOW    = 0.122474
 SMALL   = Grid((0.0531329, SLOW), (0.00356533, 0.00952062))
 WIDE    = Grid((0.01, 0.1, 1.0), (0.0005, 0.005, 0.05))
 EBUFN   = cells.cell("mv_ebufn")
-STUCK   = dataclasses.replace(EBUFN, name="mv_ebufn_stuck", source=CASES / "ebufn_stuck.spice")
+BUILT   = dataclasses.replace(EBUFN, groups=EBUFN.groups + (cells.DISABLE,))    # as written once the disable part is built
+STUCK   = dataclasses.replace(BUILT, name="mv_ebufn_stuck", source=CASES / "ebufn_stuck.spice")
 DISABLE = "TE_B_disable_positive"
 
 
@@ -32,7 +33,7 @@ def kit():
 
 
 def _group(key):
-    return next(group for group in EBUFN.groups if group.key == key)
+    return next(group for group in BUILT.groups if group.key == key)
 
 
 def _runner(folder):
@@ -103,7 +104,7 @@ def test_disable_tables_missing_point_refused(kit):
     rows = _disable_rows(WIDE)
     del rows[1, True, 1.0, 0.0005]
     with pytest.raises(characterize.CharacterizeError,
-                       match=r"no result for TE_B rise, A=1, slew 1 ns, output held at half the supply"):
+                       match=r"no result for TE_B rise, A=1, slew 1 ns, output held by a source"):
         characterize.timing_tables(kit.header(), _group(DISABLE), WIDE, rows)
 
 
@@ -207,7 +208,7 @@ def test_failed_disable_deck_leaves_the_other_groups(kit, tmp_path):
         return results, errors
 
     runner.run = refusing
-    tables, errors = characterize.characterize(kit, [_job(EBUFN)], runner)
+    tables, errors = characterize.characterize(kit, [_job(BUILT)], runner)
     assert errors[BASE] == []
     entry = tables[BASE]["mv_ebufn"]
     assert list(entry.failed) == [DISABLE] and "refused by the test" in entry.failed[DISABLE]
@@ -223,10 +224,11 @@ def test_failed_disable_deck_leaves_the_other_groups(kit, tmp_path):
 # --- Disable measurement against a plain deck -----------------------------------------
 
 def _plain_release(kit, folder, slew):
-    """(delay, transition) in s of A=0 and A=1 from a plain deck on a fixed 1 ps step, Z held at 0.9 V.
+    """(delay, transition) in s of A=0 and A=1 from a plain deck on a fixed 1 ps step.
 
-    The equivalent release is worked out here from the written waveform: the charge from the ramp's start until the
-    current has settled to 1 % of its enabled value after the ramp, over the enabled current.
+    Z is held 0.45 V from the rail that the driver holds it at (0.45 V for A=0, 1.35 V for A=1), and the driver
+    counts as released where the current first falls below 2 % (A=0) or 5 % (A=1) of its value before the edge,
+    worked out here from the written waveform.
     """
     models = "\n".join(kit.section("tt"))
     start, ramp = 10e-12, slew / 0.6 * 1e-9
@@ -239,11 +241,12 @@ vgnd vgnd 0 0
 va a 0 0
 vte_b te_b 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} 1.8)
 xdut a te_b vgnd vgnd vpwr vpwr z mv_ebufn
-vz z 0 0.9
+vz z 0 0.45
 .control
 tran 1p 2n 0 1p
 wrdata low.txt i(vz) v(te_b)
 alter va dc = 1.8
+alter vz dc = 1.35
 tran 1p 2n 0 1p
 wrdata high.txt i(vz) v(te_b)
 quit
@@ -255,15 +258,12 @@ quit
     done = subprocess.run(["ngspice", "-b", "release.sp"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:]
     found = []
-    for name in ("low.txt", "high.txt"):
+    for name, share in (("low.txt", 0.02), ("high.txt", 0.05)):
         data = np.loadtxt(folder / name)
-        time, current, enable = data[:, 0], data[:, 1], data[:, 3]
-        enabled = current[0]
-        settled = next(index for index in range(len(time))
-                       if enable[index] >= 0.999 * 1.8 and abs(current[index]) < 0.01 * abs(enabled))
-        kept = (time >= start) & (np.arange(len(time)) <= settled)
-        charge = np.trapezoid(current[kept], time[kept])
-        released = start + charge / enabled
+        time, current, enable = data[:, 0], np.abs(data[:, 1]), data[:, 3]
+        level = share * current[0]
+        below = next(index for index in range(1, len(time)) if time[index] > start and current[index] < level)
+        released = np.interp(level, current[below - 1:below + 1][::-1], time[below - 1:below + 1][::-1])
         crossed = np.interp(0.9, enable[time <= start + ramp], time[time <= start + ramp])
         found.append((released - crossed, released - start))
     return found
@@ -280,7 +280,7 @@ def test_disable_against_plain_deck(kit, tmp_path):
     tables = characterize.timing_tables(kit.header(), group, SMALL, found)
 
     (low_delay, low_transition), (high_delay, high_transition) = _plain_release(kit, tmp_path, SLOW)
-    print(f"A=0: {low_delay * 1e12:.2f} ps, {low_transition * 1e12:.2f} ps; "
+    print(f"A=0: {low_delay * 1e12:.2f} ps, {low_transition * 1e12:.2f} ps, "
           f"A=1: {high_delay * 1e12:.2f} ps, {high_transition * 1e12:.2f} ps")
     slew = SMALL.slews.index(SLOW)
     for name, seconds in (("cell_rise", low_delay), ("cell_fall", high_delay)):
@@ -302,7 +302,7 @@ def test_disable_against_plain_deck(kit, tmp_path):
 def _ebufn_entry(transitions=None, output=True):
     """Complete made-up tables of mv_ebufn; transitions sets {group key: largest rise_transition}."""
     timing = {}
-    for group in EBUFN.groups:
+    for group in BUILT.groups:
         tables = {name: np.linspace(0.01, 0.5, 9).reshape(3, 3) for name in liberty.TABLES}
         if transitions and group.key in transitions:
             tables["rise_transition"][2, 2] = transitions[group.key]
@@ -310,7 +310,7 @@ def _ebufn_entry(transitions=None, output=True):
     capacitance = {"A": (0.0013, 0.0014), "TE_B": (0.0034, 0.0035)}
     if output:
         capacitance["Z"] = (0.0031, 0.0033)
-    return characterize.CellTables(EBUFN, timing, capacitance, {group.key: WIDE for group in EBUFN.groups})
+    return characterize.CellTables(BUILT, timing, capacitance, {group.key: WIDE for group in BUILT.groups})
 
 
 def _pin(cell, name):

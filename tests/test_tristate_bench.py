@@ -3,6 +3,7 @@
 # Tri-state bench against its second simulations
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -21,6 +22,7 @@ SLOW     = 0.122474
 SMALL    = Grid((0.0531329, SLOW), (0.00356533, 0.00952062))
 MADE_UP  = Grid((0.0531329, SLOW, 0.3), (0.0005, 0.005))
 EBUFN    = cells.cell("mv_ebufn")
+BUILT    = dataclasses.replace(EBUFN, groups=EBUFN.groups + (cells.DISABLE,))    # once the disable part is built
 INVERTER = cells.cell("mv_inv_wp1")
 DISABLE  = "TE_B_disable_positive"
 RISES    = (0.021, 0.034, 0.062)
@@ -64,12 +66,12 @@ def _made_up(cell, disable=None):
     return timing
 
 
-def _ebufn_entry(changing=False, left=()):
-    timing = _made_up(EBUFN)
+def _ebufn_entry(changing=False, left=(), cell=BUILT):
+    timing = _made_up(cell)
     if changing:
         timing[DISABLE]["cell_fall"][1, 1] += 0.004
     capacitance = {"A": (0.0013, 0.0014), "TE_B": (0.0034, 0.0035), "Z": (0.0031, 0.0033)}
-    return characterize.CellTables(EBUFN, timing, capacitance, {group.key: MADE_UP for group in EBUFN.groups},
+    return characterize.CellTables(cell, timing, capacitance, {group.key: MADE_UP for group in cell.groups},
                                    left={key: 1.5 for key in left})
 
 
@@ -133,6 +135,22 @@ def test_read_figures_without_disable_group_refused(kit, tmp_path):
     path = _library(kit, tmp_path, _ebufn_entry(left=(DISABLE,)))
     with pytest.raises(TristateError, match=re.escape(f"mv_ebufn pin Z in {path}: 0 three_state_disable groups")):
         tristate.read_figures(path, "mv_ebufn")
+
+
+def test_read_figures_before_the_part_is_built(kit, tmp_path):
+    """Without the disable part the Z capacitance is read, and a written disable group is refused."""
+    plain = _library(kit, tmp_path, _ebufn_entry(cell=EBUFN))
+    figures = tristate.read_figures(plain, "mv_ebufn", disable=False)
+    assert (figures.rise_capacitance, figures.fall_capacitance) == pytest.approx((0.0031, 0.0033))
+    assert figures.slews == figures.cell_rise == figures.cell_fall == ()
+    written = liberty.write(tmp_path / "written.lib", liberty.render(kit, "cells", BASE, [_ebufn_entry()], "test"))
+    with pytest.raises(TristateError, match=re.escape(f"mv_ebufn pin Z in {written}: a three_state_disable group is written")):
+        tristate.read_figures(written, "mv_ebufn", disable=False)
+
+
+def test_cell_table_holds_no_disable_group_while_the_study_misses():
+    assert not cells.disable_built()
+    assert [group.timing_type for group in EBUFN.groups] == ["combinational", "three_state_enable"]
 
 
 # --- Comparison --------------------------------------------------------------------
@@ -200,7 +218,7 @@ def _release_rows(low_enabled=-3.2e-4):
 
 def test_release_delays_by_data_level():
     """A=0 releases a low Z (0 to Z, a rise) and A=1 a high one."""
-    found = tristate.release_delays(_release_rows(), EBUFN)
+    found = tristate.release_delays(_release_rows(), BUILT)
     assert sorted(found) == ["cell_fall", "cell_rise"]
     assert found["cell_rise"] == pytest.approx(0.057)
     assert found["cell_fall"] == pytest.approx(0.028)
@@ -208,7 +226,7 @@ def test_release_delays_by_data_level():
 
 def test_release_delays_without_enabled_current_refused():
     with pytest.raises(TristateError, match="mv_ebufn A=0: the enabled driver passes no current"):
-        tristate.release_delays(_release_rows(low_enabled=0.0), EBUFN)
+        tristate.release_delays(_release_rows(low_enabled=0.0), BUILT)
 
 
 # --- Sample slew -------------------------------------------------------------------
@@ -226,19 +244,32 @@ def test_sample_slew(slews, expected):
 # --- Bench in ngspice -----------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def built(kit, tmp_path_factory):
-    """A real mv_ebufn library at tt_025C_1v80 on two slews and two loads."""
+def libraries(kit, tmp_path_factory):
+    """Real mv_ebufn libraries at tt_025C_1v80 on two slews and two loads, with and without the disable group."""
     folder = tmp_path_factory.mktemp("built")
-    job = characterize.Job(BASE, (EBUFN,), {EBUFN.name: {group.key: SMALL for group in EBUFN.groups}})
+    job = characterize.Job(BASE, (BUILT,), {BUILT.name: {group.key: SMALL for group in BUILT.groups}})
     tables, errors = characterize.characterize(kit, [job], _runner(folder / "build"))
     assert errors[BASE] == [], errors[BASE]
-    text = liberty.render(kit, "cells", BASE, [tables[BASE][EBUFN.name]], "test")
-    return liberty.write(folder / "mv_ebufn.lib", text)
+    entry = tables[BASE][BUILT.name]
+    plain = dataclasses.replace(entry, cell=EBUFN, timing={key: value for key, value in entry.timing.items() if key != DISABLE})
+    return {name: liberty.write(folder / f"mv_ebufn_{name}.lib", liberty.render(kit, "cells", BASE, [item], "test"))
+            for name, item in (("built", entry), ("plain", plain))}
+
+
+@pytest.fixture(scope="module")
+def built(libraries):
+    return libraries["built"]
+
+
+def test_bench_before_the_part_is_built(kit, libraries, tmp_path):
+    found = tristate.measure(kit, EBUFN, BASE, libraries["plain"], _runner(tmp_path / "build"))
+    assert sorted(found) == ["charge_current_ua", "z_capacitance_error_pct", "z_capacitance_pf", "z_capacitance_second_pf"]
+    assert found["z_capacitance_error_pct"] < 10
 
 
 def test_bench_against_the_library(kit, built, tmp_path):
     runner = _runner(tmp_path / "build")
-    found = tristate.measure(kit, EBUFN, BASE, built, runner)
+    found = tristate.measure(kit, EBUFN, BASE, built, runner, disable=True)
     print(found)
     assert found["disable_slew_ns"] == SLOW
     assert found["z_capacitance_error_pct"] < 10

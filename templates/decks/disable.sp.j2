@@ -9,9 +9,9 @@ v{{ pin | lower }} {{ pin | lower }} 0 {{ volts }}
 {% endfor %}
 xdut {{ deck.nodes | join(" ") }} {{ deck.cell }}
 
-* output held at half the supply, so the driver's current shows when it lets go;
-* a capacitive load alone would hold the output's level and show nothing
-v{{ deck.watch }} {{ deck.watch }} 0 {{ deck.half }}
+* output held near the rail that the driver holds it at, so the driver's current shows when it
+* lets go; a capacitive load alone would keep the output's level and show nothing
+v{{ deck.watch }} {{ deck.watch }} 0 {{ deck.blocks[0].held_level }}
 
 .control
 set numdgt=10
@@ -19,21 +19,21 @@ save {{ deck.saved | join(" ") }}
 {% from "loop.sp.j2" import points %}
 {% macro arm(block) %}
 
-* the enabled driver's current in this side state, from an operating point before the edge
+* the enabled driver's current at the held level, from an operating point before the edge
+alter v{{ deck.watch }} dc = {{ block.held_level }}
 op
 let enabled = {{ deck.probe }}
-let halting = {{ deck.settled }} * enabled
+let halting = {{ block.share }} * enabled
 set enabled = "$&enabled"
 set halting = "$&halting"
 destroy all
 {% endmacro %}
 {% macro measures(block) %}
-      * equivalent release: the time at which a switch carrying the enabled current would
-      * have passed the same charge from the ramp's start, since a crossing of the current
-      * jumps where the displacement current of the ramp's end turns it back
+      * released: the held current falls to {{ block.share }} of its enabled value
       meas tran crossed when v({{ deck.related | lower }})={{ block.edge.input }} {{ block.into }}=1
-      meas tran charge integ {{ deck.probe }} from={{ deck.start }}
-      let released = {{ deck.start }} + charge / $enabled
+      let magnitude = abs({{ deck.probe }})
+      let level = abs($halting)
+      meas tran released when magnitude=level fall=1 td={{ deck.start }}
       let delay = released - crossed
       let transition = released - {{ deck.start }}
       let enabled = $enabled

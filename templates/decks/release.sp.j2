@@ -13,7 +13,7 @@ v{{ deck.related | lower }} {{ deck.related | lower }} 0 pwl(0 0 {{ deck.start }
 v{{ pin | lower }} {{ pin | lower }} 0 {{ volts }}
 {% endfor %}
 xdut {{ deck.nodes | join(" ") }} {{ deck.cell }}
-v{{ deck.watch }} {{ deck.watch }} 0 {{ deck.half }}
+v{{ deck.watch }} {{ deck.watch }} 0 {{ deck.points[0].held }}
 
 .control
 set numdgt=10
@@ -24,20 +24,16 @@ echo "mivolt point {{ loop.index }}"
 {% for pin, volts in point.levels.items() %}
 alter v{{ pin | lower }} dc = {{ volts }}
 {% endfor %}
+alter v{{ deck.watch }} dc = {{ point.held }}
 tran {{ deck.step }} {{ deck.stop }} 0 {{ deck.step }}
-let enabled = i(v{{ deck.watch }})[0]
-let level = {{ deck.settled }} * enabled
 
-* charge until the current has settled after the ramp, as an equivalent release
-meas tran atend find i(v{{ deck.watch }}) at={{ deck.end }}
-if abs(atend) < abs(level)
-  let settled = {{ deck.end }}
-else
-  meas tran settled when i(v{{ deck.watch }})=$&level cross=1 td={{ deck.end }}
-end
-meas tran charge integ i(v{{ deck.watch }}) from={{ deck.start }} to=$&settled
+* released: the held current falls to {{ point.share }} of its value before the edge
+let magnitude = abs(i(v{{ deck.watch }}))
+let enabled = i(v{{ deck.watch }})[0]
+let level = {{ point.share }} * abs(enabled)
+meas tran released when magnitude=level fall=1 td={{ deck.start }}
 meas tran crossed when v({{ deck.related | lower }})={{ deck.input }} rise=1
-let delay = {{ deck.start }} + charge / enabled - crossed
+let delay = released - crossed
 let supply = v(vpwr)[length(v(vpwr)) - 1]
 let temperature = v(temperature)[0]
 print delay enabled supply temperature

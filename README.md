@@ -48,7 +48,8 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `threshold`                      | constant-current thresholds of the three devices in every section         |
 | `bench points`                   | whole corners from an empty cache: points per core-second, cost a cell    |
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
-| `bench tristate [--set twins]`   | Z capacitance and disable delay of a library against second simulations   |
+| `bench tristate [--set twins]`   | Z capacitance of a library against a second simulation                    |
+| `study disable --phase 1\|2`     | the disable definition against the kit's ebufn_2 tables, in two phases    |
 | `pending`                        | check signoff/pending for malformed rows and accuracy gates               |
 
 Every command takes `-j` for the number of worker processes where it runs ngspice (default: one a core).
