@@ -460,10 +460,12 @@ below were raised by runs of the new cells.
      - ``signoff run`` refuses the map bench at every CI corner, because the command does not read
        $SIGNOFF_HEADER and prints the same figures at each, although each corner maps its own library.
      - medium
-     - None in the project, since a bench that reads the header only to be accepted would work round the tool. The
-       unmapped row and its fault stand on signoff/pending with reasons starting 'tool:'.
-     - tests/test_mapping.py (every committed CI sample, the fault applied to a copy)
-     - tool
+     - The bench also prints the nom_voltage and nom_temperature of the library that it mapped onto, read from the
+       library itself, and a library without either fails. These are figures of the mapped library, unlike a header
+       read only to be accepted, which would work round the tool. The fault is then caught by the unmapped row.
+     - tests/test_mapping.py (every committed CI sample, the fault applied to a copy, the nominal at tt_n40C_1v10,
+       a missing and a garbled nominal), faults check of signoff/cells_ci.toml
+     - yes
 
 7 Twins and the kit survey
 ==========================
@@ -753,7 +755,7 @@ ringing on integrated currents, in the disable halt, in the first point of a blo
 A second reading of the committed twin samples put the twin's disable class 51.3 % (cell_rise) and 170.3 %
 (cell_fall) off the kit's ebufn_2 tables at tt_025C_1v80, so the definition is now chosen by a study against the kit
 (datasheet, section 4). Cases 36 to 43 were raised by a review of that change that had only the requirements and the
-plan. Cases S1 and S2 were raised by the study's own runs.
+plan. Cases S1 and S2 were raised by the study's own runs, and case S3 by the sign-off run that followed.
 
 .. list-table::
    :header-rows: 1
@@ -845,3 +847,13 @@ plan. Cases S1 and S2 were raised by the study's own runs.
        bound or leaves the group out.
      - the disable deck at the kit's slews, run outside the test suite on 21 December 2026
      - part not built
+   * - S3
+     - With the disable tables gone from the libraries, signoff drew other arcs points. At ss_125C_1v40 the mv_ebufn
+       enable (A = 1, 6.28 ns, 7.69 fF) gave -63.65 ps against signoff's -67.11 ps, past its 5 % bound, because
+       signoff's enable deck lets Z float for half the ramp before the TE_B ramp starts, and the floating Z drifts on
+       leakage at 125 C, while the enable deck started its ramp at once.
+     - high
+     - The enabling ramp starts half its own length after the pull lets go, as in signoff's decks: -68.25 ps.
+     - tests/test_tristate.py (a plain deck with and without the lead at that point), signoff run
+       signoff/cells_ci.toml
+     - yes

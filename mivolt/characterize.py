@@ -30,10 +30,16 @@ SETTLED_INPUT = 0.001                        # a disabling ramp has ended this s
 PULL_ON      = (0.43e-9, 0.46e-9)            # an enabled output is pulled to the other rail from here
 PULL_OFF     = (1.93e-9, 1.96e-9)            # and let go here, as signoff's own enable decks do
 ENABLE_START = 2e-9                          # the enabling ramp starts after that
+ENABLE_LEAD  = 0.5                           # and half its own length later still, see below
 PULL         = 1e5                           # ohms, an enable pin's output pull in its capacitance deck
 POINT_COST   = 2                             # a point's own cost in devices: control statements, deck loading
 ENABLE_COST  = 3                             # the preset phase before an enabling edge triples a point's steps
 NANO, PICO   = 1e-9, 1e-12
+
+# An enabling ramp starts half its length after the output is let go, so the output floats for that
+# long before the edge, as in signoff's own enable decks, which put the ramp's middle one ramp after the
+# pull lets go. The floating output drifts on the off driver's leakage: at ss_125C_1v40, A = 1, 6.28 ns
+# and 7.69 fF, the enable delay was -63.65 ps with the ramp started at once against signoff's -67.11 ps.
 
 # The step also stays within STEP_FLOOR times the square root of the expected delay's bound over
 # ENGINE_FLOOR. A slow input whose output crosses 50 % near its own crossing leaves a delay of a few
@@ -84,13 +90,21 @@ def _starts(points):
     return [2 if index == 0 else int(point["slew"] != points[index - 1]["slew"]) for index, point in enumerate(points)]
 
 
-def ramp(start, low, high):
-    """(base, shape): the PWL vector of a ramp that takes the time T is base + T * shape."""
-    base, shape = [0.0, low, start, low], [0.0, 0.0, 0.0, 0.0]
+def ramp(start, low, high, lead=0.0):
+    """(base, shape): the PWL vector of a ramp that takes the time T is base + T * shape.
+
+    The ramp leaves its low level at start + lead * T.
+    """
+    base, shape = [0.0, low, start, low], [0.0, 0.0, lead, 0.0]
     for index in range(1, SEGMENTS + 1):
         base += [start, low + (high - low) * index / SEGMENTS]
-        shape += [index / SEGMENTS, 0.0]
+        shape += [lead + index / SEGMENTS, 0.0]
     return base, shape
+
+
+def lead_of(group):
+    """Share of its own length by which a group's input ramp is held back after its start."""
+    return ENABLE_LEAD if group.timing_type == "three_state_enable" else 0.0
 
 
 def start_of(group):
@@ -130,7 +144,7 @@ def _block(header, corner, group, points, offset, halt):
     swing = header.swing_per_slew()
     low = header.thresholds["slew_lower_threshold_pct_fall"] / 100 * corner.vdd
     high = header.thresholds["slew_upper_threshold_pct_rise"] / 100 * corner.vdd
-    base, shape = ramp(start_of(group), 0.0 if rising else corner.vdd, corner.vdd if rising else 0.0)
+    base, shape = ramp(start_of(group), 0.0 if rising else corner.vdd, corner.vdd if rising else 0.0, lead_of(group))
     edge = _thresholds(header, corner.vdd, rising, output_rising)
     return {
         "offset": offset,
@@ -190,6 +204,7 @@ def _content(kit, cell, corner, group, parts, values, halt, pull=False):
         "floor": number(ENGINE_FLOOR),
         "retries": RETRIES,
         "start": number(start_of(group)),
+        "lead": number(lead_of(group)) if lead_of(group) else "",
         "pull_on": [number(time) for time in PULL_ON],
         "pull_off": [number(time) for time in PULL_OFF],
         "swing": number(header.swing_per_slew()),

@@ -58,7 +58,16 @@ def test_bench_prints_every_figure(mapped, capsys):
     assert code == 0, err
     assert mapped.cells == COUNTS
     delay = mapping.time_decoder(LIBRARY, mapped).delay
-    assert out == f"unmapped_cells = 0\ncells = {sum(COUNTS.values())}\ndecoder_delay_ns = {delay:.5f}\n"
+    assert out == (f"unmapped_cells = 0\ncells = {sum(COUNTS.values())}\ndecoder_delay_ns = {delay:.5f}\n"
+                   "library_voltage_v = 1.8\nlibrary_temperature_c = 25.0\n")
+
+
+def test_bench_prints_the_nominal_of_its_library(capsys):
+    text = SLOW.read_text()
+    assert "nom_voltage : 1.1;" in text and "nom_temperature : -40;" in text
+    code, out, err = _bench(["--library", str(SLOW)], capsys)
+    assert code == 0, err
+    assert out.splitlines()[-2:] == ["library_voltage_v = 1.1", "library_temperature_c = -40.0"]
 
 
 def test_counts_keep_library_and_unmapped_cells_apart():
@@ -193,11 +202,12 @@ def test_planted_fault_leaves_cells_unmapped(tmp_path, monkeypatch):
 
 
 def test_unmapped_decoder_is_not_timed(tmp_path, monkeypatch, capsys):
-    """The count alone is printed, with a note on why no delay is."""
+    """The counts and the nominal are printed, with a note on why no delay is."""
     monkeypatch.setattr(mapping, "map_decoder", lambda library, folder: mapping.Mapping(
-        cells={"mv_nor4": 3}, unmapped={"standin_nand2": 2}, netlist=tmp_path / mapping.NETLIST))
+        cells={"mv_nor4": 3}, unmapped={"standin_nand2": 2}, netlist=tmp_path / mapping.NETLIST, voltage=1.8,
+        temperature=25.0))
     code, out, err = _bench(["--library", str(LIBRARY)], capsys)
-    assert (code, out) == (0, "unmapped_cells = 2\ncells = 3\n")
+    assert (code, out) == (0, "unmapped_cells = 2\ncells = 3\nlibrary_voltage_v = 1.8\nlibrary_temperature_c = 25.0\n")
     assert "so it is not timed" in err
 
 
@@ -265,6 +275,14 @@ def test_inverter_only_library_fails(capsys):
 def test_garbled_library_fails(capsys):
     line = _fails(["--library", str(CASES / "garbled_library.lib")], capsys)
     assert "garbled_library.lib" in line and "Syntax error in liberty file on line" in line, line
+
+
+@pytest.mark.parametrize("case, message", [
+    ("library_without_voltage.lib", "has no nom_voltage"),
+    ("garbled_temperature.lib", "has nom_temperature hot, which is not a number"),
+])
+def test_library_without_a_nominal_fails(case, message, capsys):
+    assert _fails(["--library", str(CASES / case)], capsys) == f"error: library {CASES / case} {message}"
 
 
 def test_missing_yosys_fails(tmp_path, monkeypatch, capsys):

@@ -221,6 +221,76 @@ def test_failed_disable_deck_leaves_the_other_groups(kit, tmp_path):
     assert all(rise > 0 and fall > 0 for rise, fall in entry.capacitance.values())
 
 
+# --- Enabling ramp held back ---------------------------------------------------------
+
+def test_enabling_ramp_starts_half_its_length_late():
+    base, shape = characterize.ramp(2e-9, 1.8, 0.0, characterize.lead_of(_group("TE_B_enable_negative")))
+    times = [base[index] + 1e-9 * shape[index] for index in range(0, len(base), 2)]
+    levels = [base[index] + 1e-9 * shape[index] for index in range(1, len(base), 2)]
+    assert times == pytest.approx([0.0, 2.5e-9, 2.75e-9, 3e-9, 3.25e-9, 3.5e-9])
+    assert levels == pytest.approx([1.8, 1.8, 1.35, 0.9, 0.45, 0.0])
+    assert characterize.lead_of(_group(DISABLE)) == characterize.lead_of(cells.cell("mv_inv_wp1").groups[0]) == 0.0
+
+
+def _plain_enable(kit, folder, corner, slew, load, lead):
+    """Delay in s of TE_B falling with A = 1 from a plain deck on a fixed 2 ps step.
+
+    Z is pulled low from the disabled cell's operating point through 1 mS from 0.46 ns to 1.93 ns and let go by
+    1.96 ns. The ramp starts lead times its length after 2 ns.
+    """
+    models = "\n".join(kit.section(corner.process))
+    vdd, ramp = corner.vdd, slew / 0.6 * 1e-9
+    start = 2e-9 + lead * ramp
+    text = f"""* second deck: mv_ebufn enable of Z after the pull lets go, A high
+{models}
+.include {EBUFN.netlist}
+.temp {corner.temp}
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+va a 0 {vdd}
+vte_b te_b 0 pwl(0 {vdd} {start:.6g} {vdd} {start + ramp:.6g} 0)
+xdut a te_b vgnd vgnd vpwr vpwr z mv_ebufn
+cload z 0 {load * 1e-12:.6g}
+vpullgate pullgate 0 pwl(0 0 0.43n 0 0.46n 1m 1.93n 1m 1.96n 0)
+bpull z 0 i=v(pullgate)*v(z)
+.control
+tran 2p {start + ramp + 2e-9:.6g} 0 2p
+wrdata enable.txt v(z) v(te_b)
+quit
+.endc
+.end
+"""
+    (folder / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
+    (folder / "enable.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "enable.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    data = np.loadtxt(folder / "enable.txt")
+    time, output, enable = data[:, 0], data[:, 1], data[:, 3]
+    ramping = (time >= start) & (time <= start + ramp)
+    crossed = np.interp(vdd / 2, enable[ramping][::-1], time[ramping][::-1])
+    rising = (time > 2e-9) & (output > vdd / 2)
+    after = np.argmax(rising)
+    reached = np.interp(vdd / 2, output[after - 1:after + 1], time[after - 1:after + 1])
+    return reached - crossed
+
+
+def test_enable_against_plain_deck_at_a_slow_hot_point(kit, tmp_path):
+    """At ss_125C_1v40 and 6.28 ns the floating output drifts on leakage before a held-back ramp; the product's
+    point lies within 2 % or 1 ps of a plain deck with the same lead, and the lead moves the delay past that."""
+    corner, slew, load = corners.parse("ss_125C_1v40"), 6.27782, 0.00769443
+    group = _group("TE_B_enable_negative")
+    points = [{"state": 1, "levels": {"A": 1}, "rising": False, "slew": slew, "load": load}]
+    (_, deck), = characterize.timing_decks(kit, EBUFN, group, corner, points)
+    results, errors = _runner(tmp_path / "build").run([deck])
+    assert not errors, errors
+    written = results[deck.name][0]["delay"]
+    held_back = _plain_enable(kit, tmp_path, corner, slew, load, characterize.ENABLE_LEAD)
+    at_once = _plain_enable(kit, tmp_path, corner, slew, load, 0.0)
+    print(f"product {written * 1e12:.2f} ps, plain deck {held_back * 1e12:.2f} ps held back, {at_once * 1e12:.2f} ps at once")
+    assert abs(written - held_back) <= max(0.02 * abs(held_back), 1e-12)
+    assert abs(at_once - held_back) > max(0.02 * abs(held_back), 1e-12)
+
+
 # --- Disable measurement against a plain deck -----------------------------------------
 
 def _plain_release(kit, folder, slew):
