@@ -1007,13 +1007,14 @@ libs/mivolt_cells_tt_025C_1v80.lib. ``pytest -s tests/test_characterize.py`` pri
 own capacitance deck, against 1.7359 fF from small-signal capacitance integrated over the swing, and holds the two
 within 10 %.
 
-``signoff run signoff/cells_ci.toml`` in that run passed 564 of 564 arcs items, at grid points and between them, 94
-liberty items, 48 logic items and the three spec rows (``unmapped``, ``z_capacitance`` and ``disable``), with the six
-cells written at all four corners and the enable group of mv_ebufn left out at tt_025C_1v80. ``signoff run
-signoff/twins_ci.toml`` ended in SIGNOFF PASS with 268 arcs, 38 liberty, 10 logic, 2 reference and 2 spec items. The
-map bench runs at every corner, because the decoder delay differs between corners, and the ``unmapped`` row passed
-with map.unmapped_cells = 0 and map.cells = 21 (5 mv_inv_wp1, 1 mv_nand4, 15 mv_nor4) at each. ABC leaves the
-tri-state driver out of the mapping. The table below gives the recorded decoder delay of each CI corner.
+``signoff run signoff/cells_ci.toml`` on the CI libraries of 21 December 2026 (commit 175f9fe) ended in SIGNOFF PASS
+with 564 of 564 arcs items, at grid points and between them, 94 liberty items, 48 logic items, the two spec rows
+(``unmapped`` and ``z_capacitance``) and the planted fault caught, with the six cells written at all four corners,
+the enable group of mv_ebufn left out at tt_025C_1v80 and no disable group. ``signoff run signoff/twins_ci.toml``
+ended in SIGNOFF PASS with 268 arcs, 38 liberty, 10 logic, 2 reference and 1 spec items. The map bench runs at every
+corner, and the ``unmapped`` row passed with map.unmapped_cells = 0 and map.cells = 21 (5 mv_inv_wp1, 1 mv_nand4,
+15 mv_nor4) at each. ABC leaves the tri-state driver out of the mapping. The table below gives the recorded decoder
+delay of each CI corner in that run.
 
 .. list-table::
    :header-rows: 1
@@ -1021,13 +1022,13 @@ tri-state driver out of the mapping. The table below gives the recorded decoder 
    * - Corner
      - map.decoder_delay_ns
    * - tt_025C_1v80
-     - 0.33244
+     - 0.33259
    * - tt_125C_1v60
-     - 0.37266
+     - 0.37284
    * - tt_n40C_1v10
-     - 2.16778
+     - 2.17001
    * - ss_125C_1v40
-     - 0.56492
+     - 0.56535
 
 The planted fault is caught by the ``unmapped`` row, with map.unmapped_cells = 28 and map.cells = 0 at every corner.
 In the fault's copy the decoder keeps Yosys's generic gates, which no library can time, and no decoder delay is
