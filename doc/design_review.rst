@@ -794,9 +794,9 @@ plan. Cases S1 and S2 were raised by the study's own runs, and case S3 by the si
        sixteen-corner condition cannot be judged in CI.
      - high
      - The disable groups are a part, written only while the committed sixteen-corner result passes and its key
-       (definition, parameters, study, disable and release deck templates) matches. No definition passes, so no
-       library holds a disable group and the part stands on the pending list. The CI re-run of the two twin corners
-       against the committed figures comes with the part.
+       (definition, parameters, and the study, disable and release deck templates with the loop and header that they
+       share) matches. No definition passes, so no library holds a disable group and the part stands on the
+       pending list. The CI re-run of the two twin corners against the committed figures comes with the part.
      - tests/test_study.py (key of the committed result, built only while the key matches),
        tests/test_tristate_bench.py (cell table without the group, bench refuses a written group)
      - part not built

@@ -17,7 +17,7 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 DISABLE_FAMILY    = "held current, a share per edge"
 DISABLE_LEVEL     = 0.25                                  # output held this share of the supply from its enabled rail
 DISABLE_SHARES    = {"cell_rise": 0.02, "cell_fall": 0.05}  # event: held current at this share of its enabled value
-DISABLE_TEMPLATES = ("study.sp.j2", "disable.sp.j2", "release.sp.j2")
+DISABLE_TEMPLATES = ("study.sp.j2", "disable.sp.j2", "release.sp.j2", "loop.sp.j2", "header.sp.j2")
 DISABLE_RESULT    = ROOT / "reports" / "disable_result.toml"
 
 

@@ -395,9 +395,8 @@ def write_report(path, chosen, choice, found, kept, dropped, order, best_name, d
         lines.append(f"| {name} | " + " | ".join(f"{_cell(found[corner][name]['cell_rise'])} / "
                                                    f"{_cell(found[corner][name]['cell_fall'])}" for corner in corners) + " |")
     lines += ["", "## 4 Run", "",
-              f"`{COMMAND} --phase 1` and `{COMMAND} --phase 2` on {date}, ngspice {spice.version()}, "
-              f"{len(found)} corners. The survey's dropped corners: "
-              f"{', '.join(dropped) if dropped else 'none'}.", ""]
+              f"`{COMMAND} --phase 1`, then `--phase 2`, on {date} with {spice.version().strip('* ')}, over "
+              f"{len(found)} shipped corners. The survey dropped {', '.join(dropped) if dropped else 'no corner'}.", ""]
     Path(path).write_text("\n".join(lines))
 
 

@@ -139,4 +139,4 @@ Each cell of the table below gives the cell_rise and cell_fall medians in percen
 
 ## 4 Run
 
-`python -m mivolt study disable --phase 1` and `python -m mivolt study disable --phase 2` on 2026-12-21, ngspice ** ngspice-45 : Circuit level simulation program, 16 corners. The survey's dropped corners: none.
+`python -m mivolt study disable --phase 1`, then `--phase 2`, on 2026-12-21 with ngspice-45 : Circuit level simulation program, over 16 shipped corners. The survey dropped no corner.
