@@ -13,11 +13,10 @@ import pytest
 from mivolt import cells, characterize, grid, spice, study, twins
 from mivolt.kit import Kit
 from mivolt.study import StudyError
+from test_bad_input import _kit_tree
 
 BASE   = "tt_025C_1v80"
 CHOSEN = "held 25% current 2% / current 5%"
-KIT_PARTS = ("libs.ref/sky130_fd_sc_hd/lib", "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-             "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef", "libs.tech/combined/sky130.lib.spice")
 
 
 @pytest.fixture(scope="module")
@@ -151,14 +150,7 @@ def test_kept_corners_from_the_configuration(tmp_path):
 
 def _kit_with(root, text):
     """A kit named nokit whose only shipped library holds the given text."""
-    for part in KIT_PARTS:
-        path = root / "nokit" / part
-        if part.endswith("/lib"):
-            path.mkdir(parents=True)
-        else:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text("")
-    library = root / "nokit" / KIT_PARTS[0] / f"sky130_fd_sc_hd__{BASE}.lib"
+    library = _kit_tree(root) / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{BASE}.lib"
     library.write_text(text)
     return Kit(name="nokit", root=root), library
 

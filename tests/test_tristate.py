@@ -221,6 +221,17 @@ def test_failed_disable_deck_leaves_the_other_groups(kit, tmp_path):
     assert all(rise > 0 and fall > 0 for rise, fall in entry.capacitance.values())
 
 
+# --- Plain decks -------------------------------------------------------------------
+
+def _plain_run(folder, name, text, written=None):
+    """[array] of each file that a plain deck writes with wrdata, named after the deck or as given."""
+    (folder / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return [np.loadtxt(folder / f"{part}.txt") for part in written or (name,)]
+
+
 # --- Enabling ramp held back ---------------------------------------------------------
 
 def test_enabling_ramp_starts_half_its_length_late():
@@ -260,11 +271,7 @@ quit
 .endc
 .end
 """
-    (folder / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
-    (folder / "enable.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "enable.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:]
-    data = np.loadtxt(folder / "enable.txt")
+    data = _plain_run(folder, "enable", text)[0]
     time, output, enable = data[:, 0], data[:, 1], data[:, 3]
     ramping = (time >= start) & (time <= start + ramp)
     crossed = np.interp(vdd / 2, enable[ramping][::-1], time[ramping][::-1])
@@ -323,13 +330,8 @@ quit
 .endc
 .end
 """
-    (folder / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
-    (folder / "release.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "release.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:]
     found = []
-    for name, share in (("low.txt", 0.02), ("high.txt", 0.05)):
-        data = np.loadtxt(folder / name)
+    for data, share in zip(_plain_run(folder, "release", text, ("low", "high")), (0.02, 0.05)):
         time, current, enable = data[:, 0], np.abs(data[:, 1]), data[:, 3]
         level = share * current[0]
         below = next(index for index in range(1, len(time)) if time[index] > start and current[index] < level)
