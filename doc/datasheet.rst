@@ -564,8 +564,9 @@ class. The survey refuses a report in which liberty, logic or arcs failed or did
 corner has no median. The corner's median is the median magnitude of (own - kit) / \|kit\| over every entry of the
 project's table. The disable arcs of ebufn_2 are not in it, because signoff simulates no three_state_disable entry
 (its reference table holds only the A and enable arcs of ebufn_2) and no library holds a disable group while the
-disable study's result does not pass (section 4). The table below gives each corner's median with the median of each twin alone, slowest corner first, from the run of
-20 December 2026.
+disable study's result does not pass (section 4). The table below gives each corner's median with the median of
+each twin alone, slowest corner first, from the run of 21 December 2026 (``make survey`` at commit 808ad30, with the
+enable ramp held back).
 
 .. list-table::
    :header-rows: 1
@@ -581,131 +582,131 @@ disable study's result does not pass (section 4). The table below gives each cor
    * - ss_n40C_1v28
      - 20.92
      - 29.82
-     - 21.92
+     - 21.86
      - 20.62
-     - 21.06
-     - 10.40
-     - 281.54
+     - 21.01
+     - 10.39
+     - 281.55
    * - ss_n40C_1v35
-     - 18.84
+     - 18.83
      - 25.38
-     - 18.23
-     - 17.64
+     - 18.20
+     - 17.62
      - 19.68
-     - 11.13
-     - 191.66
+     - 11.17
+     - 191.68
    * - ss_n40C_1v40
-     - 17.81
-     - 22.55
-     - 17.67
-     - 16.75
-     - 19.33
-     - 13.43
-     - 154.17
+     - 17.80
+     - 22.53
+     - 17.65
+     - 16.73
+     - 19.30
+     - 13.46
+     - 154.19
    * - ss_n40C_1v44
-     - 19.32
+     - 19.31
      - 21.07
-     - 18.84
-     - 19.71
-     - 21.39
-     - 13.68
-     - 132.87
+     - 18.83
+     - 19.68
+     - 21.36
+     - 13.67
+     - 132.88
    * - ss_100C_1v40
      - 18.60
-     - 21.93
-     - 20.18
-     - 15.98
-     - 19.78
-     - 16.86
-     - 103.03
+     - 21.96
+     - 20.15
+     - 15.96
+     - 19.74
+     - 16.82
+     - 103.05
    * - ss_n40C_1v60
-     - 15.87
+     - 15.86
      - 15.61
-     - 15.37
-     - 15.00
-     - 19.21
-     - 15.45
-     - 85.45
+     - 15.36
+     - 14.95
+     - 19.23
+     - 15.44
+     - 85.46
    * - ss_100C_1v60
-     - 17.89
-     - 18.42
-     - 19.34
-     - 16.41
-     - 18.72
-     - 17.76
-     - 73.79
+     - 17.87
+     - 18.43
+     - 19.32
+     - 16.39
+     - 18.71
+     - 17.74
+     - 73.81
    * - ss_n40C_1v76
-     - 16.89
-     - 13.48
-     - 15.12
-     - 18.39
+     - 16.88
+     - 13.46
+     - 15.10
+     - 18.33
      - 21.59
-     - 15.22
-     - 63.94
+     - 15.23
+     - 63.95
    * - ff_n40C_1v56
-     - 10.94
-     - 12.33
-     - 13.40
-     - 9.96
-     - 10.47
-     - 7.76
-     - 57.02
+     - 10.91
+     - 12.35
+     - 13.43
+     - 9.94
+     - 10.46
+     - 7.79
+     - 57.04
    * - ff_n40C_1v65
      - 11.05
-     - 13.05
+     - 13.07
      - 13.65
      - 9.98
-     - 10.69
-     - 6.51
-     - 49.73
+     - 10.64
+     - 6.52
+     - 49.74
    * - tt_025C_1v80
-     - 7.53
-     - 10.74
-     - 7.43
-     - 7.75
+     - 7.54
+     - 10.72
+     - 7.39
+     - 7.77
      - 6.95
      - 6.42
-     - 48.31
+     - 48.32
    * - tt_100C_1v80
-     - 8.05
-     - 11.52
-     - 7.64
+     - 8.02
+     - 11.48
+     - 7.63
      - 7.74
      - 7.54
-     - 8.04
-     - 47.87
+     - 8.01
+     - 47.88
    * - ff_100C_1v65
-     - 12.15
-     - 12.55
-     - 20.59
-     - 10.93
+     - 12.16
+     - 12.53
+     - 20.61
+     - 10.90
      - 10.81
-     - 7.90
-     - 47.53
+     - 7.95
+     - 47.54
    * - ff_n40C_1v76
      - 10.95
-     - 14.00
+     - 14.02
      - 12.68
-     - 10.60
+     - 10.58
      - 10.51
      - 5.56
-     - 43.45
+     - 43.47
    * - ff_100C_1v95
-     - 12.29
+     - 12.28
      - 13.36
-     - 21.02
-     - 11.58
-     - 10.24
-     - 6.91
+     - 21.03
+     - 11.55
+     - 10.20
+     - 6.96
      - 37.83
    * - ff_n40C_1v95
-     - 11.60
-     - 16.28
-     - 13.27
+     - 11.59
+     - 16.31
+     - 13.34
      - 11.82
-     - 10.67
-     - 5.69
-     - 36.50
+     - 10.66
+     - 5.70
+     - 36.51
 
 Every corner meets the 25 % bound, so none leaves signoff/twins.toml. inv_1 alone lies past it at ss_n40C_1v28
 (29.82 %) and ss_n40C_1v35 (25.38 %), and the corner's median is the gate. The ss corners are fast against the kit
@@ -715,7 +716,9 @@ The speed figure is the mean own cell_rise and cell_fall at the first entry of t
 0.0005 pF at every shipped corner. It is taken over inv_1, nand4_1, nor4_1 and mux2i_1 only, because the load index
 of ebufn_2 starts at 3.25 fF instead of 0.5 fF (mivolt/survey.py, TIMED). signoff/twins_ci.toml holds tt_025C_1v80
 and ss_n40C_1v28, the slowest corner by this figure whose median meets the bound. ``make acceptance`` runs
-signoff/twins.toml with all sixteen corners.
+signoff/twins.toml with all sixteen corners. On 21 December 2026 at commit 808ad30, ``python -m mivolt twins --all
+-j 8`` built the sixteen corners (61,820 points) in 233 s on 8 cores, and ``signoff run signoff/twins.toml`` ended in
+SIGNOFF PASS in 69 s, with 2144 arcs, 80 logic and 16 reference items.
 
 9 Tri-state checks
 ==================
