@@ -295,25 +295,38 @@ def _toml_number(value):
 
 
 def read_choice(path, every):
-    """The chosen Candidate of a committed choice, which must name the study's current candidates."""
+    """(the chosen Candidate, {candidate: {edge: median %}}) of a committed choice made for the current candidates."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"no choice at {path}: run {COMMAND} --phase 1 first")
     try:
         data = tomllib.loads(path.read_text())
         names, chosen = data["candidates"], data["chosen"]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
+        committed = {entry["candidate"]: {edge: float(entry[edge]) for edge in EDGES} for entry in data["figure"]}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise StudyError(f"{path} cannot be read: {error}") from None
-    if names != [candidate.name for candidate in every]:
+    if names != [candidate.name for candidate in every] or sorted(committed) != sorted(names):
         raise StudyError(f"{path} was made for another list of candidates; phase one must run again, and the corners "
                          "that it saw are then reported as seen")
-    return next(candidate for candidate in every if candidate.name == chosen), data
+    if chosen not in names:
+        raise StudyError(f"{path} chooses {chosen!r}, which is no candidate")
+    return next(candidate for candidate in every if candidate.name == chosen), committed
+
+
+def same_figures(committed, found, tolerance=0.01):
+    """Refuse choice-corner medians that differ from the committed ones by more than the tolerance, or in having an event."""
+    for name, medians in committed.items():
+        for edge in EDGES:
+            mine, other = medians[edge], found[name][edge]
+            if math.isinf(mine) != math.isinf(other) or (math.isfinite(mine) and abs(mine - other) > tolerance):
+                raise StudyError(f"{name} {edge} at {CHOICE} is {other:.2f} %, against {mine:.2f} % in the committed "
+                                 "choice; phase one must run again")
 
 
 # --- Report ------------------------------------------------------------------------
 
 def best(found, order, kept):
-    """The candidate whose worst kept corner has the least worse-edge median, over every corner it was run at."""
+    """The candidate whose worse-edge median at its worst kept corner is the least, ties to the earlier."""
     return min(order, key=lambda name: (max(worse(found[corner][name]) for corner in kept), order.index(name)))
 
 
@@ -414,13 +427,10 @@ def study_command(arguments):
         print(f"wrote {arguments.choice}: {chosen.name}, medians {found[CHOICE][chosen.name]['cell_rise']:.2f} % "
               f"(cell_rise) and {found[CHOICE][chosen.name]['cell_fall']:.2f} % (cell_fall) at {CHOICE}")
         return 0
-    chosen, choice = read_choice(arguments.choice, every)
-    choice_figures = {entry["candidate"]: {edge: float(entry[edge]) for edge in EDGES} for entry in choice["figure"]}
+    chosen, choice_figures = read_choice(arguments.choice, every)
     kept, dropped = kept_corners(arguments.config)
     found, _ = simulate(kit, list(kit.shipped), runner)
-    if any(abs(choice_figures[name][edge] - found[CHOICE][name][edge]) > 0.01
-           for name in order for edge in EDGES if math.isfinite(choice_figures[name][edge])):
-        raise StudyError(f"the figures at {CHOICE} differ from those of {arguments.choice}; phase one must run again")
+    same_figures(choice_figures, found[CHOICE])
     best_name = best(found, order, kept)
     write_result(arguments.result, chosen, found, kept, dropped, best_name)
     write_report(arguments.report, chosen, choice_figures, found, kept, dropped, order, best_name,

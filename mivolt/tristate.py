@@ -262,9 +262,10 @@ def sample_slew(slews):
 def measure(kit, cell, corner, library, runner, disable=None):
     """{figure: value} of one three-state cell at one corner: its library against the second simulations.
 
-    The disable figures are measured only while the disable part is built (disable None asks the cells table).
+    The disable figures are measured only while the disable part is built, which puts the disable group among the
+    cell's groups (disable None asks the cell).
     """
-    disable = cells.disable_built() if disable is None else disable
+    disable = cells.DISABLE in cell.groups if disable is None else disable
     figures = read_figures(library, cell.name, disable)
     current = charge_current(max(figures.rise_capacitance, figures.fall_capacitance), corner)
     decks = [charge_deck(kit, cell, corner, current)]
@@ -316,7 +317,7 @@ def bench_tristate(arguments):
                 found["kit_disable_rise_ns"] = kit_delays["cell_rise"]
                 found["kit_disable_fall_ns"] = kit_delays["cell_fall"]
     except (TristateError, KitError, corners.CornerError, spice.SpiceError, characterize.CharacterizeError,
-            twins.TwinError, cells.CellError) as error:
+            twins.TwinError) as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     for key, value in found.items():

@@ -98,10 +98,11 @@ def test_choice_refuses_unknown_and_empty():
 def test_committed_choice_is_the_deck_definition():
     """The disable decks carry the chosen definition, and the committed result is keyed to the decks as they are."""
     every = study.candidates()
-    chosen, data = study.read_choice(study.CHOICE_FILE, every)
+    chosen, committed = study.read_choice(study.CHOICE_FILE, every)
     assert chosen.name == CHOSEN
     assert chosen.family == cells.DISABLE_FAMILY and chosen.parameters == cells.disable_parameters()
-    assert data["corner"] == BASE
+    assert tomllib.loads(study.CHOICE_FILE.read_text())["corner"] == BASE
+    assert committed[CHOSEN] == {"cell_rise": 15.88, "cell_fall": 16.24}
     result = tomllib.loads(study.RESULT_FILE.read_text())
     assert result["chosen"] == CHOSEN
     assert result["key"] == study.key(chosen) == cells.disable_key()
@@ -112,6 +113,31 @@ def test_choice_for_another_candidate_list_refused(tmp_path):
     path.write_text(study.CHOICE_FILE.read_text().replace('"held 10% current 2%", ', ""))
     with pytest.raises(StudyError, match="another list of candidates"):
         study.read_choice(path, study.candidates())
+
+
+def test_choice_of_no_candidate_refused(tmp_path):
+    path = tmp_path / "choice.toml"
+    path.write_text(study.CHOICE_FILE.read_text().replace(f'chosen    = "{CHOSEN}"', 'chosen    = "held 40% current 4%"'))
+    with pytest.raises(StudyError, match="which is no candidate"):
+        study.read_choice(path, study.candidates())
+
+
+@pytest.mark.parametrize("found, same", [
+    ({"cell_rise": 15.889, "cell_fall": 16.231}, True),
+    ({"cell_rise": 15.8901, "cell_fall": 16.24}, False),
+    ({"cell_rise": 15.88, "cell_fall": 16.2299}, False),
+    ({"cell_rise": math.inf, "cell_fall": 16.24}, False),
+])
+def test_choice_corner_figures_against_the_committed_ones(found, same):
+    committed = {"first": {"cell_rise": 15.88, "cell_fall": 16.24}, "second": {"cell_rise": math.inf, "cell_fall": 40.0}}
+    measured = {"first": found, "second": {"cell_rise": math.inf, "cell_fall": 40.0}}
+    if same:
+        study.same_figures(committed, measured)
+    else:
+        with pytest.raises(StudyError, match="phase one must run again"):
+            study.same_figures(committed, measured)
+    with pytest.raises(StudyError, match="second cell_rise"):
+        study.same_figures(committed, {"first": committed["first"], "second": {"cell_rise": 30.0, "cell_fall": 40.0}})
 
 
 def test_missing_or_garbled_choice_refused(tmp_path):
@@ -220,15 +246,15 @@ def test_disable_deck_agrees_with_the_study_deck(simulated):
 
 
 def test_committed_median_recomputed(simulated):
-    """The committed choice figure at the base, from the deck's delays and the kit's tables by hand."""
+    """The committed choice figure at the base, worked out again in the test from the deck's delays and the kit's tables."""
     measured, _, tables = simulated
     committed = {entry["candidate"]: entry for entry in tomllib.loads(study.CHOICE_FILE.read_text())["figure"]}[CHOSEN]
     for edge, value in (("cell_rise", "held 25% current 2%"), ("cell_fall", "held 25% current 5%")):
         own = np.asarray(measured[value][edge])[:, None]
         kit_values = tables[edge][1]
-        by_hand = float(np.median(np.abs(own - kit_values) / np.abs(kit_values))) * 100
-        assert by_hand == pytest.approx(committed[edge], abs=0.01), edge
-        assert by_hand <= study.BOUND_PCT
+        recomputed = float(np.median(np.abs(own - kit_values) / np.abs(kit_values))) * 100
+        assert recomputed == pytest.approx(committed[edge], abs=0.01), edge
+        assert recomputed <= study.BOUND_PCT
 
 
 def test_copied_cell_fall_fails(simulated):
