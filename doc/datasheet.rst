@@ -317,9 +317,9 @@ The three-state driver needs fixtures that a plain capacitive load cannot give, 
 On a capacitive load a disabled output holds its level, so the disable delay needs a definition of its own. signoff
 1.6c simulates no three_state_disable entry (its arcs check notes "entry types that are not simulated:
 three_state_disable") and writes no deck for one, so it offered no definition to read, and the kit's ebufn_2 tables
-are the only reference. At tt_025C_1v80 the kit's disable cell_rise changes by at most 2.2 ps across the seven
-loads of a row, so the kit's deck saw little of the load, while its cell_fall changes by up to 42.8 ps. The definition is chosen by a study of load-independent definitions against them,
-described below, and the disable groups of mv_ebufn and ebufn_2 are written only while the study's committed result
+are the only reference. In the kit's tt_025C_1v80 library the disable cell_rise of ebufn_2 changes by at most 2.2 ps
+across the seven loads of a row, so the kit's deck saw little of the load, while its cell_fall changes by up to
+42.8 ps. The definition is chosen by a study of load-independent definitions against those tables, described below, and the disable groups of mv_ebufn and ebufn_2 are written only while the study's committed result
 meets 25 % on each edge at every shipped corner that the twin survey keeps, for the definition and decks as they
 stand. It does not, so no library holds a disable group (signoff/pending, mivolt:part:disable). The Verilog model of
 mv_ebufn takes its t0Z and t1Z from the disable deck run at its sample point alone. signoff re-simulates the enable
@@ -390,7 +390,7 @@ are given below.
 
 Seven of the sixteen corners miss 25 % on at least one edge. Over all sixteen corners, read after the choice, no
 candidate meets the bound everywhere, and the least worst median is 49.3 % (Z held 10 % from its rail, 10 % of the
-current, at ss_n40C_1v76 cell_fall). The kit's cell_fall is the hard edge: at 1.5 ns it is -103.7 ps at
+current, at ss_n40C_1v76 cell_fall). The kit's cell_fall is the hard edge: at 1.5 ns and the first load its libraries give -103.7 ps at
 tt_025C_1v80 and +89.4 ps at tt_100C_1v80, and at 10 ns it runs from -1756 ps (ss_100C_1v40) to -4609 ps
 (ss_n40C_1v35), while every candidate's release moves smoothly with temperature. The study's report gives every
 candidate's medians at every corner.
