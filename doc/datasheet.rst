@@ -319,9 +319,10 @@ On a capacitive load a disabled output holds its level, so the disable delay nee
 three_state_disable") and writes no deck for one, so it offered no definition to read, and the kit's ebufn_2 tables
 are the only reference. In the kit's tt_025C_1v80 library the disable cell_rise of ebufn_2 changes by at most 2.2 ps
 across the seven loads of a row, so the kit's deck saw little of the load, while its cell_fall changes by up to
-42.8 ps. The definition is chosen by a study of load-independent definitions against those tables, described below, and the disable groups of mv_ebufn and ebufn_2 are written only while the study's committed result
-meets 25 % on each edge at every shipped corner that the twin survey keeps, for the definition and decks as they
-stand. It does not, so no library holds a disable group (signoff/pending, mivolt:part:disable). The Verilog model of
+42.8 ps. The definition is chosen by a study of load-independent definitions against those tables, described
+below, and the disable groups of mv_ebufn and ebufn_2 are written only while the study's committed result meets
+25 % on each edge at every shipped corner that the twin survey keeps, for the definition and decks as they stand. It
+does not, so no library holds a disable group (signoff/pending, mivolt:part:disable). The Verilog model of
 mv_ebufn takes its t0Z and t1Z from the disable deck run at its sample point alone. signoff re-simulates the enable
 arcs, starting Z at the other rail, and the A arc.
 
