@@ -9,7 +9,7 @@ RUN     := $(VENV)/bin/python
 JOBS    ?=
 JOBFLAG := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: lib ci-libs samples grids twin-grids twin-libs-ci twin-libs survey test signoff acceptance clean
+.PHONY: lib ci-libs acceptance-libs config samples grids twin-grids twin-libs-ci twin-libs survey test signoff acceptance clean
 
 # --- Set-up ---
 
@@ -26,6 +26,13 @@ lib: $(VENV)/installed
 
 ci-libs: $(VENV)/installed
 	$(RUN) -m mivolt library --ci $(JOBFLAG)
+
+# Every new tt and ss corner and the tt base, in one pool
+acceptance-libs: $(VENV)/installed
+	$(RUN) -m mivolt library --section tt ss $(JOBFLAG)
+
+config: $(VENV)/installed
+	$(RUN) -m mivolt configure
 
 samples: ci-libs twin-libs-ci
 	for corner in tt_025C_1v80 tt_125C_1v60 tt_n40C_1v10 ss_125C_1v40; do \
@@ -65,8 +72,12 @@ signoff: ci-libs twin-libs-ci
 	signoff run signoff/cells_ci.toml
 	signoff run signoff/twins_ci.toml
 
-acceptance: twin-libs
-	signoff run signoff/twins.toml
+# Both configurations run whole, and the worse verdict is the target's.
+acceptance: acceptance-libs twin-libs
+	status=0; \
+	signoff run signoff/cells.toml || status=$$?; \
+	signoff run signoff/twins.toml || status=$$?; \
+	exit $$status
 
 clean:
 	rm -rf build

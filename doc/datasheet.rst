@@ -198,6 +198,23 @@ The lowest supply, 1.10 V, is 1.6 times the tt nfet threshold. Note that in the 
 the lowest nfet threshold and the highest pfet thresholds, and fs the reverse, although the comment block of
 sky130.lib.spice calls sf "slow N, fast P". The corners keep the kit's section names.
 
+The 27 new corners of the tt and ss sections are built, with the tt base. ``make acceptance`` builds them in one pool
+(``python -m mivolt library --section tt ss``), builds the twins at the shipped corners, and runs
+signoff/cells.toml and signoff/twins.toml whole. signoff/cells.toml holds all 72 new corners. It is written with
+signoff/cells_ci.toml by ``python -m mivolt configure`` from templates/signoff/cells.toml.j2, so both hold the same
+bench and spec rows, and the rows of cells.toml run at the corners that have a library. The 45 corners of ff, sf and
+fs keep their entries without lib and stand on signoff/pending, as does every group or cell left out of a built
+library.
+
+The corner table below was written by ``python -m mivolt corner-table`` from the grid files and from signoff's
+reports of the second ``make acceptance JOBS=8`` run (signoff/cells.toml) and of ``signoff run
+signoff/cells_ci.toml`` (the tt base), both on 21 December 2026. For each built corner it gives the timing points of
+its library, the fewest and most slews of a written group, the worst written group's interval midpoint as a share of
+the 5 % or 2 ps bound, the groups left out with theirs, and the items of signoff that name the corner, with the
+verdict there.
+
+.. include:: corner_table.rst
+
 4 Measurement definitions
 =========================
 
@@ -450,7 +467,8 @@ interval needs it or the axis holds 24 points. Each group splits its own axes, s
 no point of another. Only points that were not simulated before are run in each round, and every corner of the
 section shares one pool. Each group's worst midpoint, as a share of the bound, is written into the grid file. A group
 above 1.0 is left out of that corner's library and listed on signoff/pending by arc, and a cell goes whole only when
-every one of its groups is left out.
+every one of its groups is left out. signoff then judges the cell absent, so a cell that goes whole is listed under
+the configuration's own key (cells:liberty:CELL/CORNER/present).
 
 With one slew axis shared by every group of a corner, the six cells did not fit. The disable and enable groups of
 mv_ebufn spent the 24 points of tt_n40C_1v10 and tt_125C_1v60 at slews where no other group needed them, the union of
@@ -807,11 +825,13 @@ within the bound and the two edges apart by more than it.
 10 Figures
 ==========
 
-The grids of the six cells, with a slew axis for each group, were made on 20 December 2026 on the 8-core
-development machine. ``python -m mivolt grid tt -j 4`` took 36 minutes 15 seconds beside the ss run. ``python -m
-mivolt grid ss -j 4`` ran 51 minutes 15 seconds beside it before its base refinement stopped on an interval too short
-to split at six significant digits (since then such an interval is left as a miss), and the run that wrote the
-files, ``python -m mivolt grid ss -j 8``, took 7 minutes 38 seconds, mostly from the cache. The table gives, for the
+The grids of the six cells were made again on 21 December 2026 on the 8-core development machine, with the engine
+and the enable fixture of section 4 and no disable group. ``python -m mivolt grid tt -j 4`` simulated 388,628 points
+in 2405 s, and ``python -m mivolt grid ss -j 4`` 403,692 points in 2666 s, each on four workers with the other run or
+the twins' build on the other four cores for most of its time (the counts leave out results read from the cache).
+The ss run was started again after its first run stopped on case C1 of the design review. The tt run, which did not
+meet that case, took the fixed loop template in the last rounds of its base refinement. The fix leaves every value of
+a point that runs without it unchanged (tests/test_engine.py). The table gives, for the
 CI corners, the fewest and most slews of a group, the reach, the fewest and most loads of a group, the timing points
 of a library build and the worst written group's interval midpoint as a share of the 5 % or 2 ps bound, read from
 the grid files.
@@ -828,37 +848,36 @@ the grid files.
    * - tt_025C_1v80 (section union)
      - 17 to 48
      - 18.3712
-     - 7 to 37
-     - 19702
-     - 0.48 (mv_nor4 B)
+     - 11 to 38
+     - 23504
+     - 0.99 (mv_ebufn TE_B enable)
    * - tt_125C_1v60
      - 8 to 23
      - 3.45759
      - 7 to 20
-     - 5644
-     - 0.47 (mv_nand4 C)
+     - 5628
+     - 0.46 (mv_nand4 C)
    * - tt_n40C_1v10
      - 10 to 18
      - 18.3712
      - 7 to 15
-     - 5346
+     - 5378
      - 0.48 (mv_nor4 B)
    * - ss_125C_1v40
-     - 9 to 24
+     - 11 to 24
      - 7.96994
      - 7 to 24
-     - 7376
-     - 0.59 (mv_ebufn TE_B enable)
+     - 7358
+     - 0.60 (mv_ebufn TE_B enable)
 
-The tt base holds 19702 timing points for six cells, against 23904 for five on the shared axis, because a group's
-axis carries only its own splits. Every group of every written tt and ss corner meets the bound between grid points
-except four, which stand on signoff/pending and are left out of their libraries: the enable group of mv_ebufn at
-tt_025C_1v80 (1.41), at ss_025C_1v80 (7.26) and at ss_125C_1v10 (1.06), and mv_inv_wp3 A at ss_125C_1v10 (1.57).
-The enable delay with A = 1 changes sign across the loads at slow TE_B ramps, and a base corner carries the slews of
-its whole section (to 18.37 ns in tt and 42.35 ns in ss) on 48 points. mv_nand4 A and B and mv_mux2i A1 at
-ss_125C_1v10, which missed on the shared axis, now meet it. The largest output slew of the tt section is still
-12.53 ns (mv_inv_wp1 rise at 181 fF, tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10), so
-the tri-state driver moved no reach.
+Every group of every tt corner now meets the bound between grid points, the enable group of mv_ebufn at the tt base
+among them at 0.99 (1.41 on the earlier grids), so every tt library holds all six cells whole. In the ss section
+three groups stand on signoff/pending and are left out of their libraries: the enable group of mv_ebufn at
+ss_025C_1v80 (7.33) and at ss_125C_1v10 (1.12), and mv_inv_wp3 A at ss_125C_1v10 (1.56). The enable delay with A = 1
+changes sign across the loads at slow TE_B ramps, and a base corner carries the slews of its whole section (to
+18.37 ns in tt and 42.35 ns in ss) on 48 points. The largest output slew of the tt section is 12.54 ns (mv_inv_wp1
+rise at 181 fF, tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10). The corner table of
+section 3 gives the same figures for every built corner.
 
 The twin grids of ebufn_2 were made by ``python -m mivolt grid twins --cells ebufn_2 -j 1`` in 27 minutes 34 seconds
 beside the section runs, and every group ends at or below 0.50 of the bound. The other twins keep the grids made
@@ -985,9 +1004,19 @@ The twins' build of the two CI corners (7028 points) took 1 minute 19 seconds. T
 commit that added the tri-state driver, with the library build in 13 minutes 0 seconds and the twins in 2 minutes 41
 seconds.
 
+``make acceptance JOBS=8`` ran on 21 December 2026 on the 8-core development machine after both grid runs. Its
+library step, ``python -m mivolt library --section tt ss -j 8``, simulated the 206,106 points of the 28 corners
+(timing and capacitance decks) in 713 s, 36.2 points per core-second, in one pool. The twins came from the cache of
+a build made just before. The run took 898 s in all and ended in SIGNOFF FAIL for signoff/cells.toml on one liberty
+item, mv_inv_wp3 absent at ss_125C_1v10, which stood on signoff/pending under the project's key only (case C5 of the
+design review), and in SIGNOFF PASS for signoff/twins.toml. With the row under the configuration's key, the second
+run, all from the cache, took 298 s. It ended in SIGNOFF OPEN for signoff/cells.toml, with 3836 of 3836 arcs items,
+322 logic items, both spec rows and every liberty item passed but that row, and in SIGNOFF PASS for
+signoff/twins.toml (2144 arcs, 304 liberty, 80 logic and 16 reference items).
+
 Figures of sections 5 to 9 that name a run made before 21 December 2026 come from the engine before this change,
-among them the grids' midpoint errors, the decoder delays and the tri-state bench table. The committed grids were not
-refined again, and the CI run above passed every arcs item between their points on the libraries of the new engine.
+among them the decoder delays and the tri-state bench table. The grids' midpoint errors above come from the grid runs
+of 21 December 2026 on the current engine.
 
 ``pytest tests/test_engine.py`` runs a fixed sample of points with the step rule and again at a 1 ps maximum step
 by Gear's method: the fastest tt base points, a 0.01 ns input into the last load at tt_n40C_1v10, that corner's

@@ -857,3 +857,61 @@ plan. Cases S1 and S2 were raised by the study's own runs, and case S3 by the si
      - tests/test_tristate.py (a plain deck with and without the lead at that point), signoff run
        signoff/cells_ci.toml
      - yes
+
+11 Corner set
+=============
+
+The grids of the tt and ss sections were refined again for the six cells, the 28 corners of both sections were built
+in one pool, and signoff/cells.toml was written with all 72 new corners (datasheet, sections 3 and 10). Cases C1 to
+C5 were raised by those runs and by a trial run of signoff on a configuration with a corner that has no lib.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Closed
+   * - C1
+     - A halt met on the last step of a run leaves ngspice's pause pending, and the next point's run stops on its
+       first time point, where the probe is a scalar and its index an error. The ss grid run stopped on it at
+       mv_nand4 D at ss_025C_1v20 (0.467 ns, 105.8 fF), after the retry of the point before met its halt on its last
+       step.
+     - high
+     - A run that returns a single time point is made again, which spends the pause. No value of a point that ran
+       before changes.
+     - tests/test_engine.py (the two points of that grid run, with the estimates the row before left)
+     - yes
+   * - C2
+     - signoff 1.6c writes no item for a corner without lib once a configuration holds [[spec]] rows, only a note,
+       so the rows cells:liberty:CORNER/present that its manual asks for cover nothing and fail as stale.
+     - medium
+     - The rows stand with a reason starting with 'tool:', and ``python -m mivolt pending`` fails on a corner with
+       no lib that no such row lists.
+     - tests/test_report.py (corners listed by name and by star, a missing one, a garbled configuration)
+     - stand-in
+   * - C3
+     - The map and tristate benches run at every corner of cells.toml, and fail at a corner with no library.
+     - medium
+     - The rows of cells.toml name the corners that have a library, with the reason.
+     - tests/test_configure.py
+     - yes
+   * - C4
+     - cells.toml and cells_ci.toml, written apart, can hold different rows, so a release could judge less than CI.
+     - medium
+     - Both are written by ``python -m mivolt configure`` from one template, and the committed files must equal its
+       output.
+     - tests/test_configure.py
+     - yes
+   * - C5
+     - A cell whose only timing group is left out goes whole from its library, and signoff judges it absent under
+       its own item (liberty, CELL/CORNER/present). The first ``make acceptance`` run ended in SIGNOFF FAIL on
+       mv_inv_wp3 at ss_125C_1v10, which stood on signoff/pending only under the project's arc key.
+     - medium
+     - The cell stands on signoff/pending as cells:liberty:mv_inv_wp3/ss_125C_1v10/present with its measured
+       error, as the library command prints it.
+     - the second ``make acceptance`` run, SIGNOFF OPEN on that row alone
+     - yes

@@ -5,13 +5,13 @@
 
 import argparse
 import sys
+import time
 
-from . import bench, cells, characterize, corners, devicelaw, grid, liberty, report, spice, study, survey, tristate, twins
+from . import bench, cells, characterize, configure, corners, devicelaw, grid, liberty, report, spice, study, survey, tristate, twins
 from .cells import ROOT
 from .kit import Kit, KitError
 
 DEFAULT_CORNER = "tt_n40C_1v10"
-CI_CORNERS     = ("tt_025C_1v80", "tt_125C_1v60", "tt_n40C_1v10", "ss_125C_1v40")
 
 
 class UsageError(Exception):
@@ -83,12 +83,24 @@ def library_command(arguments):
     kit = Kit()
     chosen = cells.chosen(arguments.cells)
     runner = spice.Runner(arguments.build, arguments.jobs)
-    names = CI_CORNERS if arguments.ci else arguments.corners or [DEFAULT_CORNER]
-    targets = [corners.parse(name) for name in names]
+    if arguments.ci and arguments.sections:
+        raise UsageError("give --ci or --section, not both")
+    if arguments.sections:
+        targets = [corner for section in dict.fromkeys(arguments.sections) for corner in grid.written_corners(kit, section)]
+        targets += [corners.parse(name) for name in arguments.corners if corners.parse(name) not in targets]
+    else:
+        targets = [corners.parse(name) for name in (configure.CI_CORNERS if arguments.ci else arguments.corners or [DEFAULT_CORNER])]
     allowed = set(corners.simulated(kit))
     if outside := [corner.name for corner in targets if corner not in allowed]:
         raise UsageError(f"{', '.join(outside)} is no corner of the set (python -m mivolt corners lists it)")
-    return report_built(build_libraries(kit, targets, chosen, runner), chosen)
+    began = time.monotonic()
+    built = build_libraries(kit, targets, chosen, runner)
+    seconds = time.monotonic() - began
+    code = report_built(built, chosen)
+    # cache hits are not counted
+    rate = f", {bench.rate(runner.points, seconds, runner.jobs):.1f} points per core-second" if runner.points else ""
+    print(f"{len(targets)} corners: {runner.points} points simulated in {seconds:.0f} s on {runner.jobs} workers{rate}")
+    return code
 
 
 def twins_command(arguments):
@@ -122,7 +134,9 @@ def parser():
 
     library = commands.add_parser("library", help="characterise corners and write their libraries")
     library.add_argument("corners", nargs="*", help=f"corner names (default {DEFAULT_CORNER})")
-    library.add_argument("--ci", action="store_true", help=f"the CI corners: {', '.join(CI_CORNERS)}")
+    library.add_argument("--ci", action="store_true", help=f"the CI corners: {', '.join(configure.CI_CORNERS)}")
+    library.add_argument("--section", dest="sections", nargs="+", choices=corners.PROCESSES,
+                         help="every new corner of these sections, and the tt base with tt")
     library.add_argument("--cells", nargs="+", help="own cells (default: every characterised cell)")
     library.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
     library.add_argument("--build", default=ROOT / "build", help="build folder")
@@ -147,6 +161,7 @@ def parser():
     bench.add_parser(commands)
     survey.add_parser(commands)
     study.add_parser(commands)
+    configure.add_parser(commands)
     return top
 
 
@@ -156,6 +171,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
             liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError, twins.TwinError,
-            survey.SurveyError, tristate.TristateError, study.StudyError) as error:
+            survey.SurveyError, tristate.TristateError, study.StudyError, configure.ConfigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -3,6 +3,7 @@
 # Corner index grids: files, bilinear lookup, midpoint refinement
 # ----------------------------------------------------------------------------
 
+import time
 import tomllib
 from dataclasses import dataclass
 
@@ -445,13 +446,20 @@ def grid_command(arguments):
     kit = Kit()
     chosen = cells.chosen(arguments.cells)
     runner = spice.Runner(arguments.build, arguments.jobs)
+    began = time.monotonic()
     grids, notes = generate(kit, chosen, arguments.section, runner)
+    wall = time.monotonic() - began
+    # cache hits are not counted, so a run over an earlier cache gives fewer points than a fresh one
+    effort = (f"refinement of section {arguments.section}: {runner.points} points simulated in {wall:.0f} s on "
+              f"{runner.jobs} workers")
+    notes[corners.base(arguments.section)].append(effort)
     for corner, grid in grids.items():
         write(path(corner), arguments.section, grid, notes[corner])
         worst = max(grid.midpoint.values())
         counts = [len(axis) for axis in grid.slews.values()]
         print(f"wrote {path(corner).relative_to(ROOT)}: {min(counts)} to {max(counts)} slews a group, worst midpoint "
               f"{worst:.2f} of the bound")
+    print(effort)
     return 0
 
 

@@ -1,12 +1,16 @@
 # ----------------------------------------------------------------------------
 # report.py
-# Pending list check
+# Pending list check and corner table
 # ----------------------------------------------------------------------------
 
+import json
 import re
 import tomllib
+from pathlib import Path
 
+from . import cells, characterize, configure, corners, grid
 from .cells import ROOT
+from .kit import Kit
 
 PENDING = ROOT / "signoff" / "pending"
 SIGNOFF = ROOT / "signoff"
@@ -52,14 +56,21 @@ def pending_rows(text, source="signoff/pending"):
     return rows
 
 
+def configurations(folder=SIGNOFF):
+    """[(path, data)] of every configuration under signoff/."""
+    found = []
+    for path in sorted(folder.glob("*.toml")):
+        try:
+            found.append((path, tomllib.loads(path.read_text())))
+        except tomllib.TOMLDecodeError as error:
+            raise PendingError(f"{path}: {error}") from None
+    return found
+
+
 def spec_figures(folder=SIGNOFF):
     """{(configuration, row name): figure} of every [[spec]] row under signoff/."""
     found = {}
-    for path in sorted(folder.glob("*.toml")):
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise PendingError(f"{path}: {error}") from None
+    for path, data in configurations(folder):
         for row in data.get("spec", []):
             if "name" not in row or "figure" not in row:
                 raise PendingError(f"{path}: a [[spec]] row needs a name and a figure")
@@ -81,6 +92,32 @@ def gate_rows(rows, figures=None):
     return found
 
 
+# --- Corners without a library -------------------------------------------------------
+
+def _matches(pattern, name):
+    """Only * is special, as in signoff's own keys."""
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def bare_corners(folder=SIGNOFF):
+    """{configuration: [names of [[corner]] entries with no lib]} of every configuration under signoff/."""
+    found = {}
+    for path, data in configurations(folder):
+        for corner in data.get("corner", []):
+            if "name" not in corner:
+                raise PendingError(f"{path}: a [[corner]] needs a name")
+            if not corner.get("lib"):
+                found.setdefault(path.stem, []).append(corner["name"])
+    return found
+
+
+def unlisted_corners(rows, bare):
+    """[(configuration, corner)] with no lib that no row NAME:liberty:CORNER/present covers."""
+    listed = [key.split(":", 2) for key, _ in rows if key.count(":") == 2 and key.split(":")[1] == "liberty"]
+    return [(name, corner) for name, names in bare.items() for corner in names
+            if not any(_matches(owner, name) and _matches(item, f"{corner}/present") for owner, _, item in listed)]
+
+
 def pending_command(arguments):
     if not PENDING.is_file():
         raise PendingError(f"{PENDING} is missing")
@@ -88,10 +125,94 @@ def pending_command(arguments):
     if gates := gate_rows(rows):
         raise PendingError("an accuracy gate stands on the pending list: "
                            + ", ".join(f"{key} ({kind})" for key, kind in gates))
-    print(f"signoff/pending: {len(rows)} rows, no accuracy gate among them")
+    # signoff 1.6c notes a corner with no lib but judges no item of it once [[spec]] rows stand in a configuration
+    if missing := unlisted_corners(rows, bare_corners()):
+        raise PendingError("corners with no lib are not on the pending list: "
+                           + ", ".join(f"{name}:liberty:{corner}/present" for name, corner in missing))
+    print(f"signoff/pending: {len(rows)} rows, no accuracy gate among them, every corner with no lib listed")
+    return 0
+
+
+# --- Corner table ----------------------------------------------------------------------
+
+TABLE   = ROOT / "doc" / "corner_table.rst"
+REPORTS = (ROOT / "build" / "signoff" / "cells" / "report.json", ROOT / "build" / "signoff" / "cells_ci" / "report.json")
+
+
+def read_report(path):
+    """(configuration, verdict, [items]) of one signoff report.json."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return data["name"], data["verdict"], [item for check in data["checks"].values() for item in check["items"]]
+    except FileNotFoundError:
+        raise PendingError(f"{path} is missing; run signoff on its configuration first") from None
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise PendingError(f"{path} is no signoff report: {error!r}") from None
+
+
+def corner_items(corner, reports):
+    """(configuration, verdict, [items that name the corner]) of the first report that judged the corner, or None."""
+    for name, verdict, items in reports:
+        if found := [item for item in items if corner in item.get("name", "").split("/")]:
+            return name, verdict, found
+    return None
+
+
+def corner_verdict(items):
+    """pass, open (every miss on the pending list) or fail, with the count of items passed."""
+    missed = [item for item in items if item.get("status") != "pass"]
+    word = "pass" if not missed else "open" if all("pending" in item for item in missed) else "fail"
+    return word, len(items) - len(missed)
+
+
+def corner_row(corner, corner_grid, chosen, judged):
+    """[corner, points, slews a group, worst written midpoint, groups left out, signoff] of one corner."""
+    left = grid.misses(corner_grid, chosen)
+    kept = [(cell, group) for cell in chosen for group in cell.groups if (cell.name, group.key) not in left]
+    points = sum(len(characterize.timing_points(group, grid.Grid(corner_grid.slews[cell.name, group.key],
+                                                                   corner_grid.loads[cell.name, group.key])))
+                 for cell, group in kept)
+    counts = [len(corner_grid.slews[cell.name, group.key]) for cell, group in kept] or [0]
+    worst = "no group written"
+    if kept:
+        cell, group = max(kept, key=lambda pair: corner_grid.midpoint[pair[0].name, pair[1].key])
+        worst = f"{corner_grid.midpoint[cell.name, group.key]:.2f} ({cell.name} {group.key})"
+    missing = ", ".join(f"{name} {key} {value:.2f}" for (name, key), value in left.items()) or "none"
+    if judged is None:
+        verdict = "not run"
+    else:
+        configuration, _, items = judged
+        word, passed = corner_verdict(items)
+        verdict = f"{word}, {passed} of {len(items)} items ({configuration})"
+    return [corner.name, str(points), f"{min(counts)} to {max(counts)}", worst, missing, verdict]
+
+
+def corner_table(rows, reports):
+    """reStructuredText of the corner table, its first line naming the generator."""
+    header = ["Corner", "Timing points", "Slews a group", "Worst written midpoint", "Groups left out", "signoff"]
+    lines = [".. Generated by python -m mivolt corner-table; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *(f"     - {value}" for value in row[1:])]
+    verdicts = "; ".join(f"{name} {verdict}" for name, verdict, _ in reports)
+    return "\n".join(lines + ["", f"Verdicts of the signoff runs read: {verdicts}.", ""])
+
+
+def corner_table_command(arguments):
+    kit = Kit()
+    chosen = [cells.cell(name) for name in cells.CHARACTERISED]
+    reports = [read_report(path) for path in arguments.reports]
+    built = [corners.base("tt"), *configure.acceptance_built(kit)]
+    rows = [corner_row(corner, grid.load(corner, chosen), chosen, corner_items(corner.name, reports)) for corner in built]
+    TABLE.write_text(corner_table(rows, reports))
+    print(f"wrote {TABLE.relative_to(ROOT)}: {len(rows)} corners")
     return 0
 
 
 def add_parsers(commands):
-    check = commands.add_parser("pending", help="check signoff/pending: rows well formed, no accuracy gate")
+    check = commands.add_parser("pending", help="check signoff/pending: rows well formed, no accuracy gate, corners with no lib listed")
     check.set_defaults(handler=pending_command)
+    table = commands.add_parser("corner-table", help="the datasheet's corner table from the grids and signoff's reports")
+    table.add_argument("--report", dest="reports", nargs="+", default=list(REPORTS),
+                       help="signoff report.json files, the first that judged a corner giving its verdict")
+    table.set_defaults(handler=corner_table_command)

@@ -219,6 +219,7 @@ class Runner:
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
         self.simulated = 0
+        self.points = 0
         self.timed = []
 
     def run(self, decks, label="decks"):
@@ -238,6 +239,7 @@ class Runner:
                     pass
             waiting.append(deck)
         self.simulated += len(waiting)
+        self.points += sum(len(deck.points) for deck in waiting)
         by_name = {deck.name: deck for deck in waiting}
         for name, text, code, folder, began, ended in self._map(waiting, label):
             deck = by_name[name]

@@ -247,10 +247,10 @@ def test_changed_model_misses_cache(tmp_path):
     runner = _runner(tmp_path / "build")
 
     first, errors = runner.run([deck])
-    assert not errors and runner.simulated == 1
+    assert not errors and runner.simulated == 1 and runner.points == 1
 
     again, errors = runner.run([deck])
-    assert not errors and runner.simulated == 1
+    assert not errors and runner.simulated == 1 and runner.points == 1
     assert again == first
     entries = _snapshot(runner)
 

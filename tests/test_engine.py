@@ -121,16 +121,16 @@ def test_step_rule_on_charge_and_release_decks(kit, tmp_path):
     slow, hot = corners.parse("tt_n40C_1v10"), corners.parse("ss_125C_1v10")
     nand4, ebufn = cells.cell("mv_nand4"), cells.cell("mv_ebufn")
 
-    # the disable group as written once its part is built, on its committed grid
+    # the disable group as written once its part is built; no grid holds it yet, so it takes the slews of the
+    # enable group, which share its pin and the corner's reach
     disable = cells.DISABLE
-    built = dataclasses.replace(ebufn, groups=tuple(group for group in ebufn.groups if group != disable) + (disable,))
-    chosen = [nand4, built]
+    chosen = [nand4, ebufn]
     grids = {corner: grid.load(corner, chosen).grids(chosen) for corner in (slow, hot)}
     charges = [(_, deck) for _, deck in characterize.capacitance_decks(kit, nand4, nand4.groups[1], slow,
                                                                        grids[slow]["mv_nand4"]["B_negative"])]
     output = characterize.output_group(ebufn)
     charges += characterize.capacitance_decks(kit, ebufn, output, hot, grids[hot]["mv_ebufn"]["A_positive"])
-    axes = grids[slow]["mv_ebufn"][disable.key]
+    axes = grids[slow]["mv_ebufn"]["TE_B_enable_negative"]
     points = [point for point in characterize.timing_points(disable, axes) if point["slew"] in (axes.slews[0], axes.slews[-1])]
     releases = characterize.timing_decks(kit, ebufn, disable, slow, points, "release")
     decks = [deck for _, deck in charges + releases]
@@ -238,6 +238,34 @@ def test_window_just_past_the_last_retry(kit, tmp_path, monkeypatch, settled, sh
     output = _ngspice(tmp_path, _one_point(kit))
     assert output.count("mivolt retry 1") == characterize.RETRIES
     assert ("has not crossed its last threshold" in output) != passes
+
+
+def test_halt_at_the_last_step_leaves_the_next_point_whole(kit, tmp_path):
+    """mv_nand4 D rise at ss_025C_1v20, 0.467 ns into 68.4 fF and then 105.8 fF, with the estimates that the row before
+    left in a grid run. The first point's retry meets its halt on its last step, which leaves ngspice's pause pending,
+    and the second point's first run stops at its start."""
+    cell = cells.cell("mv_nand4")
+    group = cell.groups[3]
+    points = [{**point, "levels": dict(group.sides[0])} for point in _points((0.466527,), (0.0683634, 0.105802), (True,))]
+    deck = characterize.timing_decks(kit, cell, group, corners.parse("ss_025C_1v20"), points, "pause")[0][1]
+    text = deck.text
+    for old, new in ((f"set total = {characterize.number(characterize.WINDOW_GUESS[True])}\n", "set total = 4.19974940e-10\n"),
+                     (f"set outslew = {characterize.number(characterize.SLEW_GUESS)}\n", "set outslew = 9.092054e-11\n"),
+                     ("set delayed = 0\n", "set delayed = 3.290544e-10\n")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    (tmp_path / ".spiceinit").write_text("\n".join(spice.SPICEINIT) + "\n")
+    (tmp_path / "deck.sp").write_text(text)
+    # one stream in the runner's order, since the halt's message goes to stderr
+    output = subprocess.run([*spice.LINE_BUFFERED, "ngspice", "-b", "deck.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")).stdout
+    first, second = output.split("mivolt point 2\n")
+    last_run = first.split("mivolt retry 1 1\n")[1]
+    assert "condition met" in last_run and "pause requested" not in last_run
+    assert second.count("pause requested") == 2
+    rows = spice.read(deck, output)
+    assert [row["delay"] > 0 for row in rows] == [True, True]
 
 
 # --- Ramp corners ---

@@ -132,6 +132,26 @@ def test_split_puts_the_miss_past_the_bound_first_in_both_orders(worst, above, b
     assert grid.split(axis, worst, limit=6) == (tuple(sorted(axis + (middle(above), middle(below)))), [])
 
 
+@pytest.mark.parametrize("entries, errors, above, below", [
+    ((0.01, 0.01, 1.0, 1.0, 1.0), (0.0025, 0.0, 0.040, 0.040), 0, [2, 3]),
+    ((1.0, 1.0, 1.0, 0.01, 0.01), (0.040, 0.040, 0.0, 0.0025), 3, [0, 1]),
+], ids=["past the bound first", "past the bound last"])
+def test_interval_past_the_floor_split_before_larger_errors_below_the_share(entries, errors, above, below):
+    """Two intervals 40 ps off on 1 ns delays (0.77 of the 5 % bound) look worse than one 2.5 ps off a 10 ps delay
+    (1.25 of the 2 ps floor); with room for one point the small delay's interval still takes it."""
+    coarse = Grid((1.0, 2.0, 4.0, 8.0, 16.0), (0.001, 0.002))
+    rows = []
+    for interval, error in enumerate(errors):
+        rows += [entries[interval], (entries[interval] + entries[interval + 1]) / 2 + error]
+    table = np.array([[value] * 3 for value in rows + [entries[-1]]])
+    slews, _ = grid.worst_intervals(coarse, [table])
+    assert slews[above] == pytest.approx(1.25, rel=1e-3)
+    assert all(slews[interval] == pytest.approx(0.040 / 0.052, rel=1e-3) for interval in below)
+    new, left = grid.split(coarse.slews, slews, limit=6)
+    assert new == tuple(sorted(coarse.slews + ((coarse.slews[above] + coarse.slews[above + 1]) / 2,)))
+    assert left == below
+
+
 def test_split_leaves_passing_intervals():
     axis = (1.0, 2.0, 4.0)
     assert grid.split(axis, {0: 0.5, 1: 0.49}) == (axis, [])
@@ -398,6 +418,7 @@ def test_each_slew_axis_follows_its_own_cell_in_both_orders(first, second):
     smooth = "mv_inv_wp3" if first is KINK else "mv_inv_wp1"
     assert 3.0 in found.slews[kinked, "A_negative"]
     assert found.slews[smooth, "A_negative"] == (0.5, 1.0, 2.0, 4.0, 8.0)
+    assert found.slews[kinked, "A_negative"][-1] == found.slews[smooth, "A_negative"][-1] == 8.0
     assert found.midpoint[smooth, "A_negative"] < 1e-9
     assert found.midpoint[kinked, "A_negative"] <= 0.5
 

@@ -66,3 +66,123 @@ def test_gate_on_list_fails_the_command(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "PENDING", tmp_path / "absent")
     with pytest.raises(PendingError, match="missing"):
         report.pending_command(None)
+
+
+# --- Corners with no lib ---
+
+BARE = {"cells": ["ff_025C_1v80", "sf_125C_1v10"], "twins": ["ss_n40C_1v28"]}
+
+
+@pytest.mark.parametrize("rows, left", [
+    ([("cells:liberty:ff_*/present", "r"), ("cells:liberty:sf_*/present", "r"), ("twins:liberty:ss_n40C_1v28/present", "r")], []),
+    ([("cells:liberty:ff_*/present", "r"), ("twins:liberty:ss_n40C_1v28/present", "r")], [("cells", "sf_125C_1v10")]),
+    ([("twins:liberty:ss_n40C_1v28/present", "r"), ("cells:liberty:sf_*/present", "r")], [("cells", "ff_025C_1v80")]),
+    ([("cells:liberty:*/present", "r"), ("twins:liberty:ss_n40C_1v28/plain", "r")], [("twins", "ss_n40C_1v28")]),
+    ([("*:liberty:*_1v*/present", "r")], []),
+    ([("cells:liberty:ff_025C_1v8/present", "r"), ("cells:arcs:sf_*/present", "r")],
+     [("cells", "ff_025C_1v80"), ("cells", "sf_125C_1v10"), ("twins", "ss_n40C_1v28")]),
+], ids=["all listed", "sf left", "ff left", "wrong item", "star in both", "short name and wrong check"])
+def test_corners_with_no_lib_must_be_listed(rows, left):
+    assert report.unlisted_corners(rows, BARE) == left
+
+
+def test_bare_corners_read_from_the_configurations(tmp_path):
+    (tmp_path / "one.toml").write_text('[[corner]]\nname = "tt_025C_1v10"\nlib = ["a.lib"]\n\n'
+                                       '[[corner]]\nname = "ff_025C_1v10"\n\n[[corner]]\nname = "sf_025C_1v10"\nlib = []\n')
+    (tmp_path / "two.toml").write_text('[[corner]]\nname = "tt_025C_1v80"\nlib = ["b.lib"]\n')
+    assert report.bare_corners(tmp_path) == {"one": ["ff_025C_1v10", "sf_025C_1v10"]}
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "ff_025C_1v10\n', "one.toml"),
+    ('[[corner]]\nprocess = "ff"\n', "needs a name"),
+])
+def test_bare_corners_of_a_garbled_configuration(tmp_path, text, message):
+    (tmp_path / "one.toml").write_text(text)
+    with pytest.raises(PendingError, match=message):
+        report.bare_corners(tmp_path)
+
+
+def test_unlisted_corner_fails_the_command(tmp_path, monkeypatch):
+    listed = tmp_path / "pending"
+    listed.write_text("cells:liberty:ff_*/present  none of these is built yet\n")
+    monkeypatch.setattr(report, "PENDING", listed)
+    monkeypatch.setattr(report, "bare_corners", lambda: BARE)
+    with pytest.raises(PendingError, match="cells:liberty:sf_125C_1v10/present, twins:liberty:ss_n40C_1v28/present"):
+        report.pending_command(None)
+
+
+# --- Corner table ---
+
+PASS    = {"name": "mv_inv_wp1/tt_025C_1v10/delay/A-Y/fall", "status": "pass"}
+FAIL    = {"name": "mv_nand4/tt_025C_1v10/slew/A-Y/rise", "status": "fail"}
+OPEN    = {"name": "tt_025C_1v10/present", "status": "fail", "pending": "not built yet"}
+ELSEWHERE = {"name": "mv_inv_wp1/tt_025C_1v20/delay/A-Y/fall", "status": "fail"}
+
+
+@pytest.mark.parametrize("items, verdict", [
+    ([PASS, PASS], ("pass", 2)),
+    ([PASS, OPEN], ("open", 1)),
+    ([OPEN, PASS], ("open", 1)),
+    ([FAIL, OPEN], ("fail", 0)),
+    ([OPEN, FAIL], ("fail", 0)),
+    ([PASS, FAIL, PASS], ("fail", 2)),
+])
+def test_corner_verdict_in_both_orders(items, verdict):
+    assert report.corner_verdict(items) == verdict
+
+
+def test_corner_items_from_the_first_report_that_judged_it():
+    reports = [("cells", "FAIL", [ELSEWHERE, {"name": "mv_inv_wp1/tt_025C_1v1/delay", "status": "fail"}]),
+               ("cells_ci", "PASS", [PASS, FAIL]), ("late", "PASS", [PASS])]
+    assert report.corner_items("tt_025C_1v10", reports) == ("cells_ci", "PASS", [PASS, FAIL])
+    assert report.corner_items("tt_025C_1v20", reports) == ("cells", "FAIL", [ELSEWHERE])
+    assert report.corner_items("ss_025C_1v10", reports) is None
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("{not json", "no signoff report"),
+    ('{"name": "cells", "verdict": "PASS"}', "no signoff report"),
+    ('{"name": "cells", "verdict": "PASS", "checks": {"arcs": {"status": "pass"}}}', "no signoff report"),
+])
+def test_report_missing_or_garbled(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(PendingError, match=message):
+        report.read_report(path)
+
+
+@pytest.mark.parametrize("first, second", [(0.31, 1.20), (1.20, 0.31)])
+def test_corner_row_counts_written_points_and_names_the_group_left_out(first, second):
+    from mivolt import cells, corners, grid
+    chosen = cells.chosen(["mv_inv_wp1", "mv_inv_wp3"])
+    keys = [("mv_inv_wp1", "A_negative"), ("mv_inv_wp3", "A_negative")]
+    written = grid.CornerGrid(("mv_inv_wp1", "mv_inv_wp3"),
+                              {keys[0]: (0.01, 0.1, 1.0), keys[1]: (0.01, 1.0)},
+                              {keys[0]: (0.001, 0.01), keys[1]: (0.001, 0.002, 0.01)},
+                              {keys[0]: first, keys[1]: second})
+    corner = corners.parse("tt_025C_1v10")
+    row = report.corner_row(corner, written, chosen, ("cells", "OPEN", [PASS, OPEN]))
+    # both edges of an inverter at every slew and load: 2 x 3 x 2 or 2 x 2 x 3
+    kept, left = (0, 1) if first < second else (1, 0)
+    assert row == ["tt_025C_1v10", "12", f"{(3, 2)[kept]} to {(3, 2)[kept]}", f"0.31 ({keys[kept][0]} A_negative)",
+                   f"{keys[left][0]} A_negative 1.20", "open, 1 of 2 items (cells)"]
+    assert report.corner_row(corner, written, chosen, None)[-1] == "not run"
+
+
+def test_corner_table_names_its_generator():
+    text = report.corner_table([["tt_025C_1v10", "12", "2 to 3", "0.31 (a)", "none", "pass, 2 of 2 items (cells)"]],
+                               [("cells", "PASS", [])])
+    assert text.splitlines()[0] == ".. Generated by python -m mivolt corner-table; do not edit."
+    assert "   * - tt_025C_1v10\n     - 12\n" in text and text.endswith("Verdicts of the signoff runs read: cells PASS.\n")
+
+
+def test_corner_row_with_every_group_left_out():
+    from mivolt import cells, corners, grid
+    chosen = cells.chosen(["mv_inv_wp1"])
+    key = ("mv_inv_wp1", "A_negative")
+    written = grid.CornerGrid(("mv_inv_wp1",), {key: (0.01, 1.0)}, {key: (0.001, 0.01)}, {key: 1.5})
+    row = report.corner_row(corners.parse("ss_125C_1v10"), written, chosen, None)
+    assert row[1:5] == ["0", "0 to 0", "no group written", "mv_inv_wp1 A_negative 1.50"]

@@ -106,6 +106,12 @@ while index <= {{ block.count }}
       let step = cap
     end
     tran $&step $&stop 0 $&step
+    * A halt met at the last step of the run before leaves its pause pending, and this run
+    * stops on its first point. That spends the pause, so the run is made again.
+    if length({{ deck.probe }}) < 2
+      destroy all
+      tran $&step $&stop 0 $&step
+    end
     let last = {{ deck.probe }}[length({{ deck.probe }}) - 1]
     if last {{ block.crossed }}
 {{ measures(block) }}

@@ -28,7 +28,9 @@ libraries of the CI corners afresh and runs signoff/cells_ci.toml and signoff/tw
 
     bash .ci/run
 
-The twins at all sixteen shipped corners are judged by `make acceptance` (signoff/twins.toml). `make survey` runs
+`make acceptance` builds every new tt and ss corner of the own cells with the tt base in one pool, and the twins at
+all sixteen shipped corners, and runs signoff/cells.toml and signoff/twins.toml whole. signoff/cells.toml holds all
+72 new corners; the ff, sf and fs corners have no library yet and stand on signoff/pending. `make survey` runs
 signoff/twin_survey.toml on the same libraries and writes the kit medians and error histograms to
 reports/twin_survey.md.
 
@@ -40,6 +42,8 @@ The package is run as `python -m mivolt` from the virtual environment.
 |----------------------------------|---------------------------------------------------------------------------|
 | `library [CORNER ...]`           | characterise corners and write their libraries (default tt_n40C_1v10)     |
 | `library --ci`                   | the four corners of signoff/cells_ci.toml                                 |
+| `library --section SECTION ...`  | every new corner of the sections (and the tt base with tt), in one pool   |
+| `configure`                      | write signoff/cells_ci.toml and signoff/cells.toml from one template      |
 | `grid SECTION`                   | extend and refine the index grid of every corner of a section into grids/ |
 | `grid twins [--corners ...]`     | refine the kit's index of each twin at the shipped corners                |
 | `twins [CORNER ...]`             | the kit's twins at shipped corners, or `--ci` or `--all`, into build/lib/ |
@@ -50,7 +54,7 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
 | `bench tristate [--set twins]`   | Z capacitance of a library against a second simulation                    |
 | `study disable --phase 1\|2`     | the disable definition against the kit's ebufn_2 tables, in two phases    |
-| `pending`                        | check signoff/pending for malformed rows and accuracy gates               |
+| `pending`                        | check signoff/pending: rows, accuracy gates, corners with no lib listed   |
 
 Every command takes `-j` for the number of worker processes where it runs ngspice (default: one a core).
 
