@@ -9,7 +9,7 @@ RUN     := $(VENV)/bin/python
 JOBS    ?=
 JOBFLAG := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: lib ci-libs acceptance-libs config samples grids twin-grids twin-libs-ci twin-libs survey test signoff acceptance clean
+.PHONY: lib ci-libs acceptance-libs config release samples grids twin-grids twin-libs-ci twin-libs survey test signoff acceptance clean
 
 # --- Set-up ---
 
@@ -27,9 +27,9 @@ lib: $(VENV)/installed
 ci-libs: $(VENV)/installed
 	$(RUN) -m mivolt library --ci $(JOBFLAG)
 
-# Every new tt and ss corner and the tt base, in one pool
+# Every corner of signoff/cells.toml that has a lib, and the tt base, in one pool
 acceptance-libs: $(VENV)/installed
-	$(RUN) -m mivolt library --section tt ss $(JOBFLAG)
+	$(RUN) -m mivolt library --acceptance $(JOBFLAG)
 
 config: $(VENV)/installed
 	$(RUN) -m mivolt configure
@@ -43,8 +43,7 @@ samples: ci-libs twin-libs-ci
 	done
 
 grids: $(VENV)/installed
-	$(RUN) -m mivolt grid tt $(JOBFLAG)
-	$(RUN) -m mivolt grid ss $(JOBFLAG)
+	for section in tt ss ff sf fs; do $(RUN) -m mivolt grid $$section $(JOBFLAG) || exit 1; done
 
 # --- Twins at the shipped corners ---
 
@@ -78,6 +77,10 @@ acceptance: acceptance-libs twin-libs
 	signoff run signoff/cells.toml || status=$$?; \
 	signoff run signoff/twins.toml || status=$$?; \
 	exit $$status
+
+# Refused while signoff/pending holds a row
+release: $(VENV)/installed
+	$(RUN) -m mivolt release $(JOBFLAG)
 
 clean:
 	rm -rf build

@@ -198,20 +198,22 @@ The lowest supply, 1.10 V, is 1.6 times the tt nfet threshold. Note that in the 
 the lowest nfet threshold and the highest pfet thresholds, and fs the reverse, although the comment block of
 sky130.lib.spice calls sf "slow N, fast P". The corners keep the kit's section names.
 
-The 27 new corners of the tt and ss sections are built, with the tt base. ``make acceptance`` builds them in one pool
-(``python -m mivolt library --section tt ss``), builds the twins at the shipped corners, and runs
-signoff/cells.toml and signoff/twins.toml whole. signoff/cells.toml holds all 72 new corners. It is written with
-signoff/cells_ci.toml by ``python -m mivolt configure`` from templates/signoff/cells.toml.j2, so both hold the same
-bench and spec rows, and the rows of cells.toml run at the corners that have a library. The 45 corners of ff, sf and
-fs keep their entries without lib and stand on signoff/pending, as does every group or cell left out of a built
-library.
+The 42 new corners of the tt, ss and ff sections are built, with the tt base. ``make acceptance`` builds every corner
+that signoff/cells.toml gives a lib and the tt base in one pool (``python -m mivolt library --acceptance``), builds
+the twins at the shipped corners, and runs signoff/cells.toml and signoff/twins.toml whole. signoff/cells.toml holds
+all 72 new corners. It is written with signoff/cells_ci.toml by ``python -m mivolt configure`` from
+templates/signoff/cells.toml.j2, so both hold the same bench and spec rows, and the rows of cells.toml run at the
+corners that have a library. The 30 corners of sf and fs keep their entries without lib and stand on
+signoff/pending, as does every group or cell left out of a built library. ``make release`` builds every new corner,
+the tt base and the twins, runs ``signoff run --release`` on both configurations, and writes every library and a
+manifest (corners, cells, package version, the ngspice version line and each verdict) to build/release/. It refuses,
+naming the rows, while signoff/pending holds one, so it refuses today.
 
 The corner table below was written by ``python -m mivolt corner-table`` from the grid files and from signoff's
-reports of the second ``make acceptance JOBS=8`` run (signoff/cells.toml) and of ``signoff run
-signoff/cells_ci.toml`` (the tt base), both on 21 December 2026. For each built corner it gives the timing points of
-its library, the fewest and most slews of a written group, the worst written group's interval midpoint as a share of
-the 5 % or 2 ps bound, the groups left out with theirs, and the items of signoff that name the corner, with the
-verdict there.
+reports of ``make acceptance JOBS=8`` (signoff/cells.toml) and of ``signoff run signoff/cells_ci.toml`` (the tt
+base), both on 21 December 2026. For each built corner it gives the timing points of its library, the fewest and most
+slews of a written group, the worst written group's interval midpoint as a share of the 5 % or 2 ps bound, the groups
+left out with theirs, and the items of signoff that name the corner, with the verdict there.
 
 .. include:: corner_table.rst
 
@@ -1013,6 +1015,18 @@ design review), and in SIGNOFF PASS for signoff/twins.toml. With the row under t
 run, all from the cache, took 298 s. It ended in SIGNOFF OPEN for signoff/cells.toml, with 3836 of 3836 arcs items,
 322 logic items, both spec rows and every liberty item passed but that row, and in SIGNOFF PASS for
 signoff/twins.toml (2144 arcs, 304 liberty, 80 logic and 16 reference items).
+
+The grids of the ff, sf and fs sections were made the same day by ``python -m mivolt grid ff -j 3``, ``grid sf -j 3``
+and ``grid fs -j 3`` running together on the eight cores, after a first start of five minutes on two workers each
+whose results came from the cache. ff simulated 412,064 points in 3676 s, sf 641,700 points in 5878 s and fs 610,372
+points in 5516 s. Every group of the 15 ff corners meets the bound but the enable group of mv_ebufn at ff_125C_1v20
+(1.64) and ff_125C_1v10 (1.08). In sf three groups miss at two corners, and in fs 27 groups miss at five corners,
+14 of them at fs_125C_1v10. signoff/pending names them all. ``python -m mivolt library --section ff -j 3`` then
+built the 15 ff corners, 111,226 points in 1059 s, 35.0 points per core-second, beside the sf and fs grid runs.
+``make acceptance JOBS=8`` on the 42 corners of tt, ss and ff, with every library from the cache, took 606 s beside
+the same runs. It ended in SIGNOFF OPEN for signoff/cells.toml, with 5965 of 5965 arcs items, 502 logic items, both
+spec rows and 927 of 928 liberty items passed (the open item is mv_inv_wp3 at ss_125C_1v10), and in SIGNOFF PASS for
+signoff/twins.toml. The sf and fs corners are not built yet.
 
 Figures of sections 5 to 9 that name a run made before 21 December 2026 come from the engine before this change,
 among them the decoder delays and the tri-state bench table. The grids' midpoint errors above come from the grid runs

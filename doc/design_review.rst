@@ -863,7 +863,8 @@ plan. Cases S1 and S2 were raised by the study's own runs, and case S3 by the si
 
 The grids of the tt and ss sections were refined again for the six cells, the 28 corners of both sections were built
 in one pool, and signoff/cells.toml was written with all 72 new corners (datasheet, sections 3 and 10). Cases C1 to
-C5 were raised by those runs and by a trial run of signoff on a configuration with a corner that has no lib.
+C5 were raised by those runs and by a trial run of signoff on a configuration with a corner that has no lib,
+and case C6 by the grid runs of the ff, sf and fs sections.
 
 .. list-table::
    :header-rows: 1
@@ -915,3 +916,11 @@ C5 were raised by those runs and by a trial run of signoff on a configuration wi
        error, as the library command prints it.
      - the second ``make acceptance`` run, SIGNOFF OPEN on that row alone
      - yes
+   * - C6
+     - In the fs section the 24-point cap leaves 27 groups past the bound between points at five corners, 14 of the
+       16 groups at fs_125C_1v10 (up to 4.38, the mv_ebufn enable), while every ff group but the enable group at two
+       hot corners meets it.
+     - high
+     - None yet: the corners are not built, and the groups stand on signoff/pending with their errors.
+     - ``python -m mivolt grid fs`` on 21 December 2026, grids/fs
+     - no

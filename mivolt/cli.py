@@ -7,7 +7,7 @@ import argparse
 import sys
 import time
 
-from . import bench, cells, characterize, configure, corners, devicelaw, grid, liberty, report, spice, study, survey, tristate, twins
+from . import bench, cells, characterize, configure, corners, devicelaw, grid, liberty, release, report, spice, study, survey, tristate, twins
 from .cells import ROOT
 from .kit import Kit, KitError
 
@@ -83,8 +83,10 @@ def library_command(arguments):
     kit = Kit()
     chosen = cells.chosen(arguments.cells)
     runner = spice.Runner(arguments.build, arguments.jobs)
-    if arguments.ci and arguments.sections:
-        raise UsageError("give --ci or --section, not both")
+    if sum((arguments.ci, bool(arguments.sections), arguments.acceptance)) > 1:
+        raise UsageError("give one of --ci, --section and --acceptance")
+    if arguments.acceptance:
+        arguments.sections = configure.ACCEPTANCE_SECTIONS
     if arguments.sections:
         targets = [corner for section in dict.fromkeys(arguments.sections) for corner in grid.written_corners(kit, section)]
         targets += [corners.parse(name) for name in arguments.corners if corners.parse(name) not in targets]
@@ -137,6 +139,8 @@ def parser():
     library.add_argument("--ci", action="store_true", help=f"the CI corners: {', '.join(configure.CI_CORNERS)}")
     library.add_argument("--section", dest="sections", nargs="+", choices=corners.PROCESSES,
                          help="every new corner of these sections, and the tt base with tt")
+    library.add_argument("--acceptance", action="store_true",
+                         help="every corner that signoff/cells.toml gives a lib, and the tt base")
     library.add_argument("--cells", nargs="+", help="own cells (default: every characterised cell)")
     library.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
     library.add_argument("--build", default=ROOT / "build", help="build folder")
@@ -162,6 +166,7 @@ def parser():
     survey.add_parser(commands)
     study.add_parser(commands)
     configure.add_parser(commands)
+    release.add_parser(commands, build_libraries)
     return top
 
 
@@ -171,6 +176,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
             liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError, twins.TwinError,
-            survey.SurveyError, tristate.TristateError, study.StudyError, configure.ConfigureError) as error:
+            survey.SurveyError, tristate.TristateError, study.StudyError, configure.ConfigureError,
+            release.ReleaseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

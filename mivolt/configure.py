@@ -15,7 +15,7 @@ COMMAND    = "python -m mivolt configure"
 CI_CORNERS = ("tt_025C_1v80", "tt_125C_1v60", "tt_n40C_1v10", "ss_125C_1v40")
 
 # Sections whose corners make acceptance builds; the others keep their [[corner]] without lib.
-ACCEPTANCE_SECTIONS = ("tt", "ss")
+ACCEPTANCE_SECTIONS = ("tt", "ss", "ff")
 
 
 class ConfigureError(Exception):

@@ -44,8 +44,7 @@ def test_acceptance_holds_every_new_corner(kit):
     data = _read("cells", kit)
     assert [corner["name"] for corner in data["corner"]] == [corner.name for corner in corners.new(kit)]
     assert len(data["corner"]) == 72
-    with_lib = [corner["name"] for corner in data["corner"] if "lib" in corner]
-    assert len(with_lib) == 27 and all(name[:2] in ("tt", "ss") for name in with_lib)
+    assert {corner["name"][:2] for corner in data["corner"] if "lib" in corner} == set(configure.ACCEPTANCE_SECTIONS)
     assert data["include"] == "signoff/cells.limits.toml"
     for corner in data["corner"]:
         parsed = corners.parse(corner["name"])
@@ -54,9 +53,18 @@ def test_acceptance_holds_every_new_corner(kit):
             assert corner["lib"] == [f"build/lib/cells/{parsed.name}/mivolt_cells_{parsed.name}.lib"]
 
 
-def test_rows_run_only_where_a_library_is_written(kit):
+def test_rows_run_at_every_corner_once_every_corner_has_a_library(kit, monkeypatch):
+    monkeypatch.setattr(configure, "ACCEPTANCE_SECTIONS", corners.PROCESSES)
+    data = _read("cells", kit)
+    assert all("lib" in corner for corner in data["corner"])
+    assert not any("corners" in row or "reason" in row for row in data["spec"])
+
+
+def test_rows_run_only_where_a_library_is_written(kit, monkeypatch):
+    monkeypatch.setattr(configure, "ACCEPTANCE_SECTIONS", ("tt", "ss"))
     data = _read("cells", kit)
     with_lib = [corner["name"] for corner in data["corner"] if "lib" in corner]
+    assert len(with_lib) == 27 and {name[:2] for name in with_lib} == {"tt", "ss"}
     for row in data["spec"]:
         assert row["corners"] == with_lib
         assert row["reason"] == "the ff, sf and fs corners have no library yet and stand on signoff/pending"
@@ -107,6 +115,15 @@ def test_section_and_corner_together(targets):
     assert len(targets) == 14 and targets[-1].name == "tt_025C_1v10"
 
 
-def test_section_with_ci_refused(targets, capsys):
-    assert cli.main(["library", "--ci", "--section", "tt"]) == 2
-    assert "not both" in capsys.readouterr().err and not targets
+@pytest.mark.parametrize("arguments", [["--ci", "--section", "tt"], ["--ci", "--acceptance"], ["--acceptance", "--section", "ff"]])
+def test_section_with_ci_or_acceptance_refused(targets, capsys, arguments):
+    assert cli.main(["library", *arguments]) == 2
+    assert "one of --ci, --section and --acceptance" in capsys.readouterr().err and not targets
+
+
+def test_acceptance_builds_every_corner_with_a_lib_and_the_tt_base(kit, targets):
+    assert cli.main(["library", "--acceptance"]) == 0
+    data = _read("cells", kit)
+    names = {corner.name for corner in targets}
+    assert names == {corner["name"] for corner in data["corner"] if "lib" in corner} | {"tt_025C_1v80"}
+    assert len(targets) == len(names)

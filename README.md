@@ -28,9 +28,10 @@ libraries of the CI corners afresh and runs signoff/cells_ci.toml and signoff/tw
 
     bash .ci/run
 
-`make acceptance` builds every new tt and ss corner of the own cells with the tt base in one pool, and the twins at
-all sixteen shipped corners, and runs signoff/cells.toml and signoff/twins.toml whole. signoff/cells.toml holds all
-72 new corners; the ff, sf and fs corners have no library yet and stand on signoff/pending. `make survey` runs
+`make acceptance` builds all 72 new corners of the own cells with the tt base in one pool, and the twins at all
+sixteen shipped corners, and runs signoff/cells.toml and signoff/twins.toml whole. `make release` does the same with
+`signoff run --release` and writes every library and a manifest to build/release/. It refuses, naming the rows,
+while signoff/pending holds a row. `make survey` runs
 signoff/twin_survey.toml on the same libraries and writes the kit medians and error histograms to
 reports/twin_survey.md.
 
@@ -44,6 +45,8 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `library --ci`                   | the four corners of signoff/cells_ci.toml                                 |
 | `library --section SECTION ...`  | every new corner of the sections (and the tt base with tt), in one pool   |
 | `configure`                      | write signoff/cells_ci.toml and signoff/cells.toml from one template      |
+| `release`                        | every corner signed off with --release into build/release/, or refused    |
+| `corner-table`                   | the datasheet's corner table from the grids and signoff's reports         |
 | `grid SECTION`                   | extend and refine the index grid of every corner of a section into grids/ |
 | `grid twins [--corners ...]`     | refine the kit's index of each twin at the shipped corners                |
 | `twins [CORNER ...]`             | the kit's twins at shipped corners, or `--ci` or `--all`, into build/lib/ |
