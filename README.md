@@ -28,10 +28,12 @@ libraries of the CI corners afresh and runs signoff/cells_ci.toml and signoff/tw
 
     bash .ci/run
 
-`make acceptance` builds all 72 new corners of the own cells with the tt base in one pool, and the twins at all
-sixteen shipped corners, and runs signoff/cells.toml and signoff/twins.toml whole. `make release` does the same with
-`signoff run --release` and writes every library and a manifest to build/release/. It refuses, naming the rows,
-while signoff/pending holds a row. `make survey` runs
+`make acceptance` builds every corner of the own cells that signoff/cells.toml gives a lib (the tt, ss and ff
+sections) with the tt base in one pool, and the twins at all sixteen shipped corners, and runs signoff/cells.toml and
+signoff/twins.toml whole. signoff/cells.toml holds all 72 new corners, and the sf and fs corners stand on
+signoff/pending. `make release` builds all 72 with the tt base and the twins, runs `signoff run --release` and
+writes every library and a manifest to build/release/. It refuses, naming the rows, while signoff/pending holds a
+row. `make survey` runs
 signoff/twin_survey.toml on the same libraries and writes the kit medians and error histograms to
 reports/twin_survey.md.
 
