@@ -63,9 +63,10 @@ def release_command(arguments):
     built = {"cells": arguments.build_libraries(kit, own, chosen, runner),
              "twins": arguments.build_libraries(kit, shipped, twin_cells, runner, "twins")}
     seconds = time.monotonic() - began
-    if failed := [f"{cell_set} {corner.name}" for cell_set, found in built.items() for corner, (path, *_) in found.items()
-                  if path is None]:
-        raise ReleaseError(f"no library was written for {', '.join(failed)}")
+    # a library whose group deck failed is written without that group, which a release must not carry
+    if failed := [f"{cell_set} {corner.name}" for cell_set, found in built.items()
+                  for corner, (path, _, _, broken) in found.items() if path is None or broken]:
+        raise ReleaseError(f"no library, or one with a failed deck, was written for {', '.join(failed)}")
     rate = f", {bench.rate(runner.points, seconds, runner.jobs):.1f} points per core-second" if runner.points else ""
     print(f"release build: {runner.points} points simulated in {seconds:.0f} s on {runner.jobs} workers{rate}")
 

@@ -90,16 +90,20 @@ def fakes(tmp_path, pending, monkeypatch):
             path = tmp_path / "lib" / cell_set / corner.name / f"mivolt_{cell_set}_{corner.name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(f"library ({cell_set} {corner.name})\n")
-            found[corner] = (path, [], {}, {})
+            found[corner] = (None, ["deck failed"], {}, {}) if broken.get(corner.name) == "none" else \
+                (path, [], {}, {("mv_nand4", "A_negative"): "deck failed"} if broken.get(corner.name) == "group" else {})
         return found
 
     answers = {}
+    broken = {}
 
     def run(command, **options):
+        answers["ran"] = True
         return subprocess.CompletedProcess(command, 0, stdout=f"PASS  arcs\n{answers[command[2]]}\n", stderr="")
 
     monkeypatch.setattr(cli, "build_libraries", build)
     monkeypatch.setattr(release.subprocess, "run", run)
+    answers["broken"] = broken
     return answers
 
 
@@ -122,3 +126,12 @@ def test_release_refused_when_either_run_is_not_a_pass(fakes, tmp_path, open_one
     assert cli.main(["release", "--build", str(tmp_path / "build")]) == 2
     assert f"{open_one} ended in SIGNOFF OPEN" in capsys.readouterr().err
     assert not (tmp_path / "release").exists()
+
+
+@pytest.mark.parametrize("corner, kind", [("ss_125C_1v10", "group"), ("tt_025C_1v80", "none")])
+def test_release_refused_on_a_failed_deck_before_signoff(fakes, tmp_path, corner, kind, capsys):
+    fakes.update({name: f"SIGNOFF PASS {name}" for name in release.CONFIGURATIONS})
+    fakes["broken"][corner] = kind
+    assert cli.main(["release", "--build", str(tmp_path / "build")]) == 2
+    assert f"cells {corner}" in capsys.readouterr().err
+    assert "ran" not in fakes and not (tmp_path / "release").exists()
