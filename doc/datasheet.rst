@@ -198,16 +198,17 @@ The lowest supply, 1.10 V, is 1.6 times the tt nfet threshold. Note that in the 
 the lowest nfet threshold and the highest pfet thresholds, and fs the reverse, although the comment block of
 sky130.lib.spice calls sf "slow N, fast P". The corners keep the kit's section names.
 
-The 42 new corners of the tt, ss and ff sections are built, with the tt base. ``make acceptance`` builds every corner
-that signoff/cells.toml gives a lib and the tt base in one pool (``python -m mivolt library --acceptance``), builds
-the twins at the shipped corners, and runs signoff/cells.toml and signoff/twins.toml whole. signoff/cells.toml holds
-all 72 new corners. It is written with signoff/cells_ci.toml by ``python -m mivolt configure`` from
-templates/signoff/cells.toml.j2, so both hold the same bench and spec rows, and the rows of cells.toml run at the
-corners that have a library. The 30 corners of sf and fs keep their entries without lib and stand on
-signoff/pending, as does every group or cell left out of a built library. ``make release`` builds every new corner,
-the tt base and the twins, runs ``signoff run --release`` on both configurations, and writes every library and a
-manifest (corners, cells, package version, the ngspice version line and each verdict) to build/release/. It refuses,
-naming the rows, while signoff/pending holds one, so it refuses today.
+All 72 new corners are built, with the tt base. ``make acceptance`` builds them in one pool (``python -m mivolt
+library --acceptance``), builds the twins at the shipped corners, and runs signoff/cells.toml and signoff/twins.toml
+whole. signoff/cells.toml gives every new corner its lib. It is written with signoff/cells_ci.toml by ``python -m
+mivolt configure`` from templates/signoff/cells.toml.j2, so both hold the same bench and spec rows. A row runs at
+every corner whose library holds the cells that its bench needs: the map rows need an inverter and a four-input
+gate, which fs_025C_1v10 and fs_125C_1v10 lack, and the tristate row needs mv_ebufn. The corners that a row leaves
+out, and every group or cell left out of a library, stand on signoff/pending. ``make release`` builds the same
+libraries, runs ``signoff run --release`` on both configurations, and writes every library and a manifest (corners,
+cells, package version, the ngspice version line and each verdict) to build/release/. It refuses, naming the rows,
+while signoff/pending holds one, so it refuses today. ``python -m mivolt bench release`` makes the same build from an
+empty cache under build/bench and prints its wall time and points per core-second (section 10).
 
 The corner table below was written by ``python -m mivolt corner-table`` from the grid files and from signoff's
 reports of ``make acceptance JOBS=8`` (signoff/cells.toml) and of ``signoff run signoff/cells_ci.toml`` (the tt
@@ -1026,7 +1027,29 @@ built the 15 ff corners, 111,226 points in 1059 s, 35.0 points per core-second, 
 ``make acceptance JOBS=8`` on the 42 corners of tt, ss and ff, with every library from the cache, took 606 s beside
 the same runs. It ended in SIGNOFF OPEN for signoff/cells.toml, with 5965 of 5965 arcs items, 502 logic items, both
 spec rows and 927 of 928 liberty items passed (the open item is mv_inv_wp3 at ss_125C_1v10), and in SIGNOFF PASS for
-signoff/twins.toml. The sf and fs corners are not built yet.
+signoff/twins.toml.
+
+The sf and fs corners were built the same day, ``python -m mivolt library --section sf -j 5`` (162,416 points in 1040
+s, 31.2 points per core-second) beside ``python -m mivolt library --section fs -j 3`` (127,394 points in 1296 s, 32.8
+points per core-second). In all, 35 groups stand on signoff/pending by name with their errors and are left out of
+their libraries: three in ss, two in ff, three in sf and 27 in fs. At fs_125C_1v10 only the positive-unate S arc of
+mv_mux2i and the A arc of mv_ebufn are written. The delays of the groups left out there pass through zero along a
+band across the table, so each interval has some point held to the 2 ps floor. A trial that went on refining
+fs_125C_1v10 with a cap of 32 points an axis (``grid.refine`` with a limit of 32, 127,210 points) still left 12 of
+the 14 groups past the bound (case C6 of the design review). The map rows of signoff/cells.toml leave out
+fs_025C_1v10, which holds no inverter, and fs_125C_1v10 (case C8).
+
+``make acceptance JOBS=8`` on all 72 corners, with every library from the cache, took 822 s on 21 December 2026, of
+which 476 s went to the library step reading the cache. It ended in SIGNOFF OPEN for signoff/cells.toml and in
+SIGNOFF PASS for signoff/twins.toml (304 liberty, 80 logic, 2144 arcs, 16 reference items and its spec row). For
+signoff/cells.toml it passed 842 of 842 logic items, both spec rows, 1557 of 1568 liberty items and 10,004 of 10,005
+arcs items. The open liberty items are the eleven cells left out whole, and the open arcs item is the between point
+of mv_nand4 D at sf_025C_1v80, where signoff's coarse step gives 105.5 ps against 125.74 ps at a 1 ps step (case C7).
+
+``python -m mivolt bench release -j 8`` built every library of a release from an empty cache on the same day with
+nothing else running: 675,954 points for the 72 new corners and the tt base of the six cells and the sixteen shipped
+corners of the five twins, in 2610 s on 8 workers, 32.4 points per core-second. The goal of a release within 30
+minutes on 8 cores is missed and stands on signoff/pending.
 
 Figures of sections 5 to 9 that name a run made before 21 December 2026 come from the engine before this change,
 among them the decoder delays and the tri-state bench table. The grids' midpoint errors above come from the grid runs

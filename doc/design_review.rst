@@ -864,7 +864,8 @@ plan. Cases S1 and S2 were raised by the study's own runs, and case S3 by the si
 The grids of the tt and ss sections were refined again for the six cells, the 28 corners of both sections were built
 in one pool, and signoff/cells.toml was written with all 72 new corners (datasheet, sections 3 and 10). Cases C1 to
 C5 were raised by those runs and by a trial run of signoff on a configuration with a corner that has no lib,
-and case C6 by the grid runs of the ff, sf and fs sections.
+case C6 by the grid runs of the ff, sf and fs sections, and cases C7 and C8 by the first ``make acceptance`` run on
+all 72 corners.
 
 .. list-table::
    :header-rows: 1
@@ -921,6 +922,30 @@ and case C6 by the grid runs of the ff, sf and fs sections.
        16 groups at fs_125C_1v10 (up to 4.38, the mv_ebufn enable), while every ff group but the enable group at two
        hot corners meets it.
      - high
-     - None yet: the corners are not built, and the groups stand on signoff/pending with their errors.
-     - ``python -m mivolt grid fs`` on 21 December 2026, grids/fs
+     - None found. The delays of these groups pass through zero along a band that crosses the table diagonally, so
+       some load of every slew interval, and some slew of every load interval, is held to the 2 ps floor. A trial
+       that went on refining fs_125C_1v10 from its committed grid with a cap of 32 points an axis (``grid.refine``
+       with a limit of 32, 127,210 points, 21 December 2026) left 12 of the 14 groups past the bound, up to 2.38,
+       so a higher cap alone does not close the case. The groups are left out of the built libraries and stand on
+       signoff/pending by name with their errors.
+     - ``python -m mivolt grid fs`` on 21 December 2026, grids/fs; ``python -m mivolt library --section fs``
      - no
+   * - C7
+     - signoff 1.6c failed one between item of 10,005, mv_nand4 D fall at sf_025C_1v80 (38.6 ns, 103.5 fF), with
+       105.5 ps against the library's 125.2 ps. Its deck takes a maximum step of 6.93 ns there, and the same point
+       at a 1 ps step gives 125.74 ps. At that slew a picosecond of delay is about 0.03 mV of input.
+     - medium
+     - None in the library, whose value is right. The item stands on signoff/pending with a reason starting with
+       'tool:', and a test holds the library's value there to a 1 ps step.
+     - tests/test_engine.py (the between point against a 1 ps step)
+     - stand-in
+   * - C8
+     - The map bench cannot map the decoder where both inverters, or both four-input gates, are left out of a
+       library: 5 cells stay unmapped at fs_025C_1v10, and the bench refuses fs_125C_1v10, which holds only mv_mux2i
+       and mv_ebufn. A row that runs at every corner therefore ends in an error.
+     - medium
+     - The map rows run at the corners whose library holds an inverter and a four-input gate, read from the grid
+       files by ``python -m mivolt configure``, and the tristate row at those that hold mv_ebufn. The corners left
+       out stand on signoff/pending.
+     - tests/test_configure.py (one inverter kept or both gone, in either order, and the driver alone)
+     - yes

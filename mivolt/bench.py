@@ -213,3 +213,4 @@ def add_parser(commands):
     points.set_defaults(handler=bench_points)
     mapping.add_parser(benches)
     tristate.add_parser(benches)
+    return benches

@@ -65,7 +65,7 @@ def report_built(built, chosen):
             missed = [(key, value) for (cell, key), value in left.items() if cell == name]
             whole = len(missed) == groups[name]
             for key, value in missed:
-                print(f"{corner.name}: {name} {key} left out, its grid midpoints reach {value:.2f} of the 5 % or 2 ps bound",
+                print(f"{corner.name}: {name} {key} left out, its grid midpoints reach {grid.share(value)} of the 5 % or 2 ps bound",
                       file=sys.stderr)
             print(f"{corner.name}: list it as " + (f"NAME:liberty:{name}/{corner.name}/present" if whole else
                   f"mivolt:arc:{name}/" + "+".join(key for key, _ in missed) + f"/{corner.name}"), file=sys.stderr)
@@ -162,11 +162,12 @@ def parser():
     grid.add_parser(commands, twins.grid_command)
     devicelaw.add_parser(commands)
     report.add_parsers(commands)
-    bench.add_parser(commands)
+    benches = bench.add_parser(commands)
     survey.add_parser(commands)
     study.add_parser(commands)
     configure.add_parser(commands)
     release.add_parser(commands, build_libraries)
+    release.add_bench_parser(benches, build_libraries)
     return top
 
 

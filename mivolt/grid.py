@@ -181,6 +181,12 @@ def bound(value):
     return max(BOUND_SHARE * abs(value), BOUND_NS)
 
 
+def share(value):
+    """A share of the bound in two decimals, or three where two would print a miss as the bound itself."""
+    text = f"{value:.2f}"
+    return f"{value:.3f}" if text == "1.00" and value != 1.0 else text
+
+
 def excess(simulated, interpolated):
     """Interpolation error over the bound: 1.0 sits on the bound."""
     return abs(interpolated - simulated) / bound(simulated)
@@ -395,10 +401,10 @@ def refine(kit, chosen, grids, runner, results, limit=MOST_POINTS):
                 notes[corner] = [f"{min(counts)} to {max(counts)} slews a group after {round_number} rounds"]
                 for key in keys:
                     notes[corner] += [f"{key[0]} {key[1]}: slew interval {grid.slews[key][i]:.6g} to {grid.slews[key][i + 1]:.6g} ns "
-                                      f"still at {slew_worst[key][i]:.2f} of the bound, at the {limit}-point cap"
+                                      f"still at {share(slew_worst[key][i])} of the bound, at the {limit}-point cap"
                                       for i in split_slews[key][1]]
                     notes[corner] += [f"{key[0]} {key[1]}: load interval {grid.loads[key][j]:.6g} to {grid.loads[key][j + 1]:.6g} pF "
-                                      f"still at {load_worst[key][j]:.2f} of the bound, at the {limit}-point cap"
+                                      f"still at {share(load_worst[key][j])} of the bound, at the {limit}-point cap"
                                       for j in split_loads[key][1]]
             else:
                 grids[corner] = CornerGrid(grid.cells, {key: split_slews[key][0] for key in keys},

@@ -7,6 +7,7 @@ import importlib.metadata
 import shutil
 import subprocess
 import time
+from pathlib import Path
 
 from . import bench, cells, corners, report, spice, twins
 from .cells import ROOT
@@ -51,22 +52,31 @@ def manifest(own, shipped, own_cells, twin_cells, version, ngspice, verdicts):
     return "\n".join(lines) + "\n"
 
 
-def release_command(arguments):
-    if not report.PENDING.is_file():
-        raise ReleaseError(f"{report.PENDING} is missing, so what is open cannot be read")
-    refuse_while_pending(report.PENDING.read_text())
-    kit = Kit()
+def build_set(kit, runner, build_libraries):
+    """({"cells": built, "twins": built}, seconds, (corners, cells, shipped corners, twins)) of every released library.
+
+    The own cells' corners run in one pool and the twins' shipped corners in a second.
+    """
     own, chosen = corners.simulated(kit), cells.chosen(None)
     shipped, twin_cells = [twins.shipped_corner(kit, name) for name in kit.shipped], twins.chosen(kit, None)
-    runner = spice.Runner(arguments.build, arguments.jobs)
     began = time.monotonic()
-    built = {"cells": arguments.build_libraries(kit, own, chosen, runner),
-             "twins": arguments.build_libraries(kit, shipped, twin_cells, runner, "twins")}
+    built = {"cells": build_libraries(kit, own, chosen, runner),
+             "twins": build_libraries(kit, shipped, twin_cells, runner, "twins")}
     seconds = time.monotonic() - began
     # a library whose group deck failed is written without that group, which a release must not carry
     if failed := [f"{cell_set} {corner.name}" for cell_set, found in built.items()
                   for corner, (path, _, _, broken) in found.items() if path is None or broken]:
         raise ReleaseError(f"no library, or one with a failed deck, was written for {', '.join(failed)}")
+    return built, seconds, (own, chosen, shipped, twin_cells)
+
+
+def release_command(arguments):
+    if not report.PENDING.is_file():
+        raise ReleaseError(f"{report.PENDING} is missing, so what is open cannot be read")
+    refuse_while_pending(report.PENDING.read_text())
+    kit = Kit()
+    runner = spice.Runner(arguments.build, arguments.jobs)
+    built, seconds, (own, chosen, shipped, twin_cells) = build_set(kit, runner, arguments.build_libraries)
     rate = f", {bench.rate(runner.points, seconds, runner.jobs):.1f} points per core-second" if runner.points else ""
     print(f"release build: {runner.points} points simulated in {seconds:.0f} s on {runner.jobs} workers{rate}")
 
@@ -90,6 +100,25 @@ def release_command(arguments):
     return 0
 
 
+# --- Whole build bench -------------------------------------------------------------------
+
+def bench_release(arguments):
+    """Every library of a release from an empty cache: points, wall time and points per core-second."""
+    folder = arguments.build / "bench" / "release"
+    shutil.rmtree(folder, ignore_errors=True)
+    runner = spice.Runner(folder, arguments.jobs)
+    built, seconds, (own, chosen, shipped, twin_cells) = build_set(Kit(), runner, arguments.build_libraries)
+    left = sum(len(entry[2]) for found in built.values() for entry in found.values())
+    print(f"release build from an empty cache: {len(own)} corners of {len(chosen)} cells and {len(shipped)} shipped "
+          f"corners of {len(twin_cells)} twins ({left} groups left out at their grid midpoints)")
+    print(f"  {'Points':<36}{runner.points:>10}")
+    print(f"  {'Workers':<36}{runner.jobs:>10}")
+    print(f"  {'Wall time (s)':<36}{seconds:>10.1f}")
+    print(f"  {'Points per core-second':<36}{bench.rate(runner.points, seconds, runner.jobs):>10.1f}")
+    shutil.rmtree(folder, ignore_errors=True)
+    return 0
+
+
 def add_parser(commands, build_libraries):
     """build_libraries is the library builder of the command line, which writes every corner in one pool."""
     command = commands.add_parser("release", help="every new corner, the tt base and the twins, signed off with --release, "
@@ -97,3 +126,11 @@ def add_parser(commands, build_libraries):
     command.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
     command.add_argument("--build", default=ROOT / "build", help="build folder")
     command.set_defaults(handler=release_command, build_libraries=build_libraries)
+
+
+def add_bench_parser(benches, build_libraries):
+    command = benches.add_parser("release", help="every library of a release from an empty cache under build/bench: "
+                                                 "wall time and points per core-second")
+    command.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
+    command.add_argument("--build", type=Path, default=ROOT / "build", help="build folder")
+    command.set_defaults(handler=bench_release, build_libraries=build_libraries)

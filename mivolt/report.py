@@ -177,7 +177,7 @@ def corner_row(corner, corner_grid, chosen, judged):
     if kept:
         cell, group = max(kept, key=lambda pair: corner_grid.midpoint[pair[0].name, pair[1].key])
         worst = f"{corner_grid.midpoint[cell.name, group.key]:.2f} ({cell.name} {group.key})"
-    missing = ", ".join(f"{name} {key} {value:.2f}" for (name, key), value in left.items()) or "none"
+    missing = ", ".join(f"{name} {key} {grid.share(value)}" for (name, key), value in left.items()) or "none"
     if judged is None:
         verdict = "not run"
     else:

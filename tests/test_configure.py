@@ -53,8 +53,9 @@ def test_acceptance_holds_every_new_corner(kit):
             assert corner["lib"] == [f"build/lib/cells/{parsed.name}/mivolt_cells_{parsed.name}.lib"]
 
 
-def test_rows_run_at_every_corner_once_every_corner_has_a_library(kit, monkeypatch):
+def test_rows_run_at_every_corner_whose_library_holds_their_cells(kit, monkeypatch):
     monkeypatch.setattr(configure, "ACCEPTANCE_SECTIONS", corners.PROCESSES)
+    monkeypatch.setattr(configure, "held", lambda corner, chosen: {cell.name for cell in chosen})
     data = _read("cells", kit)
     assert all("lib" in corner for corner in data["corner"])
     assert not any("corners" in row or "reason" in row for row in data["spec"])
@@ -62,12 +63,63 @@ def test_rows_run_at_every_corner_once_every_corner_has_a_library(kit, monkeypat
 
 def test_rows_run_only_where_a_library_is_written(kit, monkeypatch):
     monkeypatch.setattr(configure, "ACCEPTANCE_SECTIONS", ("tt", "ss"))
+    monkeypatch.setattr(configure, "held", lambda corner, chosen: {cell.name for cell in chosen})
     data = _read("cells", kit)
     with_lib = [corner["name"] for corner in data["corner"] if "lib" in corner]
     assert len(with_lib) == 27 and {name[:2] for name in with_lib} == {"tt", "ss"}
     for row in data["spec"]:
         assert row["corners"] == with_lib
-        assert row["reason"] == "the ff, sf and fs corners have no library yet and stand on signoff/pending"
+        assert row["reason"] == "the ff, sf and fs corners have no library yet; they stand on signoff/pending"
+
+
+EVERY = [corners.parse(name) for name in ("tt_025C_1v10", "ff_025C_1v10", "fs_025C_1v10", "fs_125C_1v10")]
+OWN   = {"mv_inv_wp1", "mv_inv_wp3", "mv_nand4", "mv_nor4", "mv_mux2i", "mv_ebufn"}
+
+
+def _held(**lacking):
+    return lambda corner: OWN - set(lacking.get(corner.name, ()))
+
+
+def _corners(text):
+    return tomllib.loads(text)["corners"] if text else None
+
+
+@pytest.mark.parametrize("gone, kept", [(("mv_inv_wp1",), True), (("mv_inv_wp3",), True),
+                                        (("mv_inv_wp1", "mv_inv_wp3"), False), (("mv_nand4", "mv_nor4"), False),
+                                        (("mv_nand4", "mv_mux2i", "mv_ebufn"), True)])
+def test_map_rows_need_an_inverter_and_a_four_input_gate(gone, kept):
+    text = configure._domain(EVERY, EVERY, configure.MAP_CELLS, _held(fs_125C_1v10=gone))
+    if kept:
+        assert text == ""
+    else:
+        assert _corners(text) == ["tt_025C_1v10", "ff_025C_1v10", "fs_025C_1v10"]
+        assert tomllib.loads(text)["reason"] == ("the libraries of fs_125C_1v10 hold no inverter (mv_inv_wp1, mv_inv_wp3) "
+                                                 "or no four-input gate (mv_nand4, mv_nor4); they stand on signoff/pending")
+
+
+def test_tristate_row_needs_the_driver_alone():
+    lacking = _held(fs_025C_1v10=("mv_ebufn",), fs_125C_1v10=("mv_inv_wp1", "mv_inv_wp3", "mv_nand4", "mv_nor4"))
+    assert _corners(configure._domain(EVERY, EVERY, configure.TRISTATE_CELLS, lacking)) == \
+        ["tt_025C_1v10", "ff_025C_1v10", "fs_125C_1v10"]
+    text = configure._domain(EVERY, EVERY, configure.MAP_CELLS, lacking)
+    assert _corners(text) == ["tt_025C_1v10", "ff_025C_1v10", "fs_025C_1v10"] and "fs_125C_1v10 hold" in text
+
+
+def test_reason_names_the_sections_left_and_the_corners_lacking_cells():
+    built = EVERY[:2]
+    text = configure._domain(EVERY, built, configure.MAP_CELLS, _held())
+    assert tomllib.loads(text)["reason"] == "the fs corners have no library yet; they stand on signoff/pending"
+    text = configure._domain(EVERY, built, configure.MAP_CELLS, _held(ff_025C_1v10=("mv_nand4", "mv_nor4")))
+    assert _corners(text) == ["tt_025C_1v10"]
+    assert tomllib.loads(text)["reason"].startswith("the fs corners have no library yet; the libraries of "
+                                                    "ff_025C_1v10 hold no inverter")
+
+
+def test_cells_held_follow_the_committed_grids():
+    own = configure.cells.chosen(None)
+    assert configure.held(corners.parse("fs_125C_1v10"), own) == {"mv_mux2i", "mv_ebufn"}
+    assert configure.held(corners.parse("fs_025C_1v10"), own) == OWN - {"mv_inv_wp1", "mv_inv_wp3"}
+    assert configure.held(corners.parse("tt_025C_1v10"), own) == OWN
 
 
 def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):
@@ -78,13 +130,6 @@ def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):
     assert [fault["fails"] for fault in data["fault"]] == ["spec:unmapped"]
     assert [entry["committed"] for entry in data["rebuilt"]] == [f"libs/mivolt_cells_{name}.lib" for name in names]
     assert "fault" not in _read("cells", kit) and "rebuilt" not in _read("cells", kit)
-
-
-def test_reason_names_the_sections_left(monkeypatch):
-    listed = [corners.parse("tt_025C_1v10"), corners.parse("ff_025C_1v10"), corners.parse("fs_025C_1v10")]
-    assert configure._domain(listed).endswith('reason = "the ss and sf corners have no library yet and stand on signoff/pending"\n')
-    assert configure._domain(listed[:1]).endswith('"the ss, ff, sf and fs corners have no library yet and stand on signoff/pending"\n')
-    assert configure._domain([]) == ""
 
 
 def test_unknown_configuration_refused(kit):

@@ -268,6 +268,36 @@ def test_halt_at_the_last_step_leaves_the_next_point_whole(kit, tmp_path):
     assert [row["delay"] > 0 for row in rows] == [True, True]
 
 
+# --- A between point of signoff's arcs check ---
+
+def test_between_point_at_the_sf_base_against_one_picosecond(kit, tmp_path):
+    """mv_nand4 D rise at sf_025C_1v80, 38.6006 ns into 103.462 fF, the between point of signoff's arcs item that
+    signoff 1.6c gives as 105.5 ps (signoff/pending). The library's bilinear value there must lie within the 5 % or
+    2 ps bound of the same deck at a 1 ps maximum step by Gear's method, and the table's own entries too."""
+    corner, cell = corners.parse("sf_025C_1v80"), cells.cell("mv_nand4")
+    group = cell.groups[3]
+    axes = grid.load(corner, cells.chosen(["mv_nand4"])).grids(cells.chosen(["mv_nand4"]))["mv_nand4"][group.key]
+    slew, load = 38.6006, 0.103462
+    row = int(np.searchsorted(axes.slews, slew)) - 1
+    column = int(np.searchsorted(axes.loads, load)) - 1
+    slews, loads = axes.slews[row:row + 2], axes.loads[column:column + 2]
+    assert slews == (37.8513, 39.3498) and loads == (0.101122, 0.105802)
+    around = [{**point, "levels": dict(group.sides[0])} for point in _points(slews, loads, (True,))]
+    inside = [{**point, "levels": dict(group.sides[0])} for point in _points((slew,), (load,), (True,))]
+    (_, entries), = characterize.timing_decks(kit, cell, group, corner, around, "between_entries")
+    (_, point), = characterize.timing_decks(kit, cell, group, corner, inside, "between_point")
+    references = [_reference(entries), _reference(point)]
+    results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run([entries, point, *references])
+    assert not failed
+    table = np.array([row["delay"] for row in results[entries.name]]).reshape(2, 2)
+    interpolated = grid.bilinear(slews, loads, table, slew, load)
+    wanted = results[references[1].name][0]["delay"]
+    for found, reference in zip(results[entries.name], results[references[0].name], strict=True):
+        assert abs(found["delay"] - reference["delay"]) <= grid.bound(reference["delay"] / 1e-9) * 1e-9
+    print(f"bilinear {interpolated / 1e-12:.2f} ps, 1 ps step {wanted / 1e-12:.2f} ps")
+    assert abs(interpolated - wanted) <= grid.bound(wanted / 1e-9) * 1e-9
+
+
 # --- Ramp corners ---
 
 def test_first_point_of_a_block_on_its_own_ramp(kit, tmp_path):

@@ -486,3 +486,8 @@ def test_interval_too_short_to_split_stays_a_miss():
     assert new == (1.0, 2.98086, 4.96172, 4.96175, 9.0)
     assert left == [1]
     assert len(grid.dense(grid.Grid(new, (0.001, 0.002))).slews) == 2 * len(new) - 1
+
+
+@pytest.mark.parametrize("value, text", [(1.001, "1.001"), (0.999, "0.999"), (1.0, "1.00"), (1.41, "1.41"), (0.62, "0.62")])
+def test_share_never_prints_a_miss_as_the_bound(value, text):
+    assert grid.share(value) == text

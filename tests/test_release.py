@@ -135,3 +135,36 @@ def test_release_refused_on_a_failed_deck_before_signoff(fakes, tmp_path, corner
     assert cli.main(["release", "--build", str(tmp_path / "build")]) == 2
     assert f"cells {corner}" in capsys.readouterr().err
     assert "ran" not in fakes and not (tmp_path / "release").exists()
+
+
+# --- Whole build bench ---
+
+def test_bench_builds_from_an_empty_cache_and_rates_by_hand(fakes, tmp_path, monkeypatch, capsys):
+    stale = tmp_path / "build" / "bench" / "release" / "cache" / "stale"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("earlier result\n")
+    seen = {}
+    build = cli.build_libraries
+
+    def counted(kit, targets, chosen, runner, cell_set="cells"):
+        seen.setdefault("stale", stale.exists())
+        runner.points += 10 * len(targets)
+        return build(kit, targets, chosen, runner, cell_set)
+
+    clock = iter([100.0, 130.0])
+    monkeypatch.setattr(cli, "build_libraries", counted)
+    monkeypatch.setattr(release.time, "monotonic", lambda: next(clock))
+    assert cli.main(["bench", "release", "-j", "4", "--build", str(tmp_path / "build")]) == 0
+    printed = capsys.readouterr().out
+    # 73 own corners and 16 shipped ones at 10 points each, 890 points in 30 s on 4 workers
+    assert "73 corners of 6 cells and 16 shipped corners of 5 twins" in printed
+    assert "Points" in printed and " 890\n" in printed and "7.4\n" in printed
+    assert seen["stale"] is False and not (tmp_path / "build" / "bench" / "release").exists()
+
+
+@pytest.mark.parametrize("corner, kind", [("ss_125C_1v10", "group"), ("tt_025C_1v80", "none")])
+def test_bench_fails_on_a_failed_deck(fakes, tmp_path, corner, kind, capsys):
+    fakes["broken"][corner] = kind
+    assert cli.main(["bench", "release", "-j", "2", "--build", str(tmp_path / "build")]) == 2
+    captured = capsys.readouterr()
+    assert f"cells {corner}" in captured.err and "Wall time" not in captured.out

@@ -30,14 +30,14 @@ command = ".venv/bin/python -m mivolt bench map"
 name = "unmapped"
 figure = "map.unmapped_cells"
 max = 0
-{{ domain }}about = "cells of the decoder mapped by Yosys and abc that are not library cells"
+{{ map_domain }}about = "cells of the decoder mapped by Yosys and abc that are not library cells"
 
 [[spec]]
 name = "decoder_delay"
 figure = "map.decoder_delay_ns"
 stretch = true
 unit = "ns"
-{{ domain }}about = "worst input to row delay of the mapped decoder in OpenSTA, recorded with no bound"
+{{ map_domain }}about = "worst input to row delay of the mapped decoder in OpenSTA, recorded with no bound"
 
 # --- Tri-state driver ---
 # signoff compares no output capacitance, so the bench holds it against a second simulation of its own.
@@ -52,7 +52,7 @@ name = "z_capacitance"
 figure = "tristate.z_capacitance_error_pct"
 max = 10
 unit = "%"
-{{ domain }}about = "Z capacitance with TE_B = 1, charge over a ramp against a constant-current charge, worst edge"
+{{ tristate_domain }}about = "Z capacitance with TE_B = 1, charge over a ramp against a constant-current charge, worst edge"
 {% if faults %}
 
 [[fault]]

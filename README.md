@@ -28,14 +28,12 @@ libraries of the CI corners afresh and runs signoff/cells_ci.toml and signoff/tw
 
     bash .ci/run
 
-`make acceptance` builds every corner of the own cells that signoff/cells.toml gives a lib (the tt, ss and ff
-sections) with the tt base in one pool, and the twins at all sixteen shipped corners, and runs signoff/cells.toml and
-signoff/twins.toml whole. signoff/cells.toml holds all 72 new corners, and the sf and fs corners stand on
-signoff/pending. `make release` builds all 72 with the tt base and the twins, runs `signoff run --release` and
-writes every library and a manifest to build/release/. It refuses, naming the rows, while signoff/pending holds a
-row. `make survey` runs
-signoff/twin_survey.toml on the same libraries and writes the kit medians and error histograms to
-reports/twin_survey.md.
+`make acceptance` builds all 72 new corners of the own cells with the tt base in one pool, and the twins at all
+sixteen shipped corners, and runs signoff/cells.toml and signoff/twins.toml whole. `make release` builds the same
+libraries, runs `signoff run --release` and writes every library and a manifest to build/release/. It refuses,
+naming the rows, while signoff/pending holds a row. `python -m mivolt bench release` times the same build from an
+empty cache. `make survey` runs signoff/twin_survey.toml on the twin libraries and writes the kit medians and error
+histograms to reports/twin_survey.md.
 
 ## 3 Commands
 
@@ -56,6 +54,7 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `corners`                        | list the 72 new corners and the shipped ones that are dropped             |
 | `threshold`                      | constant-current thresholds of the three devices in every section         |
 | `bench points`                   | whole corners from an empty cache: points per core-second, cost a cell    |
+| `bench release`                  | the release build from an empty cache: wall time, points per core-second  |
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
 | `bench tristate [--set twins]`   | Z capacitance of a library against a second simulation                    |
 | `study disable --phase 1\|2`     | the disable definition against the kit's ebufn_2 tables, in two phases    |
