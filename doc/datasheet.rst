@@ -1044,7 +1044,8 @@ which 476 s went to the library step reading the cache. It ended in SIGNOFF OPEN
 SIGNOFF PASS for signoff/twins.toml (304 liberty, 80 logic, 2144 arcs, 16 reference items and its spec row). For
 signoff/cells.toml it passed 842 of 842 logic items, both spec rows, 1557 of 1568 liberty items and 10,004 of 10,005
 arcs items. The open liberty items are the eleven cells left out whole, and the open arcs item is the between point
-of mv_nand4 D at sf_025C_1v80, where signoff's coarse step gives 105.5 ps against 125.74 ps at a 1 ps step (case C7).
+of mv_nand4 D at sf_025C_1v80, where signoff's coarse step gives 105.5 ps. The project's deck of that point at a 1 ps
+step gives 125.74 ps and the library's bilinear value 125.17 ps (``pytest -s tests/test_engine.py``, case C7).
 
 ``python -m mivolt bench release -j 8`` built every library of a release from an empty cache on the same day with
 nothing else running: 675,954 points for the 72 new corners and the tt base of the six cells and the sixteen shipped

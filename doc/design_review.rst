@@ -932,8 +932,9 @@ all 72 corners.
      - no
    * - C7
      - signoff 1.6c failed one between item of 10,005, mv_nand4 D fall at sf_025C_1v80 (38.6 ns, 103.5 fF), with
-       105.5 ps against the library's 125.2 ps. Its deck takes a maximum step of 6.93 ns there, and the same point
-       at a 1 ps step gives 125.74 ps. At that slew a picosecond of delay is about 0.03 mV of input.
+       105.5 ps against the library's 125.2 ps. Its deck takes a maximum step of 6.93 ns there. That point of its
+       deck, run by ngspice 45 outside the test suite on 21 December 2026, gives 105.04 ps at that step and
+       125.74 ps at a 1 ps step. At that slew a picosecond of delay is about 0.03 mV of input.
      - medium
      - None in the library, whose value is right. The item stands on signoff/pending with a reason starting with
        'tool:', and a test holds the library's value there to a 1 ps step.

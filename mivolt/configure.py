@@ -33,9 +33,9 @@ TRISTATE_CELLS = (("tri-state driver", ("mv_ebufn",)),)
 
 
 def held(corner, chosen):
-    """Names of the cells that a corner's library holds: those with a group that meets the bound between points."""
-    left = grid.misses(grid.load(corner, chosen), chosen)
-    return {cell.name for cell in chosen if any((cell.name, group.key) not in left for group in cell.groups)}
+    """Names of the cells that a corner's library holds, as its library build plans them from the grid file."""
+    planned = grid.job(corner, grid.load(corner, chosen), chosen)
+    return {cell.name for cell in planned.cells} if planned else set()
 
 
 def _names(items):
@@ -91,9 +91,11 @@ def render(name, kit):
 
 def configure_command(arguments):
     kit = Kit()
-    for name in ("cells_ci", "cells"):
+    # both rendered before either is written, so a bad grid file leaves the committed pair as it was
+    texts = {name: render(name, kit) for name in ("cells_ci", "cells")}
+    for name, text in texts.items():
         path = SIGNOFF / f"{name}.toml"
-        path.write_text(render(name, kit))
+        path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}")
     return 0
 

@@ -75,7 +75,8 @@ def release_command(arguments):
         raise ReleaseError(f"{report.PENDING} is missing, so what is open cannot be read")
     refuse_while_pending(report.PENDING.read_text())
     kit = Kit()
-    runner = spice.Runner(arguments.build, arguments.jobs)
+    # built where signoff/cells.toml and signoff/twins.toml read their libraries, so no other build folder
+    runner = spice.Runner(ROOT / "build", arguments.jobs)
     built, seconds, (own, chosen, shipped, twin_cells) = build_set(kit, runner, arguments.build_libraries)
     rate = f", {bench.rate(runner.points, seconds, runner.jobs):.1f} points per core-second" if runner.points else ""
     print(f"release build: {runner.points} points simulated in {seconds:.0f} s on {runner.jobs} workers{rate}")
@@ -124,7 +125,6 @@ def add_parser(commands, build_libraries):
     command = commands.add_parser("release", help="every new corner, the tt base and the twins, signed off with --release, "
                                                   "into build/release; refused while signoff/pending holds a row")
     command.add_argument("-j", "--jobs", type=int, help="worker processes (default: one a core)")
-    command.add_argument("--build", default=ROOT / "build", help="build folder")
     command.set_defaults(handler=release_command, build_libraries=build_libraries)
 
 

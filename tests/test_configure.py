@@ -132,6 +132,19 @@ def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):
     assert "fault" not in _read("cells", kit) and "rebuilt" not in _read("cells", kit)
 
 
+@pytest.mark.parametrize("text", [None, "cells = [\"mv_inv_wp1\"\n", "cells = []\n"])
+def test_missing_or_garbled_grid_fails_and_writes_nothing(monkeypatch, tmp_path, capsys, text):
+    broken = tmp_path / "fs_125C_1v10.toml"
+    if text is not None:
+        broken.write_text(text)
+    real = configure.grid.path
+    monkeypatch.setattr(configure.grid, "path", lambda corner, *rest: broken if corner.name == "fs_125C_1v10" else real(corner))
+    monkeypatch.setattr(configure, "SIGNOFF", tmp_path / "signoff")
+    (tmp_path / "signoff").mkdir()
+    assert cli.main(["configure"]) == 2
+    assert "fs_125C_1v10" in capsys.readouterr().err and not list((tmp_path / "signoff").iterdir())
+
+
 def test_unknown_configuration_refused(kit):
     with pytest.raises(ConfigureError, match="'twins'"):
         configure.render("twins", kit)

@@ -85,6 +85,7 @@ def fakes(tmp_path, pending, monkeypatch):
     monkeypatch.setattr(release.spice, "version", lambda: "ngspice-45 : Circuit level simulation program")
 
     def build(kit, targets, chosen, runner, cell_set="cells"):
+        answers.setdefault("folders", set()).add(runner.build)
         found = {}
         for corner in targets:
             path = tmp_path / "lib" / cell_set / corner.name / f"mivolt_{cell_set}_{corner.name}.lib"
@@ -109,7 +110,7 @@ def fakes(tmp_path, pending, monkeypatch):
 
 def test_release_writes_every_library_and_the_manifest(fakes, tmp_path):
     fakes.update({name: f"SIGNOFF PASS {name}" for name in release.CONFIGURATIONS})
-    assert cli.main(["release", "--build", str(tmp_path / "build")]) == 0
+    assert cli.main(["release"]) == 0
     written = tmp_path / "release"
     assert len(list((written / "cells").glob("*.lib"))) == 73 and len(list((written / "twins").glob("*.lib"))) == 16
     data = tomllib.loads((written / "manifest.toml").read_text())
@@ -117,13 +118,21 @@ def test_release_writes_every_library_and_the_manifest(fakes, tmp_path):
     assert data["cells"][0] == "mv_inv_wp1" and len(data["twins"]) == 5
     assert data["ngspice"].startswith("ngspice-45") and data["version"]
     assert data["verdicts"] == {name: f"SIGNOFF PASS {name}" for name in release.CONFIGURATIONS}
+    # the folder whose libraries signoff/cells.toml and signoff/twins.toml read
+    assert fakes["folders"] == {release.ROOT / "build"}
+
+
+def test_release_takes_no_other_build_folder(fakes, tmp_path):
+    with pytest.raises(SystemExit):
+        cli.main(["release", "--build", str(tmp_path / "build")])
+    assert "folders" not in fakes
 
 
 @pytest.mark.parametrize("open_one", release.CONFIGURATIONS)
 def test_release_refused_when_either_run_is_not_a_pass(fakes, tmp_path, open_one, capsys):
     fakes.update({name: f"SIGNOFF PASS {name}" for name in release.CONFIGURATIONS})
     fakes[open_one] = "SIGNOFF OPEN cells (not signed off)"
-    assert cli.main(["release", "--build", str(tmp_path / "build")]) == 2
+    assert cli.main(["release"]) == 2
     assert f"{open_one} ended in SIGNOFF OPEN" in capsys.readouterr().err
     assert not (tmp_path / "release").exists()
 
@@ -132,7 +141,7 @@ def test_release_refused_when_either_run_is_not_a_pass(fakes, tmp_path, open_one
 def test_release_refused_on_a_failed_deck_before_signoff(fakes, tmp_path, corner, kind, capsys):
     fakes.update({name: f"SIGNOFF PASS {name}" for name in release.CONFIGURATIONS})
     fakes["broken"][corner] = kind
-    assert cli.main(["release", "--build", str(tmp_path / "build")]) == 2
+    assert cli.main(["release"]) == 2
     assert f"cells {corner}" in capsys.readouterr().err
     assert "ran" not in fakes and not (tmp_path / "release").exists()
 
