@@ -203,17 +203,18 @@ library --acceptance``), builds the twins at the shipped corners, and runs signo
 whole. signoff/cells.toml gives every new corner its lib. It is written with signoff/cells_ci.toml by ``python -m
 mivolt configure`` from templates/signoff/cells.toml.j2, so both hold the same bench and spec rows. A row runs at
 every corner whose library holds the cells that its bench needs: the map rows need an inverter and a four-input
-gate, which fs_025C_1v10 and fs_125C_1v10 lack, and the tristate row needs mv_ebufn. The corners that a row leaves
+gate, which sf_025C_1v80 lacks, and the tristate row needs mv_ebufn. The corners that a row leaves
 out, and every group or cell left out of a library, stand on signoff/pending. ``make release`` builds the same
 libraries, runs ``signoff run --release`` on both configurations, and writes every library and a manifest (corners,
 cells, package version, the ngspice version line and each verdict) to build/release/. It refuses, naming the rows,
 while signoff/pending holds one, so it refuses today. ``python -m mivolt bench release`` makes the same build from an
 empty cache under build/bench and prints its wall time and points per core-second (section 10).
 
-The corner table below was written by ``python -m mivolt corner-table`` from the grid files and from signoff's
-reports of ``make acceptance JOBS=8`` (signoff/cells.toml) and of ``signoff run signoff/cells_ci.toml`` (the tt
-base), both on 21 December 2026. For each built corner it gives the timing points of its library, the fewest and most
-slews of a written group, the worst written group's interval midpoint as a share of the 5 % or 2 ps bound, the groups
+The corner table below was written by ``python -m mivolt corner-table --earlier db47416`` from the grid files and
+from signoff's reports of ``make acceptance JOBS=6`` (signoff/cells.toml) and of ``signoff run
+signoff/cells_ci.toml`` (the tt base), both on 21 December 2026. For each built corner it gives the timing points of
+its library, the timing points on the grids of commit db47416 (made before the reach and cap of section 5), the
+fewest and most slews of a written group, the worst written group's interval midpoint as a share of the 5 % or 2 ps bound, the groups
 left out with theirs, and the items of signoff that name the corner, with the verdict there.
 
 .. include:: corner_table.rst
@@ -458,15 +459,22 @@ Each corner has its own grids, written by ``python -m mivolt grid SECTION`` to g
 generator named. Every timing group has its own slew axis and load axis, written into its tables as index_1 and
 index_2. Every slew axis of a corner starts from the same axis and ends at the corner's reach, so a chain of the cells
 at that corner is timed without extrapolation. That axis starts from the kit's inv_1 slew index at tt_025C_1v80
-(seven slews from 0.01 ns to 1.5 ns), is continued at its own last ratio (2.305), and ends at the first slew that
-holds the largest output slew of any characterised cell at that corner, at the last load, over the slews up to it.
+(seven slews from 0.01 ns to 1.5 ns) and is continued at its own last ratio (2.305) while its last slew is below the
+largest output slew of any characterised cell found so far at that corner, at the last load. The last ratio step is
+then shortened. The reach is the first of its eighths at or above the largest output slew of the slews below it,
+simulated, and moved up by an eighth while a slew up to it gives a larger output slew. The eighths are placed by
+halving, as refinement places its midpoints, so the corners of a section keep sharing their slews and the base,
+built on their union, does not grow with the number of distinct reaches. A corner whose largest output slew lies
+below 1.5 ns keeps the kit's seven slews. The grid notes give each corner's reach and largest output slew.
 A load axis starts from the load index of the cell's twin at tt_025C_1v80 (inv_1 0.5 fF to 181 fF, nand4_1 to
 125 fF, nor4_1 to 37 fF, mux2i_1 to 69 fF, ebufn_2 3.25 fF to 128 fF).
 
 The generator then simulates the midpoint of every interval, on both axes and at the cell centres, and compares it
 with the bilinear value that OpenSTA interpolates there. An interval whose midpoint error is above half of the 5 % or
 2 ps bound is split at its midpoint, worst first and any interval above the bound before one below it, until no
-interval needs it or the axis holds 24 points. Each group splits its own axes, so a sharp delay of one group spends
+interval needs it or the axis holds 24 points. Past 24 points only an interval above the bound is split, up to 48
+points, so an axis that meets the bound at 24 points keeps its points and the higher cap costs points only where a
+group misses. Each group splits its own axes, so a sharp delay of one group spends
 no point of another. Only points that were not simulated before are run in each round, and every corner of the
 section shares one pool. Each group's worst midpoint, as a share of the bound, is written into the grid file. A group
 above 1.0 is left out of that corner's library and listed on signoff/pending by arc, and a cell goes whole only when
@@ -481,7 +489,7 @@ groups of mv_nor4, mv_inv_wp1 and mv_mux2i ended up to 4.3 times the bound at th
 
 The base corner of a section (1.80 V, 25 C) starts again, group by group, from the union of that group's grids at
 every corner of its section, because the derating model reads it at each of their points, and is refined at its
-own conditions up to 48 points an axis. A grid file records the cells it was made for, and a library of any other
+own conditions by the half-bound rule up to 48 points an axis. A grid file records the cells it was made for, and a library of any other
 cell is refused until the generator runs again, since a new cell can move every reach. The twin grids under
 grids/twins, one file a twin, may give one slew axis at the top of the file for every group that has none.
 
@@ -828,16 +836,41 @@ within the bound and the two edges apart by more than it.
 10 Figures
 ==========
 
-The grids of the six cells were made again on 21 December 2026 on the 8-core development machine, with the engine
-and the enable fixture of section 4 and no disable group. ``python -m mivolt grid tt -j 4`` simulated 388,628 points
-in 2405 s, and ``python -m mivolt grid ss -j 4`` 403,692 points in 2666 s, each on four workers with the other run or
-the twins' build on the other four cores for most of its time (the counts leave out results read from the cache).
-The ss run was started again after its first run stopped on case C1 of the design review. The tt run, which did not
-meet that case, took the fixed loop template in the last rounds of its base refinement. The fix leaves every value of
-a point that runs without it unchanged (tests/test_engine.py). The table gives, for the
-CI corners, the fewest and most slews of a group, the reach, the fewest and most loads of a group, the timing points
-of a library build and the worst written group's interval midpoint as a share of the 5 % or 2 ps bound, read from
-the grid files.
+The grids of the five sections were made again on 21 December 2026 with the reach and cap of section 5, all five
+runs at once on the 8-core development machine with twelve workers in all (the counts leave out results read from
+the cache). The table gives each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Points simulated
+     - Wall time (s)
+     - Base union (slews a group)
+   * - ``python -m mivolt grid tt -j 2``
+     - 351,050
+     - 7171
+     - 23 to 55
+   * - ``python -m mivolt grid ss -j 2``
+     - 321,948
+     - 6772
+     - 23 to 47
+   * - ``python -m mivolt grid ff -j 2``
+     - 365,424
+     - 7219
+     - 20 to 46
+   * - ``python -m mivolt grid sf -j 3``
+     - 559,232
+     - 7223
+     - 28 to 55
+   * - ``python -m mivolt grid fs -j 3``
+     - 567,318
+     - 7299
+     - 31 to 58
+
+The next table gives, for the CI corners, the fewest and most slews of a written group, the reach, the fewest and
+most loads of a written group, the timing points of a library build and the worst written group's interval midpoint
+as a share of the 5 % or 2 ps bound, read from the grid files.
 
 .. list-table::
    :header-rows: 1
@@ -849,38 +882,40 @@ the grid files.
      - Timing points
      - Worst written midpoint
    * - tt_025C_1v80 (section union)
-     - 17 to 48
-     - 18.3712
-     - 11 to 38
-     - 23504
-     - 0.99 (mv_ebufn TE_B enable)
+     - 25 to 42
+     - 13.1706
+     - 8 to 29
+     - 20548
+     - 0.43 (mv_mux2i S negative)
    * - tt_125C_1v60
-     - 8 to 23
-     - 3.45759
-     - 7 to 20
-     - 5628
+     - 8 to 21
+     - 2.72349
+     - 7 to 19
+     - 5192
      - 0.46 (mv_nand4 C)
    * - tt_n40C_1v10
-     - 10 to 18
-     - 18.3712
+     - 10 to 17
+     - 13.1706
      - 7 to 15
-     - 5378
+     - 5080
      - 0.48 (mv_nor4 B)
    * - ss_125C_1v40
-     - 11 to 24
-     - 7.96994
-     - 7 to 24
-     - 7358
-     - 0.60 (mv_ebufn TE_B enable)
+     - 10 to 18
+     - 4.02163
+     - 7 to 18
+     - 5114
+     - 0.48 (mv_nor4 D)
 
-Every group of every tt corner now meets the bound between grid points, the enable group of mv_ebufn at the tt base
-among them at 0.99 (1.41 on the earlier grids), so every tt library holds all six cells whole. In the ss section
-three groups stand on signoff/pending and are left out of their libraries: the enable group of mv_ebufn at
-ss_025C_1v80 (7.33) and at ss_125C_1v10 (1.12), and mv_inv_wp3 A at ss_125C_1v10 (1.56). The enable delay with A = 1
-changes sign across the loads at slow TE_B ramps, and a base corner carries the slews of its whole section (to
-18.37 ns in tt and 42.35 ns in ss) on 48 points. The largest output slew of the tt section is 12.54 ns (mv_inv_wp1
-rise at 181 fF, tt_n40C_1v10), and of the ss section 21.99 ns (the same arc at ss_n40C_1v10). The corner table of
-section 3 gives the same figures for every built corner.
+Every group of every corner that is not a section base now meets the bound between grid points, fs_125C_1v10 at
+0.999, where the grids before the change left 35 groups out at 12 corners. The reach of tt_n40C_1v10 is 13.17 ns for a
+largest output slew of 12.52 ns, against 18.37 ns before. The bases miss instead. Each corner's reach is one of the
+eighths of its last ratio step, and each corner refines its own last interval, so the union of a section's grids grew
+(23 to 55 slews a group in tt, against 13 to 40 on the earlier grids) and the 48-point cap stops the splits that
+only the slowest corner's slews need. Eleven groups are left out of four base libraries and stand on
+signoff/pending: the enable group of mv_ebufn at tt_025C_1v80 (12.97, 7.97 ns to 13.17 ns), ss_025C_1v80 (5.41) and
+ff_025C_1v80 (1.26), and eight groups at sf_025C_1v80 (up to 5.50), both inverters among them (design review, case
+C9). The fs base meets the bound at 0.94. The corner table of section 3 gives the same figures for every built
+corner.
 
 The twin grids of ebufn_2 were made by ``python -m mivolt grid twins --cells ebufn_2 -j 1`` in 27 minutes 34 seconds
 beside the section runs, and every group ends at or below 0.50 of the bound. The other twins keep the grids made
@@ -1017,12 +1052,12 @@ run, all from the cache, took 298 s. It ended in SIGNOFF OPEN for signoff/cells.
 322 logic items, both spec rows and every liberty item passed but that row, and in SIGNOFF PASS for
 signoff/twins.toml (2144 arcs, 304 liberty, 80 logic and 16 reference items).
 
-The grids of the ff, sf and fs sections were made the same day by ``python -m mivolt grid ff -j 3``, ``grid sf -j 3``
-and ``grid fs -j 3`` running together on the eight cores, after a first start of five minutes on two workers each
+The earlier grids of the ff, sf and fs sections were made the same day by ``python -m mivolt grid ff -j 3``, ``grid sf
+-j 3`` and ``grid fs -j 3`` running together on the eight cores, after a first start of five minutes on two workers each
 whose results came from the cache. ff simulated 412,064 points in 3676 s, sf 641,700 points in 5878 s and fs 610,372
 points in 5516 s. Every group of the 15 ff corners meets the bound but the enable group of mv_ebufn at ff_125C_1v20
-(1.64) and ff_125C_1v10 (1.08). In sf three groups miss at two corners, and in fs 27 groups miss at five corners,
-14 of them at fs_125C_1v10. signoff/pending names them all. ``python -m mivolt library --section ff -j 3`` then
+(1.64) and ff_125C_1v10 (1.08). In sf three groups missed at two corners, and in fs 27 groups missed at five
+corners, 14 of them at fs_125C_1v10. ``python -m mivolt library --section ff -j 3`` then
 built the 15 ff corners, 111,226 points in 1059 s, 35.0 points per core-second, beside the sf and fs grid runs.
 ``make acceptance JOBS=8`` on the 42 corners of tt, ss and ff, with every library from the cache, took 606 s beside
 the same runs. It ended in SIGNOFF OPEN for signoff/cells.toml, with 5965 of 5965 arcs items, 502 logic items, both
@@ -1031,26 +1066,64 @@ signoff/twins.toml.
 
 The sf and fs corners were built the same day, ``python -m mivolt library --section sf -j 5`` (162,416 points in 1040
 s, 31.2 points per core-second) beside ``python -m mivolt library --section fs -j 3`` (127,394 points in 1296 s, 32.8
-points per core-second). In all, 35 groups stand on signoff/pending by name with their errors and are left out of
-their libraries: three in ss, two in ff, three in sf and 27 in fs. At fs_125C_1v10 only the positive-unate S arc of
-mv_mux2i and the A arc of mv_ebufn are written. The delays of the groups left out there pass through zero along a
+points per core-second). On those grids 35 groups stood on signoff/pending by name with their errors and were left
+out of their libraries: three in ss, two in ff, three in sf and 27 in fs. At fs_125C_1v10 only the positive-unate S
+arc of mv_mux2i and the A arc of mv_ebufn were written. The delays of the groups left out there pass through zero along a
 band across the table, so each interval has some point held to the 2 ps floor. A trial that went on refining
 fs_125C_1v10 with a cap of 32 points an axis (``grid.refine`` with a limit of 32, 127,210 points) still left 12 of
-the 14 groups past the bound (case C6 of the design review). The map rows of signoff/cells.toml leave out
-fs_025C_1v10, which holds no inverter, and fs_125C_1v10 (case C8).
+the 14 groups past the bound (case C6 of the design review). The map rows of signoff/cells.toml left out
+fs_025C_1v10, which held no inverter, and fs_125C_1v10 (case C8).
 
-``make acceptance JOBS=8`` on all 72 corners, with every library from the cache, took 822 s on 21 December 2026, of
+On those grids ``make acceptance JOBS=8`` on all 72 corners, with every library from the cache, took 822 s on 21 December 2026, of
 which 476 s went to the library step reading the cache. It ended in SIGNOFF OPEN for signoff/cells.toml and in
 SIGNOFF PASS for signoff/twins.toml (304 liberty, 80 logic, 2144 arcs, 16 reference items and its spec row). For
 signoff/cells.toml it passed 842 of 842 logic items, both spec rows, 1557 of 1568 liberty items and 10,004 of 10,005
-arcs items. The open liberty items are the eleven cells left out whole, and the open arcs item is the between point
-of mv_nand4 D at sf_025C_1v80, where signoff's coarse step gives 105.5 ps. The project's deck of that point at a 1 ps
-step gives 125.74 ps and the library's bilinear value 125.17 ps (``pytest -s tests/test_engine.py``, case C7).
+arcs items. The open liberty items were the eleven cells left out whole, and the open arcs item was the between point
+of mv_nand4 D at sf_025C_1v80, where signoff's coarse step gave 105.5 ps. The project's deck of that point at a 1 ps
+step gives 125.74 ps and the bilinear value of the earlier grid's cell around it 125.17 ps (``pytest -s
+tests/test_engine.py``, case C7).
 
 ``python -m mivolt bench release -j 8`` built every library of a release from an empty cache on the same day with
 nothing else running: 675,954 points for the 72 new corners and the tt base of the six cells and the sixteen shipped
-corners of the five twins, in 2610 s on 8 workers, 32.4 points per core-second. The goal of a release within 30
-minutes on 8 cores is missed and stands on signoff/pending.
+corners of the five twins, in 2610 s on 8 workers, 32.4 points per core-second, on the earlier grids. The goal of a
+release within 30 minutes on 8 cores is missed and stands on signoff/pending. The build on the current grids has not
+been timed from an empty cache.
+
+On the current grids ``make acceptance JOBS=6`` ran on 21 December 2026 from an empty cache, beside the two-worker
+trial of case C9. Its library step simulated 530,178 points for the 73 corners in 2384 s on 6 workers (37.1 points
+per core-second). It ended in SIGNOFF OPEN for signoff/cells.toml, with 1584 of 1586 liberty items (the open items
+are the two inverters left out of sf_025C_1v80), 860 of 860 logic items, both spec rows and 10,220 of 10,220 arcs
+items passed, and in SIGNOFF PASS for signoff/twins.toml (304 liberty, 80 logic, 2144 arcs and 16 reference items
+and its spec row). ``signoff run signoff/cells_ci.toml`` on the CI corners rebuilt from the same cache then passed
+every item. The timing points of the written groups, summed over the corners of each section from the corner table
+of section 3, are given below against those of the grids of commit db47416.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Timing points
+     - Timing points at db47416
+   * - tt (15 corners with the base)
+     - 91,006
+     - 104,202
+   * - ss (13 corners)
+     - 83,092
+     - 100,954
+   * - ff (15 corners)
+     - 94,462
+     - 110,716
+   * - sf (15 corners)
+     - 109,610
+     - 161,910
+   * - fs (15 corners)
+     - 149,530
+     - 126,912
+   * - all 73 corners
+     - 527,700
+     - 604,694
+
+The fs section holds more points than before because its 27 groups left out at five corners are now written.
 
 Figures of sections 5 to 9 that name a run made before 21 December 2026 come from the engine before this change,
 among them the decoder delays and the tri-state bench table. The grids' midpoint errors above come from the grid runs

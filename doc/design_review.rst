@@ -926,20 +926,23 @@ all 72 corners.
        some load of every slew interval, and some slew of every load interval, is held to the 2 ps floor. A trial
        that went on refining fs_125C_1v10 from its committed grid with a cap of 32 points an axis (``grid.refine``
        with a limit of 32, 127,210 points, 21 December 2026) left 12 of the 14 groups past the bound, up to 2.38,
-       so a higher cap alone does not close the case. The groups are left out of the built libraries and stand on
-       signoff/pending by name with their errors.
-     - ``python -m mivolt grid fs`` on 21 December 2026, grids/fs; ``python -m mivolt library --section fs``
-     - no
+       so a higher cap alone does not close the case. The reach and cap of section 12 closed it: on the grids that
+       ``python -m mivolt grid fs`` wrote with them, every group of every fs corner meets the bound, fs_125C_1v10 at
+       0.999 and the fs base at 0.94.
+     - ``python -m mivolt grid fs`` on 21 December 2026, grids/fs, with the rules of section 12
+     - yes
    * - C7
      - signoff 1.6c failed one between item of 10,005, mv_nand4 D fall at sf_025C_1v80 (38.6 ns, 103.5 fF), with
        105.5 ps against the library's 125.2 ps. Its deck takes a maximum step of 6.93 ns there. That point of its
        deck, run by ngspice 45 outside the test suite on 21 December 2026, gives 105.04 ps at that step and
        125.74 ps at a 1 ps step. At that slew a picosecond of delay is about 0.03 mV of input.
      - medium
-     - None in the library, whose value is right. The item stands on signoff/pending with a reason starting with
-       'tool:', and a test holds the library's value there to a 1 ps step.
-     - tests/test_engine.py (the between point against a 1 ps step)
-     - stand-in
+     - None in the library, whose value is right. The item stood on signoff/pending with a reason starting with
+       'tool:', and a test holds the bilinear value there to a 1 ps step. On the grids of section 12 the sf base's
+       slew axis ends at 36.35 ns, and signoff 1.6c passed all 10,220 arcs items of ``make acceptance`` on
+       21 December 2026, so the row was removed.
+     - tests/test_engine.py (the between point against a 1 ps step, on the earlier grid's cell around it)
+     - yes
    * - C8
      - The map bench cannot map the decoder where both inverters, or both four-input gates, are left out of a
        library: 5 cells stay unmapped at fs_025C_1v10, and the bench refuses fs_125C_1v10, which holds only mv_mux2i
@@ -950,3 +953,85 @@ all 72 corners.
        out stand on signoff/pending.
      - tests/test_configure.py (one inverter kept or both gone, in either order, and the driver alone)
      - yes
+
+12 Grid reach and cap
+=====================
+
+Round 7 of the plan cut each corner's slew axis to the eighth of its last ratio step that holds the largest output
+slew, raised the cap to 48 points for an interval above the bound, stated the Z pin capacitance convention and the
+path's corners, and moved the peer onto the kit's 7 by 7 index. Findings 44 to 47 were raised by one review of that
+change that had only the requirements and the changed plan, case C9 by the grid runs that followed it, and case
+C10 by the test suite on the new grids.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Closed
+   * - 44
+     - CharLib 1.0.0 ramps its input from 0 % to 100 % over one index slew, where Mivolt's slew is the 20 % to 80 %
+       time, so a point-by-point comparison would mostly measure the convention (mv_inv_wp1 at tt_n40C_1v20, 1.5 ns
+       and 0.5 fF: cell_fall 310.9 ps against 452.5 ps). CharLib also runs the whole cross product of a cell's slews
+       and loads.
+     - medium
+     - CharLib is given each slew divided by 0.6, the report states the convention, and a subset runs as one-point
+       jobs.
+     - the peer report's CharLib point against Mivolt's direct point at the same physical edge; the peer is not
+       built
+     - no
+   * - 45
+     - A reach rounded to three significant figures gives the corners of a section different slews, so the base,
+       built on their union, roughly doubles and puts groups over its 48-point cap before any split.
+     - medium
+     - The reach is the first eighth of the last ratio step at or above the largest output slew, the eighths placed
+       by halving as refinement places its midpoints.
+     - tests/test_grid.py (the reach at an eighth, just held and just missed, moved up an eighth, the kit's seven
+       slews kept, no output slew, two corners sharing their slews in both orders); the base's union in the grid
+       notes of ``python -m mivolt grid SECTION``, which still grew (case C9)
+     - no
+   * - 46
+     - A group is left out of a library on its own, so a path domain of whole cells runs the path where OpenSTA
+       times no path through the decode input (mv_nand4 present without its A group at fs_125C_1v20).
+     - medium
+     - The path rows' corners are those whose library holds the chain's five timing groups, generated from the
+       library build's plan.
+     - a configure test with a corner whose library lacks one of the chain's groups; the macro path is not built
+     - no
+   * - 47
+     - The needed release rate was derived from the whole wall time, of which 476 s is reading that does not shrink
+       with the engine.
+     - low
+     - The reading is budgeted as its own term (goal 60 s), with the needed rate stated beside it.
+     - the release bench's breakdown; not built
+     - no
+   * - C9
+     - Each corner's reach is now one of the eighths of its last ratio step, a different one at each of the 14 new tt
+       corners, and each corner refines its own last interval, so the union of a section's corner grids, on which
+       its base starts, grew from 13 to 40 slews a group to 23 to 55 in tt (ss 14 to 44 to 23 to 47, ff 14 to 33
+       to 20 to 46, sf 21 to 40 to 28 to 55, fs 25 to 40 to 31 to 58). The base's 48-point cap then stops the
+       splits of the slow intervals that only the slowest corner needs, and eleven groups miss at four bases: the
+       enable group of mv_ebufn at tt_025C_1v80 (12.97, 7.97 ns to 13.17 ns), ss_025C_1v80 (5.41) and
+       ff_025C_1v80 (1.26), and eight groups at sf_025C_1v80 (up to 5.50), both inverters among them.
+     - high
+     - None within the plan, whose half-bound rule at a base runs to 48 points. A trial that refined the tt base's
+       mv_ebufn from its written grid with a 64-point cap (``grid.refine`` with a limit of 64, 17,952 points in
+       977 s on 2 workers, 21 December 2026) took the enable group from 12.97 to 0.39 of the bound on 62 slews, so
+       a base cap above the union closes the tt case. The groups are left out of the base libraries and stand on
+       signoff/pending with their errors.
+     - ``python -m mivolt grid SECTION`` on 21 December 2026, the base notes in grids/SECTION
+     - no
+   * - C10
+     - The step rule sample of the engine test takes the last slew of each group's grid. At the tt base the enable
+       group of mv_ebufn now ends at 13.1706 ns, and there the 1 ps reference by Gear's method stops on 'timestep too
+       small' at the third corner of the ramp (TE_B falling, A = 1, 39.6 fF), while the library's deck of the same
+       points runs.
+     - low
+     - None found in the reference. The sample keeps 18.3712 ns, the last slew of the earlier grid, for that group,
+       and the case at 13.1706 ns stands as an expected failure, listed on signoff/pending.
+     - tests/test_engine.py (the reference at the last enable slew of the tt base)
+     - no

@@ -59,11 +59,13 @@ def _domain(every, built, needed, holds):
         reasons.append(f"the {_names(left)} corners have no library yet")
     if lacking:
         kinds = " or ".join(f"no {kind} ({', '.join(names)})" for kind, names in needed)
-        reasons.append(f"the libraries of {_names([corner.name for corner in lacking])} hold {kinds}")
+        which = "library of {} holds" if len(lacking) == 1 else "libraries of {} hold"
+        reasons.append(f"the {which.format(_names([corner.name for corner in lacking]))} {kinds}")
+    stand = "it stands" if len(lacking) == 1 and not left else "they stand"
     names = [f'"{corner.name}"' for corner in kept]
     rows = [", ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
     return ("corners = [" + ",\n           ".join(rows) + "]\n"
-            f'reason = "{"; ".join(reasons)}; they stand on signoff/pending"\n')
+            f'reason = "{"; ".join(reasons)}; {stand} on signoff/pending"\n')
 
 
 def render(name, kit):

@@ -14,8 +14,9 @@ from .cells import ROOT
 from .kit import Kit
 
 GRIDS       = ROOT / "grids"
-MOST_POINTS = 24
-BASE_POINTS = 48
+MOST_POINTS = 24    # half-bound rule at a corner
+MISS_POINTS = 48    # past the bound at a corner
+BASE_POINTS = 48    # half-bound rule at a section's base
 MOST_SLEWS  = 64
 BOUND_SHARE = 0.05
 BOUND_NS    = 0.002
@@ -247,39 +248,39 @@ def worst_intervals(coarse, tables):
     return dict(enumerate(slew_worst)), dict(enumerate(load_worst))
 
 
-def split(axis, worst, limit=MOST_POINTS):
-    """(new axis, intervals that still miss): the worst intervals over half the bound gain their midpoint.
+def split(axis, worst, limit=MOST_POINTS, half_until=None):
+    """(new axis, intervals left over half the bound): intervals gain their midpoint, worst first.
 
-    An interval too short to split into halves that keep midpoints of six significant digits of their own, which
-    only a step in the table asks for, is not split and stays among those that miss.
+    Every interval over half the bound is split while the axis holds fewer than half_until points (limit when unset),
+    and past that only an interval over the bound, up to limit points. An interval too short to split into halves
+    that keep midpoints of six significant digits of their own, which only a step in the table asks for, is not split
+    and stays among those left.
     """
     def inside(low, high):
         return low < significant((low + high) / 2) < high
 
+    half_until = limit if half_until is None else half_until
     failing = sorted((interval for interval, value in worst.items() if value > 0.5), key=lambda interval: -worst[interval])
     middle = {interval: significant((axis[interval] + axis[interval + 1]) / 2) for interval in failing}
-    whole = [interval for interval in failing
-             if not (inside(axis[interval], middle[interval]) and inside(middle[interval], axis[interval + 1]))]
-    failing = [interval for interval in failing if interval not in whole]
-    room = max(0, limit - len(axis))
-    chosen, left = failing[:room], failing[room:]
+    chosen, left = [], []
+    for interval in failing:
+        size = len(axis) + len(chosen)
+        room = size < half_until or (worst[interval] > 1.0 and size < limit)
+        whole = not (inside(axis[interval], middle[interval]) and inside(middle[interval], axis[interval + 1]))
+        (chosen if room and not whole else left).append(interval)
     added = [middle[interval] for interval in chosen]
-    return tuple(sorted(axis + tuple(added))), sorted(whole + left, key=lambda interval: -worst[interval])
+    return tuple(sorted(axis + tuple(added))), left
 
 
 # --- Reach ------------------------------------------------------------------------------------
 
-def reach(slews, column):
-    """Index of the first slew that holds the largest output slew over the slews up to it, or None.
-
-    column holds (largest output slew at the last load, where) for each slew of the axis.
-    """
-    largest = 0.0
-    for index, (value, _) in enumerate(column):
-        largest = max(largest, value)
-        if largest <= slews[index]:
-            return index
-    return None
+def eighths(low, high):
+    """The points low + k (high - low) / 8 for k = 1 to 8, placed by halving as refinement places its midpoints."""
+    points = [low, high]
+    for _ in range(3):
+        points = [value for pair in zip(points, points[1:]) for value in (pair[0], significant((pair[0] + pair[1]) / 2))]
+        points.append(high)
+    return points[1:]
 
 
 def greatest(found):
@@ -336,10 +337,14 @@ class Results:
 def reaches(kit, chosen, written, start, loads, runner, results):
     """({corner: slews up to its reach}, {corner: note}), the start axis continued at its own last ratio.
 
-    loads holds each cell's load axis; its last two loads are simulated.
+    An axis is continued while its last slew is below the largest output slew found so far. Its last ratio step is
+    then shortened to the first of its eighths at or above the largest output slew of the slews below it, and moved
+    up by eighths while a slew up to it gives a larger output slew. loads holds each cell's load axis; its last two
+    loads are simulated.
     """
     ratio = start[-1] / start[-2]
     axes = {corner: tuple(start) for corner in written}
+    steps = {}
     probe = {cell.name: tuple(loads[cell.name][-2:]) for cell in chosen}
     found, notes = {}, {}
     while waiting := [corner for corner in written if corner not in found]:
@@ -347,21 +352,31 @@ def reaches(kit, chosen, written, start, loads, runner, results):
                   for corner in waiting for cell in chosen for group in cell.groups]
         results.simulate(kit, runner, wanted, "slew reach")
         for corner in waiting:
+            axis = axes[corner]
             column = []
-            for index in range(len(axes[corner])):
+            for index in range(len(axis)):
                 column.append(greatest([(f"{cell.name} {group.key} {{name}}",
                                          {name: table[index, -1:] for name, table in
-                                          results.tables(kit, corner, cell, group, Grid(axes[corner], probe[cell.name])).items()})
+                                          results.tables(kit, corner, cell, group, Grid(axis, probe[cell.name])).items()})
                                         for cell in chosen for group in cell.groups]))
-            index = reach(axes[corner], column)
-            if index is None:
-                if len(axes[corner]) >= MOST_SLEWS:
+            largest, where = max(column, key=lambda entry: entry[0])
+            if corner in steps:
+                # the last eighth is the ratio step's own end, which holds its largest output slew
+                if largest > axis[-1]:
+                    axes[corner] = axis[:-1] + (steps[corner][steps[corner].index(axis[-1]) + 1],)
+                    continue
+            elif largest > axis[-1]:
+                if len(axis) >= MOST_SLEWS:
                     raise GridError(f"{corner.name} has no reach within {MOST_SLEWS} slews")
-                axes[corner] += (significant(axes[corner][-1] * ratio),)
+                axes[corner] = axis + (significant(axis[-1] * ratio),)
                 continue
-            found[corner] = axes[corner][:index + 1]
-            value, where = max(column[:index + 1], key=lambda entry: entry[0])
-            notes[corner] = f"reach {found[corner][-1]:.6g} ns: largest output slew {value:.4g} ns ({where})"
+            elif len(axis) > len(start):
+                steps[corner] = eighths(axis[-2], axis[-1])
+                below = max(value for value, _ in column[:-1])
+                axes[corner] = axis[:-1] + (next(point for point in steps[corner] if point >= below),)
+                continue
+            found[corner] = axis
+            notes[corner] = f"reach {axis[-1]:.6g} ns: largest output slew {largest:.4g} ns ({where})"
     return found, notes
 
 
@@ -378,8 +393,14 @@ def _intervals(kit, corner, grid, chosen, results):
     return slew_worst, load_worst, worst
 
 
-def refine(kit, chosen, grids, runner, results, limit=MOST_POINTS):
-    """({corner: CornerGrid}, {corner: [notes]}): each corner refined on its own until its midpoints pass or an axis is full."""
+def refine(kit, chosen, grids, runner, results, limit=MOST_POINTS, half_until=None):
+    """({corner: CornerGrid}, {corner: [notes]}): each corner refined on its own until its midpoints pass or an axis is full.
+
+    The half-bound rule runs to half_until points (limit when unset), and intervals past the bound to limit, as split gives.
+    """
+    half_until = limit if half_until is None else half_until
+    cap = lambda value: (f"at the {limit}-point cap" if value > 1.0 or half_until == limit
+                         else f"past {half_until} points, where only an interval past the bound is split")
     keys = [(cell.name, group.key) for cell in chosen for group in cell.groups]
     grids = dict(grids)
     done, notes = {}, {}
@@ -393,18 +414,18 @@ def refine(kit, chosen, grids, runner, results, limit=MOST_POINTS):
         for corner in active:
             grid = grids[corner]
             slew_worst, load_worst, worst = _intervals(kit, corner, grid, chosen, results)
-            split_slews = {key: split(grid.slews[key], slew_worst[key], limit) for key in keys}
-            split_loads = {key: split(grid.loads[key], load_worst[key], limit) for key in keys}
+            split_slews = {key: split(grid.slews[key], slew_worst[key], limit, half_until) for key in keys}
+            split_loads = {key: split(grid.loads[key], load_worst[key], limit, half_until) for key in keys}
             if all(split_slews[key][0] == grid.slews[key] and split_loads[key][0] == grid.loads[key] for key in keys):
                 done[corner] = CornerGrid(grid.cells, grid.slews, grid.loads, worst)
                 counts = [len(axis) for axis in grid.slews.values()]
                 notes[corner] = [f"{min(counts)} to {max(counts)} slews a group after {round_number} rounds"]
                 for key in keys:
                     notes[corner] += [f"{key[0]} {key[1]}: slew interval {grid.slews[key][i]:.6g} to {grid.slews[key][i + 1]:.6g} ns "
-                                      f"still at {share(slew_worst[key][i])} of the bound, at the {limit}-point cap"
+                                      f"still at {share(slew_worst[key][i])} of the bound, {cap(slew_worst[key][i])}"
                                       for i in split_slews[key][1]]
                     notes[corner] += [f"{key[0]} {key[1]}: load interval {grid.loads[key][j]:.6g} to {grid.loads[key][j + 1]:.6g} pF "
-                                      f"still at {share(load_worst[key][j])} of the bound, at the {limit}-point cap"
+                                      f"still at {share(load_worst[key][j])} of the bound, {cap(load_worst[key][j])}"
                                       for j in split_loads[key][1]]
             else:
                 grids[corner] = CornerGrid(grid.cells, {key: split_slews[key][0] for key in keys},
@@ -428,7 +449,7 @@ def generate(kit, chosen, process, runner, start="inv_1"):
     results = Results()
     axes, reach_notes = reaches(kit, chosen, written, tuple(slews), loads, runner, results)
     grids, notes = refine(kit, chosen, {corner: CornerGrid(names, dict.fromkeys(starts, axes[corner]), dict(starts), {})
-                                         for corner in written}, runner, results)
+                                         for corner in written}, runner, results, MISS_POINTS, MOST_POINTS)
     for corner in written:
         notes[corner] = [f"start: the kit's {start} slew index and each twin's load index at the template corner",
                          reach_notes[corner], *notes[corner]]

@@ -93,8 +93,8 @@ def test_map_rows_need_an_inverter_and_a_four_input_gate(gone, kept):
         assert text == ""
     else:
         assert _corners(text) == ["tt_025C_1v10", "ff_025C_1v10", "fs_025C_1v10"]
-        assert tomllib.loads(text)["reason"] == ("the libraries of fs_125C_1v10 hold no inverter (mv_inv_wp1, mv_inv_wp3) "
-                                                 "or no four-input gate (mv_nand4, mv_nor4); they stand on signoff/pending")
+        assert tomllib.loads(text)["reason"] == ("the library of fs_125C_1v10 holds no inverter (mv_inv_wp1, mv_inv_wp3) "
+                                                 "or no four-input gate (mv_nand4, mv_nor4); it stands on signoff/pending")
 
 
 def test_tristate_row_needs_the_driver_alone():
@@ -102,7 +102,7 @@ def test_tristate_row_needs_the_driver_alone():
     assert _corners(configure._domain(EVERY, EVERY, configure.TRISTATE_CELLS, lacking)) == \
         ["tt_025C_1v10", "ff_025C_1v10", "fs_125C_1v10"]
     text = configure._domain(EVERY, EVERY, configure.MAP_CELLS, lacking)
-    assert _corners(text) == ["tt_025C_1v10", "ff_025C_1v10", "fs_025C_1v10"] and "fs_125C_1v10 hold" in text
+    assert _corners(text) == ["tt_025C_1v10", "ff_025C_1v10", "fs_025C_1v10"] and "library of fs_125C_1v10 holds" in text
 
 
 def test_reason_names_the_sections_left_and_the_corners_lacking_cells():
@@ -111,15 +111,22 @@ def test_reason_names_the_sections_left_and_the_corners_lacking_cells():
     assert tomllib.loads(text)["reason"] == "the fs corners have no library yet; they stand on signoff/pending"
     text = configure._domain(EVERY, built, configure.MAP_CELLS, _held(ff_025C_1v10=("mv_nand4", "mv_nor4")))
     assert _corners(text) == ["tt_025C_1v10"]
-    assert tomllib.loads(text)["reason"].startswith("the fs corners have no library yet; the libraries of "
-                                                    "ff_025C_1v10 hold no inverter")
+    assert tomllib.loads(text)["reason"].startswith("the fs corners have no library yet; the library of "
+                                                    "ff_025C_1v10 holds no inverter")
+    assert tomllib.loads(text)["reason"].endswith("; they stand on signoff/pending")
+
+
+def test_reason_of_two_corners_lacking_cells():
+    lacking = _held(ff_025C_1v10=("mv_nand4", "mv_nor4"), fs_125C_1v10=("mv_inv_wp1", "mv_inv_wp3"))
+    text = configure._domain(EVERY, EVERY, configure.MAP_CELLS, lacking)
+    assert tomllib.loads(text)["reason"].startswith("the libraries of ff_025C_1v10 and fs_125C_1v10 hold no inverter")
+    assert tomllib.loads(text)["reason"].endswith("; they stand on signoff/pending")
 
 
 def test_cells_held_follow_the_committed_grids():
     own = configure.cells.chosen(None)
-    assert configure.held(corners.parse("fs_125C_1v10"), own) == {"mv_mux2i", "mv_ebufn"}
-    assert configure.held(corners.parse("fs_025C_1v10"), own) == OWN - {"mv_inv_wp1", "mv_inv_wp3"}
-    assert configure.held(corners.parse("tt_025C_1v10"), own) == OWN
+    assert configure.held(corners.parse("sf_025C_1v80"), own) == OWN - {"mv_inv_wp1", "mv_inv_wp3"}
+    assert configure.held(corners.parse("fs_125C_1v10"), own) == OWN
 
 
 def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):

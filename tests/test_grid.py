@@ -114,6 +114,23 @@ def test_centre_miss_goes_to_the_nearer_axis():
     assert slews[0] == pytest.approx(0.04 / 0.052) and loads[0] == 0
 
 
+@pytest.mark.parametrize("near, charged", [("across", "slews"), ("down", "loads")])
+def test_centre_miss_goes_to_the_axis_of_its_far_edge(near, charged):
+    """The nearer edge is the one on the far side of the centre: slew interval 0 at load 1, or load interval 0 at slew 1."""
+    coarse = Grid(SLEWS, LOADS)
+    table = _dense_table(coarse, lambda slew, load: 1.0)
+    table[1, 1] += 0.04
+    table[1, 2] += 0.0204 if near == "across" else 0.0
+    table[2, 1] += 0.0204 if near == "down" else 0.0
+    table[0, 1] += 0.0101 if near == "across" else 0.0
+    table[1, 0] += 0.0101 if near == "down" else 0.0
+    found = dict(zip(("slews", "loads"), grid.worst_intervals(coarse, [table])))
+    other = "loads" if charged == "slews" else "slews"
+    # centre 0.04 over 1.04, far edge 0.0204 over 1.0204 (0.40), near edge of the other axis 0.0101 over 1.0101 (0.20)
+    assert found[charged][0] == pytest.approx(0.04 / 0.052)
+    assert found[other][0] == pytest.approx(0.0101 / (0.05 * 1.0101))
+
+
 @pytest.mark.parametrize("worst, taken", [({0: 0.9, 1: 0.7, 2: 0.2}, 0), ({0: 0.7, 1: 0.9, 2: 0.2}, 1)])
 def test_split_takes_the_worst_at_the_cap(worst, taken):
     axis = (1.0, 2.0, 4.0, 8.0)
@@ -150,6 +167,39 @@ def test_interval_past_the_floor_split_before_larger_errors_below_the_share(entr
     new, left = grid.split(coarse.slews, slews, limit=6)
     assert new == tuple(sorted(coarse.slews + ((coarse.slews[above] + coarse.slews[above + 1]) / 2,)))
     assert left == below
+
+
+AXIS_24 = tuple(float(value) for value in range(1, 25))
+
+
+@pytest.mark.parametrize("value, splits", [(0.99, False), (1.01, True)])
+def test_split_past_24_points_only_past_the_bound(value, splits):
+    new, left = grid.split(AXIS_24, {5: value, 9: 0.3}, limit=48, half_until=24)
+    assert (6.5 in new) is splits
+    assert left == ([] if splits else [5])
+
+
+def test_split_below_24_points_takes_half_the_bound():
+    new, _ = grid.split(AXIS_24[:20], {5: 0.6}, limit=48, half_until=24)
+    assert 6.5 in new
+
+
+def test_split_of_a_full_axis_adds_nothing():
+    axis = tuple(float(value) for value in range(1, 49))
+    assert grid.split(axis, {3: 4.0, 7: 0.9}, limit=48, half_until=24) == (axis, [3, 7])
+
+
+def test_base_splits_half_the_bound_past_24_points():
+    new, left = grid.split(AXIS_24 + (25.0, 26.0), {5: 0.6}, limit=48)
+    assert 6.5 in new and left == []
+
+
+@pytest.mark.parametrize("worst, taken", [({3: 1.2, 8: 1.5}, 8), ({3: 1.5, 8: 1.2}, 3)])
+def test_split_past_24_points_takes_the_worst_first_in_both_orders(worst, taken):
+    axis = tuple(float(value) for value in range(1, 48))
+    new, left = grid.split(axis, worst, limit=48, half_until=24)
+    assert new == tuple(sorted(axis + (taken + 1.5,)))
+    assert left == [next(interval for interval in worst if interval != taken)]
 
 
 def test_split_leaves_passing_intervals():
@@ -329,27 +379,77 @@ def test_reach_of_nothing_fails():
 # --- Corner reach ---
 
 AXIS = (0.01, 0.1, 1.0, 3.0, 9.0)
+KIT  = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 
 
-def _column(*values):
-    return [(value, f"at {index}") for index, value in enumerate(values)]
+class Outputs(grid.Results):
+    """Output slews at the last load as a function of the input slew, for each corner, in place of ngspice."""
+
+    def __init__(self, slopes):
+        super().__init__()
+        self.slopes = slopes
+        self.asked = []
+
+    def simulate(self, kit, runner, wanted, label):
+        self.asked += [slew for _, _, _, grid_asked in wanted for slew in grid_asked.slews]
+
+    def tables(self, kit, corner, cell, group, grid_asked):
+        table = np.array([[self.slopes[corner.name](slew)] * len(grid_asked.loads) for slew in grid_asked.slews])
+        return {"cell_rise": table, "rise_transition": table}
 
 
-def test_reach_just_held_and_just_missed():
-    assert grid.reach(AXIS, _column(2.0, 2.5, 3.0, 3.0, 3.0)) == 3
-    assert grid.reach(AXIS, _column(2.0, 2.5, 3.0001, 3.0, 3.0)) == 4
+def _reach(slopes, start=(0.01, 0.1, 1.0)):
+    chosen = cells.chosen(["mv_inv_wp1"])
+    targets = [corners.parse(name) for name in slopes]
+    found, notes = grid.reaches(None, chosen, targets, start, {"mv_inv_wp1": (0.001, 0.1)}, None, Outputs(slopes))
+    return {corner.name: axis for corner, axis in found.items()}, {corner.name: note for corner, note in notes.items()}
 
 
-@pytest.mark.parametrize("column, expected", [
-    ((2.0, 2.4, 3.5, 1.0, 1.0), 4),   # the largest comes early and still binds later
-    ((1.0, 1.0, 2.0, 3.5, 2.0), 4),   # the largest comes late
-])
-def test_reach_keeps_the_largest_so_far_in_both_orders(column, expected):
-    assert grid.reach(AXIS, _column(*column)) == expected
+def test_eighths_halve_as_refinement_does():
+    assert grid.eighths(1.0, 10.0) == [2.125, 3.25, 4.375, 5.5, 6.625, 7.75, 8.875, 10.0]
+    assert grid.eighths(1.5, 3.45759)[3] == grid.significant((1.5 + 3.45759) / 2)
 
 
-def test_reach_none_when_the_axis_is_short():
-    assert grid.reach(AXIS, _column(2.0, 2.0, 2.0, 5.0, 9.5)) is None
+def test_reach_at_the_first_eighth_that_holds_the_output_slew():
+    # 4 ns of output slew: continued to 10 ns, then cut to the third eighth of 1 to 10 ns
+    found, notes = _reach({"fs_125C_1v10": lambda slew: 4.0})
+    assert found["fs_125C_1v10"] == (0.01, 0.1, 1.0, 4.375)
+    assert notes["fs_125C_1v10"] == "reach 4.375 ns: largest output slew 4 ns (mv_inv_wp1 A_negative rise_transition)"
+
+
+def test_reach_just_held_and_just_missed_at_an_eighth():
+    assert _reach({"fs_125C_1v10": lambda slew: 4.375})[0]["fs_125C_1v10"][-1] == 4.375
+    assert _reach({"fs_125C_1v10": lambda slew: 4.3751})[0]["fs_125C_1v10"][-1] == 5.5
+
+
+def test_reach_moves_up_an_eighth_while_its_own_output_slew_grows_past_it():
+    found, notes = _reach({"fs_125C_1v10": lambda slew: 4.0 if slew <= 1.0 else 4.5})
+    assert found["fs_125C_1v10"] == (0.01, 0.1, 1.0, 5.5)
+    assert "largest output slew 4.5 ns" in notes["fs_125C_1v10"]
+
+
+def test_reach_keeps_the_kit_slews_below_their_last():
+    found, _ = _reach({"ff_n40C_1v80": lambda slew: 0.5}, start=KIT)
+    assert found["ff_n40C_1v80"] == KIT
+
+
+def test_reach_of_a_table_with_no_output_slew_fails():
+    class Silent(Outputs):
+        def tables(self, kit, corner, cell, group, grid_asked):
+            return {"cell_rise": super().tables(kit, corner, cell, group, grid_asked)["cell_rise"]}
+
+    with pytest.raises(GridError, match="no table"):
+        grid.reaches(None, cells.chosen(["mv_inv_wp1"]), [corners.parse("tt_n40C_1v10")], AXIS,
+                     {"mv_inv_wp1": (0.001, 0.1)}, None, Silent({"tt_n40C_1v10": lambda slew: 1.0}))
+
+
+@pytest.mark.parametrize("first, second", [(4.0, 7.0), (7.0, 4.0)])
+def test_corners_share_their_slews_below_the_lower_reach_in_both_orders(first, second):
+    found, _ = _reach({"fs_125C_1v10": lambda slew: first, "fs_025C_1v10": lambda slew: second})
+    lower, higher = sorted(found.values(), key=lambda axis: axis[-1])
+    assert lower[-1] == 4.375 and higher[-1] == 7.75
+    assert higher[:len(lower) - 1] == lower[:-1]
+    assert all(slew in grid.eighths(1.0, 10.0) for slew in (lower[-1], higher[-1]))
 
 
 # --- Refinement at one corner ---
@@ -401,6 +501,48 @@ def test_corner_that_misses_at_the_cap():
     assert list(grid.misses(found, cells.chosen(["mv_inv_wp1"]))) == [("mv_inv_wp1", "A_negative")]
 
 
+class OneGroup(grid.Results):
+    """Tables of one group from its own delay surface, and of the others from a plane."""
+
+    def __init__(self, special, delay):
+        super().__init__()
+        self.special, self.delay = special, delay
+
+    def simulate(self, kit, runner, wanted, label):
+        pass
+
+    def tables(self, kit, corner, cell, group, grid_asked):
+        delay = self.delay if group.key == self.special else lambda slew, load: 1.0 + load
+        table = np.array([[delay(slew, load) for load in grid_asked.loads] for slew in grid_asked.slews])
+        return {"cell_rise": table, "cell_fall": table, "rise_transition": table, "fall_transition": table}
+
+
+def rough_group(special):
+    """A ripple too fine for any axis."""
+    return OneGroup(special, lambda slew, load: 1.0 + 0.2 * np.sin(997.0 * slew) + load)
+
+
+def bump_group(special):
+    """A rise of 0.2 ns in a tent over 1 to 2 ns."""
+    return OneGroup(special, lambda slew, load: 1.0 + 0.2 * max(0.0, 1.0 - abs(slew - 1.5) / 0.5) + load)
+
+
+def test_group_that_misses_at_48_points_leaves_alone():
+    """Past 24 points the rough group gains points up to 48, still misses there, and leaves the corner's job while
+    the other group of its cell stays in."""
+    corner = corners.parse("tt_125C_1v10")
+    keys = [("two", "A_negative"), ("two", "B_negative")]
+    start = grid.CornerGrid(("two",), dict.fromkeys(keys, (0.5, 1.0, 2.0, 4.0, 8.0)), dict.fromkeys(keys, (0.001, 0.01, 0.1)), {})
+    found, notes = grid.refine(None, [TWO], {corner: start}, None, rough_group("A_negative"), grid.MISS_POINTS,
+                               grid.MOST_POINTS)
+    assert len(found[corner].slews[keys[0]]) == 48 and found[corner].midpoint[keys[0]] > 1.0
+    assert found[corner].slews[keys[1]] == start.slews[keys[1]] and found[corner].midpoint[keys[1]] <= 0.5
+    assert any(note.startswith("two A_negative: slew interval") and note.endswith("at the 48-point cap")
+               for note in notes[corner])
+    job = grid.job(corner, found[corner], [TWO])
+    assert [cell.name for cell in job.cells] == ["two"] and list(job.left) == [keys[0]]
+
+
 KINK   = lambda slew, load: 1.0 + 0.2 * abs(slew - 3.0) + load
 SMOOTH = lambda slew, load: 0.1 + 0.2 * slew + 3.0 * load
 
@@ -423,28 +565,12 @@ def test_each_slew_axis_follows_its_own_cell_in_both_orders(first, second):
     assert found.midpoint[kinked, "A_negative"] <= 0.5
 
 
-class Bump(grid.Results):
-    """Flat tables, but for one group that rises 0.2 ns in a tent over 1 to 2 ns."""
-
-    def __init__(self, bumped):
-        super().__init__()
-        self.bumped = bumped
-
-    def simulate(self, kit, runner, wanted, label):
-        pass
-
-    def tables(self, kit, corner, cell, group, grid):
-        bump = lambda slew: 0.2 * max(0.0, 1.0 - abs(slew - 1.5) / 0.5) if group.key == self.bumped else 0.0
-        table = np.array([[1.0 + bump(slew) + load for load in grid.loads] for slew in grid.slews])
-        return {"cell_rise": table, "cell_fall": table, "rise_transition": table, "fall_transition": table}
-
-
 @pytest.mark.parametrize("bumped, flat", [("A_negative", "B_negative"), ("B_negative", "A_negative")])
 def test_slew_midpoint_goes_to_the_group_that_misses_in_both_orders(bumped, flat):
     corner = corners.parse("tt_125C_1v10")
     keys = [("two", "A_negative"), ("two", "B_negative")]
     start = grid.CornerGrid(("two",), dict.fromkeys(keys, (0.5, 1.0, 2.0, 4.0)), dict.fromkeys(keys, (0.001, 0.1)), {})
-    found = grid.refine(None, [TWO], {corner: start}, None, Bump(bumped), 9)[0][corner]
+    found = grid.refine(None, [TWO], {corner: start}, None, bump_group(bumped), 9)[0][corner]
     assert found.slews == {("two", bumped): (0.5, 1.0, 1.5, 2.0, 4.0), ("two", flat): (0.5, 1.0, 2.0, 4.0)}
     assert found.loads == start.loads
     assert max(found.midpoint.values()) < 1e-9
@@ -491,3 +617,24 @@ def test_interval_too_short_to_split_stays_a_miss():
 @pytest.mark.parametrize("value, text", [(1.001, "1.001"), (0.999, "0.999"), (1.0, "1.00"), (1.41, "1.41"), (0.62, "0.62")])
 def test_share_never_prints_a_miss_as_the_bound(value, text):
     assert grid.share(value) == text
+
+
+# --- Section generator ---
+
+class SectionKit:
+    """The kit's shipped corners and index, as the generator reads them: no corner shipped, one slew index."""
+
+    shipped = ()
+
+    def index(self, name):
+        return (0.5, 1.0, 2.0, 4.0), (0.001, 0.1)
+
+
+def test_base_note_gives_the_fewest_and_most_slews_of_the_union(monkeypatch):
+    monkeypatch.setattr(grid, "Results", lambda: bump_group("A_negative"))
+    found, notes = grid.generate(SectionKit(), [TWO], "tt", None)
+    base = corners.base("tt")
+    assert len(found) == 15
+    assert found[base].slews == {("two", "A_negative"): (0.5, 1.0, 1.5, 2.0, 4.0), ("two", "B_negative"): (0.5, 1.0, 2.0, 4.0)}
+    assert notes[base][0] == "start: the union of the 15 corner grids of section tt, 4 to 5 slews a group"
+    assert notes[base][1].startswith("own grid: 4 slews before refinement, reach 4 ns: largest output slew")

@@ -3,6 +3,8 @@
 # The pending list check
 # ----------------------------------------------------------------------------
 
+import subprocess
+
 import pytest
 
 from mivolt import report
@@ -186,3 +188,49 @@ def test_corner_row_with_every_group_left_out():
     written = grid.CornerGrid(("mv_inv_wp1",), {key: (0.01, 1.0)}, {key: (0.001, 0.01)}, {key: 1.5})
     row = report.corner_row(corners.parse("ss_125C_1v10"), written, chosen, None)
     assert row[1:5] == ["0", "0 to 0", "no group written", "mv_inv_wp1 A_negative 1.50"]
+
+
+def _repository(tmp_path, files):
+    """A git repository under tmp_path holding {relative path: text} in one commit."""
+    for name, text in files.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    git = ["git", "-C", str(tmp_path), "-c", "user.name=test", "-c", "user.email=test@example.invalid"]
+    for command in (["init", "-q"], ["add", "."], ["commit", "-q", "-m", "grids"]):
+        subprocess.run(git + command, check=True, capture_output=True)
+    return tmp_path
+
+
+def test_earlier_grids_of_a_revision_counted_as_the_table_counts_them(tmp_path):
+    from mivolt import cells, corners, grid
+    chosen = [cells.cell(name) for name in cells.CHARACTERISED]
+    present, absent = corners.parse("tt_n40C_1v80"), corners.parse("tt_n40C_1v60")
+    committed = grid.path(present).read_text()
+    root = _repository(tmp_path / "repository", {"grids/tt/tt_n40C_1v80.toml": committed})
+    found = report.earlier_grids("HEAD", [present, absent], chosen, tmp_path / "copy", root)
+    assert found[absent] is None
+    assert report.written_points(found[present], chosen) == report.written_points(grid.load(present, chosen), chosen)
+    row = report.corner_row(present, grid.load(present, chosen), chosen, None, {present: found[present]})
+    assert row[1] == row[2]
+    assert report.corner_row(absent, grid.load(absent, chosen), chosen, None, found)[2] == "no grid"
+
+
+def test_earlier_grids_of_no_revision_or_a_garbled_file_fail(tmp_path):
+    from mivolt import cells, corners
+    chosen = [cells.cell(name) for name in cells.CHARACTERISED]
+    corner = corners.parse("tt_n40C_1v80")
+    root = _repository(tmp_path / "repository", {"grids/tt/tt_n40C_1v80.toml": "cells = [\n"})
+    with pytest.raises(PendingError, match="git show nokit"):
+        report.earlier_grids("nokit", [corner], chosen, tmp_path / "copy", root)
+    with pytest.raises(PendingError, match="tt_n40C_1v80.toml at HEAD"):
+        report.earlier_grids("HEAD", [corner], chosen, tmp_path / "copy", root)
+
+
+def test_written_points_by_hand():
+    from mivolt import cells, grid
+    chosen = cells.chosen(["mv_nand4"])
+    keys = [("mv_nand4", pin + "_negative") for pin in "ABCD"]
+    written = grid.CornerGrid(("mv_nand4",), dict.fromkeys(keys, (0.01, 0.1, 1.0)), dict.fromkeys(keys, (0.001, 0.01)),
+                              {keys[0]: 0.2, keys[1]: 0.3, keys[2]: 1.4, keys[3]: 0.9})
+    # three groups written, 3 slews by 2 loads, both edges: 3 x 6 x 2
+    assert report.written_points(written, chosen) == 36

@@ -108,6 +108,18 @@ def test_committed_choice_is_the_deck_definition():
     assert result["key"] == study.key(chosen) == cells.disable_key()
 
 
+def test_committed_result_is_what_its_writer_gives_for_its_figures(tmp_path):
+    """The result file is written again from its own medians, kept and dropped corners and best candidate."""
+    committed = tomllib.loads(study.RESULT_FILE.read_text())
+    chosen = next(candidate for candidate in study.candidates() if candidate.name == committed["chosen"])
+    found = {}
+    for entry in committed["median"]:
+        found.setdefault(entry["corner"], {})[entry["candidate"]] = {edge: entry[edge] for edge in study.EDGES}
+    written = tmp_path / "result.toml"
+    study.write_result(written, chosen, found, committed["kept"], committed["dropped"], committed["best"])
+    assert written.read_text() == study.RESULT_FILE.read_text()
+
+
 def test_choice_for_another_candidate_list_refused(tmp_path):
     path = tmp_path / "choice.toml"
     path.write_text(study.CHOICE_FILE.read_text().replace('"held 10% current 2%", ', ""))
