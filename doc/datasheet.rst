@@ -463,8 +463,9 @@ at that corner is timed without extrapolation. That axis starts from the kit's i
 largest output slew of any characterised cell found so far at that corner, at the last load. The last ratio step is
 then shortened. The reach is the first of its eighths at or above the largest output slew of the slews below it,
 simulated, and moved up by an eighth while a slew up to it gives a larger output slew. The eighths are placed by
-halving, as refinement places its midpoints, so the corners of a section keep sharing their slews and the base,
-built on their union, does not grow with the number of distinct reaches. A corner whose largest output slew lies
+halving, as refinement places its midpoints, so the corners of a section share every slew below their reaches. The
+base, built on their union, still grows with the number of distinct reaches (section 10, design review case C9).
+A corner whose largest output slew lies
 below 1.5 ns keeps the kit's seven slews. The grid notes give each corner's reach and largest output slew.
 A load axis starts from the load index of the cell's twin at tt_025C_1v80 (inv_1 0.5 fF to 181 fF, nand4_1 to
 125 fF, nor4_1 to 37 fF, mux2i_1 to 69 fF, ebufn_2 3.25 fF to 128 fF).
