@@ -1019,9 +1019,9 @@ C10 by the test suite on the new grids.
        ff_025C_1v80 (1.26), and eight groups at sf_025C_1v80 (up to 5.50), both inverters among them.
      - high
      - None within the plan, whose half-bound rule at a base runs to 48 points. A trial that refined the tt base's
-       mv_ebufn from its written grid with a 64-point cap (``grid.refine`` with a limit of 64, 17,952 points in
-       977 s on 2 workers, 21 December 2026) took the enable group from 12.97 to 0.39 of the bound on 62 slews, so
-       a base cap above the union closes the tt case. The groups are left out of the base libraries and stand on
+       mv_ebufn from its written grid with a 64-point cap (``grid.refine`` with a limit of 64, called from a script
+       outside the repository, 17,952 points in 977 s on 2 workers, 21 December 2026) took the enable group from
+       12.97 to 0.39 of the bound on 62 slews, so a base cap above the union closes the tt case. The groups are left out of the base libraries and stand on
        signoff/pending with their errors.
      - ``python -m mivolt grid SECTION`` on 21 December 2026, the base notes in grids/SECTION
      - no

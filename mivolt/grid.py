@@ -85,10 +85,10 @@ def load(corner, chosen, folder=GRIDS):
     return read(file, chosen, f"python -m mivolt grid {corner.process}")
 
 
-def read(file, chosen, command):
-    """The CornerGrid of one grid file; command is the one that writes it."""
+def read(file, chosen, command, text=None):
+    """The CornerGrid of one grid file, or of its text as given; command is the one that writes it."""
     try:
-        data = tomllib.loads(file.read_text())
+        data = tomllib.loads(file.read_text() if text is None else text)
     except tomllib.TOMLDecodeError as error:
         raise GridError(f"{file}: {error}") from None
     made_for = data.get("cells", [])

@@ -6,7 +6,6 @@
 import json
 import re
 import subprocess
-import tempfile
 import tomllib
 from pathlib import Path
 
@@ -201,8 +200,8 @@ def corner_row(corner, corner_grid, chosen, judged, earlier=None):
             missing, verdict]
 
 
-def earlier_grids(revision, built, chosen, folder, root=ROOT):
-    """{corner: CornerGrid or None} of the grid files committed at a git revision, copied under folder."""
+def earlier_grids(revision, built, chosen, root=ROOT):
+    """{corner: CornerGrid or None} of the grid files committed at a git revision."""
     found = {}
     for corner in built:
         name = grid.path(corner, root / "grids").relative_to(root).as_posix()
@@ -212,11 +211,8 @@ def earlier_grids(revision, built, chosen, folder, root=ROOT):
             continue
         if shown.returncode:
             raise PendingError(f"git show {revision}:{name}: {shown.stderr.strip()}")
-        file = grid.path(corner, folder)
-        file.parent.mkdir(parents=True, exist_ok=True)
-        file.write_text(shown.stdout)
         try:
-            found[corner] = grid.read(file, chosen, f"python -m mivolt grid {corner.process}")
+            found[corner] = grid.read(Path(name), chosen, f"python -m mivolt grid {corner.process}", shown.stdout)
         except grid.GridError as error:
             raise PendingError(f"{name} at {revision}: {error}") from None
     return found
@@ -240,12 +236,9 @@ def corner_table_command(arguments):
     chosen = [cells.cell(name) for name in cells.CHARACTERISED]
     reports = [read_report(path) for path in arguments.reports]
     built = [corners.base("tt"), *configure.acceptance_built(kit)]
-    earlier = None
-    with tempfile.TemporaryDirectory() as folder:
-        if arguments.earlier:
-            earlier = earlier_grids(arguments.earlier, built, chosen, Path(folder))
-        rows = [corner_row(corner, grid.load(corner, chosen), chosen, corner_items(corner.name, reports), earlier)
-                for corner in built]
+    earlier = earlier_grids(arguments.earlier, built, chosen) if arguments.earlier else None
+    rows = [corner_row(corner, grid.load(corner, chosen), chosen, corner_items(corner.name, reports), earlier)
+            for corner in built]
     TABLE.write_text(corner_table(rows, reports, arguments.earlier))
     print(f"wrote {TABLE.relative_to(ROOT)}: {len(rows)} corners")
     return 0

@@ -207,7 +207,7 @@ def test_earlier_grids_of_a_revision_counted_as_the_table_counts_them(tmp_path):
     present, absent = corners.parse("tt_n40C_1v80"), corners.parse("tt_n40C_1v60")
     committed = grid.path(present).read_text()
     root = _repository(tmp_path / "repository", {"grids/tt/tt_n40C_1v80.toml": committed})
-    found = report.earlier_grids("HEAD", [present, absent], chosen, tmp_path / "copy", root)
+    found = report.earlier_grids("HEAD", [present, absent], chosen, root)
     assert found[absent] is None
     assert report.written_points(found[present], chosen) == report.written_points(grid.load(present, chosen), chosen)
     row = report.corner_row(present, grid.load(present, chosen), chosen, None, {present: found[present]})
@@ -221,9 +221,9 @@ def test_earlier_grids_of_no_revision_or_a_garbled_file_fail(tmp_path):
     corner = corners.parse("tt_n40C_1v80")
     root = _repository(tmp_path / "repository", {"grids/tt/tt_n40C_1v80.toml": "cells = [\n"})
     with pytest.raises(PendingError, match="git show nokit"):
-        report.earlier_grids("nokit", [corner], chosen, tmp_path / "copy", root)
+        report.earlier_grids("nokit", [corner], chosen, root)
     with pytest.raises(PendingError, match="tt_n40C_1v80.toml at HEAD"):
-        report.earlier_grids("HEAD", [corner], chosen, tmp_path / "copy", root)
+        report.earlier_grids("HEAD", [corner], chosen, root)
 
 
 def test_written_points_by_hand():
