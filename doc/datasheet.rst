@@ -208,7 +208,7 @@ out, and every group or cell left out of a library, stand on signoff/pending. ``
 libraries, runs ``signoff run --release`` on both configurations, and writes every library and a manifest (corners,
 cells, package version, the ngspice version line and each verdict) to build/release/. It refuses, naming the rows,
 while signoff/pending holds one, so it refuses today. ``python -m mivolt bench release`` makes the same build from an
-empty cache under build/bench and prints its wall time and points per core-second (section 10).
+empty cache under build/bench and prints its wall time and points per core-second (section 11).
 
 The corner table below was written by ``python -m mivolt corner-table --earlier db47416`` from the grid files and
 from signoff's reports of ``make acceptance JOBS=6`` (signoff/cells.toml) and of ``signoff run
@@ -464,7 +464,7 @@ largest output slew of any characterised cell found so far at that corner, at th
 then shortened. The reach is the first of its eighths at or above the largest output slew of the slews below it,
 simulated, and moved up by an eighth while a slew up to it gives a larger output slew. The eighths are placed by
 halving, as refinement places its midpoints, so the corners of a section share every slew below their reaches. The
-base, built on their union, still grows with the number of distinct reaches (section 10, design review case C9).
+base, built on their union, still grows with the number of distinct reaches (section 11, design review case C9).
 A corner whose largest output slew lies
 below 1.5 ns keeps the kit's seven slews. The grid notes give each corner's reach and largest output slew.
 A load axis starts from the load index of the cell's twin at tt_025C_1v80 (inv_1 0.5 fF to 181 fF, nand4_1 to
@@ -834,7 +834,234 @@ A swapped rise and fall of Z would change that order, because the two methods ag
 more than 3 %. The same test holds a library built with the disable group against the fixed-step deck, each edge
 within the bound and the two edges apart by more than it.
 
-10 Figures
+10 Device law
+=============
+
+The alpha-power law of the reference paper (Daga, Ottaviano and Auvergne, "Temperature Effect on Delay for Low
+Voltage Applications", section 3.2) is fitted for nfet_01v8 and pfet_01v8, the devices of the own cells, in each
+process section. pfet_01v8_hvt, which only the twins use, is not fitted.
+
+I = K(θ) · W · Vov^α, with K(θ) = K(θnom) · (θnom / θ)^θk, Vt(θ) = Vt(θnom) - δ · (θ - θnom) and θnom = 298.15 K.
+
+Vov = s(θ) · ln(1 + exp((V - Vt(θ)) / s(θ))), with s(θ) = m · (kθ/q) · (θ / θnom)^g.
+
+The smooth overdrive Vov equals V - Vt(θ) in strong inversion and decays exponentially below threshold, so the law
+holds over the whole band from 1 Vt to 3 Vt. ``python -m mivolt law`` runs one deck per device and section from
+templates/decks/sweep.sp.j2. The device is instanced with W = 1 um and L = 0.15 um and no other parameter, its gate
+and drain tied (Vgs = Vds = V), and its source and bulk at their rail (0 V for the nfet, 1.80 V for the pfet). The
+current is read from the gate source, which carries the drain current. The deck sets ``option temp`` before each DC
+sweep, so one deck holds every temperature, and it runs with the kit's own ngspice set-up (``set ngbehavior=hsa``),
+as every deck of the project does. Without that set-up, single-point decks run outside the test suite on
+21 December 2026 gave the pfet's currents at 2.90 V in ss 0.36 % higher at -40 C and 0.16 % higher at 125 C, and the
+review of this section found the pfet's flat ss crossing at 2.9385 V instead of 2.978 V. Each point echoes its gate
+voltage and analysis temperature, and the reader refuses a point whose echo differs from the request. The table
+gives the sweeps of one deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Gate voltages
+     - Temperatures (C)
+   * - band
+     - Vt to 3 Vt in 10 mV steps, Vt being the constant-current threshold of reports/thresholds.txt
+     - -40, -15, 0, 25, 50, 75, 100 and 125
+   * - unseen points
+     - the midpoints of the band's grid, Vt + 5 mV upwards
+     - -25, 10, 40, 60, 90 and 110
+   * - crossing search
+     - 0 V to 1.80 V in 1 mV steps (pfet_01v8 to 3.50 V)
+     - -40 and 125
+
+The points at 0 C and 75 C, and every fourth gate voltage from the fourth at the other temperatures, are held out,
+and the fit never reads them, the unseen points or the crossing search. The fit has two stages, both in lmfit with
+its least_squares method. A relaxed fit first gives each training temperature its own K, Vt and s with one shared
+α, by least squares on the log current, and g is the slope of a straight line through ln(s q / kθ) against
+ln(θ / θnom). g is then held, and α, K, Vt, δ, θk and m are fitted by least squares on the log current r, and then,
+from that solution, on the residuals (r / 0.05)^8, whose sum of squares is the 16-norm of r. g is measured apart
+because a joint fit trades it against δ and θk, and the crossover moves by about 20 mV for each 0.1 of g. The joint
+fit of all seven parameters left the closed-form crossover of nfet_01v8 in ff 22.8 mV below ngspice's, and the
+two-stage fit puts it 16.1 mV below (the first and the current ``python -m mivolt law`` of 21 December 2026).
+
+The method was chosen among several with the held-out and crossover figures in view, so the held-out worst is a
+selection figure and the crossovers were looked at while choosing. The unseen points were added after the method
+was fixed, at temperatures that no deck had swept, and they give the law's error at points that no fit or choice
+has seen. Each fit in reports/device_law.toml carries the constant-current threshold that set its band, and the
+bench rebuilds every held-out and unseen point from it.
+
+A crossing is a voltage where Id(-40 C) equals Id(125 C), bracketed by a sign change on the 1 mV grid and placed
+linearly inside its bracket. The point at 0 V, where the drain sees no voltage, is passed over. ngspice's crossing
+comes from the crossing search, and the law's own crossing from the law on the same grid. The closed form is
+Vt + α · δ · θnom / θk. The table gives the bounds that a fit must meet to be written to reports/device_law.toml,
+which the derating will read. A missing crossing, or more than one, gives 1000 mV with the count of crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Device
+     - Bound
+   * - worst relative current error on the held-out points
+     - both
+     - 5 %
+   * - worst relative current error on the unseen points
+     - both
+     - 5 %
+   * - closed form against ngspice's crossing
+     - nfet_01v8
+     - 20 mV
+   * - law's own crossing against ngspice's
+     - nfet_01v8
+     - 20 mV
+   * - crossings below 1.80 V, in ngspice or the law
+     - pfet_01v8
+     - none
+   * - Id(-40 C)/Id(125 C) of the law at 1.80 V against ngspice's
+     - pfet_01v8
+     - 5 %
+
+A pfet crossover past the band's top (3 Vt), in the closed form or in ngspice up to 3.50 V, is reported and stands
+on signoff/pending as unmet. ``python -m mivolt law`` writes reports/device_law.md and reports/device_law.toml and
+prints the pending rows that its results call for. The table gives its results of 21 December 2026, from the
+report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Section
+     - Held-out worst (%)
+     - Unseen worst (%)
+     - Closed form minus ngspice (mV)
+     - Law's crossing minus ngspice (mV)
+     - Ratio error at 1.80 V (%)
+   * - nfet_01v8
+     - tt
+     - 4.48
+     - 4.67
+     - -0.3
+     - +5.1
+     -
+   * - nfet_01v8
+     - ss
+     - 3.98
+     - 4.13
+     - +3.5
+     - +8.0
+     -
+   * - nfet_01v8
+     - ff
+     - 4.50
+     - 4.60
+     - -16.1
+     - -5.8
+     -
+   * - nfet_01v8
+     - sf
+     - 4.38
+     - 4.58
+     - +2.5
+     - +8.0
+     -
+   * - nfet_01v8
+     - fs
+     - 4.60
+     - 4.76
+     - -2.8
+     - +2.4
+     -
+   * - pfet_01v8
+     - tt
+     - 3.62
+     - 3.48
+     -
+     -
+     - 1.68
+   * - pfet_01v8
+     - ss
+     - 4.36
+     - 4.27
+     -
+     -
+     - 1.26
+   * - pfet_01v8
+     - ff
+     - 3.21
+     - 3.24
+     -
+     -
+     - 0.78
+   * - pfet_01v8
+     - sf
+     - 4.75
+     - 4.63
+     -
+     -
+     - 1.42
+   * - pfet_01v8
+     - fs
+     - 2.79
+     - 2.90
+     -
+     -
+     - 0.90
+
+Every fit meets its bounds and is written. The worst unseen error is 4.76 % (nfet_01v8 in fs, 0.803 V, 10 C). No pfet crosses below 1.80 V in ngspice or in the law. Every pfet closed
+form lies past the band's top (2.37 V to 3.35 V), and ngspice's pfet crossing lies past it in ss (2.978 V) and fs
+(3.143 V), so five rows stand on signoff/pending. These are reported and not gated, because the pfet's own checks
+are the ratio and the absence of a crossing below 1.80 V. The margins are thin: 0.25 % on the held-out bound for pfet_01v8 in
+sf and 3.9 mV on the closed form for nfet_01v8 in ff. Other fits were tried on the same sweeps with scripts outside
+the repository on 21 December 2026, each on training points only. The joint fit with norms of 8, 32 and 64, or from
+20 starts, left the ff closed form 20.7 mV to 25.1 mV low. A term on ln(I(θ)/I(25 C)) changed little at small weights
+and missed by 33 mV to 47 mV at larger ones. Weights by V/Vt, or doubled weights at -40 C and 125 C, raised the
+held-out error past 5 %. g taken from a 16-norm relaxed fit, or from fits at each temperature alone, left pfet_01v8
+in ss and sf at 5.08 % to 5.39 %. A 32-norm final stage met every bound as well, with the ff closed form at -16.4 mV
+and pfet_01v8 in sf at 4.66 %, and the 16-norm of the plan was kept.
+
+``python -m mivolt bench law`` plays the committed fits back against ngspice. It reads reports/device_law.toml,
+simulates the held-out points and the crossing search of the section of $SIGNOFF_CORNER again through
+$SIGNOFF_HEADER, and prints the figures below. signoff runs it as the ``fit`` bench of signoff/cells_ci.toml and
+signoff/cells.toml, once a section at the first corner of the section in the configuration's corner list, which
+the rows name. CI judges tt and ss, the sections of its corners, and make acceptance judges all five. The test suite
+runs the whole fit again in every section and compares its report and parameters with the committed ones. A section
+without both fits written is left out of the rows with its reason, and ``python -m mivolt pending`` fails unless
+each fit that is not written stands on signoff/pending as mivolt:law:DEVICE/SECTION.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Bound
+   * - fit.heldout_error_pct
+     - worst relative current error on the held-out points, both devices
+     - at most 5
+   * - fit.unseen_error_pct
+     - worst relative current error on the unseen points, both devices
+     - at most 5
+   * - fit.crossover_error_mv
+     - nfet_01v8 closed form against ngspice's crossing
+     - at most 20
+   * - fit.law_crossing_error_mv
+     - nfet_01v8 law's crossing against ngspice's
+     - at most 20
+   * - fit.pfet_ratio_error_pct
+     - pfet_01v8 current ratio at 1.80 V against ngspice's, 1000 when either crosses below 1.80 V
+     - at most 5
+   * - fit.worked_example_mv
+     - the closed form on the paper's worked example (α 1.5, δ 2 mV/K, θk 1, 298 K) minus 894 mV
+     - within ±0.5
+
+Two planted faults stand in signoff/cells_ci.toml, each a patch of mivolt/law.py applied to a copy. The δ-sign fault
+flips δ where the parameters file is read, and fails the ``crossover`` and ``law_crossing`` rows. The exchange fault
+swaps α and θk in the closed form, and fails the ``worked_example`` and ``crossover`` rows. tests/test_law.py applies
+both patches to a copy and plays them back on the tt bench's own sweeps: the worked example moves to -496.7 mV, the
+exchanged closed form lands 212 mV from ngspice's tt crossing, and the flipped δ puts the closed form 527 mV and the
+law's crossing 436 mV from it, each past its bound without the patch standing under it. The same test file compares
+one fitted current with a hand calculation from the written parameters, and checks ngspice's tt crossing against a
+second simulation 20 mV on either side of it.
+
+11 Figures
 ==========
 
 The grids of the five sections were made again on 21 December 2026 with the reach and cap of section 5, all five

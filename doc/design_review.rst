@@ -25,15 +25,15 @@ stand on signoff/pending.
      - high
      - The 20 mV crossover check applies to nfet_01v8. The pfets must show no crossing below 1.80 V in the fitted law
        either, and a cold-to-hot current ratio at 1.80 V within 5 % of ngspice.
-     - device-law bench, unit cases for both branches
-     - no
+     - device-law bench (``fit`` rows of signoff/cells_ci.toml), tests/test_law.py (both branches)
+     - yes
    * - 2
      - The law cannot follow the current near 1 Vt, and a sweep range that depends on the fitted Vt is circular.
      - high
      - The sweep range is set by the constant-current threshold, measured first. The band below 1.3 Vt is covered by
        case R4 below.
-     - threshold bench (tests/test_devicelaw.py, reports/thresholds.txt)
-     - threshold only
+     - threshold bench (tests/test_devicelaw.py, reports/thresholds.txt), tests/test_law.py (band from 1 Vt)
+     - yes
    * - 3
      - The input-slope part changes sign between corners (mv_inv_wp1 cell_fall at 1.5 ns and 0.5 fF), so a ratio to
        the real delay passes through infinity.
@@ -79,8 +79,8 @@ stand on signoff/pending.
      - A δ sign flip planted in the shared law is fitted back with the opposite sign.
      - medium
      - Each planted fault sits where the fitted values are used.
-     - the five fault entries
-     - no
+     - the five fault entries; the two of the device law stand in signoff/cells_ci.toml
+     - two of five
    * - 10
      - The expanded model section stopped on an undefined corner_factor when only its .include lines were kept.
      - medium
@@ -141,7 +141,7 @@ A second reading of the plan raised four cases. Each is entered below with its v
      - The law must be fitted and gated over the whole band from 1.0 Vt to 3 Vt at 5 %, with an overdrive that
        decays smoothly below threshold.
      - device-law bench
-     - no
+     - yes
 
 3 Grid reach
 ============
@@ -292,7 +292,7 @@ from the first round. Those of the engine and the grids are built. The others wa
      - high
      - Width with its own temperature exponent and a 16-norm fit.
      - device-law bench
-     - no
+     - yes
    * - 16
      - The slope part is not linear in the input slew.
      - high
@@ -862,7 +862,7 @@ plan. Cases S1 and S2 were raised by the study's own runs, and case S3 by the si
 =============
 
 The grids of the tt and ss sections were refined again for the six cells, the 28 corners of both sections were built
-in one pool, and signoff/cells.toml was written with all 72 new corners (datasheet, sections 3 and 10). Cases C1 to
+in one pool, and signoff/cells.toml was written with all 72 new corners (datasheet, sections 3 and 11). Cases C1 to
 C5 were raised by those runs and by a trial run of signoff on a configuration with a corner that has no lib,
 case C6 by the grid runs of the ff, sf and fs sections, and cases C7 and C8 by the first ``make acceptance`` run on
 all 72 corners.
@@ -1034,4 +1034,108 @@ C10 by the test suite on the new grids.
      - None found in the reference. The sample keeps 18.3712 ns, the last slew of the earlier grid, for that group,
        and the case at 13.1706 ns stands as an expected failure, listed on signoff/pending.
      - tests/test_engine.py (the reference at the last enable slew of the tt base)
+     - no
+
+13 Device law
+=============
+
+The device law was built with two changes to the plan of architecture section 8: g is measured by a relaxed fit and
+held before the other six parameters are fitted, and the law is also judged at unseen points added after the method
+was fixed. Findings 48 to 58 were raised by one review of the changed plan that had only the requirements and the
+datasheet's section 10, and each was checked against the code before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Closed
+   * - 48
+     - The fit method was chosen among about ten variants with the held-out and crossover figures in view, so the
+       held-out worst (4.75 % for pfet_01v8 in sf) is a selection figure and cannot be called held out in full.
+     - high
+     - The method is frozen, and a set of unseen points (the band's midpoints at -25, 10, 40, 60, 90 and 110 C,
+       never swept before) is simulated by the report and the bench and gated at 5 % (fit.unseen_error_pct). The
+       datasheet calls the held-out worst a selection figure. Worst unseen error 4.76 %.
+     - tests/test_law.py (unseen points off every fitted point, unseen bound at 4.99 % and 5.01 %);
+       ``unseen`` row of signoff/cells_ci.toml
+     - yes
+   * - 49
+     - A section whose fit misses is left out of the rows, so a slip of nfet_01v8 in ff past 20 mV would leave
+       signoff green, and the section's other written fit goes unjudged.
+     - high
+     - A fit that misses is left out and listed by name, as the mission asks of a model that misses, and
+       ``python -m mivolt pending`` now fails CI unless each fit that is not written stands on signoff/pending. The
+       other device of such a section is judged only by the test suite's run of the whole fit, not by signoff.
+     - tests/test_report.py (unlisted fit fails the command, other device or crossover row does not count)
+     - yes
+   * - 50
+     - CI's corners hold the tt and ss sections only, so ff, sf and fs are never judged by signoff in CI.
+     - medium
+     - None in signoff, because a bench runs at a configuration's corners. The test suite runs the whole fit in
+       all five sections in CI and compares its report and parameters with the committed ones, and make acceptance
+       judges all five with signoff. The rows name their corners.
+     - tests/test_law.py (committed report and parameters are what the command writes); signoff/cells.toml
+     - yes
+   * - 51
+     - The five pfet crossover rows on signoff/pending look like crossover gates, and in tt, ff and sf ngspice has no
+       crossing up to 3.50 V.
+     - medium
+     - The rows say they are reported, not gated, that the pfet's own checks are met, and that ngspice finds none up
+       to 3.50 V where it finds none. Their keys name no gated figure.
+     - ``python -m mivolt pending``; tests/test_law.py (row text)
+     - yes
+   * - 52
+     - The pfet's ss crossing could not be reproduced (2.9385 V against 2.978 V).
+     - medium
+     - None to the figure. The review's deck ran without the kit's ngspice set-up (``set ngbehavior=hsa``), and a
+       single point at 2.90 V with it gives the sweep's currents exactly. The datasheet now gives the instance line,
+       the rail, the current read and the set-up.
+     - single-point decks outside the test suite, 21 December 2026
+     - yes
+   * - 53
+     - Tests just past each bound, a garbled or missing point, the worst point in both orders, the worked example
+       and the fault patches with their first lines were not in the plan.
+     - medium
+     - None needed in the code, where they stand. The datasheet names them.
+     - tests/test_law.py, tests/faults/law_delta_sign.patch, tests/faults/law_crossover_exchange.patch
+     - yes
+   * - 54
+     - A refused echo or failed run could leave a cached or default figure.
+     - medium
+     - None needed. A deck that fails is not cached, and the bench exits non-zero and prints no figure on any
+       failed deck, refused point or missing fit. A missing ngspice now gives its own message.
+     - tests/test_law.py (bench without ngspice, without a corner, without a section's fit; garbled and missing
+       points)
+     - yes
+   * - 55
+     - If reports/thresholds.txt were written again, a bench that read it would replay other voltages.
+     - low
+     - None needed. The bench reads the threshold stored with each fit in reports/device_law.toml.
+     - tests/test_law.py (playback holds exactly the held-out points of the stored threshold)
+     - yes
+   * - 56
+     - The worked example gives +0.45 mV with θnom = 298.15 K and 0.0 mV with 298 K.
+     - low
+     - None needed. The bench passes the example's 298 K to the one closed-form function that the report and bench
+       share, and the exchange patch moves that same function.
+     - tests/test_law.py (worked example, default θnom)
+     - yes
+   * - 57
+     - The 16-norm stage was not pinned down, so two builds could land on either side of a thin margin.
+     - low
+     - The datasheet names lmfit's least_squares, the residual (r / 0.05)^8 and the start from the first stage.
+     - tests/test_law.py (committed parameters are what the command writes)
+     - yes
+   * - 58
+     - The figures of the fits that were tried come from scripts outside the repository, and section 8 of the
+       architecture still describes the joint fit of g.
+     - low
+     - None. The tried fits are a study, not part of the product, and the datasheet names them as run outside the
+       repository. The architecture is not kept in this repository, and the datasheet states the change.
+     - none
      - no

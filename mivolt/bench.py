@@ -6,7 +6,7 @@
 import shutil
 import time
 
-from . import cells, characterize, corners, grid, mapping, spice, tristate
+from . import cells, characterize, corners, grid, law, mapping, spice, tristate
 from .cells import ROOT
 from .characterize import NANO, PICO, _label, _nodes, _thresholds, timing_points
 from .kit import Kit
@@ -213,4 +213,5 @@ def add_parser(commands):
     points.set_defaults(handler=bench_points)
     mapping.add_parser(benches)
     tristate.add_parser(benches)
+    law.add_bench_parser(benches)
     return benches

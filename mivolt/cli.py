@@ -7,7 +7,7 @@ import argparse
 import sys
 import time
 
-from . import bench, cells, characterize, configure, corners, devicelaw, grid, liberty, release, report, spice, study, survey, tristate, twins
+from . import bench, cells, characterize, configure, corners, devicelaw, grid, law, liberty, release, report, spice, study, survey, tristate, twins
 from .cells import ROOT
 from .kit import Kit, KitError
 
@@ -161,6 +161,7 @@ def parser():
 
     grid.add_parser(commands, twins.grid_command)
     devicelaw.add_parser(commands)
+    law.add_parser(commands)
     report.add_parsers(commands)
     benches = bench.add_parser(commands)
     survey.add_parser(commands)
@@ -178,6 +179,6 @@ def main(argv=None):
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
             liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError, twins.TwinError,
             survey.SurveyError, tristate.TristateError, study.StudyError, configure.ConfigureError,
-            release.ReleaseError) as error:
+            release.ReleaseError, law.LawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -9,7 +9,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from . import cells, characterize, configure, corners, grid
+from . import cells, characterize, configure, corners, grid, law
 from .cells import ROOT
 from .kit import Kit
 
@@ -20,7 +20,10 @@ SIGNOFF = ROOT / "signoff"
 GATES = (
     ("reference",                  "kit median"),
     ("fit.heldout_error_pct",      "fit error"),
+    ("fit.unseen_error_pct",       "fit error"),
     ("fit.crossover_error_mv",     "crossover"),
+    ("fit.law_crossing_error_mv",  "crossover"),
+    ("fit.worked_example_mv",      "crossover"),
     ("fit.pfet_ratio_error_pct",   "crossover"),
     ("derate.excess",              "unseen points"),
     ("derate.written_excess",      "unseen points"),
@@ -119,6 +122,13 @@ def unlisted_corners(rows, bare):
             if not any(_matches(owner, name) and _matches(item, f"{corner}/present") for owner, _, item in listed)]
 
 
+def unlisted_fits(rows, written):
+    """(section, device) pairs of the device law not written for the derating and not listed as mivolt:law:DEVICE/SECTION."""
+    keys = {key for key, _ in rows}
+    return [(section, device) for section in corners.PROCESSES for device in law.DEVICES
+            if (section, device) not in written and f"mivolt:law:{device}/{section}" not in keys]
+
+
 def pending_command(arguments):
     if not PENDING.is_file():
         raise PendingError(f"{PENDING} is missing")
@@ -130,7 +140,12 @@ def pending_command(arguments):
     if missing := unlisted_corners(rows, bare_corners()):
         raise PendingError("corners with no lib are not on the pending list: "
                            + ", ".join(f"{name}:liberty:{corner}/present" for name, corner in missing))
-    print(f"signoff/pending: {len(rows)} rows, no accuracy gate among them, every corner with no lib listed")
+    # the law rows leave out a section whose fits are not both written, so the list must carry each missed fit
+    if missing := unlisted_fits(rows, set(law.read_parameters())):
+        raise PendingError("device law fits that are not written are not on the pending list: "
+                           + ", ".join(f"mivolt:law:{device}/{section}" for section, device in missing))
+    print(f"signoff/pending: {len(rows)} rows, no accuracy gate among them, every corner with no lib and every "
+          "unwritten fit listed")
     return 0
 
 

@@ -57,8 +57,8 @@ class Deck:
     text: str
     cell: str
     arc: str
-    vdd: float
-    temp: float
+    vdd: float | tuple
+    temp: float | tuple
     points: tuple
     values: tuple
     folder: Path = field(default=ROOT, compare=False)
@@ -71,6 +71,11 @@ class Deck:
 
     def point_text(self, number):
         return f"point {number} ({self.points[number - 1]})"
+
+    def condition(self, number):
+        """(supply, temperature) of a point; a sweep deck gives one of each for every point."""
+        pick = lambda value: value[number - 1] if isinstance(value, tuple) else value
+        return pick(self.vdd), pick(self.temp)
 
 
 # --- Rendering -----------------------------------------------------------------
@@ -141,10 +146,11 @@ def read(deck, text, returncode=0):
                 raise SpiceError(f"{where}, {deck.point_text(point)}: no value for {name}")
             if not math.isfinite(row[name]):
                 raise SpiceError(f"{where}, {deck.point_text(point)}: {name} is {row[name]}")
-        if abs(row["supply"] - deck.vdd) > 1e-6 * deck.vdd:
-            raise SpiceError(f"{where}, {deck.point_text(point)}: VPWR echoed {row['supply']:.10g} V, requested {deck.vdd:.10g} V")
-        if abs(row["temperature"] - deck.temp) > 1e-6:
-            raise SpiceError(f"{where}, {deck.point_text(point)}: analysis ran at {row['temperature']:.10g} C, requested {deck.temp:.10g} C")
+        vdd, temp = deck.condition(point)
+        if abs(row["supply"] - vdd) > 1e-6 * vdd:
+            raise SpiceError(f"{where}, {deck.point_text(point)}: VPWR echoed {row['supply']:.10g} V, requested {vdd:.10g} V")
+        if abs(row["temperature"] - temp) > 1e-6:
+            raise SpiceError(f"{where}, {deck.point_text(point)}: analysis ran at {row['temperature']:.10g} C, requested {temp:.10g} C")
         rows.append({name: row[name] for name in deck.values})
     return rows
 
@@ -203,11 +209,15 @@ def _simulate(job):
     deck.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(_folder), **extra)
     began = time.monotonic()
-    done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", deck.name], cwd=_folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    try:
+        done = subprocess.run([*LINE_BUFFERED, "ngspice", "-b", deck.name], cwd=_folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        output, code = done.stdout, done.returncode
+    except OSError as error:
+        output, code = f"error: ngspice could not be started ({error})\n", 127
     ended = time.monotonic()
-    (_folder / f"{name}.log").write_text(done.stdout)
-    return name, done.stdout, done.returncode, str(_folder), began, ended
+    (_folder / f"{name}.log").write_text(output)
+    return name, output, code, str(_folder), began, ended
 
 
 class Runner:

@@ -53,12 +53,17 @@ def test_acceptance_holds_every_new_corner(kit):
             assert corner["lib"] == [f"build/lib/cells/{parsed.name}/mivolt_cells_{parsed.name}.lib"]
 
 
+def _library_rows(data):
+    """Rows judged at the corners of a library; the law's are judged once a section."""
+    return [row for row in data["spec"] if not row["figure"].startswith("fit.")]
+
+
 def test_rows_run_at_every_corner_whose_library_holds_their_cells(kit, monkeypatch):
     monkeypatch.setattr(configure, "ACCEPTANCE_SECTIONS", corners.PROCESSES)
     monkeypatch.setattr(configure, "held", lambda corner, chosen: {cell.name for cell in chosen})
     data = _read("cells", kit)
     assert all("lib" in corner for corner in data["corner"])
-    assert not any("corners" in row or "reason" in row for row in data["spec"])
+    assert not any("corners" in row or "reason" in row for row in _library_rows(data))
 
 
 def test_rows_run_only_where_a_library_is_written(kit, monkeypatch):
@@ -67,7 +72,7 @@ def test_rows_run_only_where_a_library_is_written(kit, monkeypatch):
     data = _read("cells", kit)
     with_lib = [corner["name"] for corner in data["corner"] if "lib" in corner]
     assert len(with_lib) == 27 and {name[:2] for name in with_lib} == {"tt", "ss"}
-    for row in data["spec"]:
+    for row in _library_rows(data):
         assert row["corners"] == with_lib
         assert row["reason"] == "the ff, sf and fs corners have no library yet; they stand on signoff/pending"
 
@@ -133,8 +138,9 @@ def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):
     data = _read("cells_ci", kit)
     names = [corner["name"] for corner in data["corner"]]
     assert names == list(configure.CI_CORNERS) and all("lib" in corner for corner in data["corner"])
-    assert not any("corners" in row for row in data["spec"])
-    assert [fault["fails"] for fault in data["fault"]] == ["spec:unmapped"]
+    assert not any("corners" in row for row in data["spec"] if not row["figure"].startswith("fit."))
+    assert [fault["fails"] for fault in data["fault"]] == ["spec:unmapped", "spec:crossover", "spec:law_crossing",
+                                                            "spec:worked_example", "spec:crossover"]
     assert [entry["committed"] for entry in data["rebuilt"]] == [f"libs/mivolt_cells_{name}.lib" for name in names]
     assert "fault" not in _read("cells", kit) and "rebuilt" not in _read("cells", kit)
 
@@ -192,3 +198,27 @@ def test_acceptance_builds_every_corner_with_a_lib_and_the_tt_base(kit, targets)
     names = {corner.name for corner in targets}
     assert names == {corner["name"] for corner in data["corner"] if "lib" in corner} | {"tt_025C_1v80"}
     assert len(targets) == len(names)
+
+
+# --- Law rows ---
+
+LAW_CORNERS = [corners.parse(name) for name in ("tt_n40C_1v80", "tt_125C_1v10", "ss_n40C_1v80", "ff_n40C_1v80")]
+BOTH        = ("nfet_01v8", "pfet_01v8")
+
+
+def test_law_rows_are_judged_at_the_first_corner_of_each_section():
+    written = {(section, device) for section in ("tt", "ss", "ff") for device in BOTH}
+    text = configure._law_domain(LAW_CORNERS, written)
+    assert _corners(text) == ["tt_n40C_1v80", "ss_n40C_1v80", "ff_n40C_1v80"]
+    assert "no fit" not in text
+
+
+@pytest.mark.parametrize("missing, kept, reason", [
+    ({("ff", "nfet_01v8")}, ["tt_n40C_1v80", "ss_n40C_1v80"], "no fit of nfet_01v8 in ff is written (reports/device_law.md), which stands"),
+    ({("ss", "pfet_01v8"), ("ff", "nfet_01v8"), ("ff", "pfet_01v8")}, ["tt_n40C_1v80"],
+     "no fit of pfet_01v8 in ss and nfet_01v8 and pfet_01v8 in ff is written (reports/device_law.md), which stand"),
+])
+def test_law_rows_leave_out_a_section_without_both_fits(missing, kept, reason):
+    written = {(section, device) for section in ("tt", "ss", "ff") for device in BOTH} - missing
+    text = configure._law_domain(LAW_CORNERS, written)
+    assert _corners(text) == kept and reason in text

@@ -114,6 +114,32 @@ def test_unlisted_corner_fails_the_command(tmp_path, monkeypatch):
         report.pending_command(None)
 
 
+# --- Device law fits not written ---
+
+EVERY_FIT = {(section, device) for section in ("tt", "ss", "ff", "sf", "fs") for device in ("nfet_01v8", "pfet_01v8")}
+
+
+@pytest.mark.parametrize("rows, left", [
+    ([], []),
+    ([("mivolt:law:nfet_01v8/ff", "r")], []),
+    ([("mivolt:law:nfet_01v8/ff/crossover", "r")], [("ff", "nfet_01v8")]),
+    ([("mivolt:law:pfet_01v8/ff", "r")], [("ff", "nfet_01v8")]),
+], ids=["all written", "listed", "crossover row only", "other device listed"])
+def test_fit_not_written_must_be_listed(rows, left):
+    written = EVERY_FIT - {("ff", "nfet_01v8")} if rows or left else EVERY_FIT
+    assert report.unlisted_fits(rows, written) == left
+
+
+def test_unlisted_fit_fails_the_command(tmp_path, monkeypatch):
+    listed = tmp_path / "pending"
+    listed.write_text("mivolt:part:peer  the peer is not built\n")
+    monkeypatch.setattr(report, "PENDING", listed)
+    monkeypatch.setattr(report, "bare_corners", lambda: {})
+    monkeypatch.setattr(report.law, "read_parameters", lambda: EVERY_FIT - {("sf", "pfet_01v8"), ("tt", "nfet_01v8")})
+    with pytest.raises(PendingError, match="mivolt:law:nfet_01v8/tt, mivolt:law:pfet_01v8/sf"):
+        report.pending_command(None)
+
+
 # --- Corner table ---
 
 PASS    = {"name": "mv_inv_wp1/tt_025C_1v10/delay/A-Y/fall", "status": "pass"}

@@ -53,11 +53,80 @@ figure = "tristate.z_capacitance_error_pct"
 max = 10
 unit = "%"
 {{ tristate_domain }}about = "Z capacitance with TE_B = 1, charge over a ramp against a constant-current charge, worst edge"
+
+# --- Device law ---
+# The bench reads the committed fits and simulates their held-out points and crossings again.
+[[bench]]
+name = "fit"
+command = ".venv/bin/python -m mivolt bench law"
+
+[[spec]]
+name = "heldout"
+figure = "fit.heldout_error_pct"
+max = 5
+unit = "%"
+{{ law_domain }}about = "worst relative current error of the law on the held-out points, 1 Vt to 3 Vt, both devices"
+
+[[spec]]
+name = "unseen"
+figure = "fit.unseen_error_pct"
+max = 5
+unit = "%"
+{{ law_domain }}about = "worst relative current error of the law at points simulated only after its method was fixed, both devices"
+
+[[spec]]
+name = "crossover"
+figure = "fit.crossover_error_mv"
+max = 20
+unit = "mV"
+{{ law_domain }}about = "nfet_01v8 closed-form crossover Vt + alpha delta theta_nom / theta_k against ngspice's -40 C / 125 C crossing"
+
+[[spec]]
+name = "law_crossing"
+figure = "fit.law_crossing_error_mv"
+max = 20
+unit = "mV"
+{{ law_domain }}about = "nfet_01v8 law's own -40 C / 125 C crossing against ngspice's"
+
+[[spec]]
+name = "pfet_ratio"
+figure = "fit.pfet_ratio_error_pct"
+max = 5
+unit = "%"
+{{ law_domain }}about = "pfet_01v8 Id(-40 C)/Id(125 C) at 1.80 V against ngspice's, past the bound when either crosses below 1.80 V"
+
+[[spec]]
+name = "worked_example"
+figure = "fit.worked_example_mv"
+min = -0.5
+max = 0.5
+unit = "mV"
+{{ law_domain }}about = "closed form on the paper's worked example (alpha 1.5, delta 2 mV/K, theta_k 1, 298 K) minus 894 mV"
 {% if faults %}
 
 [[fault]]
 patch = "tests/faults/map_without_abc.patch"
 fails = "spec:unmapped"
+
+[[fault]]
+name = "delta_sign_crossover"
+patch = "tests/faults/law_delta_sign.patch"
+fails = "spec:crossover"
+
+[[fault]]
+name = "delta_sign_law_crossing"
+patch = "tests/faults/law_delta_sign.patch"
+fails = "spec:law_crossing"
+
+[[fault]]
+name = "exchange_worked_example"
+patch = "tests/faults/law_crossover_exchange.patch"
+fails = "spec:worked_example"
+
+[[fault]]
+name = "exchange_crossover"
+patch = "tests/faults/law_crossover_exchange.patch"
+fails = "spec:crossover"
 {% endif %}
 {% for corner in samples %}
 

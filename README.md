@@ -53,10 +53,12 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `survey [--plot]`                | kit medians and error histograms of the twins from signoff's report       |
 | `corners`                        | list the 72 new corners and the shipped ones that are dropped             |
 | `threshold`                      | constant-current thresholds of the three devices in every section         |
+| `law`                            | fit the device law in every section into reports/device_law.md and .toml  |
 | `bench points`                   | whole corners from an empty cache: points per core-second, cost a cell    |
 | `bench release`                  | the release build from an empty cache: wall time, points per core-second  |
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
 | `bench tristate [--set twins]`   | Z capacitance of a library against a second simulation                    |
+| `bench law`                      | the device law's held-out points and crossings simulated again            |
 | `study disable --phase 1\|2`     | the disable definition against the kit's ebufn_2 tables, in two phases    |
 | `pending`                        | check signoff/pending: rows, accuracy gates, corners with no lib listed   |
 
