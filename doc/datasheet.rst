@@ -1061,6 +1061,11 @@ law's crossing 436 mV from it, each past its bound without the patch standing un
 one fitted current with a hand calculation from the written parameters, and checks ngspice's tt crossing against a
 second simulation 20 mV on either side of it.
 
+``signoff run signoff/cells.toml --only spec`` on 21 December 2026 (commit a4b8d85) judged the six rows once in each
+of the five sections, and every row passed. The worst figures were fit.heldout_error_pct 4.7496 (sf),
+fit.unseen_error_pct 4.7592 (fs), fit.crossover_error_mv 16.055 (ff), fit.law_crossing_error_mv 8.0179 (ss),
+fit.pfet_ratio_error_pct 1.6763 (tt) and fit.worked_example_mv 0 in every section.
+
 11 Figures
 ==========
 
@@ -1268,7 +1273,9 @@ took 149 s, and its library build, ``python -m mivolt library --ci`` on two work
 cells at the four CI corners in about 7 minutes 0 seconds, about 45 points per core-second over the mix of corners.
 The twins' build of the two CI corners (7028 points) took 1 minute 19 seconds. The same command took 1249 s at the
 commit that added the tri-state driver, with the library build in 13 minutes 0 seconds and the twins in 2 minutes 41
-seconds.
+seconds. At commit a4b8d85, which added the device law, it took 1188 s on the same two cores, with a signoff run on
+six other cores during its first few minutes. Its 670 tests took 275 s, its library build ran 36070 points in 494 s
+(36.5 points per core-second), and signoff/cells_ci.toml ended in SIGNOFF PASS with its five faults caught in 124 s.
 
 ``make acceptance JOBS=8`` ran on 21 December 2026 on the 8-core development machine after both grid runs. Its
 library step, ``python -m mivolt library --section tt ss -j 8``, simulated the 206,106 points of the 28 corners

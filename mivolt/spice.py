@@ -147,7 +147,7 @@ def read(deck, text, returncode=0):
             if not math.isfinite(row[name]):
                 raise SpiceError(f"{where}, {deck.point_text(point)}: {name} is {row[name]}")
         vdd, temp = deck.condition(point)
-        if abs(row["supply"] - vdd) > 1e-6 * vdd:
+        if abs(row["supply"] - vdd) > 1e-6 * max(abs(vdd), 1e-3):
             raise SpiceError(f"{where}, {deck.point_text(point)}: VPWR echoed {row['supply']:.10g} V, requested {vdd:.10g} V")
         if abs(row["temperature"] - temp) > 1e-6:
             raise SpiceError(f"{where}, {deck.point_text(point)}: analysis ran at {row['temperature']:.10g} C, requested {temp:.10g} C")

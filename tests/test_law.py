@@ -580,3 +580,11 @@ def test_bench_needs_both_devices():
     del swept[law.PFET]
     with pytest.raises(law.LawError, match="both|and"):
         law.playback_figures(laws, swept)
+
+
+def test_sweep_point_at_zero_volts_is_read_to_a_nanovolt(kit):
+    plan = [law.Sweep(law.COLD, 0.0, 0.001, 2, "crossing")]
+    deck = law.sweep_deck(law.NFET, "tt", plan, law.kit_header(kit, "tt"), "zero")
+    assert spice.read(deck, _output([(1e-15, 1e-12, -40), (1e-12, 0.001, -40)]))[0]["supply"] == 1e-12
+    with pytest.raises(spice.SpiceError, match="point 1"):
+        spice.read(deck, _output([(1e-15, 1e-6, -40), (1e-12, 0.001, -40)]))

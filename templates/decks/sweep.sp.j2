@@ -3,7 +3,7 @@
 {{ line }}
 {% endfor %}
 
-* gate and drain tied; gate source and bulk hang off the source node at its rail
+* gate and drain tied; the gate source and the bulk hang off the source node at its rail
 vsource source 0 {{ deck.rail }}
 vgate   gate   source 0
 xm gate gate source source {{ deck.device }} w={{ deck.width }} l={{ deck.length }}
@@ -19,7 +19,7 @@ option temp={{ sweep.temperature }}
 dc vgate {{ sweep.start }} {{ sweep.stop }} {{ sweep.step }}
 let drain = abs(i(vgate))
 let gate = abs(v(gate) - v(source))
-let kelvin = v(temperature)
+let celsius = v(temperature)
 let found = length(drain)
 if found <> {{ sweep.count }}
   echo "error: the sweep holds $&found points for {{ sweep.count }}"
@@ -30,7 +30,7 @@ let number = number + 1
 echo "mivolt point $&number"
 let current = drain
 let supply = gate
-let temperature = kelvin
+let temperature = celsius
 print current supply temperature
 echo "mivolt done $&number"
 {% else %}
@@ -40,7 +40,7 @@ while index < {{ sweep.count }}
   echo "mivolt point $&number"
   let current = drain[index]
   let supply = gate[index]
-  let temperature = kelvin[index]
+  let temperature = celsius[index]
   print current supply temperature
   echo "mivolt done $&number"
   let index = index + 1
