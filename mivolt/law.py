@@ -447,10 +447,10 @@ class Result:
             if share * 100 > HELD_BOUND_PCT:
                 reasons.append(f"{name} worst {share * 100:.2f} % (bound {HELD_BOUND_PCT:g} %)")
         if self.device == NFET:
-            for name, figure, found in (("closed-form crossover", self.crossover_error, 1),
-                                        ("law's own crossing", self.law_crossing_error, len(self.fitted))):
+            for name, figure, found in (("closed-form crossover", self.crossover_error, ""),
+                                        ("law's own crossing", self.law_crossing_error, f"{len(self.fitted)} law and ")):
                 if figure > CROSSING_BOUND_MV:
-                    counted = f", {found} law and {len(self.simulated)} ngspice crossings" if figure == PAST_BOUND else ""
+                    counted = f", {found}{len(self.simulated)} ngspice crossings" if figure == PAST_BOUND else ""
                     reasons.append(f"{name} {figure:.1f} mV from ngspice's (bound {CROSSING_BOUND_MV:g} mV{counted})")
         else:
             if self.simulated or self.fitted:

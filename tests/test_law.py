@@ -365,6 +365,14 @@ def test_missing_law_crossing_misses_with_its_count():
     assert "0 law and 1 ngspice crossings" in " ".join(result.misses())
 
 
+def test_two_ngspice_crossings_miss_both_rows_with_their_count():
+    result = _result(simulated=(0.62, 1.05))
+    reasons = result.misses()
+    assert result.crossover_error == result.law_crossing_error == law.PAST_BOUND
+    assert "closed-form crossover 1000.0 mV from ngspice's (bound 20 mV, 2 ngspice crossings)" in reasons
+    assert "law's own crossing 1000.0 mV from ngspice's (bound 20 mV, 1 law and 2 ngspice crossings)" in reasons
+
+
 @pytest.mark.parametrize("ratio, missed", [(4.99, False), (5.01, True)])
 def test_pfet_ratio_bound(ratio, missed):
     assert bool(_result(device=law.PFET, ratio=ratio).misses()) is missed
