@@ -851,11 +851,11 @@ templates/decks/sweep.sp.j2. The device is instanced with W = 1 um and L = 0.15 
 and drain tied (Vgs = Vds = V), and its source and bulk at their rail (0 V for the nfet, 1.80 V for the pfet). The
 current is read from the gate source, which carries the drain current. The deck sets ``option temp`` before each DC
 sweep, so one deck holds every temperature, and it runs with the kit's own ngspice set-up (``set ngbehavior=hsa``),
-as every deck of the project does. Without that set-up, single-point decks run outside the test suite on
-21 December 2026 gave the pfet's currents at 2.90 V in ss 0.36 % higher at -40 C and 0.16 % higher at 125 C, and the
-review of this section found the pfet's flat ss crossing at 2.9385 V instead of 2.978 V. Each point echoes its gate
-voltage and analysis temperature, and the reader refuses a point whose echo differs from the request. The table
-gives the sweeps of one deck.
+as every deck of the project does. Without that set-up, a single-point deck run outside the test suite on
+21 December 2026 gave the pfet's currents at 2.90 V in ss 0.36 % higher at -40 C and 0.16 % higher at 125 C, enough
+to move its flat crossing past 1.80 V (design review finding 52). Each point echoes its gate voltage and analysis
+temperature, and the reader refuses a point whose echo differs from the request. The table gives the sweeps of one
+deck.
 
 .. list-table::
    :header-rows: 1

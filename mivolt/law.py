@@ -30,7 +30,7 @@ COLD, HOT           = -40, 125
 NOMINAL             = 298.15     # K
 ZERO_CELSIUS        = 273.15
 THERMAL             = 8.617333262e-5   # k/q in V/K
-BAND                = (1.0, 3.0) # sweep band in units of the constant-current Vt
+BAND_TOP            = 3.0        # band from 1 Vt to this, in units of the constant-current Vt
 BAND_STEP           = 0.01       # V
 CROSS_END           = 1.80       # V, end of the gated crossing search
 CROSS_STEP          = 0.001      # V
@@ -125,7 +125,7 @@ def band(threshold):
     if not 0 < threshold < BASE_SUPPLY:
         raise LawError(f"a threshold of {threshold:g} V sets no sweep band")
     start = round(threshold, 3)
-    count = int(math.floor((BAND[1] * start - start) / BAND_STEP + 1e-9)) + 1
+    count = int(math.floor((BAND_TOP * start - start) / BAND_STEP + 1e-9)) + 1
     return Sweep(0.0, start, BAND_STEP, count)
 
 
@@ -284,21 +284,21 @@ def temperature_slopes(points, threshold):
     log_k = _start(points, threshold)["log_k"]
     parameters = lmfit.Parameters()
     parameters.add("alpha", value=1.3, min=LIMITS["alpha"][0], max=LIMITS["alpha"][1])
-    for number, value in enumerate(temperatures):
-        parameters.add(f"log_k_{number}", value=log_k, min=LIMITS["log_k"][0], max=LIMITS["log_k"][1])
-        parameters.add(f"vt_{number}", value=threshold + 0.08, min=LIMITS["vt"][0], max=LIMITS["vt"][1])
-        parameters.add(f"s_{number}", value=2.5 * THERMAL * float(kelvin(value)), min=SLOPE_LIMITS[0],
+    for position, value in enumerate(temperatures):
+        parameters.add(f"log_k_{position}", value=log_k, min=LIMITS["log_k"][0], max=LIMITS["log_k"][1])
+        parameters.add(f"vt_{position}", value=threshold + 0.08, min=LIMITS["vt"][0], max=LIMITS["vt"][1])
+        parameters.add(f"s_{position}", value=2.5 * THERMAL * float(kelvin(value)), min=SLOPE_LIMITS[0],
                        max=SLOPE_LIMITS[1])
     index = np.searchsorted(temperatures, celsius)
 
     def error(trial):
-        pick = lambda name: np.array([trial[f"{name}_{number}"].value for number in range(len(temperatures))])[index]
+        pick = lambda name: np.array([trial[f"{name}_{position}"].value for position in range(len(temperatures))])[index]
         slopes = pick("s")
         overdrive = slopes * np.logaddexp(0.0, (volts - pick("vt")) / slopes)
         return pick("log_k") + trial["alpha"].value * np.log(overdrive) - logs
 
     result = lmfit.minimize(error, parameters, method="least_squares")
-    return temperatures, np.array([result.params[f"s_{number}"].value for number in range(len(temperatures))])
+    return temperatures, np.array([result.params[f"s_{position}"].value for position in range(len(temperatures))])
 
 
 def slope_exponent(temperatures, slopes):
@@ -363,10 +363,10 @@ def crossings(volts, cold, hot):
 
 
 def crossing_error_mv(found, reference):
-    """(figure in mV, count): the distance from one reference crossing, or PAST_BOUND unless each side has one."""
+    """mV from the one reference crossing, or PAST_BOUND unless each side has exactly one; the counts print apart."""
     if len(found) != 1 or len(reference) != 1:
-        return PAST_BOUND, (len(found), len(reference))
-    return abs(found[0] - reference[0]) * 1e3, (1, 1)
+        return PAST_BOUND
+    return abs(found[0] - reference[0]) * 1e3
 
 
 def ratio_error_pct(law, cold_amps, hot_amps, volts=CROSS_END):
@@ -434,11 +434,11 @@ class Result:
 
     @property
     def crossover_error(self):
-        return crossing_error_mv([self.law.crossover()], self.simulated)[0]
+        return crossing_error_mv([self.law.crossover()], self.simulated)
 
     @property
     def law_crossing_error(self):
-        return crossing_error_mv(self.fitted, self.simulated)[0]
+        return crossing_error_mv(self.fitted, self.simulated)
 
     def misses(self):
         """Reasons the fit is not written for the derating; none when it meets every bound."""
@@ -627,8 +627,8 @@ def playback_figures(laws, swept):
         simulated, fitted, _, ratio = search(laws[device], device, [entry for entry in swept[device]
                                                                     if entry[0].kind == "crossing"])
         if device == NFET:
-            found["crossover_error_mv"], _ = crossing_error_mv([laws[device].crossover()], simulated)
-            found["law_crossing_error_mv"], _ = crossing_error_mv(fitted, simulated)
+            found["crossover_error_mv"] = crossing_error_mv([laws[device].crossover()], simulated)
+            found["law_crossing_error_mv"] = crossing_error_mv(fitted, simulated)
             found["crossover_v"] = laws[device].crossover()
             found["nfet_crossings"], found["nfet_law_crossings"] = len(simulated), len(fitted)
             if len(simulated) == 1:

@@ -222,3 +222,14 @@ def test_law_rows_leave_out_a_section_without_both_fits(missing, kept, reason):
     written = {(section, device) for section in ("tt", "ss", "ff") for device in BOTH} - missing
     text = configure._law_domain(LAW_CORNERS, written)
     assert _corners(text) == kept and reason in text
+
+
+def test_garbled_parameters_file_fails_and_writes_nothing(monkeypatch, tmp_path, capsys):
+    broken = tmp_path / "device_law.toml"
+    broken.write_text("[[law]\n")
+    real = configure.law.read_parameters
+    monkeypatch.setattr(configure.law, "read_parameters", lambda: real(broken))
+    monkeypatch.setattr(configure, "SIGNOFF", tmp_path / "signoff")
+    (tmp_path / "signoff").mkdir()
+    assert cli.main(["configure"]) == 2
+    assert "cannot be read" in capsys.readouterr().err and not list((tmp_path / "signoff").iterdir())

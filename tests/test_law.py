@@ -260,8 +260,8 @@ def test_zero_volts_carries_no_crossing():
     ([1.06], [1.05], 10.0, (1, 1)),
 ])
 def test_crossing_error_prints_past_the_bound_unless_each_side_has_one(found, reference, figure, counts):
-    value, counted = law.crossing_error_mv(found, reference)
-    assert value == pytest.approx(figure) and counted == counts
+    value = law.crossing_error_mv(found, reference)
+    assert value == pytest.approx(figure) and (len(found), len(reference)) == counts
     assert value > law.CROSSING_BOUND_MV or counts == (1, 1)
 
 
