@@ -1006,17 +1006,18 @@ report.
      -
      - 0.90
 
-Every fit meets its bounds and is written. The worst unseen error is 4.76 % (nfet_01v8 in fs, 0.803 V, 10 C). No pfet crosses below 1.80 V in ngspice or in the law. Every pfet closed
-form lies past the band's top (2.37 V to 3.35 V), and ngspice's pfet crossing lies past it in ss (2.978 V) and fs
-(3.143 V), so five rows stand on signoff/pending. These are reported and not gated, because the pfet's own checks
-are the ratio and the absence of a crossing below 1.80 V. The margins are thin: 0.25 % on the held-out bound for pfet_01v8 in
-sf and 3.9 mV on the closed form for nfet_01v8 in ff. Other fits were tried on the same sweeps with scripts outside
-the repository on 21 December 2026, each on training points only. The joint fit with norms of 8, 32 and 64, or from
-20 starts, left the ff closed form 20.7 mV to 25.1 mV low. A term on ln(I(θ)/I(25 C)) changed little at small weights
-and missed by 33 mV to 47 mV at larger ones. Weights by V/Vt, or doubled weights at -40 C and 125 C, raised the
-held-out error past 5 %. g taken from a 16-norm relaxed fit, or from fits at each temperature alone, left pfet_01v8
-in ss and sf at 5.08 % to 5.39 %. A 32-norm final stage met every bound as well, with the ff closed form at -16.4 mV
-and pfet_01v8 in sf at 4.66 %, and the 16-norm of the plan was kept.
+Every fit meets its bounds and is written. The worst unseen error is 4.76 % (nfet_01v8 in fs, 0.803 V, 10 C). No
+pfet crosses below 1.80 V in ngspice or in the law. Every pfet closed form lies past the band's top (2.37 V to
+3.35 V), and ngspice's pfet crossing lies past it in ss (2.978 V) and fs (3.143 V), so five rows stand on
+signoff/pending. These are reported and not gated, because the pfet's own checks are the ratio and the absence of a
+crossing below 1.80 V. The margins are thin: 0.25 % on the held-out bound for pfet_01v8 in sf and 3.9 mV on the
+closed form for nfet_01v8 in ff. Other fits were tried on the same sweeps with scripts outside the repository on
+21 December 2026, each on training points only. The joint fit with norms of 8, 32 and 64, or from 20 starts, left
+the ff closed form 20.7 mV to 25.1 mV low. A term on ln(I(θ)/I(25 C)) changed little at small weights and missed by
+33 mV to 47 mV at larger ones. Weights by V/Vt, or doubled weights at -40 C and 125 C, raised the held-out error
+past 5 %. g taken from a 16-norm relaxed fit, or from fits at each temperature alone, left pfet_01v8 in ss and sf at
+5.08 % to 5.39 %. A 32-norm final stage met every bound as well, with the ff closed form at -16.4 mV and pfet_01v8
+in sf at 4.66 %, and the 16-norm of the plan was kept.
 
 ``python -m mivolt bench law`` plays the committed fits back against ngspice. It reads reports/device_law.toml,
 simulates the held-out points and the crossing search of the section of $SIGNOFF_CORNER again through

@@ -1060,7 +1060,8 @@ datasheet's section 10, and each was checked against the code before its fix.
      - high
      - The method is frozen, and a set of unseen points (the band's midpoints at -25, 10, 40, 60, 90 and 110 C,
        never swept before) is simulated by the report and the bench and gated at 5 % (fit.unseen_error_pct). The
-       datasheet calls the held-out worst a selection figure. Worst unseen error 4.76 %.
+       datasheet calls the held-out worst a selection figure. Worst unseen error 4.76 % (``python -m mivolt law``,
+       21 December 2026).
      - tests/test_law.py (unseen points off every fitted point, unseen bound at 4.99 % and 5.01 %);
        ``unseen`` row of signoff/cells_ci.toml
      - yes
