@@ -250,8 +250,11 @@ def cost(cell, group, points):
     return points * steps * (cell.devices + POINT_COST)
 
 
-def decks(kit, cell, group, corner, points, template, name, values, halt=False, pull=False):
-    """[(points, deck)]: blocks packed into decks of at most BLOCK points, in order."""
+def decks(kit, cell, group, corner, points, template, name, values, halt=False, pull=False, models=None):
+    """[(points, deck)]: blocks packed into decks of at most BLOCK points, in order.
+
+    models replaces the lines of the kit's section, as a bench under signoff gives its own header.
+    """
     packed = []
     for part in blocks(points):
         if packed and sum(len(block) for block in packed[-1]) + len(part) <= BLOCK:
@@ -262,7 +265,7 @@ def decks(kit, cell, group, corner, points, template, name, values, halt=False, 
     for index, parts in enumerate(packed, 1):
         content = _content(kit, cell, corner, group, parts, values, halt, pull)
         label = name if len(packed) == 1 else f"{name}.{index}"
-        text = spice.render(template, deck=content, models=kit.section(corner.process), netlist=cell.netlist,
+        text = spice.render(template, deck=content, models=models or kit.section(corner.process), netlist=cell.netlist,
                             temp=number(corner.temp), vdd=number(corner.vdd), process=corner.process)
         every = [point for part in parts for point in part]
         deck = spice.Deck(name=label, text=text, cell=cell.name, arc=content["arc"], vdd=corner.vdd, temp=corner.temp,
@@ -295,13 +298,13 @@ def point_key(point):
     return point["state"], point["rising"], point["slew"], point["load"]
 
 
-def timing_decks(kit, cell, group, corner, points, name=None):
+def timing_decks(kit, cell, group, corner, points, name=None, models=None):
     """[(points, deck)] of one timing group at one corner."""
     if group.timing_type == "three_state_disable":
         return decks(kit, cell, group, corner, points, "disable.sp.j2", name or f"{cell.name}.{group.key}.{corner.name}",
-                     DISABLE_VALUES, halt=True)
+                     DISABLE_VALUES, halt=True, models=models)
     return decks(kit, cell, group, corner, points, "timing.sp.j2", name or f"{cell.name}.{group.key}.{corner.name}",
-                 TIMING_VALUES, halt=True)
+                 TIMING_VALUES, halt=True, models=models)
 
 
 def tables_of(group):

@@ -7,7 +7,7 @@ import argparse
 import sys
 import time
 
-from . import bench, cells, characterize, configure, corners, devicelaw, grid, law, liberty, release, report, spice, study, survey, tristate, twins
+from . import bench, cells, characterize, configure, corners, derate, devicelaw, grid, law, liberty, release, report, spice, study, survey, tristate, twins
 from .cells import ROOT
 from .kit import Kit, KitError
 
@@ -162,6 +162,7 @@ def parser():
     grid.add_parser(commands, twins.grid_command)
     devicelaw.add_parser(commands)
     law.add_parser(commands)
+    derate.add_parser(commands)
     report.add_parsers(commands)
     benches = bench.add_parser(commands)
     survey.add_parser(commands)
@@ -169,6 +170,7 @@ def parser():
     configure.add_parser(commands)
     release.add_parser(commands, build_libraries)
     release.add_bench_parser(benches, build_libraries)
+    derate.add_bench_parser(benches)
     return top
 
 
@@ -179,6 +181,6 @@ def main(argv=None):
     except (KitError, UsageError, cells.CellError, corners.CornerError, grid.GridError, spice.SpiceError,
             liberty.LibertyError, characterize.CharacterizeError, report.PendingError, bench.BenchError, twins.TwinError,
             survey.SurveyError, tristate.TristateError, study.StudyError, configure.ConfigureError,
-            release.ReleaseError, law.LawError) as error:
+            release.ReleaseError, law.LawError, derate.DerateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
