@@ -9,7 +9,7 @@ RUN     := $(VENV)/bin/python
 JOBS    ?=
 JOBFLAG := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: lib ci-libs acceptance-libs config release samples grids twin-grids twin-libs-ci twin-libs survey test signoff acceptance clean
+.PHONY: lib ci-libs acceptance-libs config release samples grids derate-model twin-grids twin-libs-ci twin-libs survey test signoff acceptance clean
 
 # --- Set-up ---
 
@@ -45,6 +45,12 @@ samples: ci-libs twin-libs-ci
 grids: $(VENV)/installed
 	for section in tt ss ff sf fs; do $(RUN) -m mivolt grid $$section $(JOBFLAG) || exit 1; done
 
+# --- Step derate ---
+
+# Training runs and calibration again, into build/derate; signoff's rebuilt views compare it with reports/
+derate-model: $(VENV)/installed
+	$(RUN) -m mivolt derate steps --phase 1 --out build/derate $(JOBFLAG)
+
 # --- Twins at the shipped corners ---
 
 twin-grids: $(VENV)/installed
@@ -67,7 +73,7 @@ survey: twin-libs
 test: $(VENV)/installed
 	$(RUN) -m pytest -q
 
-signoff: ci-libs twin-libs-ci
+signoff: ci-libs twin-libs-ci derate-model
 	signoff run signoff/cells_ci.toml
 	signoff run signoff/twins_ci.toml
 

@@ -208,7 +208,7 @@ out, and every group or cell left out of a library, stand on signoff/pending. ``
 libraries, runs ``signoff run --release`` on both configurations, and writes every library and a manifest (corners,
 cells, package version, the ngspice version line and each verdict) to build/release/. It refuses, naming the rows,
 while signoff/pending holds one, so it refuses today. ``python -m mivolt bench release`` makes the same build from an
-empty cache under build/bench and prints its wall time and points per core-second (section 11).
+empty cache under build/bench and prints its wall time and points per core-second (section 12).
 
 The corner table below was written by ``python -m mivolt corner-table --earlier db47416`` from the grid files and
 from signoff's reports of ``make acceptance JOBS=6`` (signoff/cells.toml) and of ``signoff run
@@ -464,7 +464,7 @@ largest output slew of any characterised cell found so far at that corner, at th
 then shortened. The reach is the first of its eighths at or above the largest output slew of the slews below it,
 simulated, and moved up by an eighth while a slew up to it gives a larger output slew. The eighths are placed by
 halving, as refinement places its midpoints, so the corners of a section share every slew below their reaches. The
-base, built on their union, still grows with the number of distinct reaches (section 11, design review case C9).
+base, built on their union, still grows with the number of distinct reaches (section 12, design review case C9).
 A corner whose largest output slew lies
 below 1.5 ns keeps the kit's seven slews. The grid notes give each corner's reach and largest output slew.
 A load axis starts from the load index of the cell's twin at tt_025C_1v80 (inv_1 0.5 fF to 181 fF, nand4_1 to
@@ -1067,7 +1067,199 @@ of the five sections, and every row passed. The worst figures were fit.heldout_e
 fit.unseen_error_pct 4.7592 (fs), fit.crossover_error_mv 16.055 (ff), fit.law_crossing_error_mv 8.0179 (ss),
 fit.pfet_ratio_error_pct 1.6763 (tt) and fit.worked_example_mv 0 in every section.
 
-11 Figures
+11 Step-response derate
+=======================
+
+The derate of a cell's step response follows the reference paper's derating coefficient (section 4.2), with the
+device law's smooth overdrive in place of Vdd - Vt, so that supply and temperature stay coupled through Vt(θ).
+
+Der(Vdd, θ) = [Vdd / (K(θ) · Vov(Vdd, θ)^α)] / [Vnom / (K(θnom) · Vov(Vnom, θnom)^α)], with Vnom = 1.80 V and
+θnom = 298.15 K.
+
+The nfet_01v8 law serves falling outputs and the pfet_01v8 law rising ones. Der is calibrated for each cell edge and
+load of a section, and the model's step response is Der times the step response at the section's base. The
+separable estimate Der(Vdd, θnom) · Der(Vnom, θ) is computed beside it with the same parameters. The step part is
+built for tt. The table part (the slope part S and the derated libraries) is not built yet and stands on
+signoff/pending.
+
+11.1 Step responses
+-------------------
+
+A step response is a point of the group's own timing deck (templates/decks/timing.sp.j2) whose input ramp takes
+1 ps for the full swing, an index slew of 0.6 ps. Each timing group of the six cells is simulated at every load of
+its grid at the section's base, for every side state and input edge, and each entry takes the slowest side state
+of its output edge. The enable group of mv_ebufn gives its fall at A = 0 and its rise at A = 1. The disable groups
+lie outside the derating, because their event is set by the device that turns off. This gives 32 cell edges, 578
+entries and 646 points at each supply and temperature in tt.
+
+11.2 Training points
+--------------------
+
+The fit reads the points below and nothing else. They are the base, the five training corners of the plan, and
+points whose supply is off the corner list, 31 in all and 20,026 step-response points in tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points
+     - Supplies (V)
+     - Temperatures (C)
+   * - base and training corners
+     - 1.80, 1.10 and 1.05
+     - 1.80 V at -40, 25 and 125; 1.10 V at 25; 1.05 V at -40 and 125
+   * - off the corner list
+     - 1.70, 1.50, 1.30, 1.15 and 1.05
+     - -40, 0, 25, 85 and 125
+   * - 1.80 V off the corner list
+     - 1.80
+     - 0 and 85
+
+Every other new corner of the section is unseen. In tt these are the eleven corners at 1.60 V, 1.40 V and 1.20 V
+at each temperature and at 1.10 V at -40 C and 125 C. The fit refuses any input that is an unseen corner or lies in
+another section, and the domain file records the training points, which the reader holds to the plan.
+
+11.3 Calibration
+----------------
+
+α, Vt, δ and θk are calibrated from the device law's values, and m and g stay at the law's. The residual of a
+training point is the model's step response less the direct one, over the 5 % or 2 ps bound. The fit takes
+SciPy's least_squares on these residuals, then on their eighth powers from that solution, whose sum of squares is
+the 16-norm of the errors over the bound, because the gate is a worst error. α is held to 0.5 to 4, Vt to 0 V to
+1.5 V, δ to ±10 mV/K and θk to -5 to 10. Each entry also carries a left-out figure: each interior training supply
+(1.70, 1.50, 1.30, 1.15 and 1.10 V) and temperature (0 C and 85 C) is left out of the fit in turn, and the worst
+error at the points left out, over the bound, is kept.
+
+The free parameters were chosen on the training points alone, with scripts outside the repository on
+21 December 2026. All six parameters free gave training errors within 0.05 of the bound of those of the four, but
+left-out errors up to 1.23 of the bound where the four give up to 1.17, and 0.80 against 0.60 on the rises of
+mv_nor4, at four times the cost.
+
+11.4 Domain
+-----------
+
+The domain is fixed from the training figures and the device law alone, by the rule below, and written to
+reports/derate_domain.toml with its generator before any unseen corner is simulated.
+
+- A cell edge is inside where every load's worst error over the bound is at most 1.0 on the training points and at
+  most 1.0 at the points left out.
+- An unseen corner is inside where its supply, its temperature and Vt(θ)/Vdd of both devices by the device law lie
+  within the ranges of the training points.
+
+In tt the domain holds 30 of the 32 cell edges and all eleven unseen corners. The table gives the two edges that it
+leaves out. Both are two-stage arcs, whose inner stage makes the opposite edge, and both stand on signoff/pending
+with the model's error at each unseen corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell edge
+     - Training worst
+     - Left-out worst
+     - Worst at the unseen corners
+   * - mv_ebufn TE_B_enable_negative fall
+     - 0.95
+     - 1.17
+     - 0.91 (tt_n40C_1v10)
+   * - mv_mux2i S_positive fall
+     - 1.10
+     - 1.14
+     - 1.02 (tt_n40C_1v10)
+
+11.5 Phases and results
+-----------------------
+
+``python -m mivolt derate steps --phase 1`` runs the training points, calibrates every entry and writes
+reports/derate_steps.toml (the model), reports/derate_domain.toml and reports/derate_steps.md. Both files were
+committed (9f99725) before ``--phase 2`` first ran. Phase two reads the committed files, simulates the step responses
+of every unseen corner in one pool (7,106 points) and writes the report again with the comparison. The table gives
+the figures of that run on 21 December 2026, as shares of the 5 % or 2 ps bound over the cell edges inside the
+domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coupled worst
+     - Separable worst
+   * - tt_n40C_1v60
+     - 0.44
+     - 1.35
+   * - tt_025C_1v60
+     - 0.34
+     - 0.34
+   * - tt_125C_1v60
+     - 0.53
+     - 1.49
+   * - tt_n40C_1v40
+     - 0.36
+     - 3.39
+   * - tt_025C_1v40
+     - 0.43
+     - 0.43
+   * - tt_125C_1v40
+     - 0.54
+     - 4.08
+   * - tt_n40C_1v20
+     - 0.59
+     - 7.05
+   * - tt_025C_1v20
+     - 0.46
+     - 0.46
+   * - tt_125C_1v20
+     - 0.60
+     - 9.10
+   * - tt_n40C_1v10
+     - 0.77
+     - 9.78
+   * - tt_125C_1v10
+     - 0.66
+     - 14.06
+
+The coupled model meets the bound at every unseen corner, the worst being mv_ebufn A fall at 10.67 fF at
+tt_n40C_1v10. The separable estimate equals the coupled one at 25 C and misses at every other unseen corner, worst
+on the rises of mv_nor4. These corners are unseen by the fit. The form of the model was chosen from direct data at
+tt_n40C_1v10 and three other corners while the method was designed, so nothing more is claimed for them.
+
+11.6 Bench and sign-off
+-----------------------
+
+``python -m mivolt bench derate`` reads the committed model and domain, simulates every step response of the
+section at $SIGNOFF_CORNER through $SIGNOFF_HEADER, and prints the figures below. At a corner outside the domain it
+fails with the reason and prints no figure. ``python -m mivolt configure`` writes the rows from the committed domain
+into signoff/cells_ci.derate.toml and signoff/cells.derate.toml, which the two configurations include, and fails
+when the CI part would lack tt_125C_1v60 or tt_n40C_1v10. ``python -m mivolt pending`` fails unless every cell edge
+and corner outside the domain stands on signoff/pending as mivolt:derate:NAME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Bound
+   * - derate.step_excess
+     - worst error of the model's step responses over the bound, cell edges inside the domain
+     - at most 1.0
+   * - derate.step_separable_excess
+     - the same for the separable estimate
+     - recorded
+   * - derate.step_outside_excess
+     - the model's worst error on the cell edges outside the domain
+     - printed only
+
+CI runs ``make derate-model``, which repeats phase one into build/derate, and two ``[[rebuilt]]`` entries of
+signoff/cells_ci.toml hold the committed model and domain equal to it. The separable-factors fault
+(tests/faults/derate_separable.patch) puts the separable estimate in place of the coupled Der at 1.10 V and below,
+and fails the ``step_excess`` row at tt_n40C_1v10. tests/test_derate.py applies it to a copy and asks for a miss by
+more than five bounds there, against the 9.78 of phase two. The same file compares one Der at 1.10 V and -40 C with
+a hand calculation from the reported parameters, holds mv_nor4 D rise at 0.5 fF to a second simulation at
+tt_n40C_1v10 (the coupled value inside the bound, the separable one past it), and runs the proof case of the plan:
+on the sf training points, the device law's Der misses mv_inv_wp1's rise step response at sf_n40C_1v05 by more than
+12 % at some load, and Der calibrated per load meets the bound at every load.
+
+``signoff run signoff/cells_ci.toml --only spec`` on 21 December 2026 judged derate.step_excess 0.531 at
+tt_125C_1v60 and 0.765 at tt_n40C_1v10, with the separable estimate at 1.49 and 9.78.
+
+12 Figures
 ==========
 
 The grids of the five sections were made again on 21 December 2026 with the reach and cap of section 5, all five

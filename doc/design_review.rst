@@ -79,8 +79,9 @@ stand on signoff/pending.
      - A δ sign flip planted in the shared law is fitted back with the opposite sign.
      - medium
      - Each planted fault sits where the fitted values are used.
-     - the five fault entries; the two of the device law stand in signoff/cells_ci.toml
-     - two of five
+     - the five fault entries; the two of the device law and the separable-factors fault of the step derate stand
+       in signoff/cells_ci.toml
+     - three of five
    * - 10
      - The expanded model section stopped on an undefined corner_factor when only its .include lines were kept.
      - medium
@@ -303,14 +304,15 @@ from the first round. Those of the engine and the grids are built. The others wa
      - The device law's Der misses a cell's own step derate by 12 % to 31 % at sf_n40C_1v10.
      - high
      - Der calibrated per cell edge and load on training step responses.
-     - derate test on the rise step response
-     - no
+     - tests/test_derate.py (mv_inv_wp1 rise step response over load at sf_n40C_1v05)
+     - yes
    * - 18
      - derate.written_excess compares replaced arcs with themselves.
      - high
-     - derate.excess on the model's own tables, inside a domain fixed from training data.
-     - derating bench
-     - no
+     - derate.excess on the model's own tables, inside a domain fixed from training data. The step part's gate,
+       derate.step_excess on the model's own step responses, is built the same way.
+     - ``derate`` bench at tt_125C_1v60 and tt_n40C_1v10 (step part); the table part is not built
+     - step part
    * - 19
      - Path, mapping and derating rows stood in the CI configurations only.
      - high

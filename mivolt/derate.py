@@ -270,6 +270,9 @@ def calibrate_section(kit, process, found, laws, jobs=1):
         raise DerateError(f"the {process} training lacks {', '.join(missing)}")
     keys = sorted(found[corners.base(process)])
     for point, times in found.items():
+        if bad := [key for key, time in times.items() if not (math.isfinite(time) and time > 0)]:
+            raise DerateError(f"{point.name}: the step response of {'/'.join(map(str, bad[0]))} is {times[bad[0]]}, "
+                              "not a positive delay")
         if sorted(times) != keys:
             lacking = sorted(set(keys) - set(times))
             raise DerateError(f"{point.name} lacks {len(lacking)} step responses"

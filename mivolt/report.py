@@ -9,7 +9,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from . import cells, characterize, configure, corners, grid, law
+from . import cells, characterize, configure, corners, derate, grid, law
 from .cells import ROOT
 from .kit import Kit
 
@@ -25,6 +25,7 @@ GATES = (
     ("fit.law_crossing_error_mv",  "crossover"),
     ("fit.worked_example_mv",      "crossover"),
     ("fit.pfet_ratio_error_pct",   "crossover"),
+    ("derate.step_excess",         "unseen points"),
     ("derate.excess",              "unseen points"),
     ("derate.written_excess",      "unseen points"),
     ("derate.inversion",           "unseen points"),
@@ -78,7 +79,8 @@ def spec_figures(folder=SIGNOFF):
         for row in data.get("spec", []):
             if "name" not in row or "figure" not in row:
                 raise PendingError(f"{path}: a [[spec]] row needs a name and a figure")
-            found[path.stem, row["name"]] = row["figure"]
+            # an included part (cells_ci.derate) holds rows of the configuration that includes it
+            found[path.stem.split(".")[0], row["name"]] = row["figure"]
     return found
 
 
@@ -129,6 +131,14 @@ def unlisted_fits(rows, written):
             if (section, device) not in written and f"mivolt:law:{device}/{section}" not in keys]
 
 
+def unlisted_derate(rows, domains):
+    """Keys of the cell edges and unseen corners outside a committed step derate domain that are not listed."""
+    keys = {key for key, _ in rows}
+    wanted = [f"mivolt:derate:{name}/{section}" for section, found in domains.items() for name, _, _ in found.outside]
+    wanted += [f"mivolt:derate:{name}" for found in domains.values() for name, _ in found.outside_corners]
+    return [key for key in wanted if key not in keys]
+
+
 def pending_command(arguments):
     if not PENDING.is_file():
         raise PendingError(f"{PENDING} is missing")
@@ -144,8 +154,12 @@ def pending_command(arguments):
     if missing := unlisted_fits(rows, set(law.read_parameters())):
         raise PendingError("device law fits that are not written are not on the pending list: "
                            + ", ".join(f"mivolt:law:{device}/{section}" for section, device in missing))
-    print(f"signoff/pending: {len(rows)} rows, no accuracy gate among them, every corner with no lib and every "
-          "unwritten fit listed")
+    # the step derate rows judge only the domain, so the list must carry what it leaves out
+    if missing := unlisted_derate(rows, derate.read_domain()):
+        raise PendingError("cell edges and corners outside the step derate's domain are not on the pending list: "
+                           + ", ".join(missing))
+    print(f"signoff/pending: {len(rows)} rows, no accuracy gate among them, every corner with no lib, every "
+          "unwritten fit and everything outside the step derate's domain listed")
     return 0
 
 

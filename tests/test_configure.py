@@ -45,7 +45,7 @@ def test_acceptance_holds_every_new_corner(kit):
     assert [corner["name"] for corner in data["corner"]] == [corner.name for corner in corners.new(kit)]
     assert len(data["corner"]) == 72
     assert {corner["name"][:2] for corner in data["corner"] if "lib" in corner} == set(configure.ACCEPTANCE_SECTIONS)
-    assert data["include"] == "signoff/cells.limits.toml"
+    assert data["include"] == ["signoff/cells.limits.toml", "signoff/cells.derate.toml"]
     for corner in data["corner"]:
         parsed = corners.parse(corner["name"])
         assert (corner["process"], corner["vdd"], corner["temp"]) == (parsed.process, parsed.vdd, parsed.temp)
@@ -140,8 +140,9 @@ def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):
     assert names == list(configure.CI_CORNERS) and all("lib" in corner for corner in data["corner"])
     assert not any("corners" in row for row in data["spec"] if not row["figure"].startswith("fit."))
     assert [fault["fails"] for fault in data["fault"]] == ["spec:unmapped", "spec:crossover", "spec:law_crossing",
-                                                            "spec:worked_example", "spec:crossover"]
-    assert [entry["committed"] for entry in data["rebuilt"]] == [f"libs/mivolt_cells_{name}.lib" for name in names]
+                                                            "spec:worked_example", "spec:crossover", "spec:step_excess"]
+    assert [entry["committed"] for entry in data["rebuilt"]] == (
+        ["reports/derate_steps.toml", "reports/derate_domain.toml"] + [f"libs/mivolt_cells_{name}.lib" for name in names])
     assert "fault" not in _read("cells", kit) and "rebuilt" not in _read("cells", kit)
 
 

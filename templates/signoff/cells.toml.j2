@@ -3,7 +3,7 @@
 {% for line in about %}
 # {{ line }}
 {% endfor %}
-include = "signoff/{{ name }}.limits.toml"
+include = ["signoff/{{ name }}.limits.toml", "signoff/{{ name }}.derate.toml"]
 {% for corner in corners %}
 
 [[corner]]
@@ -127,6 +127,22 @@ fails = "spec:worked_example"
 name = "exchange_crossover"
 patch = "tests/faults/law_crossover_exchange.patch"
 fails = "spec:crossover"
+
+[[fault]]
+name = "separable_step_excess"
+patch = "tests/faults/derate_separable.patch"
+fails = "spec:step_excess"
+{% endif %}
+{% if ci %}
+
+# --- Step derate model, built again from the training runs by {{ derate_command }} ---
+[[rebuilt]]
+committed = "reports/derate_steps.toml"
+built = "build/derate/derate_steps.toml"
+
+[[rebuilt]]
+committed = "reports/derate_domain.toml"
+built = "build/derate/derate_domain.toml"
 {% endif %}
 {% for corner in samples %}
 

@@ -24,7 +24,8 @@ Run the tests:
 
 Mivolt needs the `signoff` command, which re-simulates every written library in ngspice and reads it with OpenSTA
 and Yosys. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI builds the own and the twin
-libraries of the CI corners afresh and runs signoff/cells_ci.toml and signoff/twins_ci.toml whole:
+libraries of the CI corners and the step derate model (`make derate-model`, phase one of `derate steps` into
+build/derate) afresh and runs signoff/cells_ci.toml and signoff/twins_ci.toml whole:
 
     bash .ci/run
 
@@ -59,6 +60,8 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
 | `bench tristate [--set twins]`   | Z capacitance of a library against a second simulation                    |
 | `bench law`                      | the device law's held-out points and crossings simulated again            |
+| `derate steps --phase 1\|2`      | step derate: training runs, model and domain; then the unseen corners     |
+| `bench derate`                   | the step derate at an unseen corner against direct step responses         |
 | `study disable --phase 1\|2`     | the disable definition against the kit's ebufn_2 tables, in two phases    |
 | `pending`                        | check signoff/pending: rows, accuracy gates, corners with no lib listed   |
 
