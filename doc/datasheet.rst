@@ -1115,8 +1115,8 @@ points whose supply is off the corner list, 31 in all and 20,026 step-response p
      - 0 and 85
 
 Every other new corner of the section is unseen. In tt these are the eleven corners at 1.60 V, 1.40 V and 1.20 V
-at each temperature and at 1.10 V at -40 C and 125 C. The fit refuses any input that is an unseen corner or lies in
-another section, and the domain file records the training points, which the reader holds to the plan.
+at each temperature and at 1.10 V at -40 C and 125 C. The fit refuses any input that is not a training point of its section, naming an unseen corner
+as such, and the domain file records the training points, which the reader holds to the plan.
 
 11.3 Calibration
 ----------------
@@ -1144,6 +1144,10 @@ reports/derate_domain.toml with its generator before any unseen corner is simula
   most 1.0 at the points left out.
 - An unseen corner is inside where its supply, its temperature and Vt(θ)/Vdd of both devices by the device law lie
   within the ranges of the training points.
+
+Neither the rule nor the 5 % or 2 ps bound changes once an unseen corner has been simulated. tests/test_derate.py
+holds both limits, the bound and a hash of the tt domain as committed before phase two, so a domain widened after the
+unseen figures were seen fails the tests. A new domain would need unseen corners that no one has looked at.
 
 In tt the domain holds 30 of the 32 cell edges and all eleven unseen corners. The table gives the two edges that it
 leaves out. Both are two-stage arcs, whose inner stage makes the opposite edge, and both stand on signoff/pending
@@ -1224,11 +1228,13 @@ tt_n40C_1v10 and three other corners while the method was designed, so nothing m
 -----------------------
 
 ``python -m mivolt bench derate`` reads the committed model and domain, simulates every step response of the
-section at $SIGNOFF_CORNER through $SIGNOFF_HEADER, and prints the figures below. At a corner outside the domain it
-fails with the reason and prints no figure. ``python -m mivolt configure`` writes the rows from the committed domain
+section at $SIGNOFF_CORNER through $SIGNOFF_HEADER, and prints the figures below. It fails when the model lacks an
+entry for any step response that it simulated, so a model with an edge dropped cannot pass. At a corner outside the
+domain it fails with the reason and prints no figure. ``python -m mivolt configure`` writes the rows from the committed domain
 into signoff/cells_ci.derate.toml and signoff/cells.derate.toml, which the two configurations include, and fails
 when the CI part would lack tt_125C_1v60 or tt_n40C_1v10. ``python -m mivolt pending`` fails unless every cell edge
-and corner outside the domain stands on signoff/pending as mivolt:derate:NAME.
+outside the domain stands on signoff/pending as mivolt:derate:CELL/GROUP/EDGE/SECTION with the model's error at
+each unseen corner of the domain, and every corner outside it as mivolt:derate:CORNER.
 
 .. list-table::
    :header-rows: 1
@@ -1250,11 +1256,14 @@ CI runs ``make derate-model``, which repeats phase one into build/derate, and tw
 signoff/cells_ci.toml hold the committed model and domain equal to it. The separable-factors fault
 (tests/faults/derate_separable.patch) puts the separable estimate in place of the coupled Der at 1.10 V and below,
 and fails the ``step_excess`` row at tt_n40C_1v10. tests/test_derate.py applies it to a copy and asks for a miss by
-more than five bounds there, against the 9.78 of phase two. The same file compares one Der at 1.10 V and -40 C with
-a hand calculation from the reported parameters, holds mv_nor4 D rise at 0.5 fF to a second simulation at
-tt_n40C_1v10 (the coupled value inside the bound, the separable one past it), and runs the proof case of the plan:
-on the sf training points, the device law's Der misses mv_inv_wp1's rise step response at sf_n40C_1v05 by more than
-12 % at some load, and Der calibrated per load meets the bound at every load.
+more than five bounds there, against the 9.78 of phase two. The same file works Der of mv_inv_wp1 fall at 0.5 fF,
+1.10 V and -40 C out by hand from the parameters that the report prints (α 1.1215, Vt 0.8137 V, δ 0.4280 mV/K,
+θk 0.7759, m 2.49192, g -0.384963), which gives 2.2623, and holds the model's own value to it. Under the patch that
+value becomes the separable 2.0816, 8 % off, so the hand test is the fault's second catch. It also holds mv_nor4 D
+rise at 0.5 fF to a second simulation at tt_n40C_1v10 (the coupled value inside the bound, the separable one past
+it), and runs the proof case of the plan on the sf training points: at sf_n40C_1v05 the device law's Der misses
+mv_inv_wp1's rise step response by more than 12 % at every load, no single Der meets the bound at every load, and Der
+calibrated per load does.
 
 ``signoff run signoff/cells_ci.toml --only spec`` on 21 December 2026 judged derate.step_excess 0.531 at
 tt_125C_1v60 and 0.765 at tt_n40C_1v10, with the separable estimate at 1.49 and 9.78.

@@ -1142,3 +1142,80 @@ datasheet's section 10, and each was checked against the code before its fix.
        repository. The architecture is not kept in this repository, and the datasheet states the change.
      - none
      - no
+
+14 Step-response derate
+=======================
+
+The step part of the derating was built with choices that the plan left open: the training points off the corner
+list, α, Vt, δ and θk calibrated with m and g held at the device law's, and a domain rule on training and left-out
+errors. Findings 59 to 66 were raised by one review that had only the requirements and the datasheet's section 11,
+and which ran the eleven unseen tt corners again in ngspice. Each was checked against the code before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Built
+   * - 59
+     - Nothing held the rule, the bound or the domain once the unseen figures were known, so limits raised to 1.15
+       after mv_mux2i S_positive fall measured 1.02 would pass every check.
+     - medium
+     - The datasheet states the freeze, and a test holds both limits, the bound and a hash of the tt domain as
+       committed before phase two.
+     - tests/test_derate.py (domain and bound fixed before phase two)
+     - yes
+   * - 60
+     - The section gave no CI time and no whole sign-off run with the separable fault judged.
+     - medium
+     - The clean-clone CI run judges the ``[[fault]]`` entry, and its time is given in the closing note and in
+       section 12 of the datasheet.
+     - ``.ci/run`` on a clean clone
+     - yes
+   * - 61
+     - The hand-calculated Der called the unpatched function, so it passed under the separable fault, and the report
+       left out m and g, so Der could not be worked from it.
+     - medium
+     - The report prints m and g. The test works Der from the printed parameters to 2.2623, holds the model's own
+       value to it, and shows that the patched model moves it by 8 %.
+     - tests/test_derate.py (Der by hand, separable fault)
+     - yes
+   * - 62
+     - The proof test asked for a law miss at one load only, and never showed that one Der for every load fails.
+     - low
+     - The test asks for a miss of more than 12 % at every load and shows that the best load-independent Der misses
+       the bound.
+     - tests/test_derate.py (proof on the sf inverter)
+     - yes
+   * - 63
+     - ``python -m mivolt pending`` checked only that an outside edge's key was listed, not that its row gave the
+       model's error.
+     - low
+     - The row must give a figure at every unseen corner of the domain, and the datasheet gives the key's form.
+     - tests/test_derate.py (an outside edge listed without its figures)
+     - yes
+   * - 64
+     - The fit accepted a point that is neither a training point nor unseen (tt_050C_1v25).
+     - low
+     - The fit refuses any point outside its training plan.
+     - tests/test_derate.py (a point outside the training plan)
+     - yes
+   * - 65
+     - The bench judged only the entries that the model holds, so a model with an edge dropped read 0.686 instead of
+       0.765 at tt_n40C_1v10.
+     - low
+     - The bench fails when a simulated step response has no model entry. CI also rebuilds the model.
+     - tests/test_derate.py (a model without an entry that was simulated)
+     - yes
+   * - 66
+     - If ``[[rebuilt]]`` compares text, a change in the last printed digit of one delay moves a parameter in its
+       eighth digit and fails CI with an unchanged model.
+     - low
+     - None. CI rebuilds with the same ngspice build, the same decks and the same fit, which give the same bytes,
+       and a failure there would show a changed input rather than be waived.
+     - ``.ci/run`` on a clean clone
+     - yes

@@ -60,11 +60,13 @@ def unseen(kit, process):
 
 
 def blind(points, kit, process):
-    """Refuse any point of the fit's inputs that is an unseen corner, or lies in another section."""
+    """Refuse any input of the fit that is no training point: an unseen corner, another section's or any other."""
     if strangers := sorted({point.name for point in points if point.process != process}):
         raise DerateError(f"the {process} fit was given points of another section: {', '.join(strangers)}")
     if seen := sorted({point.name for point in points} & {corner.name for corner in unseen(kit, process)}):
         raise DerateError(f"the {process} fit was given unseen corners: {', '.join(seen)}")
+    if others := sorted({point.name for point in points} - {point.name for point in training(process)}):
+        raise DerateError(f"the {process} fit was given points outside its training plan: {', '.join(others)}")
 
 
 # --- Step-response decks ----------------------------------------------------------
@@ -500,6 +502,9 @@ def compare(entries, inside, corner, direct):
 
     inside holds the edge names of the domain. A tie keeps the first entry in the model's order.
     """
+    if missing := sorted(set(direct) - {(entry.cell, entry.group, entry.edge, entry.load) for entry in entries}):
+        raise DerateError(f"the model holds no entry for {len(missing)} step responses simulated at {corner.name}, "
+                          f"first {'/'.join(map(str, missing[0]))}")
     coupled, separate, outside = (-1.0, ""), (-1.0, ""), {}
     for entry in entries:
         key = (entry.cell, entry.group, entry.edge, entry.load)
@@ -572,7 +577,10 @@ def report_text(entries, domains, comparisons, command=COMMAND):
             if entry.section == section:
                 edges.setdefault(entry.edge_name, []).append(entry)
         for name, found in edges.items():
+            held = {key: found[0].values[PARAMETERS.index(key)] for key in PARAMETERS if key not in FREE}
             lines += [f"### {section} {name}", "",
+                      "Held at the device law's values: " + ", ".join(f"{key} = {value:.6g}" for key, value in held.items())
+                      + ".", "",
                       "| Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |",
                       "|----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|"]
             for entry in sorted(found, key=lambda entry: entry.load):

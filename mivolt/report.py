@@ -132,11 +132,19 @@ def unlisted_fits(rows, written):
 
 
 def unlisted_derate(rows, domains):
-    """Keys of the cell edges and unseen corners outside a committed step derate domain that are not listed."""
-    keys = {key for key, _ in rows}
-    wanted = [f"mivolt:derate:{name}/{section}" for section, found in domains.items() for name, _, _ in found.outside]
-    wanted += [f"mivolt:derate:{name}" for found in domains.values() for name, _ in found.outside_corners]
-    return [key for key in wanted if key not in keys]
+    """Keys of the cell edges and unseen corners outside a committed step derate domain that are not listed.
+
+    An edge's row must give the model's error at every unseen corner of the domain, as CORNER and a figure.
+    """
+    reasons = dict(rows)
+    missing = []
+    for section, found in domains.items():
+        for name, _, _ in found.outside:
+            key = f"mivolt:derate:{name}/{section}"
+            if key not in reasons or not all(re.search(rf"\b{corner} \d+\.\d+", reasons[key]) for corner in found.corners):
+                missing.append(key)
+        missing += [f"mivolt:derate:{name}" for name, _ in found.outside_corners if f"mivolt:derate:{name}" not in reasons]
+    return missing
 
 
 def pending_command(arguments):
@@ -156,7 +164,8 @@ def pending_command(arguments):
                            + ", ".join(f"mivolt:law:{device}/{section}" for section, device in missing))
     # the step derate rows judge only the domain, so the list must carry what it leaves out
     if missing := unlisted_derate(rows, derate.read_domain()):
-        raise PendingError("cell edges and corners outside the step derate's domain are not on the pending list: "
+        raise PendingError("cell edges and corners outside the step derate's domain are not on the pending list with "
+                           "the model's error at each unseen corner: "
                            + ", ".join(missing))
     print(f"signoff/pending: {len(rows)} rows, no accuracy gate among them, every corner with no lib, every "
           "unwritten fit and everything outside the step derate's domain listed")

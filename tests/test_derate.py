@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import hashlib
 import importlib.util
 import math
 import shutil
@@ -83,6 +84,13 @@ def test_fit_refuses_an_unseen_corner(kit):
         derate.calibrate_section(kit, "tt", found, {})
 
 
+def test_fit_refuses_a_point_outside_the_training_plan(kit):
+    found = {point: {} for point in derate.training("tt")}
+    found[Corner("tt", 1.25, 50)] = {}
+    with pytest.raises(derate.DerateError, match="outside its training plan: tt_050C_1v25"):
+        derate.calibrate_section(kit, "tt", found, {})
+
+
 def test_fit_refuses_another_section(kit):
     found = {point: {} for point in derate.training("tt")}
     found[corners.parse("ss_125C_1v40")] = {}
@@ -119,9 +127,16 @@ def _der_by_hand(values, vdd, celsius):
     return drive(vdd, celsius + 273.15) / drive(1.80, 298.15)
 
 
+# mv_inv_wp1 fall at 0.5 fF as reports/derate_steps.md prints it: alpha, Vt (V), delta (V/K), theta_k, m, g
+REPORTED = (1.1215, 0.8137, 0.4280e-3, 0.7759, 2.49192, -0.384963)
+DER_LOW  = 2.2623    # Der at 1.10 V and -40 C from REPORTED, worked through _der_by_hand
+
+
 def test_der_by_hand_at_the_lowest_supply_and_coldest_temperature(model):
-    """mv_inv_wp1 fall at 0.5 fF from the reported parameters, at 1.10 V and -40 C."""
+    """The model's own Der of mv_inv_wp1 fall at 0.5 fF, at 1.10 V and -40 C, against the reported parameters."""
+    assert _der_by_hand(REPORTED, 1.10, -40) == pytest.approx(DER_LOW, abs=1e-4)
     entry = _entry(model)
+    assert entry.coupled(1.10, -40) / entry.base == pytest.approx(DER_LOW, rel=1e-4)
     assert float(derate.der(entry.values, 1.10, -40)) == pytest.approx(_der_by_hand(entry.values, 1.10, -40), rel=1e-12)
     split = _der_by_hand(entry.values, 1.10, 25) * _der_by_hand(entry.values, 1.80, -40)
     assert float(derate.separable(entry.values, 1.10, -40)) == pytest.approx(split, rel=1e-12)
@@ -188,6 +203,12 @@ def test_missing_direct_step_response_fails():
     direct.pop(next(iter(direct)))
     with pytest.raises(derate.DerateError, match="no direct step response"):
         derate.compare(entries, {"mv_inv_wp1/A_negative/fall"}, corner, direct)
+
+
+def test_model_without_an_entry_that_was_simulated_fails():
+    entries, corner, direct = _two(0.01, 0.01)
+    with pytest.raises(derate.DerateError, match="holds no entry for 1 step responses"):
+        derate.compare(entries[:1], {"mv_inv_wp1/A_negative/fall"}, corner, direct)
 
 
 def test_nothing_inside_the_domain_fails():
@@ -297,6 +318,14 @@ def test_domain_leaves_out_a_corner_past_the_training_supplies(kit, monkeypatch)
     assert "temperature lies outside -40 C to 125 C" in left["tt_150C_1v40"]
 
 
+def test_domain_and_bound_are_those_fixed_before_phase_two(domains):
+    """The tt domain and its rule were committed (9f99725) before any unseen corner was simulated, and neither may
+    change since. A new domain needs new unseen corners, not this hash."""
+    assert (derate.DOMAIN_TRAINING, derate.DOMAIN_LEFT_OUT, grid.BOUND_SHARE, grid.BOUND_NS) == (1.0, 1.0, 0.05, 0.002)
+    digest = hashlib.sha256(repr(domains["tt"]).encode()).hexdigest()
+    assert digest == "f0acdf5b3644f05ea6b9553e99a285e906cbd9ce298026e1ff4bc0cfb15855a5"
+
+
 def test_committed_domain_holds_both_ci_corners(domains):
     assert {"tt_125C_1v60", "tt_n40C_1v10"} <= set(domains["tt"].corners)
 
@@ -376,11 +405,18 @@ def test_ci_part_needs_both_unseen_ci_corners(kit, domains):
 
 
 def test_every_outside_edge_and_corner_must_be_listed(domains):
+    listed = report.pending_rows(report.PENDING.read_text())
+    rows = [(key, reason) for key, reason in listed if key.startswith("mivolt:derate:")]
+    assert len(rows) == len(domains["tt"].outside)
     narrowed = dataclasses.replace(domains["tt"], outside_corners=(("tt_n40C_1v10", "unit case"),))
-    rows = [(f"mivolt:derate:{name}/tt", "") for name, _, _ in domains["tt"].outside]
     assert report.unlisted_derate(rows, {"tt": narrowed}) == ["mivolt:derate:tt_n40C_1v10"]
     assert report.unlisted_derate(rows[1:], domains) == [rows[0][0]]
-    assert report.unlisted_derate(report.pending_rows(report.PENDING.read_text()), domains) == []
+    assert report.unlisted_derate(listed, domains) == []
+
+
+def test_outside_edge_listed_without_its_figures_fails(domains):
+    rows = [(f"mivolt:derate:{name}/tt", "outside the domain") for name, _, _ in domains["tt"].outside]
+    assert report.unlisted_derate(rows, domains) == [key for key, _ in rows]
 
 
 def test_step_excess_on_the_pending_list_is_a_gate():
@@ -455,14 +491,15 @@ def test_separable_fault_fails_the_gate_at_the_lowest_corner(tmp_path, domains, 
     assert module.compare(planted, inside, corners.parse(LOW), lowest).coupled > 1.0 + 5
     entry = _entry(planted)
     assert entry.coupled(1.60, 125) == _entry(clean).coupled(1.60, 125)
+    assert abs(entry.coupled(1.10, -40) / entry.base / DER_LOW - 1) > 0.05
 
 
 # --- Proof on the sf inverter ------------------------------------------------------------------------
 
 def test_proof_on_the_sf_inverter_rise_over_load(kit, tmp_path):
     """Section 9's case: at sf_n40C_1v05, a training point, the device law's Der misses the inverter's rise step
-    response by more than 12 % at some load, and Der calibrated per load on the sf training points meets the bound at
-    every load."""
+    response by more than 12 % at every load, no single Der meets the bound at every load, and Der calibrated per
+    load on the sf training points does."""
     cell = cells.cell("mv_inv_wp1")
     runner = spice.Runner(tmp_path, 2, progress=False)
     found = derate.simulate(kit, [cell], derate.training("sf"), runner, label="sf inverter")
@@ -477,5 +514,9 @@ def test_proof_on_the_sf_inverter_rise_over_load(kit, tmp_path):
         plain.append(abs(times[base] * float(derate.der(start, cold.vdd, cold.temp)) / times[cold] - 1))
         calibrated.append(derate.excess(times[base] * float(derate.der(values, cold.vdd, cold.temp)), times[cold]))
     assert len(calibrated) == len(derate.base_loads(cell, cell.groups[0], "sf"))
-    assert max(plain) > 0.12
+    assert min(plain) > 0.12
     assert max(calibrated) <= 1.0
+
+    # one Der for every load, the best there is, still misses: the spread over load needs a Der a load
+    ratios = [found[cold][key] / found[base][key] for key in sorted(found[base]) if key[2] == "rise"]
+    assert (max(ratios) - min(ratios)) / (max(ratios) + min(ratios)) > 0.05

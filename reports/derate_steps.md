@@ -39,6 +39,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_ebufn/A_positive/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 3.254 | 77.43 | 1.6291 | 0.7518 | 1.4069 | 0.7231 | 0.75 | 0.87 |
@@ -52,6 +54,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_ebufn/A_positive/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 3.254 | 69.19 | 1.4722 | 0.7956 | 1.4505 | 0.7160 | 0.65 | 0.71 |
@@ -64,6 +68,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 128.2 | 819.91 | 1.6605 | 0.7696 | 1.8374 | 0.5554 | 0.38 | 0.54 |
 
 ### tt mv_ebufn/TE_B_enable_negative/fall
+
+Held at the device law's values: m = 2.49192, g = -0.384963.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -99,6 +105,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_ebufn/TE_B_enable_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 3.254 | 40.44 | 1.5735 | 0.7748 | 1.7787 | 0.6961 | 0.56 | 0.66 |
@@ -132,6 +140,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 128.2 | 784.65 | 1.6730 | 0.7685 | 1.8574 | 0.5447 | 0.36 | 0.52 |
 
 ### tt mv_inv_wp1/A_negative/fall
+
+Held at the device law's values: m = 2.49192, g = -0.384963.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -167,6 +177,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_inv_wp1/A_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 14.28 | 1.6851 | 0.6934 | 2.0292 | 0.8904 | 0.23 | 0.25 |
@@ -201,6 +213,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_inv_wp3/A_negative/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 9.84 | 1.1375 | 0.8052 | 0.6112 | 1.1174 | 0.28 | 0.28 |
@@ -230,6 +244,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 181.3 | 591.79 | 1.1888 | 0.8247 | 0.4175 | 0.6039 | 0.28 | 0.33 |
 
 ### tt mv_inv_wp3/A_negative/rise
+
+Held at the device law's values: m = 3.56257, g = 0.475531.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -261,6 +277,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_mux2i/A0_negative/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 22.58 | 1.2303 | 0.8278 | 0.2237 | 0.9819 | 0.19 | 0.21 |
@@ -282,6 +300,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 68.67 | 390.40 | 1.3739 | 0.8214 | 0.4960 | 0.7970 | 0.23 | 0.27 |
 
 ### tt mv_mux2i/A0_negative/rise
+
+Held at the device law's values: m = 3.56257, g = 0.475531.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -305,6 +325,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_mux2i/A1_negative/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 22.76 | 1.2476 | 0.8230 | 0.2678 | 1.0100 | 0.20 | 0.26 |
@@ -326,6 +348,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 68.67 | 390.52 | 1.3740 | 0.8214 | 0.4967 | 0.7973 | 0.23 | 0.27 |
 
 ### tt mv_mux2i/A1_negative/rise
+
+Held at the device law's values: m = 3.56257, g = 0.475531.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -349,6 +373,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_mux2i/S_negative/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 25.09 | 1.2185 | 0.8251 | 0.2221 | 0.9518 | 0.19 | 0.21 |
@@ -367,6 +393,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 68.67 | 392.54 | 1.3729 | 0.8212 | 0.4950 | 0.7947 | 0.22 | 0.27 |
 
 ### tt mv_mux2i/S_negative/rise
+
+Held at the device law's values: m = 3.56257, g = 0.475531.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -387,6 +415,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_mux2i/S_positive/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 52.40 | 1.4351 | 0.8053 | 1.0960 | 0.8328 | 1.10 | 1.14 |
@@ -404,6 +434,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_mux2i/S_positive/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 61.74 | 1.4716 | 0.7974 | 1.5010 | 0.4947 | 0.75 | 0.79 |
@@ -420,6 +452,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 68.67 | 846.91 | 1.6692 | 0.7692 | 1.8442 | 0.5358 | 0.39 | 0.54 |
 
 ### tt mv_nand4/A_negative/fall
+
+Held at the device law's values: m = 2.49192, g = -0.384963.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -448,6 +482,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nand4/A_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 14.96 | 1.5524 | 0.7347 | 1.8180 | 0.6695 | 0.22 | 0.26 |
@@ -475,6 +511,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nand4/B_negative/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 36.89 | 1.5244 | 0.8002 | 0.5014 | 1.0245 | 0.23 | 0.31 |
@@ -495,6 +533,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 124.5 | 1260.11 | 1.5518 | 0.8010 | 0.5899 | 0.9361 | 0.22 | 0.38 |
 
 ### tt mv_nand4/B_negative/rise
+
+Held at the device law's values: m = 3.56257, g = 0.475531.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -517,6 +557,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nand4/C_negative/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 42.79 | 1.4940 | 0.8006 | 0.4811 | 1.0106 | 0.22 | 0.31 |
@@ -535,6 +577,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nand4/C_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 25.48 | 1.3861 | 0.7505 | 1.7993 | 0.4096 | 0.19 | 0.26 |
@@ -552,6 +596,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 124.5 | 711.63 | 1.5200 | 0.7673 | 1.7022 | 0.4498 | 0.30 | 0.48 |
 
 ### tt mv_nand4/D_negative/fall
+
+Held at the device law's values: m = 2.49192, g = -0.384963.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -573,6 +619,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nand4/D_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 27.83 | 1.3801 | 0.7487 | 1.8158 | 0.2896 | 0.15 | 0.18 |
@@ -593,6 +641,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nor4/A_negative/fall
 
+Held at the device law's values: m = 2.49192, g = -0.384963.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 11.63 | 1.0876 | 0.8286 | 0.0762 | 0.8427 | 0.21 | 0.23 |
@@ -612,6 +662,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nor4/A_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 115.53 | 1.7191 | 0.7635 | 1.9256 | 0.7259 | 0.33 | 0.53 |
@@ -630,6 +682,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 36.63 | 981.12 | 1.7833 | 0.7633 | 1.9750 | 0.6302 | 0.39 | 0.60 |
 
 ### tt mv_nor4/B_negative/fall
+
+Held at the device law's values: m = 2.49192, g = -0.384963.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -653,6 +707,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nor4/B_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 108.23 | 1.7476 | 0.7604 | 1.9435 | 0.7268 | 0.35 | 0.55 |
@@ -674,6 +730,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 36.63 | 973.81 | 1.7869 | 0.7629 | 1.9766 | 0.6291 | 0.39 | 0.60 |
 
 ### tt mv_nor4/C_negative/fall
+
+Held at the device law's values: m = 2.49192, g = -0.384963.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -699,6 +757,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 
 ### tt mv_nor4/C_negative/rise
 
+Held at the device law's values: m = 3.56257, g = 0.475531.
+
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
 | 0.5 | 86.39 | 1.8079 | 0.7547 | 1.9845 | 0.7156 | 0.36 | 0.56 |
@@ -722,6 +782,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 36.63 | 951.96 | 1.7921 | 0.7627 | 1.9798 | 0.6255 | 0.39 | 0.60 |
 
 ### tt mv_nor4/D_negative/fall
+
+Held at the device law's values: m = 2.49192, g = -0.384963.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
@@ -749,6 +811,8 @@ The calibrated parameters of each cell edge and load follow, with the step respo
 | 36.63 | 126.35 | 1.1699 | 0.8307 | 0.4110 | 0.6068 | 0.28 | 0.32 |
 
 ### tt mv_nor4/D_negative/rise
+
+Held at the device law's values: m = 3.56257, g = 0.475531.
 
 | Load (fF) | Base (ps) | α | Vt (V) | δ (mV/K) | θk | Training | Left out |
 |----------:|----------:|--:|-------:|---------:|---:|---------:|---------:|
