@@ -77,24 +77,15 @@ def test_committed_inputs_hold_no_unseen_corner(kit, domains):
     assert list(domains["tt"].training) == [point.name for point in derate.training("tt")]
 
 
-def test_fit_refuses_an_unseen_corner(kit):
+@pytest.mark.parametrize("extra, message", [
+    (Corner("tt", 1.60, 125), "unseen corners: tt_125C_1v60"),
+    (Corner("tt", 1.25, 50), "outside its training plan: tt_050C_1v25"),
+    (Corner("ss", 1.40, 125), "another section: ss_125C_1v40"),
+])
+def test_fit_refuses_a_point_that_is_no_training_point(kit, extra, message):
     found = {point: {} for point in derate.training("tt")}
-    found[corners.parse("tt_125C_1v60")] = {}
-    with pytest.raises(derate.DerateError, match="unseen corners: tt_125C_1v60"):
-        derate.calibrate_section(kit, "tt", found, {})
-
-
-def test_fit_refuses_a_point_outside_the_training_plan(kit):
-    found = {point: {} for point in derate.training("tt")}
-    found[Corner("tt", 1.25, 50)] = {}
-    with pytest.raises(derate.DerateError, match="outside its training plan: tt_050C_1v25"):
-        derate.calibrate_section(kit, "tt", found, {})
-
-
-def test_fit_refuses_another_section(kit):
-    found = {point: {} for point in derate.training("tt")}
-    found[corners.parse("ss_125C_1v40")] = {}
-    with pytest.raises(derate.DerateError, match="another section"):
+    found[extra] = {}
+    with pytest.raises(derate.DerateError, match=message):
         derate.calibrate_section(kit, "tt", found, {})
 
 
