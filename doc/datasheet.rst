@@ -1478,6 +1478,11 @@ commit that added the tri-state driver, with the library build in 13 minutes 0 s
 seconds. At commit a4b8d85, which added the device law, it took 1188 s on the same two cores, with a signoff run on
 six other cores during its first few minutes. Its 670 tests took 275 s, its library build ran 36070 points in 494 s
 (36.5 points per core-second), and signoff/cells_ci.toml ended in SIGNOFF PASS with its five faults caught in 124 s.
+At commit ba8812d, which added the step derate, it took 1727 s on the same two cores, with short test runs on other
+cores during its first minutes. Its 740 tests took 317 s, its library build ran 36070 points in 460 s (39.2 points
+per core-second), ``make derate-model`` simulated the 20,026 training points in 5 minutes 48 seconds before its fits,
+and signoff/cells_ci.toml ended in SIGNOFF PASS with both rebuilt model views equal and its six faults caught in
+153 s.
 
 ``make acceptance JOBS=8`` ran on 21 December 2026 on the 8-core development machine after both grid runs. Its
 library step, ``python -m mivolt library --section tt ss -j 8``, simulated the 206,106 points of the 28 corners
