@@ -1255,11 +1255,12 @@ each unseen corner of the domain, and every corner outside it as mivolt:derate:C
 CI runs ``make derate-model``, which repeats phase one into build/derate, and two ``[[rebuilt]]`` entries of
 signoff/cells_ci.toml hold the committed model and domain equal to it. The separable-factors fault
 (tests/faults/derate_separable.patch) puts the separable estimate in place of the coupled Der at 1.10 V and below,
-and fails the ``step_excess`` row at tt_n40C_1v10. tests/test_derate.py applies it to a copy and asks for a miss by
-more than five bounds there, against the 9.78 of phase two. The same file works Der of mv_inv_wp1 fall at 0.5 fF,
-1.10 V and -40 C out by hand from the parameters that the report prints (α 1.1215, Vt 0.8137 V, δ 0.4280 mV/K,
-θk 0.7759, m 2.49192, g -0.384963), which gives 2.2623, and holds the model's own value to it. Under the patch that
-value becomes the separable 2.0816, 8 % off, so the hand test is the fault's second catch. It also holds mv_nor4 D
+and fails the ``step_excess`` row at tt_n40C_1v10. tests/test_derate.py applies it to a copy and asks for an error of
+more than six times the bound there, against the 9.78 of phase two. The same file computes Der of mv_inv_wp1 fall at
+0.5 fF, 1.10 V and -40 C in plain arithmetic, apart from the model's code, from the parameters that the report prints
+(α 1.1215, Vt 0.8137 V, δ 0.4280 mV/K, θk 0.7759, m 2.49192, g -0.384963), which gives 2.2623, and holds the model's
+own value to it. Under the patch that value becomes the separable 2.0816, 8 % off, so this test is the fault's second
+catch. It also holds mv_nor4 D
 rise at 0.5 fF to a second simulation at tt_n40C_1v10 (the coupled value inside the bound, the separable one past
 it), and runs the proof case of the plan on the sf training points: at sf_n40C_1v05 the device law's Der misses
 mv_inv_wp1's rise step response by more than 12 % at every load, no single Der meets the bound at every load, and Der

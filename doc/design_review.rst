@@ -1180,9 +1180,9 @@ and which ran the eleven unseen tt corners again in ngspice. Each was checked ag
      - The hand-calculated Der called the unpatched function, so it passed under the separable fault, and the report
        left out m and g, so Der could not be worked from it.
      - medium
-     - The report prints m and g. The test works Der from the printed parameters to 2.2623, holds the model's own
+     - The report prints m and g. The test computes Der from the printed parameters as 2.2623, holds the model's own
        value to it, and shows that the patched model moves it by 8 %.
-     - tests/test_derate.py (Der by hand, separable fault)
+     - tests/test_derate.py (Der from the printed parameters, separable fault)
      - yes
    * - 62
      - The proof test asked for a law miss at one load only, and never showed that one Der for every load fails.

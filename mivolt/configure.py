@@ -43,6 +43,13 @@ def _names(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + f" and {items[-1]}"
 
 
+def _corner_lines(names, reason):
+    """corners and reason lines of a row, six corner names a line."""
+    quoted = [f'"{name}"' for name in names]
+    rows = [", ".join(quoted[start:start + 6]) for start in range(0, len(quoted), 6)]
+    return "corners = [" + ",\n           ".join(rows) + f']\nreason = "{reason}"\n'
+
+
 def _domain(every, built, needed, holds):
     """The corners and reason lines of a row, or nothing when it runs at every corner.
 
@@ -62,10 +69,7 @@ def _domain(every, built, needed, holds):
         which = "library of {} holds" if len(lacking) == 1 else "libraries of {} hold"
         reasons.append(f"the {which.format(_names([corner.name for corner in lacking]))} {kinds}")
     stand = "it stands" if len(lacking) == 1 and not left else "they stand"
-    names = [f'"{corner.name}"' for corner in kept]
-    rows = [", ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
-    return ("corners = [" + ",\n           ".join(rows) + "]\n"
-            f'reason = "{"; ".join(reasons)}; {stand} on signoff/pending"\n')
+    return _corner_lines([corner.name for corner in kept], f"{'; '.join(reasons)}; {stand} on signoff/pending")
 
 
 def _law_domain(chosen, written):
@@ -128,10 +132,7 @@ def _derate_domain(name, chosen, domains):
     if outside := [corner for found in domains.values() for corner, _ in found.outside_corners]:
         reasons.append(f"{_names(outside)} {'lies' if len(outside) == 1 else 'lie'} outside the domain and "
                        f"{'stands' if len(outside) == 1 else 'stand'} on signoff/pending")
-    names = [f'"{corner}"' for corner in kept]
-    rows = [", ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
-    return ("corners = [" + ",\n           ".join(rows) + "]\n"
-            f'reason = "{"; ".join(reasons)}"\n')
+    return _corner_lines(kept, "; ".join(reasons))
 
 
 def render_derate(name, kit, domains=None):

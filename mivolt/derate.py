@@ -171,11 +171,6 @@ LIMITS      = {"alpha": (0.5, 4.0), "vt": (0.0, 1.5), "delta": (-0.01, 0.01), "t
 WORST_POWER = 8             # residuals raised to this in the second stage, a 16-norm of the errors over the bound
 
 
-def excess(model, direct):
-    """Error over the 5 % or 2 ps bound, in ns: 1.0 sits on the bound."""
-    return abs(model - direct) / grid.bound(direct)
-
-
 def _conditions(points):
     return np.array([point.vdd for point in points]), np.array([point.temp for point in points], float)
 
@@ -222,7 +217,7 @@ def left_out(times, base, start):
         kept = {point: time for point, time in times.items() if getattr(point, axis) != value}
         values, _ = calibrate(kept, base, start)
         for point in set(times) - set(kept):
-            worst = max(worst, excess(base * float(der(values, point.vdd, point.temp)), times[point]))
+            worst = max(worst, grid.excess(times[point], base * float(der(values, point.vdd, point.temp))))
     return worst
 
 
@@ -511,14 +506,14 @@ def compare(entries, inside, corner, direct):
         key = (entry.cell, entry.group, entry.edge, entry.load)
         if key not in direct:
             raise DerateError(f"{corner.name} has no direct step response of {_place(entry)}")
-        share = excess(entry.coupled(corner.vdd, corner.temp), direct[key])
+        share = grid.excess(direct[key], entry.coupled(corner.vdd, corner.temp))
         if entry.edge_name not in inside:
             if share > outside.get(entry.edge_name, (-1.0, 0.0))[0]:
                 outside[entry.edge_name] = (share, entry.load)
             continue
         if share > coupled[0]:
             coupled = (share, _place(entry))
-        if (split := excess(entry.separate(corner.vdd, corner.temp), direct[key])) > separate[0]:
+        if (split := grid.excess(direct[key], entry.separate(corner.vdd, corner.temp))) > separate[0]:
             separate = (split, _place(entry))
     if coupled[0] < 0:
         raise DerateError(f"no cell edge of the domain was compared at {corner.name}")

@@ -3,6 +3,7 @@
 # Step-response derate: plan, Der, calibration, domain, bench, fault
 # ----------------------------------------------------------------------------
 
+import argparse
 import dataclasses
 import hashlib
 import importlib.util
@@ -139,8 +140,8 @@ def test_coupled_and_separable_against_a_second_simulation(model, lowest):
     direct = lowest[entry.cell, entry.group, entry.edge, entry.load]
     coupled = entry.base * _der_by_hand(entry.values, 1.10, -40)
     split = entry.base * _der_by_hand(entry.values, 1.10, 25) * _der_by_hand(entry.values, 1.80, -40)
-    assert derate.excess(coupled, direct) <= 1.0
-    assert derate.excess(split, direct) > 1.0
+    assert grid.excess(direct, coupled) <= 1.0
+    assert grid.excess(direct, split) > 1.0
     assert direct > 2 * entry.base
 
 
@@ -158,7 +159,7 @@ def test_der_falls_with_supply_and_follows_the_sign_of_its_temperature_terms():
     (0.012 - 1e-9, 0.010, True), (0.012 + 1e-9, 0.010, False),
 ])
 def test_bound_just_inside_and_just_past(model_ns, direct_ns, inside):
-    assert (derate.excess(model_ns, direct_ns) <= 1.0) is inside
+    assert (grid.excess(direct_ns, model_ns) <= 1.0) is inside
 
 
 def _two(first_error, second_error):
@@ -445,7 +446,7 @@ def test_bench_without_ngspice_fails(tmp_path, monkeypatch, capsys):
 
 
 def _arguments():
-    return type("Arguments", (), {"corner": None, "model": derate.MODEL_FILE, "domain": derate.DOMAIN_FILE})()
+    return argparse.Namespace(corner=None, model=derate.MODEL_FILE, domain=derate.DOMAIN_FILE)
 
 
 def test_gate_at_the_lowest_corner(model, domains, lowest):
@@ -503,7 +504,7 @@ def test_proof_on_the_sf_inverter_rise_over_load(kit, tmp_path):
         times = {point: found[point][key] for point in found}
         values, worst = derate.calibrate(times, times[base], start)
         plain.append(abs(times[base] * float(derate.der(start, cold.vdd, cold.temp)) / times[cold] - 1))
-        calibrated.append(derate.excess(times[base] * float(derate.der(values, cold.vdd, cold.temp)), times[cold]))
+        calibrated.append(grid.excess(times[cold], times[base] * float(derate.der(values, cold.vdd, cold.temp))))
     assert len(calibrated) == len(derate.base_loads(cell, cell.groups[0], "sf"))
     assert min(plain) > 0.12
     assert max(calibrated) <= 1.0
