@@ -1149,9 +1149,11 @@ Neither the rule nor the 5 % or 2 ps bound changes once an unseen corner has bee
 holds both limits, the bound and a hash of the tt domain as committed before phase two, so a domain widened after the
 unseen figures were seen fails the tests. A new domain would need unseen corners that no one has looked at.
 
-In tt the domain holds 30 of the 32 cell edges and all eleven unseen corners. The table gives the two edges that it
-leaves out. Both are two-stage arcs, whose inner stage makes the opposite edge, and both stand on signoff/pending
-with the model's error at each unseen corner.
+In tt the domain holds 30 of the 32 cell edges and all eleven unseen corners (``python -m mivolt derate steps
+--phase 1`` of 21 December 2026, commit 9f99725). The table gives the two edges that it leaves out, with their
+training figures from that run and their worst error at the unseen corners from the ``--phase 2`` run of section
+11.5. Both are two-stage arcs, whose inner stage makes the opposite edge, and both stand on signoff/pending with the
+model's error at each unseen corner.
 
 .. list-table::
    :header-rows: 1
