@@ -90,6 +90,24 @@ def _law_domain(chosen, written):
     return f'corners = [{names}]\nreason = "{"; ".join(reasons)}"\n'
 
 
+# Enable points held against the settled state: the slow hot delay and the cold transitions that a driver
+# started from an unsettled inner node wrote fast
+ENABLE_POINTS = (("ss_125C_1v40", "1", "3.60", "0.00344"),
+                 ("tt_n40C_1v10", "1", "13.1706", "0.0032537"),
+                 ("tt_n40C_1v10", "0", "13.1706", "0.0032537"))
+
+
+def _enable_domain(chosen, built, holds):
+    """corners and reason lines of the enable row: the corners of its points, whose libraries must hold mv_ebufn."""
+    names = list(dict.fromkeys(point[0] for point in ENABLE_POINTS))
+    if lacking := [name for name in names if corners.parse(name) not in built or "mv_ebufn" not in holds(corners.parse(name))]:
+        raise ConfigureError(f"the enable row is judged at {_names(lacking)}, whose library is not built with mv_ebufn")
+    if unknown := [name for name in names if corners.parse(name) not in chosen]:
+        raise ConfigureError(f"the enable row's corner {_names(unknown)} is no corner of the configuration")
+    return _corner_lines(names, "the enable points were chosen where an unsettled start wrote the tables past the bound; "
+                                "the bench judges the corners of its points")
+
+
 # Unseen corners that the CI step derate rows must hold
 CI_DERATED = ("tt_125C_1v60", "tt_n40C_1v10")
 
@@ -164,6 +182,7 @@ def render(name, kit):
                            corners=chosen, built=set(built), cells=cells.CHARACTERISED, faults=faults, samples=samples,
                            map_domain=_domain(chosen, built, MAP_CELLS, holds),
                            tristate_domain=_domain(chosen, built, TRISTATE_CELLS, holds),
+                           enable_points=ENABLE_POINTS, enable_domain=_enable_domain(chosen, built, holds),
                            law_domain=_law_domain(chosen, set(law.read_parameters())), ci=name == "cells_ci",
                            derate_command=f"{derate.COMMAND} --phase 1 --out build/derate")
 

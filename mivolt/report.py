@@ -33,6 +33,7 @@ GATES = (
     ("path.chain_derate_error_pct", "timed paths"),
     ("tristate.z_capacitance_error_pct", "second method"),
     ("tristate.disable_excess",    "second method"),
+    ("enable.enable_excess",       "second method"),
 )
 
 

@@ -24,6 +24,11 @@ RELEASE_STEP   = 1e-12
 HOLD_END       = 2e-12     # the charge deck's pull holds the output on its rail until here
 SAMPLE_SLEW    = 0.122474  # ns; the disable entry is taken at the axis slew nearest this
 CAPACITANCE_PCT = 10       # most difference of the second method, in percent
+ENABLE_STEP    = 1e-12
+ENABLE_START   = 0.5e-9    # the settled enable deck's ramp starts here
+ENABLE_RELEASE = 1e-12     # and its output hold lets go over this before it
+ENABLE_TAIL    = 20e-9     # least window after the ramp; a longer ramp gets its own length
+ENABLE_TABLES  = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
 
 
 class TristateError(Exception):
@@ -108,6 +113,49 @@ def read_figures(path, name, disable=True):
     if tables["cell_rise"][0] != tables["cell_fall"][0]:
         raise TristateError(f"{where}: the disable tables have different slew axes")
     return Figures(rise, fall, tables["cell_rise"][0], tables["cell_rise"][1], tables["cell_fall"][1])
+
+
+def _enable_group(output, where):
+    enable = [timing for timing in output.get_groups("timing") if _text(timing["timing_type"]) == "three_state_enable"]
+    if len(enable) != 1:
+        raise TristateError(f"{where}: {len(enable)} three_state_enable groups, one expected (a group that misses its "
+                            "bound between grid points is left out of the library and listed on signoff/pending)")
+    return enable[0]
+
+
+def read_enable(path, name):
+    """{table name: (slews, loads, values)} of the enable group of one three-state cell of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TristateError(f"no library {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except (LibertyParserError, UnicodeDecodeError) as error:
+        raise TristateError(f"{path} cannot be read: {' '.join(str(error).split())[:200]}") from None
+    cell = next((group for group in library.get_groups("cell") if _text(group.args[0]) == name), None)
+    if cell is None:
+        raise TristateError(f"{path} has no cell {name}")
+    output = next((pin for pin in cell.get_groups("pin") if pin["three_state"] is not None), None)
+    if output is None:
+        raise TristateError(f"{name} in {path} has no three-state pin")
+    where = f"{name} pin {_text(output.args[0])} in {path}"
+    enable = _enable_group(output, where)
+    found = {}
+    for table_name in (*ENABLE_TABLES[1], *ENABLE_TABLES[0]):
+        tables = enable.get_groups(table_name)
+        if len(tables) != 1:
+            raise TristateError(f"{where}: the enable group holds {len(tables)} {table_name} tables")
+        slews = _axis(tables[0], "index_1", f"{where} {table_name}")
+        loads = _axis(tables[0], "index_2", f"{where} {table_name}")
+        try:
+            values = np.asarray(tables[0].get_array("values"), float)
+        except (TypeError, ValueError):
+            raise TristateError(f"{where}: {table_name} values are not numbers") from None
+        if values.shape != (len(slews), len(loads)) or not np.isfinite(values).all():
+            raise TristateError(f"{where}: {table_name} holds {values.shape} values for {len(slews)} slews and "
+                                f"{len(loads)} loads")
+        found[table_name] = (slews, loads, values)
+    return found
 
 
 def _kit_output(kit, twin, corner_name):
@@ -243,6 +291,56 @@ def release_delays(rows, cell):
     return found
 
 
+@dataclass(frozen=True)
+class EnablePoint:
+    """One enable entry to hold against the settled deck: the data level, TE_B slew in ns and Z load in pF."""
+
+    level: int
+    slew: float
+    load: float
+
+    def __post_init__(self):
+        if self.level not in ENABLE_TABLES:
+            raise TristateError(f"an enable point takes data level 0 or 1, not {self.level}")
+        if not (self.slew > 0 and self.load > 0):
+            raise TristateError(f"an enable point needs a positive slew and load, not {self.slew:g} ns and {self.load:g} pF")
+
+    @property
+    def label(self):
+        return f"TE_B fall, A={self.level}, slew {self.slew:.6g} ns, load {self.load:.6g} pF"
+
+
+def enable_deck(kit, cell, corner, points):
+    """The enable arc at each point, from the settled state: the output held at the other rail through the
+    operating point and let go as the TE_B ramp starts, on a fixed step of 1 ps.
+
+    Each point's thresholds and edge are written out here rather than taken from the timing deck's own, so that a
+    swapped edge or a short hold there shows.
+    """
+    group = next(group for group in cell.groups if group.timing_type == "three_state_enable")
+    header = characterize.header_of(kit, cell, corner)
+    share = header.thresholds
+    rows = []
+    for point in points:
+        full = point.slew * NANO * header.swing_per_slew()
+        edge = "rise" if point.level else "fall"
+        low, high = (share[f"slew_lower_threshold_pct_{edge}"], share[f"slew_upper_threshold_pct_{edge}"])
+        first, second = (low, high) if point.level else (high, low)
+        rows.append({"label": point.label, "levels": {group.data: number(point.level * corner.vdd)},
+                     "rail": number(0.0 if point.level else corner.vdd), "load": number(point.load * PICO),
+                     "end": number(ENABLE_START + full), "stop": number(ENABLE_START + full + max(full, ENABLE_TAIL)),
+                     "edge": edge, "output": number(share[f"output_threshold_pct_{edge}"] / 100 * corner.vdd),
+                     "first": number(first / 100 * corner.vdd), "second": number(second / 100 * corner.vdd)})
+    content = {"cell": cell.name, "arc": group.key, "corner": corner.name, "vdd": number(corner.vdd),
+               "related": group.related, "nodes": _nodes(cell), "watch": group.output.lower(), "points": rows,
+               "start": number(ENABLE_START), "release": number(ENABLE_START - ENABLE_RELEASE),
+               "input": number(share["input_threshold_pct_fall"] / 100 * corner.vdd), "step": number(ENABLE_STEP)}
+    text = spice.render("enable.sp.j2", deck=content, header=_header(kit, corner), netlist=_netlist(cell))
+    return spice.Deck(name=f"{cell.name}.enable.{corner.name}", text=text, cell=cell.name, arc=group.key,
+                      vdd=corner.vdd, temp=corner.temp, points=tuple(point.label for point in points),
+                      values=("delay", "transition", "supply", "temperature"))
+
+
 # --- Comparison ----------------------------------------------------------------------------
 
 def capacitance_error(written, second):
@@ -253,6 +351,39 @@ def capacitance_error(written, second):
 def disable_excess(written, second):
     """Worst difference of the written disable delays over the 5 % or 2 ps bound of the second simulation's."""
     return max(grid.excess(second[name], written[name]) for name in ("cell_rise", "cell_fall"))
+
+
+def enable_excess(written, settled):
+    """(worst share of the bound, quantity) of written (delay, transition) in ns against the settled deck's."""
+    shares = [(grid.excess(found, mine), name) for name, mine, found in zip(("delay", "transition"), written, settled)]
+    return max(shares, key=lambda pair: pair[0])
+
+
+def enable_figures(tables, points, rows):
+    """({figure: value}, worst table and point) of the written enable tables, read bilinearly, against the settled
+    deck's rows in order. The figures of the worst point are given beside the worst share."""
+    if len(rows) != len(points):
+        raise TristateError(f"{len(rows)} settled enable results for {len(points)} points")
+    worst = None
+    for point, row in zip(points, rows):
+        delay_name, transition_name = ENABLE_TABLES[point.level]
+        written = []
+        for name in (delay_name, transition_name):
+            slews, loads, values = tables[name]
+            try:
+                written.append(grid.bilinear(slews, loads, values, point.slew, point.load))
+            except grid.GridError as error:
+                raise TristateError(f"{name} at {point.label}: {error}") from None
+        settled = (row["delay"] / NANO, row["transition"] / NANO)
+        share, quantity = enable_excess(written, settled)
+        if worst is None or share > worst[0]:
+            worst = (share, quantity, point, written, settled)
+    share, quantity, point, written, settled = worst
+    index = ("delay", "transition").index(quantity)
+    table = ENABLE_TABLES[point.level][index]
+    figures = {"enable_excess": share, "enable_written_ns": written[index], "enable_settled_ns": settled[index],
+               "enable_slew_ns": point.slew, "enable_load_pf": point.load}
+    return figures, f"{table} at {point.label}"
 
 
 def sample_slew(slews):
@@ -325,6 +456,44 @@ def bench_tristate(arguments):
     return 0
 
 
+def bench_enable(arguments):
+    """The written enable tables of mv_ebufn at $SIGNOFF_CORNER against a deck that starts from the settled state."""
+    try:
+        kit = Kit()
+        name = os.environ.get("SIGNOFF_CORNER") or arguments.corner
+        if not name:
+            raise TristateError("SIGNOFF_CORNER is not set and no --corner is given")
+        corner = corners.parse(name)
+        points = []
+        for given in arguments.points or []:
+            where, level, slew, load = given
+            try:
+                point = EnablePoint(int(level), float(slew), float(load))
+            except ValueError:
+                raise TristateError(f"--point {' '.join(given)}: give a corner, a level of 0 or 1, a slew in ns and a "
+                                    "load in pF") from None
+            if corners.parse(where) == corner:
+                points.append(point)
+        if not points:
+            raise TristateError(f"no --point is given for {corner.name}")
+        cell = cells.cell("mv_ebufn")
+        library = arguments.library or liberty.library_path(ROOT / "build", "cells", corner)
+        tables = read_enable(library, cell.name)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "enable" / corner.name)
+        deck = enable_deck(kit, cell, corner, points)
+        results, failed = spice.Runner(folder, 1, progress=False).run([deck], label="enable")
+        if failed:
+            raise TristateError("; ".join(failed.values()))
+        found, where = enable_figures(tables, points, results[deck.name])
+    except (TristateError, KitError, corners.CornerError, spice.SpiceError, characterize.CharacterizeError) as error:
+        print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    print(f"worst: {where}", file=sys.stderr)
+    return 0
+
+
 def add_parser(benches):
     command = benches.add_parser("tristate", help="Z capacitance and disable delay of the three-state cell "
                                                   "against a second simulation")
@@ -332,3 +501,11 @@ def add_parser(benches):
     command.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER)")
     command.add_argument("--library", type=Path, help="Liberty file (default: the set's library of the corner under build/lib)")
     command.set_defaults(handler=bench_tristate)
+
+    command = benches.add_parser("enable", help="the enable tables of mv_ebufn against a deck that starts from the "
+                                                "settled state")
+    command.add_argument("--point", dest="points", nargs=4, action="append", metavar=("CORNER", "A", "SLEW", "LOAD"),
+                         help="a point to judge at that corner: data level, TE_B slew in ns, Z load in pF")
+    command.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER)")
+    command.add_argument("--library", type=Path, help="Liberty file (default: the corner's library under build/lib)")
+    command.set_defaults(handler=bench_enable)

@@ -54,8 +54,8 @@ def test_acceptance_holds_every_new_corner(kit):
 
 
 def _library_rows(data):
-    """Rows judged at the corners of a library; the law's are judged once a section."""
-    return [row for row in data["spec"] if not row["figure"].startswith("fit.")]
+    """Rows judged at the corners of a library; the law's are judged once a section, the enable row at its points."""
+    return [row for row in data["spec"] if not row["figure"].startswith(("fit.", "enable."))]
 
 
 def test_rows_run_at_every_corner_whose_library_holds_their_cells(kit, monkeypatch):
@@ -128,6 +128,30 @@ def test_reason_of_two_corners_lacking_cells():
     assert tomllib.loads(text)["reason"].endswith("; they stand on signoff/pending")
 
 
+def test_enable_row_is_judged_at_the_corners_of_its_points(kit):
+    for name in ("cells_ci", "cells"):
+        data = _read(name, kit)
+        (row,) = [row for row in data["spec"] if row["figure"] == "enable.enable_excess"]
+        assert row["max"] == 1.0 and row["corners"] == ["ss_125C_1v40", "tt_n40C_1v10"]
+        (bench,) = [bench for bench in data["bench"] if bench["name"] == "enable"]
+        assert bench["command"].count("--point ") == len(configure.ENABLE_POINTS)
+
+
+@pytest.mark.parametrize("lacking, built", [({"ss_125C_1v40": ("mv_ebufn",)}, EVERY), ({}, EVERY[:1])])
+def test_enable_row_refused_where_its_library_lacks_the_driver(monkeypatch, lacking, built):
+    monkeypatch.setattr(configure, "ENABLE_POINTS", (("ss_125C_1v40", "1", "3.60", "0.00344"),))
+    every = [*EVERY, corners.parse("ss_125C_1v40")]
+    built = [*built, corners.parse("ss_125C_1v40")] if lacking else built
+    with pytest.raises(ConfigureError, match="judged at ss_125C_1v40, whose library is not built with mv_ebufn"):
+        configure._enable_domain(every, built, _held(**lacking))
+
+
+def test_enable_row_refused_at_a_corner_outside_the_configuration(monkeypatch):
+    monkeypatch.setattr(configure, "ENABLE_POINTS", (("ss_125C_1v40", "1", "3.60", "0.00344"),))
+    with pytest.raises(ConfigureError, match="corner ss_125C_1v40 is no corner of the configuration"):
+        configure._enable_domain(EVERY, [*EVERY, corners.parse("ss_125C_1v40")], _held())
+
+
 def test_cells_held_follow_the_committed_grids():
     own = configure.cells.chosen(None)
     assert configure.held(corners.parse("sf_025C_1v80"), own) == OWN - {"mv_inv_wp1", "mv_inv_wp3"}
@@ -138,7 +162,7 @@ def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):
     data = _read("cells_ci", kit)
     names = [corner["name"] for corner in data["corner"]]
     assert names == list(configure.CI_CORNERS) and all("lib" in corner for corner in data["corner"])
-    assert not any("corners" in row for row in data["spec"] if not row["figure"].startswith("fit."))
+    assert not any("corners" in row for row in data["spec"] if not row["figure"].startswith(("fit.", "enable.")))
     assert [fault["fails"] for fault in data["fault"]] == ["spec:unmapped", "spec:crossover", "spec:law_crossing",
                                                             "spec:worked_example", "spec:crossover", "spec:step_excess"]
     assert [entry["committed"] for entry in data["rebuilt"]] == (

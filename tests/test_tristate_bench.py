@@ -353,3 +353,167 @@ def test_charge_current_from_the_written_capacitance(picofarads, refused):
             tristate.charge_current(picofarads, BASE)
     else:
         assert tristate.charge_current(picofarads, BASE) == pytest.approx(0.003e-12 * 1.8 / 0.5e-9)
+
+
+# --- Enable from the settled state ----------------------------------------------------
+
+ENABLE_SLEWS = (0.1, 0.2, 0.4)
+ENABLE_LOADS = (0.001, 0.002, 0.004)
+ENABLE_DELAY = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 17.0]]) * 0.01
+
+
+def _enable_tables(scale=1.0):
+    """Enable tables whose corners all differ; the fall tables are the rise ones scaled."""
+    return {"cell_rise": (ENABLE_SLEWS, ENABLE_LOADS, ENABLE_DELAY),
+            "rise_transition": (ENABLE_SLEWS, ENABLE_LOADS, 2 * ENABLE_DELAY + 0.001),
+            "cell_fall": (ENABLE_SLEWS, ENABLE_LOADS, scale * ENABLE_DELAY),
+            "fall_transition": (ENABLE_SLEWS, ENABLE_LOADS, scale * (2 * ENABLE_DELAY + 0.001))}
+
+
+def _settled(delay, transition):
+    return {"delay": delay * 1e-9, "transition": transition * 1e-9, "supply": 1.8, "temperature": 25.0}
+
+
+@pytest.mark.parametrize("written, settled, expected", [
+    ((0.100, 0.200), (0.1, 0.2), 0.0),
+    ((0.105, 0.200), (0.1, 0.2), 1.0),          # on the 5 % bound
+    ((0.10501, 0.200), (0.1, 0.2), 1.002),      # just past it
+    ((0.100, 0.2101), (0.1, 0.2), 1.01),        # the transition past it
+    ((0.0119, 0.200), (0.010, 0.2), 0.95),      # 1.9 ps on a 10 ps delay: the 2 ps floor
+    ((0.01201, 0.200), (0.010, 0.2), 1.005),
+])
+def test_enable_excess_at_the_bound(written, settled, expected):
+    share, _ = tristate.enable_excess(written, settled)
+    assert share == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("written, quantity", [((0.110, 0.204), "delay"), ((0.104, 0.220), "transition")])
+def test_enable_excess_takes_the_worse_quantity(written, quantity):
+    assert tristate.enable_excess(written, (0.1, 0.2))[1] == quantity
+
+
+def test_enable_figures_read_the_tables_off_the_grid():
+    """At 0.3 ns and 3 fF, in the last interval of both axes, OpenSTA's bilinear value is 0.1025 ns."""
+    point = tristate.EnablePoint(1, 0.3, 0.003)
+    figures, where = tristate.enable_figures(_enable_tables(), [point], [_settled(0.1025, 0.206)])
+    assert figures["enable_excess"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["enable_written_ns"] == pytest.approx(0.1025)
+    figures, where = tristate.enable_figures(_enable_tables(), [point], [_settled(0.1025, 0.196)])
+    assert figures["enable_written_ns"] == pytest.approx(2 * 0.1025 + 0.001)
+    assert figures["enable_excess"] == pytest.approx(0.01 / (0.05 * 0.196))
+    assert where.startswith("rise_transition at TE_B fall, A=1")
+
+
+def test_enable_figures_take_the_table_of_the_data_level():
+    """A=0 reads the fall tables, here three times the rise ones."""
+    point = tristate.EnablePoint(0, 0.3, 0.003)
+    figures, where = tristate.enable_figures(_enable_tables(3.0), [point], [_settled(3 * 0.1025, 3 * 0.206)])
+    assert figures["enable_excess"] == pytest.approx(0.0, abs=1e-9)
+    assert where.startswith("cell_fall at TE_B fall, A=0")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_enable_figures_take_the_worst_point(order):
+    points = [tristate.EnablePoint(1, 0.1, 0.001), tristate.EnablePoint(1, 0.4, 0.004)]
+    rows = [_settled(0.0101, 0.021), _settled(0.17, 0.38)]    # 0.1 ps in, and the second 11 % off its transition
+    chosen = [points[index] for index in order]
+    figures, _ = tristate.enable_figures(_enable_tables(), chosen, [rows[index] for index in order])
+    assert figures["enable_slew_ns"] == 0.4
+    assert figures["enable_excess"] == pytest.approx(abs(0.341 - 0.38) / (0.05 * 0.38))
+
+
+def test_enable_figures_wrong_row_count_refused():
+    with pytest.raises(TristateError, match="1 settled enable results for 2 points"):
+        tristate.enable_figures(_enable_tables(), [tristate.EnablePoint(1, 0.2, 0.002)] * 2, [_settled(0.05, 0.1)])
+
+
+def test_enable_figures_point_outside_the_table_refused():
+    with pytest.raises(TristateError, match="cell_rise at TE_B fall, A=1, slew 0.5 ns.*outside the table"):
+        tristate.enable_figures(_enable_tables(), [tristate.EnablePoint(1, 0.5, 0.002)], [_settled(0.05, 0.1)])
+
+
+@pytest.mark.parametrize("level, slew, load", [(2, 0.1, 0.001), (1, 0.0, 0.001), (0, 0.1, -0.001)])
+def test_enable_point_refused(level, slew, load):
+    with pytest.raises(TristateError, match="enable point"):
+        tristate.EnablePoint(level, slew, load)
+
+
+def test_read_enable_gives_the_written_tables(kit, tmp_path):
+    tables = tristate.read_enable(_library(kit, tmp_path, _inverter_entry(), _ebufn_entry()), "mv_ebufn")
+    written = _made_up(BUILT)["TE_B_enable_negative"]
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        slews, loads, values = tables[name]
+        assert (slews, loads) == (MADE_UP.slews, MADE_UP.loads)
+        assert np.allclose(values, written[name])
+
+
+def test_read_enable_without_the_group_refused(kit, tmp_path):
+    path = _library(kit, tmp_path, _ebufn_entry(left=("TE_B_enable_negative",)))
+    with pytest.raises(TristateError, match="0 three_state_enable groups, one expected"):
+        tristate.read_enable(path, "mv_ebufn")
+
+
+def test_read_enable_garbled_or_missing_refused(tmp_path):
+    with pytest.raises(TristateError, match="cannot be read"):
+        tristate.read_enable(CASES / "garbled_library.lib", "mv_ebufn")
+    with pytest.raises(TristateError, match="no library"):
+        tristate.read_enable(tmp_path / "absent.lib", "mv_ebufn")
+
+
+def test_read_enable_without_the_cell_refused(kit, tmp_path):
+    with pytest.raises(TristateError, match="has no cell mv_ebufn"):
+        tristate.read_enable(_library(kit, tmp_path, _inverter_entry()), "mv_ebufn")
+
+
+def _enable_bench(arguments, capsys):
+    code = main(["bench", "enable", *arguments])
+    shown = capsys.readouterr()
+    assert code == 1 and shown.out == "", (code, shown.out)
+    lines = shown.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), shown.err
+    return lines[0]
+
+
+def test_enable_bench_without_a_corner_fails(capsys):
+    assert "SIGNOFF_CORNER" in _enable_bench(["--point", "tt_025C_1v80", "1", "0.1", "0.004"], capsys)
+
+
+def test_enable_bench_without_a_point_of_its_corner_fails(capsys):
+    error = _enable_bench(["--corner", "tt_025C_1v80", "--point", "ss_125C_1v40", "1", "3.6", "0.00344"], capsys)
+    assert "no --point is given for tt_025C_1v80" in error
+
+
+@pytest.mark.parametrize("point", [("tt_025C_1v80", "1", "fast", "0.004"), ("tt_025C_1v80", "high", "0.1", "0.004"),
+                                   ("tt_025C_1v80", "3", "0.1", "0.004"), ("nokit_025C_1v80", "1", "0.1", "0.004")])
+def test_enable_bench_garbled_point_fails(point, capsys):
+    assert "error: " in _enable_bench(["--corner", "tt_025C_1v80", "--point", *point], capsys)
+
+
+def test_enable_bench_missing_library_fails(tmp_path, capsys):
+    path = tmp_path / "absent.lib"
+    error = _enable_bench(["--corner", "tt_025C_1v80", "--library", str(path), "--point", "tt_025C_1v80", "1", "0.1",
+                           "0.004"], capsys)
+    assert str(path) in error
+
+
+def test_enable_bench_against_the_library(kit, libraries, tmp_path, capsys):
+    """Both data levels off the grid of a real library; the printed worst is the enable_figures of the deck's rows."""
+    arguments = ["--corner", "tt_025C_1v80", "--library", str(libraries["plain"])]
+    points = [("1", "0.09", "0.006"), ("0", "0.09", "0.006")]
+    for level, slew, load in points:
+        arguments += ["--point", "tt_025C_1v80", level, slew, load]
+    assert main(["bench", "enable", *arguments]) == 0
+    shown = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in shown.out.splitlines())
+    chosen = [tristate.EnablePoint(int(level), float(slew), float(load)) for level, slew, load in points]
+    deck = tristate.enable_deck(kit, EBUFN, BASE, chosen)
+    results, failed = _runner(tmp_path / "signoff").run([deck])
+    assert not failed
+    figures, where = tristate.enable_figures(tristate.read_enable(libraries["plain"], "mv_ebufn"), chosen, results[deck.name])
+    assert float(printed["enable_excess"]) == pytest.approx(figures["enable_excess"], rel=1e-5)
+    assert shown.err.strip() == f"worst: {where}"
+    assert figures["enable_excess"] < 1.0
+
+    # A=1 rises and A=0 falls, and the two delays differ by more than the bound, so a swapped edge shows
+    rise, fall = (row["delay"] / 1e-9 for row in results[deck.name])
+    assert abs(rise - fall) > max(_bound(rise), _bound(fall))

@@ -54,6 +54,19 @@ max = 10
 unit = "%"
 {{ tristate_domain }}about = "Z capacitance with TE_B = 1, charge over a ramp against a constant-current charge, worst edge"
 
+# signoff's enable decks pull Z to the other rail only after an operating point in which it floats, so this
+# bench holds the written enable tables against a deck whose Z is held there from the operating point on.
+[[bench]]
+name = "enable"
+cell = "mv_ebufn"
+command = ".venv/bin/python -m mivolt bench enable{% for point in enable_points %} --point {{ point | join(" ") }}{% endfor %}"
+
+[[spec]]
+name = "enable_settled"
+figure = "enable.enable_excess"
+max = 1.0
+{{ enable_domain }}about = "enable delay and transition of mv_ebufn from the settled state over the 5 % or 2 ps bound, worst point"
+
 # --- Device law ---
 # The bench reads the committed fits and simulates their held-out points and crossings again.
 [[bench]]
