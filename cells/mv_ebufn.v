@@ -27,7 +27,7 @@ module mv_ebufn (
     // point alone.
     specify
         (A => Z) = (0.156, 0.150);
-        (TE_B => Z) = (0.125, 0.115, 0.072, 0.125, 0.039, 0.115);
+        (TE_B => Z) = (0.126, 0.116, 0.072, 0.126, 0.039, 0.116);
     endspecify
 
 endmodule

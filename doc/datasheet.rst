@@ -319,10 +319,10 @@ The three-state driver needs fixtures that a plain capacitive load cannot give, 
    * - Deck
      - Fixture
    * - three_state_enable
-     - The table's load on Z. From the operating point of the disabled cell, a pull of 1 mS drives Z to the rail
-       opposite its final level from 0.43 ns to 1.93 ns and lets go by 1.96 ns, and the TE_B ramp starts half its
-       own length after 2 ns, so Z floats from the other rail for that long before the driver turns on. Only the
-       TE_B edge that enables the driver (falling) is simulated.
+     - The table's load on Z. A pull of 1 mS holds Z at the rail opposite its final level through the operating
+       point of the disabled cell, as another driver holds a bus, and lets go between 5 ps and 10 ps, as the TE_B
+       ramp starts. The inner node of the output stack that the TE_B-gated device joins therefore starts settled.
+       Only the TE_B edge that enables the driver (falling) is simulated.
    * - three_state_disable
      - Z held by a voltage source at 0.25 of the supply (A = 0) or 0.75 (A = 1), so the load never enters the
        deck and one point a slew stands for its whole row. An operating point before the edge gives the enabled

@@ -27,19 +27,14 @@ SETTLED_OFF  = 0.05                          # the same for a three-state output
 STRAIGHT     = 0.001                         # most bend of the library's driver waveform
 BLOCK        = 600                           # most points in one deck
 SETTLED_INPUT = 0.001                        # a disabling ramp has ended this share of the swing from its rail
-PULL_ON      = (0.43e-9, 0.46e-9)            # an enabled output is pulled to the other rail from here
-PULL_OFF     = (1.93e-9, 1.96e-9)            # and let go here, as signoff's own enable decks do
-ENABLE_START = 2e-9                          # the enabling ramp starts after that
-ENABLE_LEAD  = 0.5                           # and half its own length later still, see below
+PULL_RELEASE = (5e-12, RAMP_START)           # an enabled output's pull lets go here, as its ramp starts
 PULL         = 1e5                           # ohms, an enable pin's output pull in its capacitance deck
 POINT_COST   = 2                             # a point's own cost in devices: control statements, deck loading
-ENABLE_COST  = 3                             # the preset phase before an enabling edge triples a point's steps
 NANO, PICO   = 1e-9, 1e-12
 
-# An enabling ramp starts half its length after the output is let go, so the output floats for that
-# long before the edge, as in signoff's own enable decks, which put the ramp's middle one ramp after the
-# pull lets go. The floating output drifts on the off driver's leakage: at ss_125C_1v40, A = 1, 6.28 ns
-# and 7.69 fF, the enable delay was -63.65 ps with the ramp started at once against signoff's -67.11 ps.
+# An enabled output is held at the other rail through the operating point, as a bus is held by another
+# driver, so the inner node of the output stack that the enabling device joins starts settled. A short
+# pull after an operating point with the output floating leaves that node charged, and the output fast.
 
 # The step also stays within STEP_FLOOR times the square root of the expected delay's bound over
 # ENGINE_FLOOR. A slow input whose output crosses 50 % near its own crossing leaves a delay of a few
@@ -90,26 +85,13 @@ def _starts(points):
     return [2 if index == 0 else int(point["slew"] != points[index - 1]["slew"]) for index, point in enumerate(points)]
 
 
-def ramp(start, low, high, lead=0.0):
-    """(base, shape): the PWL vector of a ramp that takes the time T is base + T * shape.
-
-    The ramp leaves its low level at start + lead * T.
-    """
-    base, shape = [0.0, low, start, low], [0.0, 0.0, lead, 0.0]
+def ramp(start, low, high):
+    """(base, shape): the PWL vector of a ramp that takes the time T is base + T * shape."""
+    base, shape = [0.0, low, start, low], [0.0, 0.0, 0.0, 0.0]
     for index in range(1, SEGMENTS + 1):
         base += [start, low + (high - low) * index / SEGMENTS]
-        shape += [lead + index / SEGMENTS, 0.0]
+        shape += [index / SEGMENTS, 0.0]
     return base, shape
-
-
-def lead_of(group):
-    """Share of its own length by which a group's input ramp is held back after its start."""
-    return ENABLE_LEAD if group.timing_type == "three_state_enable" else 0.0
-
-
-def start_of(group):
-    """Time at which a group's input ramp starts: an enabling one after the output has been set to the other rail."""
-    return ENABLE_START if group.timing_type == "three_state_enable" else RAMP_START
 
 
 def _halt(group, corner, output_rising, low, high):
@@ -144,7 +126,7 @@ def _block(header, corner, group, points, offset, halt):
     swing = header.swing_per_slew()
     low = header.thresholds["slew_lower_threshold_pct_fall"] / 100 * corner.vdd
     high = header.thresholds["slew_upper_threshold_pct_rise"] / 100 * corner.vdd
-    base, shape = ramp(start_of(group), 0.0 if rising else corner.vdd, corner.vdd if rising else 0.0, lead_of(group))
+    base, shape = ramp(RAMP_START, 0.0 if rising else corner.vdd, corner.vdd if rising else 0.0)
     edge = _thresholds(header, corner.vdd, rising, output_rising)
     return {
         "offset": offset,
@@ -203,10 +185,8 @@ def _content(kit, cell, corner, group, parts, values, halt, pull=False):
         "share": number(ENGINE_SHARE),
         "floor": number(ENGINE_FLOOR),
         "retries": RETRIES,
-        "start": number(start_of(group)),
-        "lead": number(lead_of(group)) if lead_of(group) else "",
-        "pull_on": [number(time) for time in PULL_ON],
-        "pull_off": [number(time) for time in PULL_OFF],
+        "start": number(RAMP_START),
+        "release": [number(time) for time in PULL_RELEASE],
         "swing": number(header.swing_per_slew()),
         "printed": values,
     }
@@ -244,10 +224,9 @@ def blocks(points):
     return found
 
 
-def cost(cell, group, points):
+def cost(cell, points):
     """Estimated run cost of a deck, in device evaluations a time point, so the pool ends together."""
-    steps = ENABLE_COST if group.timing_type == "three_state_enable" else 1
-    return points * steps * (cell.devices + POINT_COST)
+    return points * (cell.devices + POINT_COST)
 
 
 def decks(kit, cell, group, corner, points, template, name, values, halt=False, pull=False, models=None):
@@ -270,7 +249,7 @@ def decks(kit, cell, group, corner, points, template, name, values, halt=False, 
         every = [point for part in parts for point in part]
         deck = spice.Deck(name=label, text=text, cell=cell.name, arc=content["arc"], vdd=corner.vdd, temp=corner.temp,
                           points=tuple(_label(point, group) for point in every), values=tuple(values),
-                          cost=cost(cell, group, len(every)))
+                          cost=cost(cell, len(every)))
         found.append((every, deck))
     return found
 

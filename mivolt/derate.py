@@ -77,9 +77,23 @@ def step_slew(kit):
     return STEP_EDGE / characterize.NANO / kit.header().swing_per_slew()
 
 
-def base_loads(cell, group, process):
-    """Loads of a group on its section's base grid, in pF."""
-    return grid.load(corners.base(process), [cell]).grids([cell])[cell.name][group.key].loads
+def step_loads(chosen, process, model=MODEL_FILE):
+    """{(cell name, group key): loads in pF} of the step responses of a section.
+
+    A section that the committed model holds keeps the model's loads when its base grid changes, because the model
+    is calibrated at those loads alone. A section that it does not hold takes each group's loads on its base grid.
+    """
+    entries = [entry for entry in read_model(model) if entry.section == process]
+    found = {}
+    for cell, group in derated(chosen):
+        if not entries:
+            found[cell.name, group.key] = grid.load(corners.base(process), [cell]).grids([cell])[cell.name][group.key].loads
+            continue
+        loads = sorted({entry.load for entry in entries if (entry.cell, entry.group) == (cell.name, group.key)})
+        if not loads:
+            raise DerateError(f"{model} holds {process} but no step response of {cell.name} {group.key}")
+        found[cell.name, group.key] = tuple(loads)
+    return found
 
 
 def step_points(group, loads, slew):
@@ -126,7 +140,7 @@ def responses(planned, results):
 
 def simulate(kit, chosen, points, runner, models=None, label="step responses"):
     """{Corner: {(cell, group key, edge, load): ns}} of every point; DerateError naming each failed deck."""
-    loads = {(cell.name, group.key): base_loads(cell, group, points[0].process) for cell, group in derated(chosen)}
+    loads = step_loads(chosen, points[0].process)
     planned = {point: step_decks(kit, chosen, point, loads, models) for point in points}
     results, failed = runner.run([entry[-1] for entries in planned.values() for entry in entries], label=label)
     if failed:

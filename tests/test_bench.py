@@ -156,9 +156,8 @@ def test_pool_runs_the_costliest_deck_first_in_both_orders(monkeypatch, tmp_path
 
 def test_deck_cost_by_hand():
     nand4, ebufn = cells.cell("mv_nand4"), cells.cell("mv_ebufn")
-    assert characterize.cost(nand4, nand4.groups[0], 10) == 10 * (8 + characterize.POINT_COST)
-    enable = next(group for group in ebufn.groups if group.timing_type == "three_state_enable")
-    assert characterize.cost(ebufn, enable, 10) == 10 * characterize.ENABLE_COST * (12 + characterize.POINT_COST)
+    assert characterize.cost(nand4, 10) == 10 * (8 + characterize.POINT_COST)
+    assert characterize.cost(ebufn, 10) == 10 * (12 + characterize.POINT_COST)
 
 
 # --- Engine comparison ---

@@ -164,7 +164,8 @@ def test_ci_configuration_keeps_its_four_corners_faults_and_samples(kit):
     assert names == list(configure.CI_CORNERS) and all("lib" in corner for corner in data["corner"])
     assert not any("corners" in row for row in data["spec"] if not row["figure"].startswith(("fit.", "enable.")))
     assert [fault["fails"] for fault in data["fault"]] == ["spec:unmapped", "spec:crossover", "spec:law_crossing",
-                                                            "spec:worked_example", "spec:crossover", "spec:step_excess"]
+                                                            "spec:worked_example", "spec:crossover", "spec:enable_settled",
+                                                            "spec:step_excess"]
     assert [entry["committed"] for entry in data["rebuilt"]] == (
         ["reports/derate_steps.toml", "reports/derate_domain.toml"] + [f"libs/mivolt_cells_{name}.lib" for name in names])
     assert "fault" not in _read("cells", kit) and "rebuilt" not in _read("cells", kit)

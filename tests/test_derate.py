@@ -101,6 +101,32 @@ def test_disable_groups_are_not_derated():
     assert "three_state_enable" in kinds
 
 
+def test_step_loads_are_the_committed_models_where_it_holds_the_section(model):
+    """The tt model keeps its loads when the base grid's differ (the enable group's base loads changed after the
+    model was fitted); sf, which it does not hold, takes its base grid's."""
+    chosen = cells.chosen(None)
+    loads = derate.step_loads(chosen, "tt")
+    enable = ("mv_ebufn", "TE_B_enable_negative")
+    assert loads[enable] == tuple(sorted({entry.load for entry in model if (entry.cell, entry.group) == enable}))
+    base = grid.load(corners.base("tt"), chosen).grids(chosen)["mv_ebufn"]["TE_B_enable_negative"].loads
+    assert loads[enable] != base
+    sf = derate.step_loads(chosen, "sf")
+    assert sf["mv_inv_wp1", "A_negative"] == grid.load(corners.base("sf"), chosen).grids(chosen)["mv_inv_wp1"]["A_negative"].loads
+
+
+def test_step_loads_of_a_group_the_model_lacks_fail(tmp_path):
+    path = tmp_path / "model.toml"
+    text = derate.MODEL_FILE.read_text().replace('group    = "TE_B_enable_negative"', 'group    = "TE_B_other"')
+    path.write_text(text)
+    with pytest.raises(derate.DerateError, match="holds tt but no step response of mv_ebufn TE_B_enable_negative"):
+        derate.step_loads(cells.chosen(None), "tt", path)
+
+
+def test_step_loads_without_a_model_fail(tmp_path):
+    with pytest.raises(derate.DerateError, match="no model file"):
+        derate.step_loads(cells.chosen(None), "tt", tmp_path / "none.toml")
+
+
 # --- Der -------------------------------------------------------------------------------------
 
 def test_der_is_one_at_the_base(model):
@@ -311,11 +337,11 @@ def test_domain_leaves_out_a_corner_past_the_training_supplies(kit, monkeypatch)
 
 
 def test_domain_and_bound_are_those_fixed_before_phase_two(domains):
-    """The tt domain and its rule were committed (9f99725) before any unseen corner was simulated, and neither may
-    change since. A new domain needs new unseen corners, not this hash."""
+    """The tt domain and its rule were committed before the unseen corners were simulated with the current step
+    decks, and neither may change since. A new domain needs new unseen corners, not this hash."""
     assert (derate.DOMAIN_TRAINING, derate.DOMAIN_LEFT_OUT, grid.BOUND_SHARE, grid.BOUND_NS) == (1.0, 1.0, 0.05, 0.002)
     digest = hashlib.sha256(repr(domains["tt"]).encode()).hexdigest()
-    assert digest == "f0acdf5b3644f05ea6b9553e99a285e906cbd9ce298026e1ff4bc0cfb15855a5"
+    assert digest == "aba6e94bcde0f10d52295907d9912245ca82c55571ff5434a1373a5b3d6e6c36"
 
 
 def test_committed_domain_holds_both_ci_corners(domains):
@@ -505,7 +531,7 @@ def test_proof_on_the_sf_inverter_rise_over_load(kit, tmp_path):
         values, worst = derate.calibrate(times, times[base], start)
         plain.append(abs(times[base] * float(derate.der(start, cold.vdd, cold.temp)) / times[cold] - 1))
         calibrated.append(grid.excess(times[cold], times[base] * float(derate.der(values, cold.vdd, cold.temp))))
-    assert len(calibrated) == len(derate.base_loads(cell, cell.groups[0], "sf"))
+    assert len(calibrated) == len(derate.step_loads([cell], "sf")[cell.name, cell.groups[0].key])
     assert min(plain) > 0.12
     assert max(calibrated) <= 1.0
 

@@ -65,8 +65,8 @@ def _sample(kit):
     step (mv_mux2i A0 with A1 = 1) and a delay of a few ps at an 18 ns input (mv_nand4 D). The last slew rows hold
     delays near zero on output slews of ns, where a step of a tenth of the slew or a loose Newton tolerance left up
     to 5.3 times the 0.2 ps floor (mv_mux2i A0, mv_nand4 A and the mv_ebufn enable at ss_125C_1v10, mv_nand4 C and
-    the enable at tt_025C_1v80). The enable at tt_025C_1v80 keeps 18.3712 ns, the last slew of the earlier tt base
-    grid, since the reference deck stops at the current one (test below)."""
+    the enable at tt_025C_1v80). The enable at tt_025C_1v80 is taken here at 18.3712 ns, and at the tt base's last
+    slew in the test below."""
     fast, slow, hot = corners.parse("tt_025C_1v80"), corners.parse("tt_n40C_1v10"), corners.parse("ss_125C_1v10")
     chosen = cells.chosen(["mv_inv_wp1"])
     slow_grid = grid.load(slow, chosen).grids(chosen)["mv_inv_wp1"]["A_negative"]
@@ -114,17 +114,19 @@ def test_step_rule_against_one_picosecond(kit, tmp_path):
     assert worst <= 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed on signoff/pending as mivolt:test:reference-enable-tt_025C_1v80")
 def test_reference_at_the_last_enable_slew_of_the_tt_base(kit, tmp_path):
-    """The enable of mv_ebufn at the tt base's last slew (13.1706 ns, TE_B falling, A = 1): the library's deck runs,
-    and the 1 ps reference by Gear's method stops on 'timestep too small' at the third corner of the ramp."""
+    """The enable of mv_ebufn at the tt base's last slew (13.1706 ns, TE_B falling, A = 1) within 0.5 % or 0.2 ps of
+    the 1 ps reference by Gear's method."""
     corner, cell = corners.parse("tt_025C_1v80"), cells.cell("mv_ebufn")
     points = _row_points("mv_ebufn", 1, corner, False, ENABLE_LOADS, side=1)
     assert points[0]["slew"] == 13.1706
     (_, deck), = characterize.timing_decks(kit, cell, cell.groups[1], corner, points, "enable_last")
-    results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run([deck, _reference(deck)])
-    assert deck.name in results
-    assert not failed
+    reference = _reference(deck)
+    results, failed = spice.Runner(tmp_path, jobs=2, progress=False).run([deck, reference])
+    assert not failed, failed
+    for found, wanted in zip(results[deck.name], results[reference.name], strict=True):
+        for value in ("delay", "transition"):
+            assert abs(found[value] - wanted[value]) <= max(0.005 * abs(wanted[value]), 0.2e-12), (value, found, wanted)
 
 
 def _reference(deck):

@@ -4,15 +4,20 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import json
+import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from mivolt import cells, characterize, corners, liberty, spice
+from mivolt import cells, characterize, corners, liberty, spice, tristate
+from mivolt.cells import ROOT
 from mivolt.grid import Grid
 from mivolt.kit import Kit
 
@@ -232,27 +237,30 @@ def _plain_run(folder, name, text, written=None):
     return [np.loadtxt(folder / f"{part}.txt") for part in written or (name,)]
 
 
-# --- Enabling ramp held back ---------------------------------------------------------
+# --- Enable from the settled state ---------------------------------------------------
 
-def test_enabling_ramp_starts_half_its_length_late():
-    base, shape = characterize.ramp(2e-9, 1.8, 0.0, characterize.lead_of(_group("TE_B_enable_negative")))
-    times = [base[index] + 1e-9 * shape[index] for index in range(0, len(base), 2)]
-    levels = [base[index] + 1e-9 * shape[index] for index in range(1, len(base), 2)]
-    assert times == pytest.approx([0.0, 2.5e-9, 2.75e-9, 3e-9, 3.25e-9, 3.5e-9])
-    assert levels == pytest.approx([1.8, 1.8, 1.35, 0.9, 0.45, 0.0])
-    assert characterize.lead_of(_group(DISABLE)) == characterize.lead_of(cells.cell("mv_inv_wp1").groups[0]) == 0.0
+def test_enable_deck_holds_the_output_until_its_ramp(kit):
+    """The pull is on at the operating point and lets go as the ramp leaves its level, in every block."""
+    points = [{"state": level, "levels": {"A": level}, "rising": False, "slew": 0.1, "load": 0.005} for level in (0, 1)]
+    (_, deck), = characterize.timing_decks(kit, EBUFN, _group("TE_B_enable_negative"), BASE, points)
+    start = characterize.RAMP_START
+    assert f"vpullgate pullgate 0 pwl(0 1m {characterize.PULL_RELEASE[0]:g} 1m {start:g} 0)" in deck.text
+    assert characterize.PULL_RELEASE[1] == start
+    assert re.findall(r"^alter vpreset dc = (\S+)$", deck.text, re.M) == ["1.8", "0"]
+    base, shape = characterize.ramp(start, 1.8, 0.0)
+    assert (base[2], shape[2], base[3]) == (start, 0.0, 1.8)
 
 
-def _plain_enable(kit, folder, corner, slew, load, lead):
-    """Delay in s of TE_B falling with A = 1 from a plain deck on a fixed 2 ps step.
+def _unsettled_enable(kit, folder, corner, slew, load):
+    """Delay in s of TE_B falling with A = 1 from a plain deck of the earlier fixture, on a fixed 2 ps step.
 
-    Z is pulled low from the disabled cell's operating point through 1 mS from 0.46 ns to 1.93 ns and let go by
-    1.96 ns. The ramp starts lead times its length after 2 ns.
+    The operating point is solved with Z floating, Z is pulled low through 1 mS from 0.46 ns to 1.93 ns and let go by
+    1.96 ns, and the ramp starts half its length after 2 ns.
     """
     models = "\n".join(kit.section(corner.process))
     vdd, ramp = corner.vdd, slew / 0.6 * 1e-9
-    start = 2e-9 + lead * ramp
-    text = f"""* second deck: mv_ebufn enable of Z after the pull lets go, A high
+    start = 2e-9 + 0.5 * ramp
+    text = f"""* second deck: mv_ebufn enable of Z after a short pull, A high
 {models}
 .include {EBUFN.netlist}
 .temp {corner.temp}
@@ -281,21 +289,20 @@ quit
     return reached - crossed
 
 
-def test_enable_against_plain_deck_at_a_slow_hot_point(kit, tmp_path):
-    """At ss_125C_1v40 and 6.28 ns the floating output drifts on leakage before a held-back ramp; the product's
-    point lies within 2 % or 1 ps of a plain deck with the same lead, and the lead moves the delay past that."""
-    corner, slew, load = corners.parse("ss_125C_1v40"), 6.27782, 0.00769443
-    group = _group("TE_B_enable_negative")
+def test_enable_from_the_settled_state_at_a_slow_hot_point(kit, tmp_path):
+    """At ss_125C_1v40, 3.60 ns and 3.44 fF the product's point lies within 2 % or 1 ps of the bench's settled deck,
+    and the earlier fixture, whose driver starts with a charged inner node, leaves both by more than the bound."""
+    corner, slew, load = corners.parse("ss_125C_1v40"), 3.60, 0.00344
     points = [{"state": 1, "levels": {"A": 1}, "rising": False, "slew": slew, "load": load}]
-    (_, deck), = characterize.timing_decks(kit, EBUFN, group, corner, points)
-    results, errors = _runner(tmp_path / "build").run([deck])
+    (_, deck), = characterize.timing_decks(kit, EBUFN, _group("TE_B_enable_negative"), corner, points)
+    settled = tristate.enable_deck(kit, EBUFN, corner, [tristate.EnablePoint(1, slew, load)])
+    results, errors = _runner(tmp_path / "build").run([deck, settled])
     assert not errors, errors
-    written = results[deck.name][0]["delay"]
-    held_back = _plain_enable(kit, tmp_path, corner, slew, load, characterize.ENABLE_LEAD)
-    at_once = _plain_enable(kit, tmp_path, corner, slew, load, 0.0)
-    print(f"product {written * 1e12:.2f} ps, plain deck {held_back * 1e12:.2f} ps held back, {at_once * 1e12:.2f} ps at once")
-    assert abs(written - held_back) <= max(0.02 * abs(held_back), 1e-12)
-    assert abs(at_once - held_back) > max(0.02 * abs(held_back), 1e-12)
+    written, second = results[deck.name][0]["delay"], results[settled.name][0]["delay"]
+    unsettled = _unsettled_enable(kit, tmp_path, corner, slew, load)
+    print(f"product {written * 1e12:.2f} ps, settled deck {second * 1e12:.2f} ps, earlier fixture {unsettled * 1e12:.2f} ps")
+    assert abs(written - second) <= max(0.02 * abs(second), 1e-12)
+    assert abs(unsettled - second) > max(0.05 * abs(second), 2e-12)
 
 
 # --- Disable measurement against a plain deck -----------------------------------------
@@ -423,3 +430,40 @@ def test_disable_transitions_written_as_zero(kit):
 def test_closure_still_judges_the_a_arc(kit):
     with pytest.raises(liberty.LibertyError, match="mv_ebufn A_positive rise_transition reaches 100"):
         liberty.closure([_ebufn_entry({"A_positive": 100.0})], BASE)
+
+
+# --- Planted fault ------------------------------------------------------------------
+
+FAULT = """
+import json, sys
+from mivolt import cells, characterize, corners, spice
+from mivolt.kit import Kit
+cell = cells.cell("mv_ebufn")
+group = next(group for group in cell.groups if group.timing_type == "three_state_enable")
+points = [{"state": 1, "levels": {"A": 1}, "rising": False, "slew": 3.60, "load": 0.00344}]
+(_, deck), = characterize.timing_decks(Kit(), cell, group, corners.parse("ss_125C_1v40"), points)
+results, failed = spice.Runner(sys.argv[1], jobs=1, progress=False).run([deck])
+print(json.dumps(failed or results[deck.name][0]))
+"""
+
+
+def test_unsettled_fault_fails_the_settled_bench_point(kit, tmp_path):
+    """With tests/faults/enable_unsettled.patch applied to a copy, the product's enable point at ss_125C_1v40 (A = 1,
+    3.60 ns, 3.44 fF) leaves the settled deck by more than five times the bound; without it, the same point is inside
+    (test above)."""
+    copy = tmp_path / "copy"
+    for folder in ("mivolt", "templates", "cells", "reports"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "enable_unsettled.patch")], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    run = subprocess.run([sys.executable, "-c", FAULT, str(tmp_path / "build")], cwd=copy, capture_output=True, text=True,
+                         env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert run.returncode == 0, run.stderr[-2000:]
+    planted = json.loads(run.stdout.splitlines()[-1])
+    assert "delay" in planted, planted
+    settled = tristate.enable_deck(kit, EBUFN, corners.parse("ss_125C_1v40"), [tristate.EnablePoint(1, 3.60, 0.00344)])
+    results, failed = _runner(tmp_path / "second").run([settled])
+    assert not failed, failed
+    second = results[settled.name][0]["delay"]
+    assert abs(planted["delay"] - second) > 5 * max(0.05 * abs(second), 2e-12)

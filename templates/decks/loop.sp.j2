@@ -9,7 +9,6 @@
 let cap = {{ deck.step_floor }} * sqrt(({{ delay }} * {{ deck.share }} + {{ deck.floor }} + abs({{ delay }} * {{ deck.share }} - {{ deck.floor }})) / 2 / {{ deck.floor }})
 {%- endmacro %}
 {% macro points(deck, block, measures, prepare=none, arm=none) %}
-{% set span = ("(1 + " ~ deck.lead ~ ") * ramps[at]") if deck.lead else "ramps[at]" %}
 
 * points {{ block.offset + 1 }} to {{ block.offset + block.count }}: {{ deck.related }} {{ block.into }}{% for pin, volts in block.levels.items() %}, {{ pin }} at {{ volts }} V{% endfor %}
 
@@ -99,7 +98,7 @@ while index <= {{ block.count }}
   set widened = 0
   set done = 0
   while $done = 0
-    let stop = {{ deck.start }} + {{ span }} + 5 * $total
+    let stop = {{ deck.start }} + ramps[at] + 5 * $total
     let step = $outslew / {{ deck.steps }}
     {{ cap(deck, '$delayed') }}
     if step > cap
@@ -120,7 +119,7 @@ while index <= {{ block.count }}
 
       * a window that ends within five measured delays plus slews runs again at the measured ones
       let sum = abs(delay) + transition
-      if stop - {{ deck.start }} - {{ span }} < 5 * sum
+      if stop - {{ deck.start }} - ramps[at] < 5 * sum
         if $widened = 0
           set widened = 1
           set done = 0

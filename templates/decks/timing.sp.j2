@@ -11,11 +11,11 @@ xdut {{ deck.nodes | join(" ") }} {{ deck.cell }}
 cload {{ deck.watch }} 0 {{ deck.blocks[0].first_load }}
 {% if deck.preset %}
 
-* an enabled output starts at the other rail: from the operating point of the disabled cell,
-* a pull drives it there and lets go before the edge, so the output and the driver's inner
-* nodes start as in signoff's own enable decks
+* an enabled output starts from the disabled cell's steady state at the other rail: a pull holds
+* it there through the operating point, so the driver's inner nodes settle, and lets go as the
+* enabling ramp starts
 vpreset preset 0 {{ deck.blocks[0].preset }}
-vpullgate pullgate 0 pwl(0 0 {{ deck.pull_on[0] }} 0 {{ deck.pull_on[1] }} 1m {{ deck.pull_off[0] }} 1m {{ deck.pull_off[1] }} 0)
+vpullgate pullgate 0 pwl(0 1m {{ deck.release[0] }} 1m {{ deck.release[1] }} 0)
 bpull {{ deck.watch }} 0 i=v(pullgate)*(v({{ deck.watch }})-v(preset))
 {% endif %}
 

@@ -142,6 +142,12 @@ patch = "tests/faults/law_crossover_exchange.patch"
 fails = "spec:crossover"
 
 [[fault]]
+name = "unsettled_enable"
+patch = "tests/faults/enable_unsettled.patch"
+build = ".venv/bin/python -m mivolt library ss_125C_1v40 --cells mv_ebufn"
+fails = "spec:enable_settled"
+
+[[fault]]
 name = "separable_step_excess"
 patch = "tests/faults/derate_separable.patch"
 fails = "spec:step_excess"
