@@ -91,21 +91,25 @@ def _law_domain(chosen, written):
 
 
 # Enable points held against the settled state: the slow hot delay and the cold transitions that a driver
-# started from an unsettled inner node wrote fast
+# started from an unsettled inner node wrote fast, and the points where signoff's own enable decks, which start
+# from such a node, disagree with the tables (signoff/pending, 'tool:' rows)
 ENABLE_POINTS = (("ss_125C_1v40", "1", "3.60", "0.00344"),
+                 ("ss_125C_1v40", "1", "2.47879", "0.00495827"),
                  ("tt_n40C_1v10", "1", "13.1706", "0.0032537"),
                  ("tt_n40C_1v10", "0", "13.1706", "0.0032537"))
 
 
 def _enable_domain(chosen, built, holds):
-    """corners and reason lines of the enable row: the corners of its points, whose libraries must hold mv_ebufn."""
-    names = list(dict.fromkeys(point[0] for point in ENABLE_POINTS))
+    """corners and reason lines of the enable row: the configuration's corners that hold a point, whose libraries
+    must hold mv_ebufn."""
+    names = [name for name in dict.fromkeys(point[0] for point in ENABLE_POINTS) if corners.parse(name) in chosen]
+    if not names:
+        raise ConfigureError("no enable point lies at a corner of the configuration")
     if lacking := [name for name in names if corners.parse(name) not in built or "mv_ebufn" not in holds(corners.parse(name))]:
         raise ConfigureError(f"the enable row is judged at {_names(lacking)}, whose library is not built with mv_ebufn")
-    if unknown := [name for name in names if corners.parse(name) not in chosen]:
-        raise ConfigureError(f"the enable row's corner {_names(unknown)} is no corner of the configuration")
-    return _corner_lines(names, "the enable points were chosen where an unsettled start wrote the tables past the bound; "
-                                "the bench judges the corners of its points")
+    return _corner_lines(names, "the enable points lie where an unsettled start of the driver wrote the tables past the "
+                                "bound, or where signoff's own enable decks disagree with them; the bench judges the "
+                                "corners of its points")
 
 
 # Unseen corners that the CI step derate rows must hold

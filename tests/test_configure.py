@@ -146,10 +146,12 @@ def test_enable_row_refused_where_its_library_lacks_the_driver(monkeypatch, lack
         configure._enable_domain(every, built, _held(**lacking))
 
 
-def test_enable_row_refused_at_a_corner_outside_the_configuration(monkeypatch):
-    monkeypatch.setattr(configure, "ENABLE_POINTS", (("ss_125C_1v40", "1", "3.60", "0.00344"),))
-    with pytest.raises(ConfigureError, match="corner ss_125C_1v40 is no corner of the configuration"):
-        configure._enable_domain(EVERY, [*EVERY, corners.parse("ss_125C_1v40")], _held())
+def test_enable_row_takes_the_corners_of_the_configuration(monkeypatch):
+    monkeypatch.setattr(configure, "ENABLE_POINTS", (("ss_125C_1v40", "1", "3.60", "0.00344"),
+                                                     ("fs_125C_1v10", "0", "1.5", "0.004")))
+    assert _corners(configure._enable_domain(EVERY, EVERY, _held())) == ["fs_125C_1v10"]
+    with pytest.raises(ConfigureError, match="no enable point lies at a corner of the configuration"):
+        configure._enable_domain(EVERY[:3], EVERY[:3], _held())
 
 
 def test_cells_held_follow_the_committed_grids():
