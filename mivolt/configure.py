@@ -93,10 +93,21 @@ def _law_domain(chosen, written):
 # Enable points held against the settled state: the slow hot delay and the cold transitions that a driver
 # started from an unsettled inner node wrote fast, and the points where signoff's own enable decks, which start
 # from such a node, disagree with the tables (signoff/pending, 'tool:' rows)
-ENABLE_POINTS = (("ss_125C_1v40", "1", "3.60", "0.00344"),
-                 ("ss_125C_1v40", "1", "2.47879", "0.00495827"),
+ENABLE_POINTS = (("ss_125C_1v40", "1", "3.60",    "0.00344"),
                  ("tt_n40C_1v10", "1", "13.1706", "0.0032537"),
-                 ("tt_n40C_1v10", "0", "13.1706", "0.0032537"))
+                 ("tt_n40C_1v10", "0", "13.1706", "0.0032537"),
+                 ("ss_125C_1v40", "1", "2.47879", "0.00495827"),
+                 ("tt_025C_1v20", "1", "4.58568", "0.00363154"),
+                 ("tt_125C_1v10", "1", "5.14973", "0.00400938"),
+                 ("ss_125C_1v20", "1", "5.22023", "0.00363154"),
+                 ("ss_025C_1v10", "1", "7.96994", "0.0032537"),
+                 ("ff_125C_1v20", "1", "3.73961", "0.0136656"),
+                 ("ff_125C_1v20", "1", "3.09054", "0.0100774"),
+                 ("ff_n40C_1v10", "0", "5.71377", "0.00400938"),
+                 ("sf_n40C_1v40", "1", "5.14973", "0.00363154"),
+                 ("sf_125C_1v40", "1", "3.45759", "0.00400938"),
+                 ("sf_025C_1v10", "0", "4.58568", "0.00363154"),
+                 ("fs_125C_1v20", "1", "2.35644", "0.00769443"))
 
 
 def _enable_domain(chosen, built, holds):

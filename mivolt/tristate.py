@@ -77,11 +77,8 @@ def _disable_tables(output, where):
     return found
 
 
-def read_figures(path, name, disable=True):
-    """Figures of one three-state cell of a Liberty file: Z capacitance and, where written, the disable delay by slew.
-
-    While the disable part is not built (disable False) the library must hold no disable group.
-    """
+def _three_state_pin(path, name):
+    """(pin group, its name for messages) of the three-state pin of one cell of a Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise TristateError(f"no library {path}")
@@ -96,6 +93,15 @@ def read_figures(path, name, disable=True):
     if output is None:
         raise TristateError(f"{name} in {path} has no three-state pin")
     where = f"{name} pin {_text(output.args[0])} in {path}"
+    return output, where
+
+
+def read_figures(path, name, disable=True):
+    """Figures of one three-state cell of a Liberty file: Z capacitance and, where written, the disable delay by slew.
+
+    While the disable part is not built (disable False) the library must hold no disable group.
+    """
+    output, where = _three_state_pin(path, name)
     try:
         rise, fall = float(output["rise_capacitance"]), float(output["fall_capacitance"])
     except (TypeError, ValueError):
@@ -115,34 +121,16 @@ def read_figures(path, name, disable=True):
     return Figures(rise, fall, tables["cell_rise"][0], tables["cell_rise"][1], tables["cell_fall"][1])
 
 
-def _enable_group(output, where):
+def read_enable(path, name):
+    """{table name: (slews, loads, values)} of the enable group of one three-state cell of a Liberty file."""
+    output, where = _three_state_pin(path, name)
     enable = [timing for timing in output.get_groups("timing") if _text(timing["timing_type"]) == "three_state_enable"]
     if len(enable) != 1:
         raise TristateError(f"{where}: {len(enable)} three_state_enable groups, one expected (a group that misses its "
                             "bound between grid points is left out of the library and listed on signoff/pending)")
-    return enable[0]
-
-
-def read_enable(path, name):
-    """{table name: (slews, loads, values)} of the enable group of one three-state cell of a Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise TristateError(f"no library {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except (LibertyParserError, UnicodeDecodeError) as error:
-        raise TristateError(f"{path} cannot be read: {' '.join(str(error).split())[:200]}") from None
-    cell = next((group for group in library.get_groups("cell") if _text(group.args[0]) == name), None)
-    if cell is None:
-        raise TristateError(f"{path} has no cell {name}")
-    output = next((pin for pin in cell.get_groups("pin") if pin["three_state"] is not None), None)
-    if output is None:
-        raise TristateError(f"{name} in {path} has no three-state pin")
-    where = f"{name} pin {_text(output.args[0])} in {path}"
-    enable = _enable_group(output, where)
     found = {}
     for table_name in (*ENABLE_TABLES[1], *ENABLE_TABLES[0]):
-        tables = enable.get_groups(table_name)
+        tables = enable[0].get_groups(table_name)
         if len(tables) != 1:
             raise TristateError(f"{where}: the enable group holds {len(tables)} {table_name} tables")
         slews = _axis(tables[0], "index_1", f"{where} {table_name}")
@@ -425,19 +413,26 @@ def measure(kit, cell, corner, library, runner, disable=None):
 
 # --- Bench ------------------------------------------------------------------------------------
 
+BENCH_ERRORS = (TristateError, KitError, corners.CornerError, spice.SpiceError, characterize.CharacterizeError,
+                twins.TwinError)
+
+
+def _cell_and_corner(kit, arguments):
+    """(cell, corner) of a bench: the set's three-state cell at $SIGNOFF_CORNER, or else at --corner."""
+    name = os.environ.get("SIGNOFF_CORNER") or arguments.corner
+    if not name:
+        raise TristateError("SIGNOFF_CORNER is not set and no --corner is given")
+    corner = corners.parse(name)
+    if arguments.set == "twins":
+        return twins.twin(kit, "ebufn_2"), twins.shipped_corner(kit, name)
+    return cells.cell("mv_ebufn"), corner
+
+
 def bench_tristate(arguments):
     """Figures of the three-state cell of a set at $SIGNOFF_CORNER, in the form signoff reads."""
     try:
         kit = Kit()
-        name = os.environ.get("SIGNOFF_CORNER") or arguments.corner
-        if not name:
-            raise TristateError("SIGNOFF_CORNER is not set and no --corner is given")
-        corner = corners.parse(name)
-        if arguments.set == "twins":
-            cell = twins.twin(kit, "ebufn_2")
-            corner = twins.shipped_corner(kit, name)
-        else:
-            cell = cells.cell("mv_ebufn")
+        cell, corner = _cell_and_corner(kit, arguments)
         library = arguments.library or liberty.library_path(ROOT / "build", arguments.set, corner)
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "tristate" / arguments.set / corner.name)
         found = measure(kit, cell, corner, library, spice.Runner(folder, 1, progress=False))
@@ -447,8 +442,7 @@ def bench_tristate(arguments):
                 kit_delays = kit_disable(kit, cell.twin, corner.name, found["disable_slew_ns"])
                 found["kit_disable_rise_ns"] = kit_delays["cell_rise"]
                 found["kit_disable_fall_ns"] = kit_delays["cell_fall"]
-    except (TristateError, KitError, corners.CornerError, spice.SpiceError, characterize.CharacterizeError,
-            twins.TwinError) as error:
+    except BENCH_ERRORS as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     for key, value in found.items():
@@ -457,13 +451,11 @@ def bench_tristate(arguments):
 
 
 def bench_enable(arguments):
-    """The written enable tables of mv_ebufn at $SIGNOFF_CORNER against a deck that starts from the settled state."""
+    """The written enable tables of a set's three-state cell at $SIGNOFF_CORNER against a deck that starts from the
+    settled state."""
     try:
         kit = Kit()
-        name = os.environ.get("SIGNOFF_CORNER") or arguments.corner
-        if not name:
-            raise TristateError("SIGNOFF_CORNER is not set and no --corner is given")
-        corner = corners.parse(name)
+        cell, corner = _cell_and_corner(kit, arguments)
         points = []
         for given in arguments.points or []:
             where, level, slew, load = given
@@ -476,16 +468,15 @@ def bench_enable(arguments):
                 points.append(point)
         if not points:
             raise TristateError(f"no --point is given for {corner.name}")
-        cell = cells.cell("mv_ebufn")
-        library = arguments.library or liberty.library_path(ROOT / "build", "cells", corner)
+        library = arguments.library or liberty.library_path(ROOT / "build", arguments.set, corner)
         tables = read_enable(library, cell.name)
-        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "enable" / corner.name)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "enable" / arguments.set / corner.name)
         deck = enable_deck(kit, cell, corner, points)
         results, failed = spice.Runner(folder, 1, progress=False).run([deck], label="enable")
         if failed:
             raise TristateError("; ".join(failed.values()))
         found, where = enable_figures(tables, points, results[deck.name])
-    except (TristateError, KitError, corners.CornerError, spice.SpiceError, characterize.CharacterizeError) as error:
+    except BENCH_ERRORS as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     for key, value in found.items():
@@ -502,8 +493,9 @@ def add_parser(benches):
     command.add_argument("--library", type=Path, help="Liberty file (default: the set's library of the corner under build/lib)")
     command.set_defaults(handler=bench_tristate)
 
-    command = benches.add_parser("enable", help="the enable tables of mv_ebufn against a deck that starts from the "
-                                                "settled state")
+    command = benches.add_parser("enable", help="the enable tables of the three-state cell against a deck that starts "
+                                                "from the settled state")
+    command.add_argument("--set", choices=("cells", "twins"), default="cells", help="own cell or kit twin")
     command.add_argument("--point", dest="points", nargs=4, action="append", metavar=("CORNER", "A", "SLEW", "LOAD"),
                          help="a point to judge at that corner: data level, TE_B slew in ns, Z load in pF")
     command.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER)")

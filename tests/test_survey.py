@@ -204,6 +204,19 @@ def test_no_corner_within_the_bound_fails(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
+def test_arcs_open_only_on_tool_rows_leave_the_medians(tmp_path):
+    """An arcs item that fails only because signoff's own deck is wrong, listed under 'tool:', keeps the survey."""
+    folder = tmp_path / "signoff"
+    shutil.copytree(HAND, folder)
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["arcs"] = {"status": "open", "items": [
+        {"name": "inv_1/tt_025C_1v80/delay/A-Y/rise", "status": "pass"},
+        {"name": "ebufn_2/tt_025C_1v80/slew/TE_B-Z/rise", "status": "fail", "pending": "tool: signoff's deck"}]}
+    (folder / "report.json").write_text(json.dumps(report))
+    [corner] = survey.survey(folder, _configuration(tmp_path, ["tt_025C_1v80"]))
+    assert corner.median == pytest.approx(10.05)
+
+
 # --- Bad input -----------------------------------------------------------------------
 
 def _json(change):
@@ -253,6 +266,12 @@ BAD = {
     "arcs failed":       (_json(lambda report: report["checks"]["arcs"].update(status="fail")),
                           "arcs did not pass, and the medians stand only on libraries that pass signoff's other checks"),
     "arcs not run":      (_json(lambda report: report["checks"].pop("arcs")), "signoff did not run arcs"),
+    "arcs open, own row": (_json(lambda report: report["checks"]["arcs"].update(status="open", items=[
+                              {"name": "ebufn_2/tt_025C_1v80/delay/TE_B-Z/rise", "status": "fail", "pending": "tool: x"},
+                              {"name": "inv_1/tt_025C_1v80/delay/A-Y/rise", "status": "fail", "pending": "not built"}])),
+                          "arcs did not pass"),
+    "arcs open, none":   (_json(lambda report: report["checks"]["arcs"].update(status="open", items=[])),
+                          "arcs did not pass"),
     "no table":          (lambda folder: (folder / TABLE.format("tt_025C_1v80")).unlink(),
                           "reference.tt_025C_1v80.csv is missing, but the report holds a kit median for tt_025C_1v80"),
     "empty table":       (_csv(lambda text: ""), "reference.tt_025C_1v80.csv is empty"),

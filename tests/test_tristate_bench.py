@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mivolt import cells, characterize, corners, liberty, spice, tristate
+from mivolt import cells, characterize, corners, liberty, spice, tristate, twins
 from mivolt.cli import main
 from mivolt.grid import Grid
 from mivolt.kit import Kit
@@ -311,8 +311,8 @@ def test_bench_against_the_library(kit, built, tmp_path):
 
 # --- Bench command ------------------------------------------------------------------
 
-def _bench(arguments, capsys):
-    code = main(["bench", "tristate", *arguments])
+def _bench(arguments, capsys, bench="tristate"):
+    code = main(["bench", bench, *arguments])
     shown = capsys.readouterr()
     assert code == 1 and shown.out == "", (code, shown.out)
     lines = shown.err.splitlines()
@@ -466,12 +466,7 @@ def test_read_enable_without_the_cell_refused(kit, tmp_path):
 
 
 def _enable_bench(arguments, capsys):
-    code = main(["bench", "enable", *arguments])
-    shown = capsys.readouterr()
-    assert code == 1 and shown.out == "", (code, shown.out)
-    lines = shown.err.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error: "), shown.err
-    return lines[0]
+    return _bench(arguments, capsys, "enable")
 
 
 def test_enable_bench_without_a_corner_fails(capsys):
@@ -517,3 +512,24 @@ def test_enable_bench_against_the_library(kit, libraries, tmp_path, capsys):
     # A=1 rises and A=0 falls, and the two delays differ by more than the bound, so a swapped edge shows
     rise, fall = (row["delay"] / 1e-9 for row in results[deck.name])
     assert abs(rise - fall) > max(_bound(rise), _bound(fall))
+
+
+def test_enable_deck_of_the_twin_against_its_timing_deck(kit, tmp_path, capsys):
+    """ebufn_2 on the kit's subcircuit, both levels of A at one point: the bench's deck within 2 % or 1 ps of the
+    library's timing deck."""
+    twin = twins.twin(kit, "ebufn_2")
+    group = next(group for group in twin.groups if group.timing_type == "three_state_enable")
+    points = [{"state": level, "levels": {"A": level}, "rising": False, "slew": SLOW, "load": 0.0106732} for level in (0, 1)]
+    (_, timing), = characterize.timing_decks(kit, twin, group, BASE, points)
+    settled = tristate.enable_deck(kit, twin, BASE, [tristate.EnablePoint(level, SLOW, 0.0106732) for level in (0, 1)])
+    results, failed = _runner(tmp_path / "build").run([timing, settled])
+    assert not failed, failed
+    for mine, second in zip(results[timing.name], results[settled.name], strict=True):
+        for name in ("delay", "transition"):
+            assert abs(mine[name] - second[name]) <= max(0.02 * abs(second[name]), 1e-12), (name, mine, second)
+
+
+def test_enable_bench_of_the_twin_at_a_corner_the_kit_does_not_ship_fails(capsys):
+    error = _enable_bench(["--set", "twins", "--corner", "tt_n40C_1v10", "--point", "tt_n40C_1v10", "1", "0.1", "0.004"],
+                          capsys)
+    assert "ships no" in error

@@ -59,7 +59,8 @@ unit = "%"
 [[bench]]
 name = "enable"
 cell = "mv_ebufn"
-command = ".venv/bin/python -m mivolt bench enable{% for point in enable_points %} --point {{ point | join(" ") }}{% endfor %}"
+command = """.venv/bin/python -m mivolt bench enable{% for point in enable_points %} \
+    --point {{ point | join(" ") }}{% endfor %}"""
 
 [[spec]]
 name = "enable_settled"

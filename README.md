@@ -59,6 +59,7 @@ The package is run as `python -m mivolt` from the virtual environment.
 | `bench release`                  | the release build from an empty cache: wall time, points per core-second  |
 | `bench map [--library LIB]`      | map paths/decoder.v onto a library, count its cells, time it in OpenSTA   |
 | `bench tristate [--set twins]`   | Z capacitance of a library against a second simulation                    |
+| `bench enable --point ...`       | the enable tables of mv_ebufn against a deck that starts settled          |
 | `bench law`                      | the device law's held-out points and crossings simulated again            |
 | `derate steps --phase 1\|2`      | step derate: training runs, model and domain; then the unseen corners     |
 | `bench derate`                   | the step derate at an unseen corner against direct step responses         |
