@@ -583,7 +583,7 @@ mv_ebufn and its twin ebufn_2 brought the three-state arcs. signoff 1.6c writes 
 the disable arc took a definition of its own (datasheet section 4), and a bench holds the figures that signoff does
 not re-simulate against second simulations. Cases D1 to D6 were raised by a review that had only the requirements
 and the plan and ran single-point ngspice decks and one OpenSTA run. Cases D7 to D9 were raised by the grid and
-survey runs of the delivery, after the review.
+survey runs of the delivery, after the review, and case D10 by a check of the tables from the settled state.
 
 .. list-table::
    :header-rows: 1
@@ -670,9 +670,15 @@ survey runs of the delivery, after the review.
        ss_100C_1v40 (4.872 ns, 3.02 fF, A = 1) was 608.6 ps against signoff's 666.2 ps, and the survey's arcs check
        failed on it.
      - high
-     - The pull acts from 0.43 ns to 1.93 ns after a free operating point, and the ramp starts at 2 ns, as in
-       signoff's decks; the same point gives 665.8 ps.
+     - Replaced by D10.
      - signoff arcs items of mv_ebufn and ebufn_2 in CI and in the survey
+     - yes
+   * - D10
+     - A free operating point and short pull left the driver's inner node charged: enable tables 10.3 bounds
+       fast.
+     - high
+     - Z held from the operating point to the ramp; disagreeing signoff items stand under 'tool:'.
+     - enable_settled row and fault
      - yes
 
 9 Engine cost
@@ -855,9 +861,8 @@ plan. Cases S1 and S2 were raised by the study's own runs, and case S3 by the si
        signoff's enable deck lets Z float for half the ramp before the TE_B ramp starts, and the floating Z drifts on
        leakage at 125 C, while the enable deck started its ramp at once.
      - high
-     - The enabling ramp starts half its own length after the pull lets go, as in signoff's decks: -68.25 ps.
-     - tests/test_tristate.py (a plain deck with and without the lead at that point), signoff run
-       signoff/cells_ci.toml
+     - Replaced by D10.
+     - signoff run signoff/cells_ci.toml
      - yes
 
 11 Corner set
@@ -1033,10 +1038,9 @@ C10 by the test suite on the new grids.
        small' at the third corner of the ramp (TE_B falling, A = 1, 39.6 fF), while the library's deck of the same
        points runs.
      - low
-     - None found in the reference. The sample keeps 18.3712 ns, the last slew of the earlier grid, for that group,
-       and the case at 13.1706 ns stands as an expected failure, listed on signoff/pending.
+     - The reference runs there since D10, within the engine's bound.
      - tests/test_engine.py (the reference at the last enable slew of the tt base)
-     - no
+     - yes
 
 13 Device law
 =============

@@ -111,16 +111,20 @@ ENABLE_POINTS = (("ss_125C_1v40", "1", "3.60",    "0.00344"),
 
 
 def _enable_domain(chosen, built, holds):
-    """corners and reason lines of the enable row: the configuration's corners that hold a point, whose libraries
-    must hold mv_ebufn."""
+    """corners and reason lines of the enable row: the configuration's built corners that hold a point, whose
+    libraries must hold mv_ebufn."""
     names = [name for name in dict.fromkeys(point[0] for point in ENABLE_POINTS) if corners.parse(name) in chosen]
-    if not names:
-        raise ConfigureError("no enable point lies at a corner of the configuration")
-    if lacking := [name for name in names if corners.parse(name) not in built or "mv_ebufn" not in holds(corners.parse(name))]:
-        raise ConfigureError(f"the enable row is judged at {_names(lacking)}, whose library is not built with mv_ebufn")
-    return _corner_lines(names, "the enable points lie where an unsettled start of the driver wrote the tables past the "
-                                "bound, or where signoff's own enable decks disagree with them; the bench judges the "
-                                "corners of its points")
+    kept = [name for name in names if corners.parse(name) in built]
+    if lacking := [name for name in kept if "mv_ebufn" not in holds(corners.parse(name))]:
+        raise ConfigureError(f"the enable row is judged at {_names(lacking)}, whose library does not hold mv_ebufn")
+    if not kept:
+        raise ConfigureError("no enable point lies at a built corner of the configuration")
+    reasons = ["the enable points lie where an unsettled start of the driver wrote the tables past the bound, or where "
+               "signoff's own enable decks disagree with them; the bench judges the corners of its points"]
+    if left := [name for name in names if name not in kept]:
+        reasons.append(f"{_names(left)} {'has' if len(left) == 1 else 'have'} no library yet and "
+                       f"{'stands' if len(left) == 1 else 'stand'} on signoff/pending")
+    return _corner_lines(kept, "; ".join(reasons))
 
 
 # Unseen corners that the CI step derate rows must hold

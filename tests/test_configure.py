@@ -129,29 +129,31 @@ def test_reason_of_two_corners_lacking_cells():
 
 
 def test_enable_row_is_judged_at_the_corners_of_its_points(kit):
-    for name in ("cells_ci", "cells"):
+    every = list(dict.fromkeys(point[0] for point in configure.ENABLE_POINTS))
+    for name, judged in (("cells_ci", ["ss_125C_1v40", "tt_n40C_1v10"]), ("cells", every)):
         data = _read(name, kit)
         (row,) = [row for row in data["spec"] if row["figure"] == "enable.enable_excess"]
-        assert row["max"] == 1.0 and row["corners"] == ["ss_125C_1v40", "tt_n40C_1v10"]
+        assert row["max"] == 1.0 and row["corners"] == judged
         (bench,) = [bench for bench in data["bench"] if bench["name"] == "enable"]
         assert bench["command"].count("--point ") == len(configure.ENABLE_POINTS)
 
 
-@pytest.mark.parametrize("lacking, built", [({"ss_125C_1v40": ("mv_ebufn",)}, EVERY), ({}, EVERY[:1])])
-def test_enable_row_refused_where_its_library_lacks_the_driver(monkeypatch, lacking, built):
-    monkeypatch.setattr(configure, "ENABLE_POINTS", (("ss_125C_1v40", "1", "3.60", "0.00344"),))
-    every = [*EVERY, corners.parse("ss_125C_1v40")]
-    built = [*built, corners.parse("ss_125C_1v40")] if lacking else built
-    with pytest.raises(ConfigureError, match="judged at ss_125C_1v40, whose library is not built with mv_ebufn"):
-        configure._enable_domain(every, built, _held(**lacking))
+def test_enable_row_refused_where_its_library_lacks_the_driver(monkeypatch):
+    monkeypatch.setattr(configure, "ENABLE_POINTS", (("fs_125C_1v10", "1", "3.60", "0.00344"),))
+    with pytest.raises(ConfigureError, match="judged at fs_125C_1v10, whose library does not hold mv_ebufn"):
+        configure._enable_domain(EVERY, EVERY, _held(fs_125C_1v10=("mv_ebufn",)))
 
 
-def test_enable_row_takes_the_corners_of_the_configuration(monkeypatch):
+def test_enable_row_takes_the_built_corners_of_the_configuration(monkeypatch):
     monkeypatch.setattr(configure, "ENABLE_POINTS", (("ss_125C_1v40", "1", "3.60", "0.00344"),
-                                                     ("fs_125C_1v10", "0", "1.5", "0.004")))
-    assert _corners(configure._enable_domain(EVERY, EVERY, _held())) == ["fs_125C_1v10"]
-    with pytest.raises(ConfigureError, match="no enable point lies at a corner of the configuration"):
-        configure._enable_domain(EVERY[:3], EVERY[:3], _held())
+                                                     ("fs_125C_1v10", "0", "1.5", "0.004"),
+                                                     ("ff_025C_1v10", "1", "1.5", "0.004")))
+    assert _corners(configure._enable_domain(EVERY, EVERY, _held())) == ["fs_125C_1v10", "ff_025C_1v10"]
+    text = configure._enable_domain(EVERY, EVERY[:2], _held())
+    assert _corners(text) == ["ff_025C_1v10"]
+    assert tomllib.loads(text)["reason"].endswith("; fs_125C_1v10 has no library yet and stands on signoff/pending")
+    with pytest.raises(ConfigureError, match="no enable point lies at a built corner of the configuration"):
+        configure._enable_domain(EVERY, EVERY[:1], _held())
 
 
 def test_cells_held_follow_the_committed_grids():
