@@ -138,9 +138,10 @@ def responses(planned, results):
     return found
 
 
-def simulate(kit, chosen, points, runner, models=None, label="step responses"):
-    """{Corner: {(cell, group key, edge, load): ns}} of every point; DerateError naming each failed deck."""
-    loads = step_loads(chosen, points[0].process)
+def simulate(kit, chosen, points, runner, models=None, label="step responses", model=MODEL_FILE):
+    """{Corner: {(cell, group key, edge, load): ns}} of every point at the loads of model; DerateError naming each
+    failed deck."""
+    loads = step_loads(chosen, points[0].process, model)
     planned = {point: step_decks(kit, chosen, point, loads, models) for point in points}
     results, failed = runner.run([entry[-1] for entries in planned.values() for entry in entries], label=label)
     if failed:
@@ -653,7 +654,7 @@ def phase_two(kit, runner, model, domain_file):
         if not section:
             raise DerateError(f"{model} holds no cell edge of {process}")
         targets = unseen(kit, process)
-        direct = simulate(kit, cells.chosen(None), targets, runner, label=f"{process} unseen")
+        direct = simulate(kit, cells.chosen(None), targets, runner, label=f"{process} unseen", model=model)
         comparisons[process] = [compare(section, set(found.inside), corner, direct[corner]) for corner in targets]
     return entries, domains, comparisons
 
@@ -716,7 +717,8 @@ def bench_derate(arguments):
         kit = Kit()
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "derate" / corner.name)
         runner = spice.Runner(folder, 1, progress=False)
-        direct = simulate(kit, cells.chosen(None), [corner], runner, _signoff_models(), "step responses")[corner]
+        direct = simulate(kit, cells.chosen(None), [corner], runner, _signoff_models(), "step responses",
+                          arguments.model)[corner]
         result = compare(entries, set(found.inside), corner, direct)
     except (DerateError, KitError, corners.CornerError, spice.SpiceError, grid.GridError) as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)

@@ -47,13 +47,16 @@ class SurveyError(Exception):
     pass
 
 
-def _stands(check):
-    """Whether a check leaves the medians standing: it passed or had nothing to judge, or every item that it failed
-    stands on the pending list as a fault of signoff itself ('tool:'), with the project's own check in its place."""
+def _stands(name, check):
+    """Whether a check leaves the medians standing: it passed or had nothing to judge, or it is arcs and every item
+    that it failed stands on the pending list as a fault of signoff's own decks ('tool:'), with the project's own
+    check in its place."""
     if not isinstance(check, dict):
         return False
     if check.get("status") in JUDGED:
         return True
+    if name != "arcs":
+        return False
     missed = [item for item in check.get("items", ()) if not (isinstance(item, dict) and item.get("status") == "pass")]
     return (check.get("status") == "open" and bool(missed)
             and all(isinstance(item, dict) and str(item.get("pending", "")).startswith("tool:") for item in missed))
@@ -141,7 +144,7 @@ def read_report(path):
         if isinstance(report, dict) and "reference" in report.get("not_run", ()):
             raise SurveyError(f"{path}: signoff did not run the reference check (verdict {report.get('verdict')})")
         raise SurveyError(f"{path} holds no reference check")
-    if failed := [name for name, check in checks.items() if name != "reference" and not _stands(check)]:
+    if failed := [name for name, check in checks.items() if name != "reference" and not _stands(name, check)]:
         raise SurveyError(f"{path}: {', '.join(failed)} did not pass, and the medians stand only on libraries "
                           "that pass signoff's other checks")
     if skipped := [name for name in OTHERS if name not in checks]:

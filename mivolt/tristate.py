@@ -347,9 +347,10 @@ def enable_excess(written, settled):
     return max(shares, key=lambda pair: pair[0])
 
 
-def enable_figures(tables, points, rows):
+def enable_figures(tables, points, rows, slew_derate=1.0):
     """({figure: value}, worst table and point) of the written enable tables, read bilinearly, against the settled
-    deck's rows in order. The figures of the worst point are given beside the worst share."""
+    deck's rows in order, the transitions scaled by slew_derate_from_library as the library's are. The figures of the
+    worst point are given beside the worst share."""
     if len(rows) != len(points):
         raise TristateError(f"{len(rows)} settled enable results for {len(points)} points")
     worst = None
@@ -362,7 +363,7 @@ def enable_figures(tables, points, rows):
                 written.append(grid.bilinear(slews, loads, values, point.slew, point.load))
             except grid.GridError as error:
                 raise TristateError(f"{name} at {point.label}: {error}") from None
-        settled = (row["delay"] / NANO, row["transition"] / NANO)
+        settled = (row["delay"] / NANO, row["transition"] / NANO / slew_derate)
         share, quantity = enable_excess(written, settled)
         if worst is None or share > worst[0]:
             worst = (share, quantity, point, written, settled)
@@ -475,7 +476,8 @@ def bench_enable(arguments):
         results, failed = spice.Runner(folder, 1, progress=False).run([deck], label="enable")
         if failed:
             raise TristateError("; ".join(failed.values()))
-        found, where = enable_figures(tables, points, results[deck.name])
+        found, where = enable_figures(tables, points, results[deck.name],
+                                      characterize.header_of(kit, cell, corner).slew_derate)
     except BENCH_ERRORS as error:
         print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -102,8 +102,8 @@ def test_disable_groups_are_not_derated():
 
 
 def test_step_loads_are_the_committed_models_where_it_holds_the_section(model):
-    """The tt model keeps its loads when the base grid's differ (the enable group's base loads changed after the
-    model was fitted); sf, which it does not hold, takes its base grid's."""
+    """The tt model keeps its own loads where the base grid's differ (the enable group's); sf, which it does not
+    hold, takes its base grid's."""
     chosen = cells.chosen(None)
     loads = derate.step_loads(chosen, "tt")
     enable = ("mv_ebufn", "TE_B_enable_negative")

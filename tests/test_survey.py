@@ -272,6 +272,9 @@ BAD = {
                           "arcs did not pass"),
     "arcs open, none":   (_json(lambda report: report["checks"]["arcs"].update(status="open", items=[])),
                           "arcs did not pass"),
+    "liberty open, tool": (_json(lambda report: report["checks"]["liberty"].update(status="open", items=[
+                              {"name": "ebufn_2/tt_025C_1v80/present", "status": "fail", "pending": "tool: x"}])),
+                          "liberty did not pass"),
     "no table":          (lambda folder: (folder / TABLE.format("tt_025C_1v80")).unlink(),
                           "reference.tt_025C_1v80.csv is missing, but the report holds a kit median for tt_025C_1v80"),
     "empty table":       (_csv(lambda text: ""), "reference.tt_025C_1v80.csv is empty"),

@@ -357,8 +357,8 @@ def test_charge_current_from_the_written_capacitance(picofarads, refused):
 
 # --- Enable from the settled state ----------------------------------------------------
 
-ENABLE_SLEWS = (0.1, 0.2, 0.4)
-ENABLE_LOADS = (0.001, 0.002, 0.004)
+ENABLE_SLEWS = (0.1, 0.2, 0.5)
+ENABLE_LOADS = (0.001, 0.003, 0.004)
 ENABLE_DELAY = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [6.0, 10.0, 17.0]]) * 0.01
 
 
@@ -393,33 +393,43 @@ def test_enable_excess_takes_the_worse_quantity(written, quantity):
 
 
 def test_enable_figures_read_the_tables_off_the_grid():
-    """At 0.3 ns and 3 fF, in the last interval of both axes, OpenSTA's bilinear value is 0.1025 ns."""
-    point = tristate.EnablePoint(1, 0.3, 0.003)
-    figures, where = tristate.enable_figures(_enable_tables(), [point], [_settled(0.1025, 0.206)])
+    """At 0.275 ns and 3.25 fF, a quarter into the last interval of both axes, OpenSTA's bilinear value is
+    (5 + 0.25 * 4) + 0.25 * ((10 + 0.25 * 7) - (5 + 0.25 * 4)) = 7.4375 in hundredths of a ns. The slews and loads
+    have different ratios, so a table read with its axes swapped gives another value."""
+    point = tristate.EnablePoint(1, 0.275, 0.00325)
+    figures, where = tristate.enable_figures(_enable_tables(), [point], [_settled(0.074375, 2 * 0.074375 + 0.001)])
     assert figures["enable_excess"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["enable_written_ns"] == pytest.approx(0.1025)
-    figures, where = tristate.enable_figures(_enable_tables(), [point], [_settled(0.1025, 0.196)])
-    assert figures["enable_written_ns"] == pytest.approx(2 * 0.1025 + 0.001)
-    assert figures["enable_excess"] == pytest.approx(0.01 / (0.05 * 0.196))
+    assert figures["enable_written_ns"] == pytest.approx(0.074375)
+    figures, where = tristate.enable_figures(_enable_tables(), [point], [_settled(0.074375, 0.140)])
+    assert figures["enable_written_ns"] == pytest.approx(2 * 0.074375 + 0.001)
+    assert figures["enable_excess"] == pytest.approx((2 * 0.074375 + 0.001 - 0.140) / (0.05 * 0.140))
     assert where.startswith("rise_transition at TE_B fall, A=1")
+
+
+def test_enable_figures_scale_the_settled_transition_by_the_slew_derate():
+    point = tristate.EnablePoint(1, 0.275, 0.00325)
+    figures, _ = tristate.enable_figures(_enable_tables(), [point], [_settled(0.074375, 0.5 * (2 * 0.074375 + 0.001))],
+                                         slew_derate=0.5)
+    assert figures["enable_excess"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_enable_figures_take_the_table_of_the_data_level():
     """A=0 reads the fall tables, here three times the rise ones."""
-    point = tristate.EnablePoint(0, 0.3, 0.003)
-    figures, where = tristate.enable_figures(_enable_tables(3.0), [point], [_settled(3 * 0.1025, 3 * 0.206)])
+    point = tristate.EnablePoint(0, 0.275, 0.00325)
+    figures, where = tristate.enable_figures(_enable_tables(3.0), [point],
+                                             [_settled(3 * 0.074375, 3 * (2 * 0.074375 + 0.001))])
     assert figures["enable_excess"] == pytest.approx(0.0, abs=1e-9)
     assert where.startswith("cell_fall at TE_B fall, A=0")
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_enable_figures_take_the_worst_point(order):
-    points = [tristate.EnablePoint(1, 0.1, 0.001), tristate.EnablePoint(1, 0.4, 0.004)]
-    rows = [_settled(0.0101, 0.021), _settled(0.17, 0.38)]    # 0.1 ps in, and the second 11 % off its transition
+    points = [tristate.EnablePoint(1, 0.1, 0.004), tristate.EnablePoint(1, 0.5, 0.001)]
+    rows = [_settled(0.0401, 0.081), _settled(0.06, 0.15)]    # 0.1 ps in, and the second 13 % off its transition
     chosen = [points[index] for index in order]
     figures, _ = tristate.enable_figures(_enable_tables(), chosen, [rows[index] for index in order])
-    assert figures["enable_slew_ns"] == 0.4
-    assert figures["enable_excess"] == pytest.approx(abs(0.341 - 0.38) / (0.05 * 0.38))
+    assert (figures["enable_slew_ns"], figures["enable_load_pf"]) == (0.5, 0.001)
+    assert figures["enable_excess"] == pytest.approx(abs(0.121 - 0.15) / (0.05 * 0.15))
 
 
 def test_enable_figures_wrong_row_count_refused():
@@ -428,8 +438,8 @@ def test_enable_figures_wrong_row_count_refused():
 
 
 def test_enable_figures_point_outside_the_table_refused():
-    with pytest.raises(TristateError, match="cell_rise at TE_B fall, A=1, slew 0.5 ns.*outside the table"):
-        tristate.enable_figures(_enable_tables(), [tristate.EnablePoint(1, 0.5, 0.002)], [_settled(0.05, 0.1)])
+    with pytest.raises(TristateError, match="cell_rise at TE_B fall, A=1, slew 0.6 ns.*outside the table"):
+        tristate.enable_figures(_enable_tables(), [tristate.EnablePoint(1, 0.6, 0.002)], [_settled(0.05, 0.1)])
 
 
 @pytest.mark.parametrize("level, slew, load", [(2, 0.1, 0.001), (1, 0.0, 0.001), (0, 0.1, -0.001)])
@@ -458,6 +468,20 @@ def test_read_enable_garbled_or_missing_refused(tmp_path):
         tristate.read_enable(CASES / "garbled_library.lib", "mv_ebufn")
     with pytest.raises(TristateError, match="no library"):
         tristate.read_enable(tmp_path / "absent.lib", "mv_ebufn")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("fall_transition (", "fall_slew (", 1), "holds 0 fall_transition tables"),
+    (lambda text: text.replace('"0.0100000000, ', '"fast, ', 1), "not numbers"),
+    (lambda text: text.replace('index_1 ("', 'index_1 ("0.0010000000, ', 1), "values for"),
+])
+def test_read_enable_garbled_tables_refused(kit, tmp_path, edit, message):
+    path = _library(kit, tmp_path, _ebufn_entry())
+    text = path.read_text()
+    start = text.index("three_state_enable")
+    path.write_text(text[:start] + edit(text[start:]))
+    with pytest.raises(TristateError, match=message):
+        tristate.read_enable(path, "mv_ebufn")
 
 
 def test_read_enable_without_the_cell_refused(kit, tmp_path):
